@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+
+import numpy as np
+
+UI_PS = 500.0
+
+
+def read_table(path, columns):
+    """A wrdata table written with wr_singlescale and wr_vecnames: a header, then numbers."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: not a readable table ({error})") from None
+    if len(header) != columns or rows.shape[1] != columns:
+        raise ValueError(f"{path}: expected {columns} columns, found header {header} and {rows.shape[1]} columns")
+    if rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: too few rows or values that are not numbers")
+    return rows
+
+
+def ctle_dc(path):
+    """vin_mV vout_mV lines: pad differential against slicer-input differential."""
+    rows = read_table(path, 3)
+    lines = [f"{pad * 1e3:.4f} {slicer * 1e3:.4f}" for pad, slicer in rows[:, 1:]]
+    return "\n".join(lines) + "\n"
+
+
+def pulse(path, amplitude_mv, start_ps):
+    """The slicer-input response to one symbol, with the header that model/pulse.py reads."""
+    if not amplitude_mv > 0:
+        raise ValueError(f"pulse amplitude must be positive, not {amplitude_mv}")
+    rows = read_table(path, 2)
+    if rows[-1, 0] * 1e12 < start_ps + 4 * UI_PS:
+        raise ValueError(f"{path}: the run ends before the pulse has passed")
+    lines = [f"# amplitude_mv {amplitude_mv:.4f}", f"# ui_ps {UI_PS:g}", f"# t0_ps {start_ps:.3f}"]
+    lines += [f"{time:.6e} {volts * 1e3:.4f}" for time, volts in rows]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+    dc = commands.add_parser("ctle-dc")
+    dc.add_argument("table")
+    response = commands.add_parser("pulse")
+    response.add_argument("table")
+    response.add_argument("--amplitude-mv", type=float, required=True)
+    response.add_argument("--start-ps", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "ctle-dc":
+            sys.stdout.write(ctle_dc(args.table))
+        else:
+            sys.stdout.write(pulse(args.table, args.amplitude_mv, args.start_ps))
+    except ValueError as error:
+        print(f"lane_files: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

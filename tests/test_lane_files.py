@@ -1,0 +1,44 @@
+import pytest
+
+import lane_files
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_ctle_dc_in_millivolts(tmp_path):
+    table = write(tmp_path / "dc.txt", "v-sweep v(padp,padn) v(slp,sln)\n-1 -0.36 -0.25\n1 0.36 0.20\n")
+    rows = [line.split() for line in lane_files.ctle_dc(table).splitlines()]
+    assert [float(value) for value in rows[0]] == [-360.0, -250.0]
+    assert [float(value) for value in rows[1]] == [360.0, 200.0]
+
+
+def test_pulse_header_and_units(tmp_path):
+    times = [i * 100e-12 for i in range(60)]
+    table = write(tmp_path / "p.txt", "time v\n" + "".join(f"{t} {0.001 * i}\n" for i, t in enumerate(times)))
+    text = lane_files.pulse(table, 266.67, 2000.0)
+    lines = text.splitlines()
+    assert lines[:3] == ["# amplitude_mv 266.6700", "# ui_ps 500", "# t0_ps 2000.000"]
+    time, millivolts = map(float, lines[3 + 7].split())
+    assert time == pytest.approx(700e-12)
+    assert millivolts == pytest.approx(7.0)
+
+
+def test_pulse_run_too_short(tmp_path):
+    table = write(tmp_path / "p.txt", "time v\n0 0\n1e-9 0\n")
+    with pytest.raises(ValueError, match="ends before"):
+        lane_files.pulse(table, 266.67, 2000.0)
+
+
+@pytest.mark.parametrize("text", ["", "time v\n0 0\n1e-9 abc\n", "time v w\n0 0\n1e-9 1\n", "time v\n0 nan\n1 0\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    table = write(tmp_path / "bad.txt", text)
+    with pytest.raises(ValueError):
+        lane_files.read_table(table, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        lane_files.read_table(str(tmp_path / "absent.txt"), 2)
