@@ -93,7 +93,7 @@ proc deck_body {file} {
 
 proc run_python {args} {
     global python root dir
-    set status [catch {exec $python {*}$args 2>@1} output]
+    set status [catch {exec $python {*}$args 2>@stderr} output]
     if {$status} {
         fail "python [lindex $args 0] failed: $output"
     }
@@ -173,11 +173,11 @@ spit $dir/pulse.txt [run_python $root/model/lane_files.py pulse pulse_wave.txt -
 
 # MODEL AND TRAINING
 
-# The model's eye and stream on PRBS7, then the tracking core on that stream
+# The model's eye and stream on two PRBS7 periods, so the harness replays the pattern with no seam
 proc model_case {name thd_db} {
-    global root dir delay_even delay_odd lead_symbols compared_symbols
+    global root dir delay_even delay_odd
     set arguments [list $root/model/lane_model.py --pulse pulse.txt --ctle ctle_dc.txt --dac dac_curve.txt \
-        --delay-even $delay_even --delay-odd $delay_odd --symbols [expr {$lead_symbols + $compared_symbols}] --out $dir/$name]
+        --delay-even $delay_even --delay-odd $delay_odd --symbols 254 --out $dir/$name]
     if {$thd_db ne ""} {
         lappend arguments --thd-db $thd_db
     }

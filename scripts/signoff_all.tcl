@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh scripts/signoff_all.tcl   (from the project root)
 
-package require json
-
 set configurations [lsort [glob -nocomplain signoff/*.toml]]
 set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]
 if {![llength $configurations]} {
@@ -18,6 +16,13 @@ if {[file exists signoff/pending]} {
     close $channel
 } else {
     puts "(no pending list)"
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc run_times {folder} {
@@ -47,17 +52,28 @@ foreach configuration $configurations {
     set name [file rootname [file tail $configuration]]
     puts "== signoff run $configuration"
     set started [clock milliseconds]
-    set code [catch {exec signoff run $configuration >@stdout 2>@stderr} message]
+    set log build/signoff-$name.log
+    file mkdir build
+    set code [catch {exec signoff run $configuration 2>@1 | tee $log >@stdout} message]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$code} {
         set status 1
-        puts "signoff run $configuration: $message"
+        puts "signoff run $configuration exited non-zero"
     }
+
+    # Each run is one ngspice or script process on one thread, so its wall time is close to its CPU time.
     puts [format "== %s: whole run %.0f s wall" $name $seconds]
-    puts [format "%-14s %5s %12s" bench runs "run time (s)"]
+    puts [format "%-14s %5s %16s" bench runs "sum of run walls (s)"]
     foreach row [run_times build/signoff/$name] {
         lassign $row bench runs wall
-        puts [format "%-14s %5d %12.0f" $bench $runs $wall]
+        puts [format "%-14s %5d %16.0f" $bench $runs $wall]
     }
+    set lines [split [string trimright [slurp $log]] \n]
+    lappend verdicts "$name: [lindex $lines end]"
+}
+
+# VERDICTS
+foreach verdict $verdicts {
+    puts $verdict
 }
 exit $status

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from eye import align, check_waveform
+from lane_files import read_table
+from prbs import read_symbols
+
+UI_PS = 500.0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye of the transistor lane's slicer input.")
+    parser.add_argument("run", help="a lane run folder, or a folder above one")
+    parser.add_argument("png")
+    parser.add_argument("--start-ps", type=float, default=1000.0)
+    parser.add_argument("--lead", type=int, default=48)
+    args = parser.parse_args(argv)
+
+    found = sorted(Path(args.run).rglob("lane_analog.txt"))
+    if len(found) != 1:
+        print(f"plot_eye: expected one lane_analog.txt under {args.run}, found {len(found)}", file=sys.stderr)
+        return 1
+    folder = found[0].parent
+    table = read_table(found[0], 4)
+    time_ps, v_mv = check_waveform(table[:, 0], table[:, 1] * 1e3)
+    sent = read_symbols(folder / "driver_symbols.txt")
+    latency = align(time_ps, v_mv, sent, args.start_ps, UI_PS)
+
+    # Two UIs per trace, centred on the symbol
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    first = args.start_ps + latency + args.lead * UI_PS
+    last = args.start_ps + latency + len(sent) * UI_PS - 2 * UI_PS
+    for begin in np.arange(first - UI_PS / 2, last, UI_PS):
+        inside = (time_ps >= begin) & (time_ps <= begin + 2 * UI_PS)
+        axes.plot(time_ps[inside] - begin, v_mv[inside], color="tab:blue", linewidth=0.3, alpha=0.5)
+    axes.set_xlim(0, 2 * UI_PS)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("slicer input (mV, differential)")
+    axes.set_title(f"Transistor lane eye, {folder.name} corner, schematic", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(args.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
