@@ -212,14 +212,14 @@ proc estimate {name thd_db} {
 # Intrinsic front end: the codes that the transistor lane uses
 set intrinsic [model_case intrinsic ""]
 need $intrinsic {model_eye_height_mv model_eye_width_ui eye_center_ps phase_even_ps phase_odd_ps} "the model"
-set trained [train intrinsic 20000]
+set trained [train intrinsic 64000]
 
 # The specification's THD cases
 set thd20 [model_case thd20 -20]
-set trained20 [train thd20 20000]
+set trained20 [train thd20 64000]
 set estimate20 [estimate thd20 -20]
 set thd15 [model_case thd15 -15]
-train thd15 20000
+train thd15 64000
 set estimate15 [estimate thd15 -15]
 need $estimate20 {ser_log10} "the estimate at THD -20 dB"
 need $estimate15 {ser_log10} "the estimate at THD -15 dB"
