@@ -33,6 +33,8 @@ xlane padp padn ckp ckn ibias cal
 
 * LOGIC INPUT REGISTERS
 * The logic's first flops load the word outputs and take them on the rising edge of clk250.
+* Kit cells that the leaves already use are defined twice, and ngspice keeps the first definition.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 xcap_w15 cw15 clk250 word15 rst_n vdd 0 sg13g2_dfrbpq_1
 xcap_w14 cw14 clk250 word14 rst_n vdd 0 sg13g2_dfrbpq_1
 xcap_w13 cw13 clk250 word13 rst_n vdd 0 sg13g2_dfrbpq_1
@@ -56,7 +58,8 @@ xcap_e0 ce0 clk250 err0 rst_n vdd 0 sg13g2_dfrbpq_1
 vrst rst_n 0 {vdd}
 
 * CODE AND TRIM PINS
-* Static logic outputs, each through the 1 kohm of a weak driver.
+* Static logic outputs, each through the 1 kohm of a weak driver. lane_params.spice holds their bits.
+.include lane_params.spice
 vcode0 codesrc0 0 {vdd*code_bit0}
 rcode0 codesrc0 code0 1k
 vcode1 codesrc1 0 {vdd*code_bit1}

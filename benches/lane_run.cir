@@ -1,7 +1,7 @@
 * fuspam lane: PRBS7 from the bench driver through the channel into the transistor lane
-* lane_params.spice holds the clock phases and the code and trim pins that the logic found on the model.
+* lane_clocks.spice places the clocks, and lane_params.spice holds the codes that the logic found on the model.
 
-.include lane_params.spice
+.include lane_clocks.spice
 .include driver.spice
 .include $ROOT/build/channel/channel.spice
 xdriver drivep drivern pam4_driver

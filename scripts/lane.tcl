@@ -105,7 +105,7 @@ cd $dir
 # Deck from the lane fixture, a bench fragment and the run's own values
 proc lane_deck {name fragment substitutions} {
     global root vdd
-    set map [list {$ROOT} $root {$VDD} $vdd {*}$substitutions]
+    set map [list {$ROOT} $root {$VDD} $vdd {$PDK_ROOT} $::env(PDK_ROOT) {*}$substitutions]
     set body [string map $map [deck_body benches/lane_common.cir]]
     append body \n [string map $map [deck_body $fragment]]
     return [simulate $name $body]
@@ -286,7 +286,8 @@ puts "model_delay_odd_ps = $delay_odd"
 
 set symbols [expr {$lead_symbols + $compared_symbols}]
 run_python $root/model/prbs.py --symbols $symbols --delay [format %.1fp $start_ps] --out $dir/driver.spice
-spit $dir/lane_params.spice [format ".param tckp=%.2fp tckn=%.2fp\n%s\n" $tckp $tckn [code_params $lane_codes $mid_trims]]
+spit $dir/lane_params.spice "[code_params $lane_codes $mid_trims]\n"
+spit $dir/lane_clocks.spice [format ".param tckp=%.2fp tckn=%.2fp\n" $tckp $tckn]
 set stop_ps [expr {$start_ps + $symbols*$ui_ps + 20000.0}]
 lane_deck lane benches/lane_run.cir [list {$STOP} [format %.0fp $stop_ps]]
 
