@@ -20,7 +20,7 @@ vckn cknsrc 0 pulse(0 {vdd} {tckn} 40p 40p 460p 1n)
 rckn cknsrc ckn 50
 
 * LANE
-xlane padp padn ckp ckn ibias cal
+xlane vdd 0 padp padn ckp ckn ibias cal
 + code48 code47 code46 code45 code44 code43 code42 code41 code40 code39 code38 code37 code36 code35
 + code34 code33 code32 code31 code30 code29 code28 code27 code26 code25 code24 code23 code22 code21
 + code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7
@@ -29,7 +29,7 @@ xlane padp padn ckp ckn ibias cal
 + trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16 trim15 trim14
 + trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0
-+ err3 err2 err1 err0 clk250 vdd 0 lane
++ err3 err2 err1 err0 clk250 lane
 
 * LOGIC INPUT REGISTERS
 * The logic's first flops load the word outputs and take them on the rising edge of clk250.

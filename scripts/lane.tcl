@@ -77,7 +77,8 @@ proc simulate {name body} {
     if {$status} {
         fail "ngspice failed on $name: $message (see $dir/$name.log)"
     }
-    foreach pattern {{(?m)^\s*Error} {(?m)^\s*error:} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*Fatal}} {
+    foreach pattern {{(?m)^\s*Error} {(?m)^\s*error:} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*Fatal}
+            {source stepping failed} {iteration limit reached} {(?i)no convergence}} {
         if {[regexp $pattern $log match]} {
             fail "ngspice reported '$match' in $name (see $dir/$name.log)"
         }

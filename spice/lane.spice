@@ -1,4 +1,4 @@
-.subckt lane padp padn ckp ckn ibias cal
+.subckt lane vdd vss padp padn ckp ckn ibias cal
 + code48 code47 code46 code45 code44 code43 code42 code41 code40 code39 code38 code37 code36 code35
 + code34 code33 code32 code31 code30 code29 code28 code27 code26 code25 code24 code23 code22 code21
 + code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7
@@ -7,7 +7,7 @@
 + trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16 trim15 trim14
 + trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0
-+ err3 err2 err1 err0 clk250 vdd vss
++ err3 err2 err1 err0 clk250
 
 * FRONT END
 xfront padp padn slp sln ibias cal vdd vss frontend
