@@ -5,6 +5,9 @@
 .include $ROOT/spice/deserializer.spice
 .include $ROOT/spice/lane.spice
 
+* KLU takes a third off the lane's run time, and nothing here is a .noise run.
+.option klu
+
 * SUPPLY AND BIAS
 * The bias current is drawn from the lane's own supply, so the energy figure includes it.
 vsupply vdd 0 {vdd}

@@ -9,8 +9,7 @@ xchannel drivep drivern padp padn channel
 
 .control
 set num_threads=1
-option interp
-tran 5p $STOP
+tran 5p $STOP 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=6

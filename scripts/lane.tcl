@@ -289,7 +289,7 @@ set symbols [expr {$lead_symbols + $compared_symbols}]
 run_python $root/model/prbs.py --symbols $symbols --delay [format %.1fp $start_ps] --out $dir/driver.spice
 spit $dir/lane_params.spice "[code_params $lane_codes $mid_trims]\n"
 spit $dir/lane_clocks.spice [format ".param tckp=%.2fp tckn=%.2fp\n" $tckp $tckn]
-set stop_ps [expr {$start_ps + $symbols*$ui_ps + 20000.0}]
+set stop_ps [expr {$start_ps + $symbols*$ui_ps + 14000.0}]
 lane_deck lane benches/lane_run.cir [list {$STOP} [format %.0fp $stop_ps]]
 
 set report [run_python $root/model/lane_measure.py --analog lane_analog.txt --digital lane_digital.txt \

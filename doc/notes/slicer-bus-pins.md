@@ -7,4 +7,4 @@ of the strongarm settled near 0.54 V at the operating point.
 
 We now place six pin symbols, `trim[5]` down to `trim[0]`, in that order. The
 header reads `trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]` with spaces, and
-the port order of the contract is kept.
+the port order that the lane uses is kept.
