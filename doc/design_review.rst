@@ -46,16 +46,18 @@ A second reading of the plan later added S1 and S2. No limit was eased.
      - high
      - The budget is kept per side for the intrinsic CTLE and at THD -20 dB. Outer level at least 220 mV at
        slow, residual peak distortion at most 10 % of the cursor, CTLE THD at most -30 dB at every corner.
-     - Frontend bench: ctle_thd_db at every corner. Model bench: ser_log10 at THD -20 dB. Unit test of the
-       THD-to-alpha mapping (0.308 at -20 dB, 0.193 at -25 dB).
+     - Frontend bench: ctle_thd_db at every corner (own row ctle_thd). Model bench at every corner:
+       ser_log10 at THD -20 dB, and ser_offset6_log10 with 6 mV on every data slicer in its harmful
+       direction. Unit test of the THD-to-alpha mapping (0.308 at -20 dB, 0.193 at -25 dB).
    * - R5
      - A transmission gate shorting the CTLE outputs in CAL leaves 16 to 24 mV of live data at the slow
        corner, so the 64-decision majority is a coin toss.
      - medium
      - In CAL the CTLE tail is steered into a dummy pair with its gates at the input common mode, sharing
        the loads. Nothing is added to the output nodes.
-     - Frontend bench: cal_residual_mv with cal set and PRBS7 through the channel. The logic case that keeps
-       data running through CAL comes with the calibration logic (pending).
+     - Frontend bench: cal_residual_sampled_mv with cal set and PRBS7 through the channel (own row
+       cal_residual, 1 mV). It misses at the slow corner and stands in the pending list. The logic case that
+       keeps data running through CAL comes with the calibration logic (pending).
    * - R6
      - A pattern filter that keeps only symbols whose predecessor is also k settles each level at
        (h0 + h1) a_k, moving the upper threshold about 10 mV.

@@ -29,15 +29,24 @@ def ctle_dc(path):
     return "\n".join(lines) + "\n"
 
 
-def pulse(path, amplitude_mv, start_ps):
-    """The slicer-input response to one symbol, with the header that model/pulse.py reads."""
+def pulse(path, amplitude_mv, start_ps, background=None):
+    """The slicer-input response to one symbol, with the header that model/pulse.py reads.
+
+    The run with the background alone is subtracted, so the slicers' clock kickback, which is the same in
+    both runs, does not enter the pulse response."""
     if not amplitude_mv > 0:
         raise ValueError(f"pulse amplitude must be positive, not {amplitude_mv}")
     rows = read_table(path, 2)
     if rows[-1, 0] * 1e12 < start_ps + 4 * UI_PS:
         raise ValueError(f"{path}: the run ends before the pulse has passed")
+    volts = rows[:, 1]
+    if background is not None:
+        quiet = read_table(background, 2)
+        if quiet[0, 0] > rows[0, 0] or quiet[-1, 0] < rows[-1, 0]:
+            raise ValueError(f"{background}: the background run does not span the pulse run")
+        volts = volts - np.interp(rows[:, 0], quiet[:, 0], quiet[:, 1])
     lines = [f"# amplitude_mv {amplitude_mv:.4f}", f"# ui_ps {UI_PS:g}", f"# t0_ps {start_ps:.3f}"]
-    lines += [f"{time:.6e} {volts * 1e3:.4f}" for time, volts in rows]
+    lines += [f"{time:.6e} {value * 1e3:.4f}" for time, value in zip(rows[:, 0], volts)]
     return "\n".join(lines) + "\n"
 
 
@@ -50,12 +59,13 @@ def main(argv=None):
     response.add_argument("table")
     response.add_argument("--amplitude-mv", type=float, required=True)
     response.add_argument("--start-ps", type=float, required=True)
+    response.add_argument("--background", help="the same run with the background symbols alone")
     args = parser.parse_args(argv)
     try:
         if args.command == "ctle-dc":
             sys.stdout.write(ctle_dc(args.table))
         else:
-            sys.stdout.write(pulse(args.table, args.amplitude_mv, args.start_ps))
+            sys.stdout.write(pulse(args.table, args.amplitude_mv, args.start_ps, args.background))
     except ValueError as error:
         print(f"lane_files: {error}", file=sys.stderr)
         return 1

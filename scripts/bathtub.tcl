@@ -47,7 +47,7 @@ foreach offset $offsets {
     close $channel
     set values [dict create symbol_errors - eye_height_mv - eye_width_ui -]
     foreach name [dict keys $values] {
-        if {[regexp "(?m)^\\s*(?:lane\\.)?$name\\s*=\\s*(\\S+)" $text -> value]} {
+        if {[regexp "\\m$name=(\[-+0-9.eE\]+)" $text -> value]} {
             dict set values $name $value
         }
     }

@@ -168,9 +168,16 @@ puts "sample_delay_odd_ps = $delay_odd"
 # Pulse response: one symbol at level 2 on level 1
 set pulse_start_ps 2000.0
 set pulse_symbols [concat [lrepeat 4 1] 2 [lrepeat 19 1]]
-run_python $root/model/prbs.py --list [join $pulse_symbols ,] --delay [format %.1fp [expr {$pulse_start_ps - 4*$ui_ps}]] --out $dir/driver.spice
-lane_deck pulse benches/lane_pulse.cir [list {$STOP} [format %.0fp [expr {$pulse_start_ps + 20*$ui_ps}]]]
-spit $dir/pulse.txt [run_python $root/model/lane_files.py pulse pulse_wave.txt --amplitude-mv [expr {800.0/3}] --start-ps $pulse_start_ps]
+# The background alone runs as well, so that the clock kickback drops out of the difference.
+set pulse_stop [list {$STOP} [format %.0fp [expr {$pulse_start_ps + 20*$ui_ps}]]]
+set pulse_delay [format %.1fp [expr {$pulse_start_ps - 4*$ui_ps}]]
+run_python $root/model/prbs.py --list [join [lrepeat [llength $pulse_symbols] 1] ,] --delay $pulse_delay --out $dir/driver.spice
+lane_deck background benches/lane_pulse.cir $pulse_stop
+file rename -force $dir/pulse_wave.txt $dir/background_wave.txt
+run_python $root/model/prbs.py --list [join $pulse_symbols ,] --delay $pulse_delay --out $dir/driver.spice
+lane_deck pulse benches/lane_pulse.cir $pulse_stop
+spit $dir/pulse.txt [run_python $root/model/lane_files.py pulse pulse_wave.txt --amplitude-mv [expr {800.0/3}] \
+    --start-ps $pulse_start_ps --background background_wave.txt]
 
 # MODEL AND TRAINING
 
@@ -200,10 +207,10 @@ proc train {name words} {
     return $found
 }
 
-proc estimate {name thd_db} {
+proc estimate {name thd_db {offset_mv 0}} {
     global root dir noise_mv jitter_ps
     set arguments [list $root/model/lane_model.py estimate --out $dir/$name --codes $dir/$name/codes.txt \
-        --noise-mv $noise_mv --jitter-ps $jitter_ps]
+        --noise-mv $noise_mv --jitter-ps $jitter_ps --offset-mv $offset_mv]
     if {$thd_db ne ""} {
         lappend arguments --thd-db $thd_db
     }
@@ -219,6 +226,8 @@ set trained [train intrinsic 64000]
 set thd20 [model_case thd20 -20]
 set trained20 [train thd20 64000]
 set estimate20 [estimate thd20 -20]
+# Residual trim offset of 6 mV on every data slicer, each in its harmful direction
+set estimate20_offset [estimate thd20 -20 6]
 set thd15 [model_case thd15 -15]
 train thd15 64000
 set estimate15 [estimate thd15 -15]
@@ -228,6 +237,8 @@ need $estimate15 {ser_log10} "the estimate at THD -15 dB"
 puts "settle_words = [dict get $trained20 settle_words]"
 puts "ser_log10 = [dict get $estimate20 ser_log10]"
 puts "ser_thd15_log10 = [dict get $estimate15 ser_log10]"
+need $estimate20_offset {ser_log10} "the estimate with offsets"
+puts "ser_offset6_log10 = [dict get $estimate20_offset ser_log10]"
 puts "thd_db = -20"
 puts "noise_mv = $noise_mv"
 puts "jitter_ps = $jitter_ps"

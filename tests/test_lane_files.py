@@ -42,3 +42,22 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(ValueError):
         lane_files.read_table(str(tmp_path / "absent.txt"), 2)
+
+
+def test_pulse_background_subtracted(tmp_path):
+    times = [i * 100e-12 for i in range(60)]
+    kickback = [0.010 * (i % 10 == 0) for i in range(60)]
+    step = [0.050 * (25 <= i < 30) for i in range(60)]
+    quiet = write(tmp_path / "q.txt", "time v\n" + "".join(f"{t} {-0.09 + k}\n" for t, k in zip(times, kickback)))
+    loud = write(tmp_path / "p.txt", "time v\n" + "".join(f"{t} {-0.09 + k + s}\n" for t, k, s in zip(times, kickback, step)))
+    values = [float(line.split()[1]) for line in lane_files.pulse(loud, 266.67, 2000.0, quiet).splitlines()[3:]]
+    assert values[20] == pytest.approx(0.0, abs=1e-6)
+    assert values[27] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_pulse_background_too_short(tmp_path):
+    times = [i * 100e-12 for i in range(60)]
+    loud = write(tmp_path / "p.txt", "time v\n" + "".join(f"{t} 0.001\n" for t in times))
+    quiet = write(tmp_path / "q.txt", "time v\n" + "".join(f"{t} 0.001\n" for t in times[:30]))
+    with pytest.raises(ValueError, match="span"):
+        lane_files.pulse(loud, 266.67, 2000.0, quiet)
