@@ -37,9 +37,9 @@ rate: it counts symbols.
 | energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 3.32 | 2.86 | 3.86 | lane bench, transistor lane (schematic) |
 | model_agreement | model against transistors, worst eye height (%) | at most 20 | 2.6 | 0.5 | 4.2 | lane bench, model and schematic |
 | | delay from clock pin to effective sampling instant, even / odd (ps) | | 113.7 / 115.6 | 167.1 / 164.4 | 84.8 / 86.0 | lane bench, schematic |
-| model_settle | words to settle at THD -20 dB | at most 20,000 | MODEL_SETTLE |
-| model_ser | estimated SER at THD -20 dB, log10 | at most -6 | MODEL_SER |
-| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | MODEL_SER15 |
+| model_settle | words to settle at THD -20 dB | at most 20,000 | 4216 | | 2880 | model bench, model on schematic blocks |
+| model_ser | estimated SER at THD -20 dB, log10 | at most -6 | -36.3 | | -28.3 | model bench, model on schematic blocks |
+| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -16.5 | | -20.7 | model bench, model on schematic blocks |
 | slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 1.46 | 1.46 | 1.66 | slicer bench, schematic |
 | slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 20.8 | 21.6 | 20.8 | slicer bench, schematic |
 | dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 5.63 | 5.08 | 6.19 | dac bench, schematic |
