@@ -54,7 +54,7 @@ foreach configuration $configurations {
     set started [clock milliseconds]
     set log build/signoff-$name.log
     file mkdir build
-    set code [catch {exec signoff run $configuration 2>@1 | tee $log >@stdout} message]
+    set code [catch {exec signoff run $configuration |& tee $log >@stdout} message]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$code} {
         set status 1
