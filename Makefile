@@ -1,5 +1,3 @@
-# fuspam build: leaf netlists, channel, harness, checks
-
 PYTHON   := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := termination ctle strongarm sr_latch threshold_dac clock_buffer divider thermometer_encoder demux

@@ -22,6 +22,17 @@ def read_table(path, columns):
     return rows
 
 
+def increasing(rows):
+    """Rows whose time is later than every row before them.
+
+    ngspice writes a time point twice at some breakpoints, with the second row the one it kept."""
+    keep = np.ones(len(rows), dtype=bool)
+    keep[:-1] = rows[1:, 0] != rows[:-1, 0]
+    rows = rows[keep]
+    latest = np.maximum.accumulate(rows[:, 0])
+    return rows[np.concatenate(([True], rows[1:, 0] > latest[:-1]))]
+
+
 def ctle_dc(path):
     """vin_mV vout_mV lines: pad differential against slicer-input differential."""
     rows = read_table(path, 3)
@@ -39,9 +50,10 @@ def pulse(path, amplitude_mv, start_ps, background=None):
     rows = read_table(path, 2)
     if rows[-1, 0] * 1e12 < start_ps + 4 * UI_PS:
         raise ValueError(f"{path}: the run ends before the pulse has passed")
+    rows = increasing(rows)
     volts = rows[:, 1]
     if background is not None:
-        quiet = read_table(background, 2)
+        quiet = increasing(read_table(background, 2))
         if quiet[0, 0] > rows[0, 0] or quiet[-1, 0] < rows[-1, 0]:
             raise ValueError(f"{background}: the background run does not span the pulse run")
         volts = volts - np.interp(rows[:, 0], quiet[:, 0], quiet[:, 1])

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from eye import waveform_eye
-from lane_files import read_table
+from lane_files import increasing, read_table
 from measure import compare_symbols, energy_per_bit_pj, words_to_symbols
 from prbs import read_symbols
 
@@ -72,8 +72,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sent = read_symbols(args.symbols)
-        analog = read_table(args.analog, 4)
-        digital = read_table(args.digital, 2 + WORD_BITS + ERROR_BITS)
+        analog = increasing(read_table(args.analog, 4))
+        digital = increasing(read_table(args.digital, 2 + WORD_BITS + ERROR_BITS))
         vdd = float(np.median(analog[:, 3]))
         _, words, _ = sample_words(digital, vdd)
         result = compare_window(words_to_symbols(words), sent, args.lead, args.compared)

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from eye import align, check_waveform
-from lane_files import read_table
+from lane_files import increasing, read_table
 from prbs import read_symbols
 
 UI_PS = 500.0
@@ -29,7 +29,7 @@ def main(argv=None):
         print(f"plot_eye: expected one lane_analog.txt under {args.run}, found {len(found)}", file=sys.stderr)
         return 1
     folder = found[0].parent
-    table = read_table(found[0], 4)
+    table = increasing(read_table(found[0], 4))
     time_ps, v_mv = check_waveform(table[:, 0], table[:, 1] * 1e3)
     sent = read_symbols(folder / "driver_symbols.txt")
     latency = align(time_ps, v_mv, sent, args.start_ps, UI_PS)

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/bathtub.tcl CORNER STEP_PS   (from the project root)
 
 lassign $argv corner step
 if {$corner eq "" || ![string is double -strict $step] || $step <= 0} {

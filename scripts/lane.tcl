@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/lane.tcl model|lane   (run by signoff from the project root)
 
 set mode [lindex $argv 0]
 if {$mode ni {model lane}} {

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/signoff_all.tcl   (from the project root)
 
 set configurations [lsort [glob -nocomplain signoff/*.toml]]
 set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]

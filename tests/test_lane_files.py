@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import lane_files
@@ -61,3 +62,10 @@ def test_pulse_background_too_short(tmp_path):
     quiet = write(tmp_path / "q.txt", "time v\n" + "".join(f"{t} 0.001\n" for t in times[:30]))
     with pytest.raises(ValueError, match="span"):
         lane_files.pulse(loud, 266.67, 2000.0, quiet)
+
+
+def test_increasing_keeps_the_later_of_a_repeated_time():
+    rows = np.array([[0.0, 1.0], [1.0, 2.0], [1.0, 3.0], [2.0, 4.0], [1.5, 9.0], [3.0, 5.0]])
+    kept = lane_files.increasing(rows)
+    assert kept[:, 0].tolist() == [0.0, 1.0, 2.0, 3.0]
+    assert kept[:, 1].tolist() == [1.0, 3.0, 4.0, 5.0]
