@@ -23,23 +23,24 @@ then runs with the codes that the tracking core found.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/fuspam.toml BENCH --corner CORNER` runs of this tree, on the
-schematics (no layout exists yet). Block figures are the worst of the mismatch samples that the row asks for. Rates
-from the model are estimates with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error
-rate: it counts symbols.
+Every figure below comes from `signoff sim signoff/fuspam.toml BENCH --corner CORNER` runs of this tree on the
+schematics (no layout exists yet), and each CI run measures all of them again (build/signoff/fuspam/spec/table.md).
+Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates with
+3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | prbs_typical, prbs_corners | PRBS7 symbol errors | 0 | 0 | 0 | 0 | lane bench, transistor lane (schematic) |
 | prbs_symbols | symbols compared after 48 lead-in symbols | at least 254 | 256 | 256 | 256 | lane bench, transistor lane (schematic) |
-| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 155.3 | 173.8 | 147.1 | lane bench, transistor lane (schematic, bank not drawn yet) |
-| eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.738 | 0.740 | 0.740 | lane bench, transistor lane (schematic, bank not drawn yet) |
-| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 3.32 | 2.86 | 3.86 | lane bench, transistor lane (schematic) |
-| model_agreement | model against transistors, worst eye height (%) | at most 20 | 2.6 | 0.5 | 4.2 | lane bench, model and schematic |
+| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 150.8 | 173.9 | 140.3 | lane bench, transistor lane (schematic, bank not drawn yet) |
+| eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.624 | 0.740 | 0.740 | lane bench, transistor lane (schematic, bank not drawn yet) |
+| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 3.29 | 2.86 | 3.96 | lane bench, transistor lane (schematic) |
+| model_agreement | model against transistors, worst eye height (%) | at most 20 | 1.8 | 0.4 | 4.3 | lane bench, model and schematic |
 | | delay from clock pin to effective sampling instant, even / odd (ps) | | 113.7 / 115.6 | 167.1 / 164.4 | 84.8 / 86.0 | lane bench, schematic |
-| model_settle | words to settle at THD -20 dB | at most 20,000 | 4216 | | 2880 | model bench, model on schematic blocks |
-| model_ser | estimated SER at THD -20 dB, log10 | at most -6 | -36.3 | | -28.3 | model bench, model on schematic blocks |
-| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -16.5 | | -20.7 | model bench, model on schematic blocks |
+| model_settle | words to settle at THD -20 dB | at most 20,000 | 4216 | 5972 | 2880 | model bench, model on schematic blocks |
+| model_ser | estimated SER at THD -20 dB, log10 | at most -6 | -36.3 | -29.8 | -28.3 | model bench, model on schematic blocks |
+| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -16.5 | -14.3 | -20.7 | model bench, model on schematic blocks |
+| | estimated SER at THD -20 dB with 6 mV on every data slicer in its harmful direction, log10 | | -28.0 | -22.5 | -21.2 | model bench, model on schematic blocks |
 | slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 1.46 | 1.46 | 1.66 | slicer bench, schematic |
 | slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 20.8 | 21.6 | 20.8 | slicer bench, schematic |
 | dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 5.63 | 5.08 | 6.19 | dac bench, schematic |
@@ -65,7 +66,8 @@ pytest, the xschem netlists, the channel and the Verilator harness):
 | `make lane` | the transistor lane at the typical corner, and its eye in doc/plots/eye_tt.png |
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, the pending list and each bench's run time |
 
-`signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line is
+A whole `make test` took about 37 minutes on 8 cores, most of it the lane bench at its three corners, which start
+first. `signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list. The tools used where they are installed: ngspice 45, xschem, Verilator, the IHP SG13G2 kit under $PDK_ROOT.
 .ci/run installs the Debian packages it needs and calls `make test`.
