@@ -23,8 +23,10 @@ then runs with the codes that the tracking core found.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/fuspam.toml BENCH --corner CORNER` runs of this tree on the
-schematics (no layout exists yet), and each CI run measures all of them again (build/signoff/fuspam/spec/table.md).
+The lane and model figures below come from one `make test` run on a clean clone of this tree. The block figures
+per corner come from `signoff sim signoff/fuspam.toml BENCH --corner CORNER` runs, and the worst of each row in that
+`make test` run (build/signoff/fuspam/spec/table.md) is the same. Everything is simulated on the schematics, since no
+layout exists yet.
 Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates with
 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
 
