@@ -1,11 +1,12 @@
-fuspam front end: return loss, pad capacitance, CTLE THD, pulse response and cal residual
+fuspam front end: return loss, pad capacitance, CTLE THD and headroom, pulse response and cal residual
 
 .include $ROOT/spice/frontend.spice
 .include $ROOT/build/channel/channel.spice
 .include $ROOT/build/frontend/prbs7_driver.spice
 
-* Outer level at the pad after the channel's DC loss (channel.spice header, outer_level_pad_mv).
-.param outer_pad = 0.377
+* Ends of the DC-coupled partner's common-mode range.
+.param cm_low = 0.85
+.param cm_high = 0.95
 
 * SLICER BANK LOAD
 * Eight strongarm inputs, four on each clock phase, trims at mid code (32).
@@ -35,17 +36,41 @@ vheld ckheldsource 0 0
 rheld ckheldsource ckheld 50
 
 * SINE AND AC AT THE PADS
-* Each side swings half the EMF, so the pad differential peak is outer_pad. The slicers here
-* are held in precharge, because their kickback at 1 and 2 GHz would land on the harmonics.
+* The sine is set after the AC analysis, so that each pad sees what the driver's outer level at
+* 1 GHz gives through the channel. The slicers are held in precharge, because their kickback at 1
+* and 2 GHz would land on the harmonics. Copy a is AC-coupled by bench DC blocks and runs at the
+* slice's own input common mode; copies l and h are DC-coupled at the ends of the partner's range.
 vsupa vdda 0 {vdd}
 ibiasa vdda biasa 50u
 vcala cala 0 0
-vsinep semfp 0 dc 0.9 ac 1 sin(0.9 {outer_pad} 1g)
-vsinen semfn 0 dc 0.9 ac 1 180 sin(0.9 {-outer_pad} 1g)
-rsinep semfp padap 50
-rsinen semfn padan 50
+vsinep semfp 0 dc 0.9 ac 1 sin(0.9 0 1g)
+vsinen semfn 0 dc 0.9 ac 1 180 sin(0.9 0 1g)
+rsinep semfp blockap 50
+rsinen semfn blockan 50
+cblockap blockap padap 100n
+cblockan blockan padan 100n
 xfronta padap padan outap outan biasa cala vdda 0 frontend
 xloada outap outan ckheld ckheld vdds 0 slicer_load
+
+vsupl vddl 0 {vdd}
+ibiasl vddl biasl 50u
+vcall call 0 0
+vsinelp semflp 0 dc {cm_low} ac 1 sin({cm_low} 0 1g)
+vsineln semfln 0 dc {cm_low} ac 1 180 sin({cm_low} 0 1g)
+rsinelp semflp padlp 50
+rsineln semfln padln 50
+xfrontl padlp padln outlp outln biasl call vddl 0 frontend
+xloadl outlp outln ckheld ckheld vdds 0 slicer_load
+
+vsuph vddh 0 {vdd}
+ibiash vddh biash 50u
+vcalh calh 0 0
+vsinehp semfhp 0 dc {cm_high} ac 1 sin({cm_high} 0 1g)
+vsinehn semfhn 0 dc {cm_high} ac 1 180 sin({cm_high} 0 1g)
+rsinehp semfhp padhp 50
+rsinehn semfhn padhn 50
+xfronth padhp padhn outhp outhn biash calh vddh 0 frontend
+xloadh outhp outhn ckheld ckheld vdds 0 slicer_load
 
 * PRBS7 THROUGH THE CHANNEL WITH CAL SET
 * The AC sources add 1 V differential to the open-circuit voltage behind the driver, for the
@@ -70,23 +95,37 @@ set wr_vecnames
 * OPERATING POINT
 op
 let output_cm_v = (v(outap) + v(outan)) / 2
+let input_cm_v = (v(padap) + v(padan)) / 2
 let ctle_power_mw = -v(vdda) * i(vsupa) * 1000
 let supply = v(vddc)
 set supply_volts = "$&supply"
 echo "output_cm_v = $&output_cm_v"
+echo "input_cm_v = $&input_cm_v"
 echo "ctle_power_mw = $&ctle_power_mw"
+let cm_low = v(semflp)
+let cm_high = v(semfhp)
+set cm_low_volts = "$&cm_low"
+set cm_high_volts = "$&cm_high"
+
+* TAIL CURRENT
+let ctle_bias_ma = 1000 * (@n.xfronta.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfronta.xctle.xm4.nsg13_lv_nmos[ids])
+let ctle_bias_cm_low_ma = 1000 * (@n.xfrontl.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfrontl.xctle.xm4.nsg13_lv_nmos[ids])
+let ctle_bias_cm_high_ma = 1000 * (@n.xfronth.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfronth.xctle.xm4.nsg13_lv_nmos[ids])
+echo "ctle_bias_ma = $&ctle_bias_ma"
+echo "ctle_bias_cm_low_ma = $&ctle_bias_cm_low_ma"
+echo "ctle_bias_cm_high_ma = $&ctle_bias_cm_high_ma"
 
 * RETURN LOSS AND PAD CAPACITANCE
-* The EMF across the pair is v(semfp) - v(semfn), so S11 = 2 vd / emf - 1 in a 100 ohm reference.
-* Each side sees half of the differential impedance, so its admittance is 2 id / vd. The pad
-* capacitance is read at 1 GHz and the termination resistance at 10 MHz.
+* The side impedance is read at the pad, behind the DC block, and S11 is taken against 50 ohm a
+* side. The pad capacitance is read at 1 GHz and the termination resistance at 10 MHz.
 alter vcalc dc=0
 ac dec 50 10meg 2g
 let vd = v(padap) - v(padan)
-let s11_db = db(2 * vd / (v(semfp) - v(semfn)) - 1)
-let id = (v(semfp) - v(padap)) / 50
-let cside_ff = imag(2 * id / vd) / (2 * pi * frequency) * 1e15
-let rside = real(vd / (2 * id))
+let id = (v(semfp) - v(blockap)) / 50
+let side = vd / (2 * id)
+let s11_db = db((side - 50) / (side + 50))
+let cside_ff = imag(1 / side) / (2 * pi * frequency) * 1e15
+let rside = real(side)
 let gain_db = db((v(outap) - v(outan)) / vd)
 meas ac return_loss_db max s11_db from=10meg to=2g
 meas ac pad_capacitance_ff find cside_ff at=1g
@@ -94,6 +133,32 @@ meas ac termination_ohms find rside at=10meg
 meas ac ctle_gain_dc_db find gain_db at=10meg
 meas ac ctle_gain_1g_db find gain_db at=1g
 meas ac ctle_gain_peak_db max gain_db from=10meg to=2g
+
+* SINE AMPLITUDE
+* The outer level's pad amplitude at 1 GHz is the driver EMF times the channel's response, with
+* the driver's own 50 ohm and 200 fF pole (0.8 V is its outer-level EMF, differential peak).
+* Each copy's EMF is scaled by its own pad response.
+let driver_outer = 0.8
+let driver_pole = 1 / sqrt(1 + (2 * pi * 1e9 * 50 * 200e-15)^2)
+let channel_pad = mag(v(padcp) - v(padcn))
+let pad_a = mag((v(padap) - v(padan)) / (v(semfp) - v(semfn)))
+let pad_l = mag((v(padlp) - v(padln)) / (v(semflp) - v(semfln)))
+let pad_h = mag((v(padhp) - v(padhn)) / (v(semfhp) - v(semfhn)))
+meas ac channel_pad_1g find channel_pad at=1g
+meas ac pad_a_1g find pad_a at=1g
+meas ac pad_l_1g find pad_l at=1g
+meas ac pad_h_1g find pad_h at=1g
+let sine_pad_mv = 1000 * driver_outer * driver_pole * channel_pad_1g
+echo "sine_pad_mv = $&sine_pad_mv"
+let side_a = driver_outer * driver_pole * channel_pad_1g / pad_a_1g / 2
+let side_l = driver_outer * driver_pole * channel_pad_1g / pad_l_1g / 2
+let side_h = driver_outer * driver_pole * channel_pad_1g / pad_h_1g / 2
+alter @vsinep[sin] = [ 0.9 $&side_a 1g ]
+alter @vsinen[sin] = [ 0.9 -$&side_a 1g ]
+alter @vsinelp[sin] = [ $cm_low_volts $&side_l 1g ]
+alter @vsineln[sin] = [ $cm_low_volts -$&side_l 1g ]
+alter @vsinehp[sin] = [ $cm_high_volts $&side_h 1g ]
+alter @vsinehn[sin] = [ $cm_high_volts -$&side_h 1g ]
 
 * CHANNEL AND FRONT END RESPONSE
 * 25 MHz steps to 25 GHz, so the post script's pulse response spans 40 ns.
@@ -103,14 +168,56 @@ wrdata frontend_response.txt real(response) imag(response)
 alter vcalc dc=$supply_volts
 
 * TRANSIENT
+save all
++ @n.xfronta.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfronta.xctle.xm2.nsg13_lv_nmos[vsat]
++ @n.xfronta.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfronta.xctle.xm4.nsg13_lv_nmos[vsat]
++ @n.xfrontl.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfrontl.xctle.xm2.nsg13_lv_nmos[vsat]
++ @n.xfrontl.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfrontl.xctle.xm4.nsg13_lv_nmos[vsat]
++ @n.xfronth.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfronth.xctle.xm2.nsg13_lv_nmos[vsat]
++ @n.xfronth.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfronth.xctle.xm4.nsg13_lv_nmos[vsat]
 tran 5p 16n 0 10p
 
 * THD
 * fourier reads the last period, harmonics 2 to 9.
 let outa = v(outap) - v(outan)
-fourier 1g outa
+let outl = v(outlp) - v(outln)
+let outh = v(outhp) - v(outhn)
+fourier 1g outa outl outh
 let ctle_thd_db = 20 * log10(thd11 / 100)
+let ctle_thd_cm_low_db = 20 * log10(thd12 / 100)
+let ctle_thd_cm_high_db = 20 * log10(thd13 / 100)
+let thd_output_mv = 1000 * fourier11[1][1]
 echo "ctle_thd_db = $&ctle_thd_db"
+echo "ctle_thd_cm_low_db = $&ctle_thd_cm_low_db"
+echo "ctle_thd_cm_high_db = $&ctle_thd_cm_high_db"
+echo "thd_output_mv = $&thd_output_mv"
+
+* SATURATION MARGINS
+* Vds - Vdsat of the tails and of the input pair, worst over the sine's last period.
+let pair_a = min(@n.xfronta.xctle.xm1.nsg13_lv_nmos[vsat], @n.xfronta.xctle.xm2.nsg13_lv_nmos[vsat])
+let tail_a = min(@n.xfronta.xctle.xm3.nsg13_lv_nmos[vsat], @n.xfronta.xctle.xm4.nsg13_lv_nmos[vsat])
+let pair_l = min(@n.xfrontl.xctle.xm1.nsg13_lv_nmos[vsat], @n.xfrontl.xctle.xm2.nsg13_lv_nmos[vsat])
+let tail_l = min(@n.xfrontl.xctle.xm3.nsg13_lv_nmos[vsat], @n.xfrontl.xctle.xm4.nsg13_lv_nmos[vsat])
+let pair_h = min(@n.xfronth.xctle.xm1.nsg13_lv_nmos[vsat], @n.xfronth.xctle.xm2.nsg13_lv_nmos[vsat])
+let tail_h = min(@n.xfronth.xctle.xm3.nsg13_lv_nmos[vsat], @n.xfronth.xctle.xm4.nsg13_lv_nmos[vsat])
+meas tran pair_margin min pair_a from=15n to=16n
+meas tran tail_margin min tail_a from=15n to=16n
+meas tran pair_margin_low min pair_l from=15n to=16n
+meas tran tail_margin_low min tail_l from=15n to=16n
+meas tran pair_margin_high min pair_h from=15n to=16n
+meas tran tail_margin_high min tail_h from=15n to=16n
+let pair_margin_mv = 1000 * pair_margin
+let tail_margin_mv = 1000 * tail_margin
+let pair_margin_cm_low_mv = 1000 * pair_margin_low
+let tail_margin_cm_low_mv = 1000 * tail_margin_low
+let pair_margin_cm_high_mv = 1000 * pair_margin_high
+let tail_margin_cm_high_mv = 1000 * tail_margin_high
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "pair_margin_cm_low_mv = $&pair_margin_cm_low_mv"
+echo "tail_margin_cm_low_mv = $&tail_margin_cm_low_mv"
+echo "pair_margin_cm_high_mv = $&pair_margin_cm_high_mv"
+echo "tail_margin_cm_high_mv = $&tail_margin_cm_high_mv"
 
 * CAL RESIDUAL
 * Read from 6 ns, once the channel (about 4 ns) and the driver start have settled. The peak

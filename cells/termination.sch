@@ -6,8 +6,9 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=padp}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=padn}
-C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vss}
-T {DIFFERENTIAL TERMINATION} -400 -160 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
+T {DIFFERENTIAL TERMINATION} -400 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1
 w=10u
 l=1.66u
@@ -37,7 +38,30 @@ m=2
 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l8 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {1.9 pF holds the tap at AC ground for common-mode noise above 100 MHz} 460 -210 0 0 0.2 0.2 {}
+T {1.9 pF holds the tap at AC ground for common-mode noise above 100 MHz, and filters the divider below 20 MHz} 460 -210 0 0 0.2 0.2 {}
+T {COMMON-MODE DIVIDER} 800 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R3
+w=1u
+l=20u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 800 -230 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 -170 0 0 {name=l19 sig_type=std_logic lab=tap}
+T {5.3 kohm over 18.8 kohm puts the tap at 0.78 vdd, inside the CTLE's window at every corner, for 50 uA at 1.2 V} 860 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R4
+w=1u
+l=72u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l20 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {1 um wide, where mismatch is of no concern for a common mode} 860 -10 0 0 0.2 0.2 {}
 T {PAD AND ESD} -400 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C1
 model=cap_cmim

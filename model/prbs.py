@@ -15,6 +15,7 @@ EDGE = 80e-12
 COMMON_MODE = 0.9
 SOURCE_OHMS = 50.0         # a side
 PAD_FARADS = 200e-15       # a side
+BLOCK_FARADS = 100e-9      # a side, DC block of the bench driver
 LEVELS_MV = (-400.0, -400.0 / 3, 400.0 / 3, 400.0)   # differential across 100 ohm
 
 # Gray pair (msb, lsb) -> level
@@ -112,10 +113,14 @@ def format_pwl(points, sign):
 
 
 def driver_deck(symbols, delay, ui=UI, edge=EDGE):
+    # The EMF rests at zero differential, the pattern's mean, at the operating point, so the
+    # DC blocks start with no differential charge. It reaches the first level in half an edge.
     points = driver_pwl(symbols, delay, ui, edge)
+    points = [(0.0, 0.0), (edge / 2, points[0][1])] + points[1:]
     lines = [
         f"* pam4 driver: {len(symbols)} symbols, first at {delay * 1e12:.1f} ps, "
         f"UI {ui * 1e12:.1f} ps, {edge * 1e12:.0f} ps edges 0-100 %",
+        "* Bench equipment, AC-coupled: the receiver sets its own input common mode.",
         ".subckt pam4_driver outp outn",
         "vemfp emfp 0 pwl(",
     ]
@@ -124,10 +129,12 @@ def driver_deck(symbols, delay, ui=UI, edge=EDGE):
     lines += format_pwl(points, -1)
     lines += [
         "+ )",
-        f"rsrcp emfp outp {SOURCE_OHMS:g}",
-        f"rsrcn emfn outn {SOURCE_OHMS:g}",
-        f"cpadp outp 0 {PAD_FARADS * 1e15:g}f",
-        f"cpadn outn 0 {PAD_FARADS * 1e15:g}f",
+        f"rsrcp emfp drivep {SOURCE_OHMS:g}",
+        f"rsrcn emfn driven {SOURCE_OHMS:g}",
+        f"cpadp drivep 0 {PAD_FARADS * 1e15:g}f",
+        f"cpadn driven 0 {PAD_FARADS * 1e15:g}f",
+        f"cblockp drivep outp {BLOCK_FARADS * 1e9:g}n",
+        f"cblockn driven outn {BLOCK_FARADS * 1e9:g}n",
         ".ends pam4_driver",
         "",
     ]

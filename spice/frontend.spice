@@ -1,6 +1,6 @@
 * fuspam front end
 
 .subckt frontend padp padn outp outn ibias cal vdd vss
-xtermination padp padn vss termination
+xtermination padp padn vdd vss termination
 xctle padp padn outp outn ibias cal vdd vss ctle
 .ends frontend

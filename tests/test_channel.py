@@ -107,9 +107,14 @@ def test_ladder_pulse_matches_inverse_fft(built):
     before = 4
     symbols = [0] * before + [2] + [0] * 22
     delay = 0.2e-9
-    prbs.write_driver(folder / "driver.spice", symbols, delay)
     stop = delay + len(symbols) * prbs.UI
-    data = run_ngspice(f"""channel ladder pulse
+
+    # The AC-coupled driver steps from rest to its first level at the start, so the run with the
+    # background alone is subtracted and the pulse stands on its own.
+    waves = []
+    for name, pattern in (("pulse", symbols), ("background", [0] * len(symbols))):
+        prbs.write_driver(folder / "driver.spice", pattern, delay)
+        data = run_ngspice(f"""channel ladder pulse
 .include {folder / 'channel.spice'}
 .include {folder / 'driver.spice'}
 xdriver ip in pam4_driver
@@ -122,12 +127,13 @@ cct ct 0 10p
 .control
 set num_threads=1
 tran 1p {stop * 1e9:.3f}n 0 2p
-wrdata pulse.txt v(op)-v(on)
+wrdata {name}.txt v(op)-v(on)
 .endc
 .end
-""", folder, "pulse")
-    t, wave = data[:, 0], data[:, 1]
-    wave = wave - wave[t < delay + before * prbs.UI].mean()
+""", folder, name)
+        waves.append(data)
+    t = waves[0][:, 0]
+    wave = waves[0][:, 1] - np.interp(t, waves[1][:, 0], waves[1][:, 1])
     ladder = make_channel.cursors(t, wave, prbs.UI)
 
     amplitude = (prbs.LEVELS_MV[2] - prbs.LEVELS_MV[0]) / 1000

@@ -74,13 +74,15 @@ def test_deck_emf_is_twice_the_level():
     deck = prbs.driver_deck([3, 0], 0.0)
     lines = deck.splitlines()
     start = lines.index("vemfp emfp 0 pwl(")
-    first_values = lines[start + 1].split()[1:5]
-    assert first_values == ["0.000p", "1.300000", "460.000p", "1.300000"]
+    first_values = lines[start + 1].split()[1:7]
+    assert first_values == ["0.000p", "0.900000", "40.000p", "1.300000", "460.000p", "1.300000"]
     start = lines.index("vemfn emfn 0 pwl(")
-    assert lines[start + 1].split()[1:3] == ["0.000p", "0.500000"]
-    assert "rsrcp emfp outp 50" in lines
-    assert "cpadn outn 0 200f" in lines
-    assert lines[1] == ".subckt pam4_driver outp outn"
+    assert lines[start + 1].split()[1:5] == ["0.000p", "0.900000", "40.000p", "0.500000"]
+    assert "rsrcp emfp drivep 50" in lines
+    assert "cpadn driven 0 200f" in lines
+    assert "cblockp drivep outp 100n" in lines
+    assert "cblockn driven outn 100n" in lines
+    assert ".subckt pam4_driver outp outn" in lines
 
 
 def run_ngspice(deck, folder):
@@ -101,7 +103,7 @@ def test_driver_in_ngspice(tmp_path):
 xdriver p n pam4_driver
 rloadp p c 50
 rloadn n c 50
-cc c 0 10p
+vc c 0 0.6
 .control
 set num_threads=1
 tran 1p 4.5n 0 1p
@@ -116,7 +118,8 @@ wrdata {tmp_path / 'wave.txt'} v(p)-v(n) v(p)+v(n)
     for k, level in enumerate(symbols):
         middle = delay + (k + 0.5) * prbs.UI
         assert np.interp(middle, t, vd) == pytest.approx(prbs.LEVELS_MV[level] / 1000, abs=1e-3)
-    assert np.interp(delay + 0.5 * prbs.UI, t, vsum) / 2 == pytest.approx(0.9, abs=1e-3)
+    # the load keeps its own common mode behind the DC blocks
+    assert np.interp(delay + 0.5 * prbs.UI, t, vsum) / 2 == pytest.approx(0.6, abs=1e-3)
 
     # rising edge from level 0 to 3: 50 % at the boundary, 20-80 % of a 80 ps ramp is 48 ps
     boundary = delay + prbs.UI
@@ -132,6 +135,30 @@ wrdata {tmp_path / 'wave.txt'} v(p)-v(n) v(p)+v(n)
     middle_level = (prbs.LEVELS_MV[2] + prbs.LEVELS_MV[0]) / 2000
     falling = np.interp(middle_level, vd[window][::-1], t[window][::-1])
     assert falling == pytest.approx(boundary, abs=8e-12)
+
+
+def test_dc_blocks_start_settled_and_droop_slowly(tmp_path):
+    # A run of the outer level into 100 ohm decays with tau = 200 ohm * 50 nF = 10 us.
+    symbols = [3] * 400
+    prbs.write_driver(tmp_path / "driver.spice", symbols, 0.0)
+    run_ngspice(f"""droop check
+.include {tmp_path / 'driver.spice'}
+xdriver p n pam4_driver
+rloadp p c 50
+rloadn n c 50
+vc c 0 0.6
+.control
+set num_threads=1
+tran 1n 200n 0 1n
+wrdata {tmp_path / 'wave.txt'} v(p)-v(n)
+.endc
+.end
+""", tmp_path)
+    data = np.loadtxt(tmp_path / "wave.txt")
+    t, vd = data[:, 0], data[:, 1]
+    assert np.interp(0.0, t, vd) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(1e-9, t, vd) == pytest.approx(0.4, abs=1e-3)
+    assert np.interp(200e-9, t, vd) == pytest.approx(0.4 * np.exp(-200e-9 / 10e-6), abs=3e-4)
 
 
 def test_cli_writes_include_and_symbols(tmp_path):
