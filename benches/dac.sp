@@ -1,4 +1,6 @@
-threshold DAC, two instances on real strongarm loads, code sweep and trip points
+threshold DAC, two instances on strongarms driven by their own front ends, code sweep and trip points
+
+.include $ROOT/spice/frontend.spice
 
 * SUPPLY AND CODES
 vsupply vdd 0 {vdd}
@@ -29,16 +31,34 @@ rcode2_b code2_drive code2_b 1k
 rcode1_b code1_drive code1_b 1k
 rcode0_b code0_drive code0_b 1k
 
-* SLICER INPUTS, CLOCK AND TRIM
-vinp_a inp_a_drive 0 {0.708*vdd}
-vinn_a inn_a_drive 0 {0.708*vdd}
-vinp_b inp_b_drive 0 {0.708*vdd}
-vinn_b inn_b_drive 0 {0.708*vdd}
-rinp_a inp_a_drive inp_a 350
-rinn_a inn_a_drive inn_a 350
-rinp_b inp_b_drive inp_b 350
-rinn_b inn_b_drive inn_b 350
+* FRONT ENDS
+* Each slicer is driven by its own front end with cal off, so its inputs sit at the CTLE's own
+* output common mode. The pads are driven through 50 ohm a side around their open-circuit
+* voltages: vdrive sweeps both instances, vdrive_a and vdrive_b set each one in the searches.
+ibias_a vdd bias_a 50u
+ibias_b vdd bias_b 50u
+vcal cal_source 0 0
+rcal_a cal_source cal_a 1k
+rcal_b cal_source cal_b 1k
+vdrive drive 0 0
+vdrive_a drive_a 0 0
+vdrive_b drive_b 0 0
+vopen_p_a open_p_a 0 0
+vopen_n_a open_n_a 0 0
+vopen_p_b open_p_b 0 0
+vopen_n_b open_n_b 0 0
+bline_p_a line_p_a 0 v = v(open_p_a) + (v(drive) + v(drive_a))/2
+bline_n_a line_n_a 0 v = v(open_n_a) - (v(drive) + v(drive_a))/2
+bline_p_b line_p_b 0 v = v(open_p_b) + (v(drive) + v(drive_b))/2
+bline_n_b line_n_b 0 v = v(open_n_b) - (v(drive) + v(drive_b))/2
+rline_p_a line_p_a padp_a 50
+rline_n_a line_n_a padn_a 50
+rline_p_b line_p_b padp_b 50
+rline_n_b line_n_b padn_b 50
+xfrontend_a padp_a padn_a inp_a inn_a bias_a cal_a vdd vss frontend
+xfrontend_b padp_b padn_b inp_b inn_b bias_b cal_b vdd vss frontend
 
+* CLOCK AND TRIM
 vclock clock_drive 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
 rclock_a clock_drive clk_a 50
 rclock_b clock_drive clk_b 50
@@ -74,15 +94,69 @@ xlatch_b outn_b outp_b q_b qb_b vdd vss sr_latch
 set num_threads=1
 option noinit
 
+* OPEN-CIRCUIT PAD VOLTAGES
+alter rline_p_a = 1e9
+alter rline_n_a = 1e9
+alter rline_p_b = 1e9
+alter rline_n_b = 1e9
+op
+set result = $curplot
+setplot const
+let supply = {$result}.v(vdd)
+let level = {$result}.v(padp_a)
+alter vopen_p_a dc = $&level
+let level = {$result}.v(padn_a)
+alter vopen_n_a dc = $&level
+let level = {$result}.v(padp_b)
+alter vopen_p_b dc = $&level
+let level = {$result}.v(padn_b)
+alter vopen_n_b dc = $&level
+destroy $result
+alter rline_p_a = 50
+alter rline_n_a = 50
+alter rline_p_b = 50
+alter rline_n_b = 50
+
 * CODE SWEEP
 dc vsweep 0 127 1
 set result = $curplot
 setplot const
-let supply = {$result}.v(vdd)[0]
-let common = 0.708*supply
 let dac_a = {$result}.v(thp_a) - {$result}.v(thn_a)
 let dac_b = {$result}.v(thp_b) - {$result}.v(thn_b)
 destroy $result
+
+* PAD DRIVE FOR A GIVEN SLICER INPUT
+* The front end's DC transfer is swept once and inverted onto a 10 mV grid of inputs. A search
+* only needs a drive whose input falls inside its bracket, because it keeps the input measured
+* in each transient.
+dc vdrive -2 2 0.025
+set result = $curplot
+setplot const
+let swept_drive = {$result}.v(drive)
+let swept_a = {$result}.v(inp_a) - {$result}.v(inn_a)
+let swept_b = {$result}.v(inp_b) - {$result}.v(inn_b)
+destroy $result
+let points = length(swept_drive)
+let grid = vector(121)*0.01 - 0.6
+let drive_grid_a = vector(121)*0
+let drive_grid_b = vector(121)*0
+let index_a = 0
+let index_b = 0
+let target = 0
+while target lt 121
+  let wanted = grid[target]
+  while index_a lt points - 2 & swept_a[index_a + 1] lt wanted
+    let index_a = index_a + 1
+  end
+  while index_b lt points - 2 & swept_b[index_b + 1] lt wanted
+    let index_b = index_b + 1
+  end
+  let slope = (swept_a[index_a + 1] - swept_a[index_a])/(swept_drive[index_a + 1] - swept_drive[index_a])
+  let drive_grid_a[target] = swept_drive[index_a] + (wanted - swept_a[index_a])/slope
+  let slope = (swept_b[index_b + 1] - swept_b[index_b])/(swept_drive[index_b + 1] - swept_drive[index_b])
+  let drive_grid_b[target] = swept_drive[index_b] + (wanted - swept_b[index_b])/slope
+  let target = target + 1
+end
 
 * TRIP POINTS
 * Each instance is bisected on its own inputs in the same transient. Code 64 comes first, over
@@ -151,32 +225,37 @@ while index lt 5
     while step lt steps[index]
       let middle_a = (low_a + high_a)/2
       let middle_b = (low_b + high_b)/2
-      let level = common + middle_a/2
-      alter vinp_a dc = $&level
-      let level = common - middle_a/2
-      alter vinn_a dc = $&level
-      let level = common + middle_b/2
-      alter vinp_b dc = $&level
-      let level = common - middle_b/2
-      alter vinn_b dc = $&level
+      let place = (middle_a + 0.6)/0.01
+      let place = place*(place gt 0)*(place lt 119.999) + 119.999*(place ge 119.999)
+      let cell = floor(place)
+      let level = drive_grid_a[cell] + (place - cell)*(drive_grid_a[cell + 1] - drive_grid_a[cell])
+      alter vdrive_a dc = $&level
+      let place = (middle_b + 0.6)/0.01
+      let place = place*(place gt 0)*(place lt 119.999) + 119.999*(place ge 119.999)
+      let cell = floor(place)
+      let level = drive_grid_b[cell] + (place - cell)*(drive_grid_b[cell + 1] - drive_grid_b[cell])
+      alter vdrive_b dc = $&level
       tran 10p 0.4n
       set result = $curplot
       setplot const
-      let decision_a = {$result}.v(outp_a)[length({$result}.time) - 1] - {$result}.v(outn_a)[length({$result}.time) - 1]
-      let decision_b = {$result}.v(outp_b)[length({$result}.time) - 1] - {$result}.v(outn_b)[length({$result}.time) - 1]
+      let last = length({$result}.time) - 1
+      let decision_a = {$result}.v(outp_a)[last] - {$result}.v(outn_a)[last]
+      let decision_b = {$result}.v(outp_b)[last] - {$result}.v(outn_b)[last]
+      let input_a = {$result}.v(inp_a)[0] - {$result}.v(inn_a)[0]
+      let input_b = {$result}.v(inp_b)[0] - {$result}.v(inn_b)[0]
       destroy $result
       if decision_a gt 0
-        let high_a = middle_a
+        let high_a = input_a
         let moves_a[1] = 1
       else
-        let low_a = middle_a
+        let low_a = input_a
         let moves_a[0] = 1
       end
       if decision_b gt 0
-        let high_b = middle_b
+        let high_b = input_b
         let moves_b[1] = 1
       else
-        let low_b = middle_b
+        let low_b = input_b
         let moves_b[0] = 1
       end
       let step = step + 1

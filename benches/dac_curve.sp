@@ -1,5 +1,7 @@
 threshold DAC curve referred to the slicer input, written to dac_curve.txt
 
+.include $ROOT/spice/frontend.spice
+
 * SUPPLY AND CODES
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -22,12 +24,24 @@ rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
 
-* SLICER INPUTS, CLOCK AND TRIM
-vinp inp_drive 0 {0.708*vdd}
-vinn inn_drive 0 {0.708*vdd}
-rinp inp_drive inp 350
-rinn inn_drive inn 350
+* FRONT END
+* The slicer is driven by the lane's front end with cal off, so its inputs sit at the CTLE's own
+* output common mode. The pads are driven through 50 ohm a side around their open-circuit
+* voltages: vdrive sweeps the transfer, vdrive_search sets the searches.
+ibias vdd bias 50u
+vcal cal_source 0 0
+rcal cal_source cal 1k
+vdrive drive 0 0
+vdrive_search drive_search 0 0
+vopen_p open_p 0 0
+vopen_n open_n 0 0
+bline_p line_p 0 v = v(open_p) + (v(drive) + v(drive_search))/2
+bline_n line_n 0 v = v(open_n) - (v(drive) + v(drive_search))/2
+rline_p line_p padp 50
+rline_n line_n padn 50
+xfrontend padp padn inp inn bias cal vdd vss frontend
 
+* CLOCK AND TRIM
 vclock clock_drive 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
 rclock clock_drive clk 50
 
@@ -52,14 +66,59 @@ xlatch outn outp q qb vdd vss sr_latch
 set num_threads=1
 option noinit
 
+* OPEN-CIRCUIT PAD VOLTAGES
+alter rline_p = 1e9
+alter rline_n = 1e9
+op
+set result = $curplot
+setplot const
+let supply = {$result}.v(vdd)
+let level = {$result}.v(padp)
+alter vopen_p dc = $&level
+let level = {$result}.v(padn)
+alter vopen_n dc = $&level
+destroy $result
+alter rline_p = 50
+alter rline_n = 50
+
+* FRONT END OUTPUT IN CAL
+alter vcal dc = $&supply
+op
+set result = $curplot
+setplot const
+let cal_output = {$result}.v(inp) - {$result}.v(inn)
+destroy $result
+alter vcal dc = 0
+
 * CODE SWEEP
 dc vsweep 0 127 1
 set result = $curplot
 setplot const
-let supply = {$result}.v(vdd)[0]
-let common = 0.708*supply
 let dac = {$result}.v(thp) - {$result}.v(thn)
 destroy $result
+
+* PAD DRIVE FOR A GIVEN SLICER INPUT
+* As in the dac bench: the DC transfer inverted onto a 10 mV grid of inputs.
+dc vdrive -2 2 0.025
+set result = $curplot
+setplot const
+let swept_drive = {$result}.v(drive)
+let swept = {$result}.v(inp) - {$result}.v(inn)
+destroy $result
+let points = length(swept_drive)
+let grid = vector(121)*0.01 - 0.6
+let drive_grid = vector(121)*0
+let index = 0
+let target = 0
+while target lt 121
+  let wanted = grid[target]
+  while index lt points - 2 & swept[index + 1] lt wanted
+    let index = index + 1
+  end
+  let slope = (swept[index + 1] - swept[index])/(swept_drive[index + 1] - swept_drive[index])
+  let drive_grid[target] = swept_drive[index] + (wanted - swept[index])/slope
+  let target = target + 1
+end
 
 * TRIP POINTS
 * Bisected in the same order and ranges as in the dac bench: code 64, then 127, 0, 96 and 32.
@@ -110,20 +169,23 @@ while index lt 5
     let step = 0
     while step lt steps[index]
       let middle = (low + high)/2
-      let level = common + middle/2
-      alter vinp dc = $&level
-      let level = common - middle/2
-      alter vinn dc = $&level
+      let place = (middle + 0.6)/0.01
+      let place = place*(place gt 0)*(place lt 119.999) + 119.999*(place ge 119.999)
+      let cell = floor(place)
+      let level = drive_grid[cell] + (place - cell)*(drive_grid[cell + 1] - drive_grid[cell])
+      alter vdrive_search dc = $&level
       tran 10p 0.4n
       set result = $curplot
       setplot const
-      let decision = {$result}.v(outp)[length({$result}.time) - 1] - {$result}.v(outn)[length({$result}.time) - 1]
+      let last = length({$result}.time) - 1
+      let decision = {$result}.v(outp)[last] - {$result}.v(outn)[last]
+      let input = {$result}.v(inp)[0] - {$result}.v(inn)[0]
       destroy $result
       if decision gt 0
-        let high = middle
+        let high = input
         let moves[1] = 1
       else
-        let low = middle
+        let low = input
         let moves[0] = 1
       end
       let step = step + 1
@@ -182,6 +244,10 @@ if valid eq 1
     let code = code + 1
   end
   echo dac_curve.txt written, pair gain per quarter of the codes $&gain
+  * The offset in cal is the trip point at zero DAC output less the front end's own output in
+  * cal, as the slicer bench takes it.
+  let slicer_offset = 1000*(offset - cal_output)
+  echo slicer_offset_mv = $&slicer_offset
 else
   echo no dac_curve.txt: a trip point lay outside the bisection range or the pair gain is not near 1
 end

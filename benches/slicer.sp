@@ -1,287 +1,326 @@
-slicer offset before and after trim, strongarm with sr_latch and capture flop load
+slicer offset, trim step and trim range, strongarm driven by the front end in cal
 
-* PARAMETERS
-* characterize=1 (signoff sim --at characterize=1) adds threshold gain,
-* decision time and input capacitance after the offset figures.
-.param characterize=0
+.include $ROOT/spice/frontend.spice
 
-* SUPPLY
+* SUPPLY, BIAS AND CAL
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Ibias vdd bias 50u
+Vcal cal_source 0 {vdd}
+Rcal cal_source cal 1k
 
-* CTLE OUTPUT, 350 ohm a side, common mode 0.85 V
-Vinp source_p 0 dc 0.85 ac 0
-Vinn source_n 0 dc 0.85
-Rinp source_p inp 350
-Rinn source_n inn 350
+* IDLE LINE
+* 50 ohm a side to a source held at the pad's own open-circuit voltage, so no DC current flows,
+* as on an AC-coupled line. Only the gain pass moves these sources apart.
+Vline_p line_p 0 0
+Vline_n line_n 0 0
+Rline_p line_p padp 50
+Rline_n line_n padn 50
 
-* THRESHOLD DAC OUTPUT, 1 kohm a side
-Vthp dac_p 0 0.85
-Vthn dac_n 0 0.85
+* FRONT END
+xfrontend padp padn inp inn bias cal vdd vss frontend
+
+* THRESHOLD INPUTS
+* Bench sources behind the DAC's own output network: 1 kohm and a 25 um cmim a side.
+Vthp dac_p 0 {0.708*vdd}
+Vthn dac_n 0 {0.708*vdd}
 Rthp dac_p thp 1k
 Rthn dac_n thn 1k
+xfilter_p thp vss cap_cmim w=25u l=25u m=1
+xfilter_n thn vss cap_cmim w=25u l=25u m=1
 
-* CLOCK, 1 GHz through 50 ohm with 40 ps edges, first rising edge at 0.5 ns
-Vclk clock_source 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
+* CLOCK, 1 GHz through 50 ohm with 40 ps edges
+Vclk clock_source 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
 Rclk clock_source clk 50
 
-* TRIM CODE, static register outputs, code 32 at start
-Vtrim5 trim5 0 {vdd}
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
+* TRIM CODE, static register outputs through 1 kohm, code 32 at start
+Vtrim5 trim5_source 0 {vdd}
+Vtrim4 trim4_source 0 0
+Vtrim3 trim3_source 0 0
+Vtrim2 trim2_source 0 0
+Vtrim1 trim1_source 0 0
+Vtrim0 trim0_source 0 0
+Rtrim5 trim5_source trim5 1k
+Rtrim4 trim4_source trim4 1k
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
 
-* SLICER, LATCH AND CAPTURE FLOP
+* SLICER AND LATCH
 xslicer inp inn thp thn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss strongarm
 xlatch outn outp q qb vdd vss sr_latch
-xcapture captured capture_clock q capture_reset vdd vss sg13g2_dfrbpq_1
-Vcapture_clock capture_clock 0 0
-Vcapture_reset capture_reset 0 {vdd}
 
-* MODE FLAG, read back by the control block
-Vmode mode 0 {characterize}
-Rmode mode 0 1meg
+.option klu
 
 .control
 set num_threads=1
+option noinit
 
-* Sources are changed with alter rather than alterparam and reset, because a
-* reset parses the kit models again and would cost about 5 s of a run's 20 s.
-* Vectors live in the const plot, so every analysis result is handed over
-* through a shell variable before its plot is destroyed. Decision k is read
-* from q at k + 0.44 ns, just before the next rising clock edge, on a 20 ps
-* grid. The first evaluation starts from the operating point and never counts.
-let vin_limit = 0.1
-let bisection_steps = 10
+* Each decision is read at 1.45 ns, from the second evaluation. The first one starts from the
+* operating point, where the floating nodes of the off trim cells have not yet pumped to their
+* running level, and trips up to 40 mV away from the running slicer.
+
+* OPEN-CIRCUIT PAD VOLTAGES
+alter rline_p = 1e9
+alter rline_n = 1e9
+op
+set result = $curplot
+setplot const
+let supply = {$result}.v(vdd)
+let common = 0.708*supply
+let open_p = {$result}.v(padp)
+let open_n = {$result}.v(padn)
+destroy $result
+alter rline_p = 50
+alter rline_n = 50
+alter vline_p dc = $&open_p
+alter vline_n dc = $&open_n
+
+* SEARCH STATE
 let search_failed = 0
 let code = 32
-let trip_untrimmed = 0
-let trip_trimmed = 0
-let trip_high = 0
-let trip_low = 0
-let trip = 0
-let low = 0
-let high = 0
-let step = 0
-let weight = 0
-let trial = 0
-let trim_value = 0
-let vth_value = 0
-let remainder = 0
-let bit = 0
-let bit_value = 0
-let middle = 0
-let bit_voltage = 0
-let threshold_p = 0
-let threshold_n = 0
-let input_p = 0
-let input_n = 0
-let highs = 0
-
-op
-let mode_value = v(mode)
-let supply_value = v(vdd)
-set mode_flag = "$&mode_value"
-set supply = "$&supply_value"
-destroy all
-let characterize = $mode_flag
+let trip = vector(4)
+let trim_code = 0
+let calibration_input = 0
+let normal_input = 0
+let drive_gain = 0
+let gain_threshold = 0
+let gain_trip = 0
+let threshold_gain = 0
 
 * PASSES
-* 1: trip point at code 32
-* 2: successive approximation of the trim code at zero input
-* 3: trip point at the code found
-* 4, 5: trip point at thp - thn = +200 and -200 mV (characterize=1 only)
-foreach pass 1 2 3 4 5
-  if $pass > 3
-    if characterize < 0.5
-      break
-    end
-  end
-
-  let trim_value = code
-  if $pass = 1
+* 1: threshold at the trip, code 32
+* 2: successive approximation of the trim code at zero threshold
+* 3: threshold at the trip, code found
+* 4, 5: threshold at the trip, codes 0 and 63
+* 6: cal off, pads driven, input at the trip with the threshold 60 mV above pass 3
+foreach pass 1 2 3 4 5 6
+  if $pass eq 1
     let trim_value = 32
+    let centre = 0
+    let half = 0.1
+    let steps = 8
   end
-  let vth_value = 0
-  if $pass = 4
-    let vth_value = 0.2
+  if $pass eq 3
+    let trim_value = trim_code
+    let centre = 0
+    let half = 0.006
+    let steps = 6
   end
-  if $pass = 5
-    let vth_value = -0.2
+  if $pass eq 4
+    let trim_value = 0
+    let centre = trip[0] + 0.065
+    let half = 0.03
+    let steps = 7
   end
-  let threshold_p = 0.85 + vth_value/2
-  let threshold_n = 0.85 - vth_value/2
-  alter vthp dc = $&threshold_p
-  alter vthn dc = $&threshold_n
+  if $pass eq 5
+    let trim_value = 63
+    let centre = trip[0] - (trip[2] - trip[0])*62/65
+    let half = 0.008
+    let steps = 5
+  end
 
-  if $pass = 2
-    * SUCCESSIVE APPROXIMATION
-    * A bit is kept when most of three decisions at zero input are high,
-    * that is while the trip point is still below zero.
-    let code = 0
+  if $pass eq 2
+    * A bit is kept when the decision at zero threshold is high, that is while the trip point
+    * is still below the input.
+    alter vthp dc = $&common
+    alter vthn dc = $&common
+    let trial_code = 0
     let weight = 32
-    while weight >= 1
-      let trial = code + weight
+    while weight ge 1
+      let trial = trial_code + weight
       let remainder = trial
       let bit = 0
-      while bit < 6
-        let bit_value = remainder - 2*floor(remainder/2)
+      while bit lt 6
+        let bit_voltage = supply*(remainder - 2*floor(remainder/2))
         let remainder = floor(remainder/2)
-        let bit_voltage = bit_value*$supply
         alter vtrim$&bit dc = $&bit_voltage
         let bit = bit + 1
       end
-      alter vinp dc = 0.85
-      alter vinn dc = 0.85
-      tran 20p 4.5n
-      linearize v(q)
-      let q_first = v(q)[122]
-      let q_second = v(q)[172]
-      let q_third = v(q)[222]
-      set q_first = "$&q_first"
-      set q_second = "$&q_second"
-      set q_third = "$&q_third"
-      destroy all
-      let highs = 0
-      if $q_first > $supply/2
-        let highs = highs + 1
-      end
-      if $q_second > $supply/2
-        let highs = highs + 1
-      end
-      if $q_third > $supply/2
-        let highs = highs + 1
-      end
-      if highs >= 2
-        let code = trial
+      tran 10p 1.45n
+      set result = $curplot
+      setplot const
+      let last = length({$result}.time) - 1
+      let decision = {$result}.v(outp)[last] - {$result}.v(outn)[last]
+      destroy $result
+      if decision gt 0
+        let trial_code = trial
       end
       let weight = weight/2
     end
-  else
-    * BISECTION ON THE INPUT
+    let trim_code = trial_code
+  end
+
+  if $pass ne 2
     let remainder = trim_value
+    if $pass eq 6
+      let remainder = trim_code
+    end
     let bit = 0
-    while bit < 6
-      let bit_value = remainder - 2*floor(remainder/2)
+    while bit lt 6
+      let bit_voltage = supply*(remainder - 2*floor(remainder/2))
       let remainder = floor(remainder/2)
-      let bit_voltage = bit_value*$supply
       alter vtrim$&bit dc = $&bit_voltage
       let bit = bit + 1
     end
-    let low = vth_value - vin_limit
-    let high = vth_value + vin_limit
-    let step = 0
-    while step < bisection_steps
-      let middle = (low + high)/2
-      let input_p = 0.85 + middle/2
-      let input_n = 0.85 - middle/2
-      alter vinp dc = $&input_p
-      alter vinn dc = $&input_n
-      tran 20p 2.5n
-      linearize v(q)
-      let q_second = v(q)[122]
-      set q_second = "$&q_second"
-      destroy all
-      if $q_second > $supply/2
-        let high = middle
-      else
-        let low = middle
-      end
-      let step = step + 1
-    end
+  end
 
-    * A bound that never moved means the trip point lies outside the bracket.
-    if low = vth_value - vin_limit
-      let search_failed = 1
+  if $pass eq 6
+    * GAIN PASS SET-UP
+    * The pad drive that puts the input at the trip is bracketed from the front end's DC gain,
+    * for a threshold gain of 0.6 to 1.5.
+    alter vcal dc = 0
+    let gain_threshold = trip[1] + 0.06
+    let level = common + gain_threshold/2
+    alter vthp dc = $&level
+    let level = common - gain_threshold/2
+    alter vthn dc = $&level
+    op
+    set result = $curplot
+    setplot const
+    let normal_input = {$result}.v(inp) - {$result}.v(inn)
+    destroy $result
+    let level = open_p + 0.05
+    alter vline_p dc = $&level
+    let level = open_n - 0.05
+    alter vline_n dc = $&level
+    op
+    set result = $curplot
+    setplot const
+    let drive_gain = ({$result}.v(inp) - {$result}.v(inn) - normal_input)/0.1
+    destroy $result
+    let low_target = calibration_input + 0.036
+    let high_target = calibration_input + 0.09
+    let centre = (low_target + high_target)/2
+    let half = (high_target - low_target)/2
+    let steps = 7
+  end
+
+  if $pass ne 2
+    * BISECTION
+    * A search that only ever moved one way ended at the edge of its range. It is moved by most
+    * of its width toward that side and run once more before the pass counts as failed.
+    let attempt = 0
+    let searching = 1
+    while searching eq 1
+      let low = centre - half
+      let high = centre + half
+      let low_input = 0
+      let high_input = 0
+      let moves = vector(2)*0
+      let step = 0
+      while step lt steps
+        let middle = (low + high)/2
+        if $pass eq 6
+          let drive = (middle - normal_input)/drive_gain
+          let level = open_p + drive/2
+          alter vline_p dc = $&level
+          let level = open_n - drive/2
+          alter vline_n dc = $&level
+        else
+          let level = common + middle/2
+          alter vthp dc = $&level
+          let level = common - middle/2
+          alter vthn dc = $&level
+        end
+        tran 10p 1.45n
+        set result = $curplot
+        setplot const
+        let last = length({$result}.time) - 1
+        let decision = {$result}.v(outp)[last] - {$result}.v(outn)[last]
+        let input = {$result}.v(inp)[0] - {$result}.v(inn)[0]
+        destroy $result
+        if $pass eq 1
+          let calibration_input = input
+        end
+        * Above the trip the slicer decides high. In passes 1 to 5 the swept value is the
+        * threshold, so a high decision means the trip threshold is higher still.
+        if $pass eq 6
+          if decision gt 0
+            let high = middle
+            let high_input = input
+            let moves[1] = 1
+          else
+            let low = middle
+            let low_input = input
+            let moves[0] = 1
+          end
+        else
+          if decision gt 0
+            let low = middle
+            let moves[0] = 1
+          else
+            let high = middle
+            let moves[1] = 1
+          end
+        end
+        let step = step + 1
+      end
+      let searching = 0
+      if minimum(moves) eq 0
+        let attempt = attempt + 1
+        if attempt ge 2
+          let search_failed = 1
+        else
+          let searching = 1
+          let centre = centre + 1.8*half*(moves[0] - moves[1])
+        end
+      end
     end
-    if high = vth_value + vin_limit
-      let search_failed = 1
-    end
-    if search_failed > 0
-      echo slicer search: trip point outside the +-100 mV bracket in pass $pass
+    if search_failed gt 0
+      echo slicer search: no trip point inside the bracket in pass $pass
       break
     end
-    let trip = (low + high)/2
-    if $pass = 1
-      let trip_untrimmed = trip
+    if $pass eq 1
+      let trip[0] = (low + high)/2
     end
-    if $pass = 3
-      let trip_trimmed = trip
+    if $pass eq 3
+      let trip[1] = (low + high)/2
     end
-    if $pass = 4
-      let trip_high = trip
+    if $pass eq 4
+      let trip[2] = (low + high)/2
     end
-    if $pass = 5
-      let trip_low = trip
+    if $pass eq 5
+      let trip[3] = (low + high)/2
+    end
+    if $pass eq 6
+      let gain_trip = (low_input + high_input)/2
     end
   end
 end
 
-if search_failed > 0
+if search_failed gt 0
   quit 1
 end
 
-* OFFSET FIGURES
-let offset_untrimmed = 1000*abs(trip_untrimmed)
-let offset_trimmed = 1000*abs(trip_trimmed)
-let signed_untrimmed = 1000*trip_untrimmed
-let signed_trimmed = 1000*trip_trimmed
+* FIGURES
+* The trip point is the input, relative to the front end's output in cal, at which the slicer
+* decides high with its threshold at zero: minus the threshold gain times the threshold found.
+let threshold_gain = (gain_trip - calibration_input)/(gain_threshold - trip[1])
+if threshold_gain lt 0.5 | threshold_gain gt 2
+  echo slicer search: threshold gain $&threshold_gain is not sane
+  quit 1
+end
+let trip_untrimmed = -1000*threshold_gain*trip[0]
+let trip_trimmed = -1000*threshold_gain*trip[1]
+let trip_low = -1000*threshold_gain*trip[2]
+let trip_high = -1000*threshold_gain*trip[3]
+let offset_untrimmed = abs(trip_untrimmed)
+let offset_trimmed = abs(trip_trimmed)
+let trim_step = (trip_high - trip_low)/63
+let range_low = trip_low - trip_untrimmed
+let range_high = trip_high - trip_untrimmed
+let cal_input_mv = 1000*calibration_input
 echo offset_untrimmed_mv = $&offset_untrimmed
 echo offset_trimmed_mv = $&offset_trimmed
-echo trim_code = $&code
-echo trip_untrimmed_mv = $&signed_untrimmed
-echo trip_trimmed_mv = $&signed_trimmed
-
-if characterize > 0.5
-  * THRESHOLD GAIN
-  let threshold_gain = (trip_high - trip_low)/0.4
-  echo threshold_gain = $&threshold_gain
-
-  * DECISION TIME, 3 mV either side of the trimmed trip point
-  alter vthp dc = 0.85
-  alter vthn dc = 0.85
-  let input_p = 0.85 + (trip_trimmed + 0.003)/2
-  let input_n = 0.85 - (trip_trimmed + 0.003)/2
-  alter vinp dc = $&input_p
-  alter vinn dc = $&input_n
-  tran 2p 2.5n
-  meas tran fall_above trig v(clk) val=$supply/2 rise=2 targ v(outn) val=$supply/2 fall=2
-  set decision_above = "$&fall_above"
-  destroy all
-  let input_p = 0.85 + (trip_trimmed - 0.003)/2
-  let input_n = 0.85 - (trip_trimmed - 0.003)/2
-  alter vinp dc = $&input_p
-  alter vinn dc = $&input_n
-  tran 2p 2.5n
-  meas tran fall_below trig v(clk) val=$supply/2 rise=2 targ v(outp) val=$supply/2 fall=2
-  set decision_below = "$&fall_below"
-  destroy all
-  let decision_above_ps = 1e12*$decision_above
-  let decision_below_ps = 1e12*$decision_below
-  echo decision_time_above_ps = $&decision_above_ps
-  echo decision_time_below_ps = $&decision_below_ps
-
-  * INPUT CAPACITANCE AT 1 GHZ
-  * Clock low holds the precharge state. Clock high with 50 mV of input holds
-  * the resolved state, whose input pair sits in triode with its full channel.
-  alter vinp dc = 0.875
-  alter vinn dc = 0.825
-  alter vinp acmag = 1
-  ac lin 1 1g 1g
-  let admittance = (v(source_p) - v(inp))/350/v(inp)
-  let capacitance = 1e15*imag(admittance)/(2*pi*1e9)
-  set cin_precharge = "$&capacitance"
-  destroy all
-  alter @vclk[pulse] = [ $supply $supply 0.5n 40p 40p 460p 1n ]
-  ac lin 1 1g 1g
-  let admittance = (v(source_p) - v(inp))/350/v(inp)
-  let capacitance = 1e15*imag(admittance)/(2*pi*1e9)
-  set cin_resolved = "$&capacitance"
-  destroy all
-  echo cin_precharge_ff = $cin_precharge
-  echo cin_resolved_ff = $cin_resolved
-end
+echo trim_code = $&trim_code
+echo trip_untrimmed_mv = $&trip_untrimmed
+echo trip_trimmed_mv = $&trip_trimmed
+echo trim_step_mv = $&trim_step
+echo trim_range_low_mv = $&range_low
+echo trim_range_high_mv = $&range_high
+echo threshold_gain = $&threshold_gain
+echo cal_input_mv = $&cal_input_mv
 .endc
 .end

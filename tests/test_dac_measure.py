@@ -144,7 +144,8 @@ def test_failed_bisection_prints_no_figures(tmp_path):
 
 # WHOLE DECKS ON STAND-IN CELLS
 # The decks run unchanged on behavioural cells with a known DAC step and a known pair gain and
-# offset, so the search, the interpolation and the figures are checked together.
+# offset, behind a front end of known gain, so the pad drive, the search, the interpolation and
+# the figures are checked together.
 
 STAND_INS = """
 .param vdd=1.2
@@ -160,13 +161,25 @@ boutn outn vss v = (v(inp) - v(inn) > gain*(v(thp) - v(thn)) + offset) ? 0 : v(v
 rq s q 1meg
 rqb r qb 1meg
 .ends
+.subckt frontend padp padn outp outn ibias cal vdd vss
+rterm_p padp tap 50
+rterm_n padn tap 50
+vtap tap vss 0.9
+rbias ibias vss 10k
+boutp outp vss v = 0.8 + 0.6*(v(padp) - v(padn)) + (v(cal) > 0.6 ? 0.0015 : 0)
+boutn outn vss v = 0.8 - 0.6*(v(padp) - v(padn)) - (v(cal) > 0.6 ? 0.0015 : 0)
+.ends
 """
+FRONTEND_INCLUDE = ".include $ROOT/spice/frontend.spice"
 
 
 def run_stand_in(deck, folder, slicers):
     lines = (ROOT / "benches" / deck).read_text().splitlines()
+    assert FRONTEND_INCLUDE in lines, f"{deck} no longer includes the front end"
     body = []
     for line in lines[1:]:
+        if line == FRONTEND_INCLUDE:
+            continue
         name = line.split()[0] if line.split() else ""
         if name in slicers:
             gain, offset = slicers[name]
@@ -212,11 +225,17 @@ def test_curve_deck_writes_known_curve(tmp_path):
     for code, row in enumerate(rows):
         assert float(row[1]) == pytest.approx(1.2 * (code - 63.5) * 5.0, abs=1.0)
 
+    # 10 mV of slicer offset less the 3 mV that the front end holds in cal
+    offset = re.search(r"^slicer_offset_mv = (\S+)$", log, re.MULTILINE)
+    assert offset, log
+    assert float(offset.group(1)) == pytest.approx(7.0, abs=0.3)
+
 
 # CURVE DECK
 
 def curve_inputs(curve, trip, bracketed=1):
-    lines = ["let trip_codes = vector(5)*32", "let trip_codes[4] = 127", f"let bracketed = {bracketed}"]
+    lines = ["let trip_codes = vector(5)*32", "let trip_codes[4] = 127", f"let bracketed = {bracketed}",
+             "let cal_output = 0"]
     if curve is not None:
         lines += vector_lines("dac", curve)
     return lines + vector_lines("trip", trip)

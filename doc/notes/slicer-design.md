@@ -7,10 +7,12 @@ inp - inn = k (thp - thn). When the input is above the threshold, outn falls
 and outp stays high. The cell evaluates while clk is high and precharges both
 outputs and both drain nodes while clk is low.
 
-The offset trim hangs a binary bank of cmim strings on drain_p and a fixed copy
-of the same bank at code 32 on drain_n. The trip point rises with the code,
-and code 32 is mid. sr_latch holds the decision for the cycle (s from outn,
-r from outp, so q = 1 means the input was above the threshold).
+The offset trim hangs a binary bank of cmim strings on drain_p, driven by the
+code, and a second bank on drain_n, driven by the inverted code through six
+minimum inverters in the cell. One more cell is held on at drain_n and one held
+off at drain_p, so both nodes carry 32 cells on and 32 off at code 32. The
+trip point rises with the code. sr_latch holds the decision for the cycle
+(s from outn, r from outp, so q = 1 means the input was above the threshold).
 
 ## Ports
 
@@ -28,51 +30,85 @@ r from outp, so q = 1 means the input was above the threshold).
 | latch NMOS and PMOS | 2/0.13, 2 fingers | decision time at slow |
 | precharge, drain nodes | 2/0.13 | the drain nodes carry the trim banks |
 | precharge, outputs | 1/0.13 | |
-| trim cell | 4 cmim 1.14 x 1.15 in series, 0.3/0.13 switch, three 0.15/0.13 bleeders | repeated 2^i times for bit i |
+| trim cell | 5 cmim 1.14 x 1.15 in series, 0.15/0.13 switch, four 0.15/0.13 bleeders | repeated 2^i times for bit i, step near 2 mV |
+| trim inverters | 0.6/0.13 PMOS, 0.3/0.13 NMOS | static |
 | sr_latch input inverters | 0.6/0.3, then 1.2/0.6 | equal load on outp and outn |
 | sr_latch NAND devices | 1.2/0.13 | drives a flop D pin and 50 um of wire |
 
+## Bench
+
+benches/slicer.sp drives the slicer from the lane's front end (spice/frontend.spice)
+with cal set, so the slicer sees the CTLE's own output common mode, its 310 ohm
+loads and the cal pair's offset, and the front end's devices take part in the
+mismatch samples. The pads sit on an idle line: 50 ohm a side to a source held
+at the pad's open-circuit voltage, which the deck reads first. The thresholds
+come from bench sources behind the DAC's output network (1 kohm and a 25 um
+cmim a side) at 0.708 vdd. The clock is 1 GHz through 50 ohm with 40 ps edges
+and the trim code reaches the cell through 1 kohm.
+
+In cal the input cannot be moved, so every trip point is bisected on
+thp - thn. Each decision is the second of a 1.45 ns run (see
+slicer-first-evaluation.md). The passes are:
+
+- the threshold at the trip at code 32 (8 steps over +-100 mV),
+- a 6-step successive approximation of the code at zero threshold, keeping a
+  bit while the decision is high, as the logic's calibration does,
+- the threshold at the trip at the code found, and at codes 0 and 63,
+- with cal cleared and the threshold 60 mV above the trimmed trip, the pad
+  drive that puts the slicer at its trip, which gives the threshold gain k.
+
+A bisection whose bounds only moved one way is moved toward that side and run
+once more. If it misses again, or k is outside 0.5 to 2, the deck quits with
+status 1 and prints no figure.
+
+The trip point is the input, relative to the front end's output in cal, at
+which the slicer decides high with its threshold at zero, that is -k times the
+threshold found. The deck prints:
+
+| figure | meaning |
+|---|---|
+| offset_untrimmed_mv, trip_untrimmed_mv | trip point at code 32, magnitude and signed |
+| offset_trimmed_mv, trip_trimmed_mv | trip point at the code found |
+| trim_code | code found |
+| trim_step_mv | (trip at 63 - trip at 0) / 63 |
+| trim_range_low_mv, trim_range_high_mv | trip at 0 and at 63, less the trip at 32 |
+| threshold_gain | k |
+| cal_input_mv | front end's differential output in cal |
+
+The successive approximation stops with the trip point between one step below
+zero and zero, so trip_trimmed_mv is negative. The own rows slicer_trim_low and
+slicer_trim_high hold the range at 55 mV or more on each side on every sample.
+
+tests/test_slicer_search.py runs the deck on behavioural stand-ins with a known
+offset, trim step, threshold gain and cal output, in both signs, and checks
+that an offset beyond every bracket, a threshold gain of 0.3 and a missing
+slicer give no figure.
+
 ## Results
 
-Figures come from benches/slicer.sp on the schematics with estimated wire
-loads. Offsets are from 20 fixed-seed mismatch samples a corner. The other
-figures are nominal and come from the same deck run with characterize=1.
+Schematic with estimated wire loads, 20 fixed-seed mismatch samples a corner,
+run with `signoff sim signoff/fuspam.toml slicer --corner CORNER`. Each entry
+is the range or the worst over the samples.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset before trim, worst of 20 (mV) | 20.8 | 21.6 | 20.8 |
-| offset before trim, sigma of the signed value (mV) | 10.8 | 11.6 | 10.5 |
-| offset after trim, worst of 20 (mV) | 1.46 | 1.46 | 1.66 |
-| trim step near mid code, nominal (mV) | 1.6 | 1.8 | 1.4 |
-| trim range, codes 0 and 63, nominal (mV) | -50, +43 | -55, +45 | -45, +39 |
-| decision time, clk to output at 3 mV (ps) | 165 | 236 | 126 |
-| threshold gain k at thp - thn = +-200 mV | 0.89 | 0.92 | 0.84 |
-| input capacitance at 1 GHz, precharge and resolved (fF) | 5.9, 11.9 | 5.9, 11.5 | 5.8, 12.3 |
-| CPU time of one mismatch run (s) | 10.5 | 10.3 | 11.5 |
+| offset after trim, worst of 20 (mV) | 2.52 | 2.55 | 1.98 |
+| offset before trim, worst of 20 (mV) | 23.3 | 31.7 | 32.1 |
+| trim code found | 27 to 42 | 17 to 41 | 16 to 43 |
+| trim step (mV) | 2.17 to 2.26 | 2.18 to 2.31 | 2.05 to 2.13 |
+| range below code 32, smallest (mV) | -69.8 | -69.3 | -65.6 |
+| range above code 32, smallest (mV) | 66.7 | 66.8 | 63.5 |
+| threshold gain k | 0.94 to 1.01 | 1.05 to 1.15 | 0.86 to 0.93 |
+| front end output in cal (mV) | -6.9 to 6.1 | -2.6 to 2.3 | -1.5 to 1.4 |
 
-The trim step and range were taken by a bisection per code in a separate
-deck with the same netlists and a 2 fF capacitor in place of the flop, not by
-the signoff bench. The range covers the worst raw offset of the mismatch runs
-(21.6 mV) with more than 20 mV to spare at every corner.
+The tt column was run on an earlier revision of the CTLE schematic, before its
+devices XM23 to XM25 were added. The slow and fast columns were run on the
+revision that has them. The tt run has not been repeated.
 
-The threshold gain is below 1 because the threshold pair is fed through 1 kohm
-and the input pair through 350 ohm, so kickback moves the threshold gates
-further. The threshold DAC's own filter capacitors are not in this bench. Its
-bench refers thresholds to the slicer input through the real strongarm, so the
-gain seen by the lane comes from there.
+One run took 49 s of CPU at tt on the shared machine, with a load average
+near 30. The bench it replaced took 24 s there, and about 10 s on an idle
+machine.
 
-## Bench
-
-The deck finds the trip point at code 32 by a 10-step bisection over
-+-100 mV (0.2 mV resolution), then runs a 6-step successive approximation on
-the code at zero input, keeping each bit when two of three decisions are
-high. It then bisects again at the code found. A bound of the bisection that
-never moves means the trip point is outside the bracket, and the deck quits
-with status 1 without printing a figure. The search keeps at most one step of
-residual, as the logic's own calibration will.
-
-tests/test_slicer_search.py runs a copy of the deck at tt without mismatch
-with a 20 mV source in series with inp, in both signs, and expects the trip
-point back within 1.5 mV with the matching sign, the code on the right side
-of 32 and at most 2 mV after trim. It also checks that a 150 mV offset and a
-missing slicer give no figure.
+Decision time, threshold gain at +-200 mV and input capacitance were measured
+with the earlier bench, whose ideal sources this bench no longer has, and
+before the trim bank changed. They have not been measured again.
