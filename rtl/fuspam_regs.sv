@@ -1,0 +1,134 @@
+// Sixteen-bit register block of fuspam_ctrl, read data registered one cycle after the address.
+module fuspam_regs (
+    input  logic         clk,
+    input  logic         rst_n,
+
+    input  logic [5:0]   reg_addr,
+    input  logic [15:0]  reg_wdata,
+    input  logic         reg_we,
+    output logic [15:0]  reg_rdata,
+
+    // control
+    output logic         start,
+    output logic         clear_counters,
+    output logic         mirror_mode,
+    output logic         live_traffic,
+    output logic         skip_cal,
+    output logic [15:0]  dwell_words,
+    output logic [6:0]   outer_init,
+    output logic [6:0]   inner_init,
+    output logic [41:0]  trim,
+    input  logic         trim_load,
+    input  logic [41:0]  trim_value,
+
+    // status
+    input  logic [2:0]   state,
+    input  logic         cal_timeout,
+    input  logic         track_timeout,
+    input  logic [6:0]   cal_failed,
+    input  logic [1:0]   attempts,
+    input  logic         checker_locked,
+    input  logic [15:0]  settle_words,
+    input  logic [15:0]  cal_words,
+    input  logic [35:0]  levels,
+    input  logic [48:0]  dac_code,
+    input  logic [48:0]  trip_code,
+    input  logic [31:0]  errors,
+    input  logic [31:0]  symbols,
+    input  logic [255:0] track_status
+);
+
+    // ADDRESSES
+    localparam logic [5:0] CONTROL      = 6'h00;
+    localparam logic [5:0] DWELL        = 6'h01;
+    localparam logic [5:0] START_LEVELS = 6'h02;
+    localparam logic [5:0] STATUS       = 6'h03;
+    localparam logic [5:0] CAL_FAILED   = 6'h04;
+    localparam logic [5:0] SETTLE_WORDS = 6'h05;
+    localparam logic [5:0] CAL_WORDS    = 6'h06;
+    localparam logic [5:0] ERRORS_LOW   = 6'h28;
+    localparam logic [5:0] ERRORS_HIGH  = 6'h29;
+    localparam logic [5:0] SYMBOLS_LOW  = 6'h2A;
+    localparam logic [5:0] SYMBOLS_HIGH = 6'h2B;
+
+    localparam logic [2:0] RUN  = 3'd4;
+    localparam logic [2:0] FAIL = 3'd5;
+
+    // WRITES
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            start          <= 1'b0;
+            clear_counters <= 1'b0;
+            mirror_mode    <= 1'b0;
+            live_traffic   <= 1'b0;
+            skip_cal       <= 1'b0;
+            dwell_words    <= 16'd256;
+            outer_init     <= 7'd15;
+            inner_init     <= 7'd6;
+            trim           <= {7{6'd32}};
+        end else begin
+            start          <= 1'b0;
+            clear_counters <= 1'b0;
+
+            if (reg_we && reg_addr == CONTROL) begin
+                start          <= reg_wdata[0];
+                mirror_mode    <= reg_wdata[1];
+                live_traffic   <= reg_wdata[2];
+                skip_cal       <= reg_wdata[3];
+                clear_counters <= reg_wdata[4];
+            end
+            if (reg_we && reg_addr == DWELL)
+                dwell_words <= reg_wdata;
+            if (reg_we && reg_addr == START_LEVELS) begin
+                outer_init <= reg_wdata[6:0];
+                inner_init <= reg_wdata[14:8];
+            end
+
+            // Calibration's results take precedence over a write in the same cycle.
+            for (int s = 0; s < 7; s++)
+                if (reg_we && reg_addr == 6'(8'h18 + s))
+                    trim[6*s +: 6] <= reg_wdata[5:0];
+            if (trim_load)
+                trim <= trim_value;
+        end
+
+    // READS
+    logic [15:0] read_value;
+
+    always_comb begin
+        read_value = '0;
+        case (reg_addr)
+            CONTROL:      read_value = {12'd0, skip_cal, live_traffic, mirror_mode, 1'b0};
+            DWELL:        read_value = dwell_words;
+            START_LEVELS: read_value = {1'b0, inner_init, 1'b0, outer_init};
+            STATUS:       read_value = {5'd0, checker_locked, attempts, |cal_failed, track_timeout, cal_timeout,
+                                        state == FAIL, state == RUN, state};
+            CAL_FAILED:   read_value = {9'd0, cal_failed};
+            SETTLE_WORDS: read_value = settle_words;
+            CAL_WORDS:    read_value = cal_words;
+            ERRORS_LOW:   read_value = errors[15:0];
+            ERRORS_HIGH:  read_value = errors[31:16];
+            SYMBOLS_LOW:  read_value = symbols[15:0];
+            SYMBOLS_HIGH: read_value = symbols[31:16];
+            default: begin
+                if (reg_addr >= 6'h08 && reg_addr <= 6'h0B)
+                    read_value = {7'd0, levels[9*reg_addr[1:0] +: 9]};
+                else if (reg_addr >= 6'h10 && reg_addr <= 6'h16)
+                    read_value = {9'd0, dac_code[7*reg_addr[2:0] +: 7]};
+                else if (reg_addr >= 6'h18 && reg_addr <= 6'h1E)
+                    read_value = {10'd0, trim[6*reg_addr[2:0] +: 6]};
+                else if (reg_addr >= 6'h20 && reg_addr <= 6'h26)
+                    read_value = {9'd0, trip_code[7*reg_addr[2:0] +: 7]};
+                else if (reg_addr >= 6'h30)
+                    read_value = track_status[16*reg_addr[3:0] +: 16];
+            end
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reg_rdata <= '0;
+        else
+            reg_rdata <= read_value;
+
+endmodule

@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/synth.tcl ?-rtl DIR? ?-out DIR?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set rtl_dir [file join $root rtl]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set out_dir $env(SIGNOFF_DIR)
+} else {
+    set out_dir [file join $root build synth]
+}
+
+foreach {option value} $argv {
+    switch -- $option {
+        -rtl { set rtl_dir $value }
+        -out { set out_dir $value }
+        default {
+            puts stderr "synth: unknown option '$option'"
+            exit 1
+        }
+    }
+}
+
+proc fail {message} {
+    puts stderr "synth: $message"
+    exit 1
+}
+
+# The typical library gives the cell count; timing belongs to the flow.
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set liberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+if {![file exists $liberty]} {
+    fail "missing $liberty"
+}
+if {[auto_execok yosys] eq ""} {
+    fail "yosys not found"
+}
+
+set sources [lsort [glob -nocomplain -directory $rtl_dir *.sv]]
+if {[llength $sources] == 0} {
+    fail "no RTL in $rtl_dir"
+}
+file mkdir $out_dir
+foreach name {latches flops cells} {
+    file delete -force [file join $out_dir $name.txt]
+}
+
+# SYNTHESIS
+# Latches are counted after mapping, as the kit's latch cells and any generic latch left unmapped.
+set script [join [list \
+    "read_slang [join $sources] --top fuspam_ctrl" \
+    "hierarchy -check -top fuspam_ctrl" \
+    "synth -top fuspam_ctrl -flatten" \
+    "dfflibmap -liberty $liberty" \
+    "abc -liberty $liberty" \
+    "opt_clean" \
+    "tee -o [file join $out_dir latches.txt] select -count t:sg13g2_dlh* t:sg13g2_dll* t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_* t:\$_SR_*" \
+    "tee -o [file join $out_dir flops.txt] select -count t:sg13g2_df* t:sg13g2_sdf*" \
+    "tee -o [file join $out_dir cells.txt] select -count t:*" \
+    "tee -o [file join $out_dir stat.txt] stat -liberty $liberty" \
+    "write_verilog -noattr [file join $out_dir fuspam_ctrl.v]"] "; "]
+
+set log [file join $out_dir yosys.log]
+if {[catch {exec yosys -q -l $log -p $script 2>@1} output]} {
+    puts $output
+    fail "yosys failed, see $log"
+}
+
+proc count_of {out_dir name} {
+    set path [file join $out_dir $name.txt]
+    if {![file exists $path]} {
+        fail "yosys wrote no $name.txt"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?n)^\s*([0-9]+) objects\.\s*$} $text -> count]} {
+        fail "no count in $name.txt"
+    }
+    return $count
+}
+
+# FIGURES
+set latches [count_of $out_dir latches]
+puts "latches = $latches"
+puts "flops = [count_of $out_dir flops]"
+puts "cells = [count_of $out_dir cells]"
+if {$latches != 0} {
+    fail "$latches latches in the netlist"
+}

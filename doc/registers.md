@@ -1,8 +1,20 @@
 # fuspam_ctrl ports and registers
 
 fuspam_ctrl is the lane's logic. It runs on one clock, clk250, with rst_n asserted asynchronously and released
-synchronously. It takes the lane's word and error bits, calibrates the slicer offsets, trains and tracks the
-thresholds, checks PRBS7 and hands 32-bit words to the port.
+synchronously through a two-flop synchroniser inside. It takes the lane's word and error bits, calibrates the slicer
+offsets, trains and tracks the thresholds, checks PRBS7 and hands 32-bit words to the port.
+
+word_in and err_in are captured once on the rising edge of clk250 (the lane launches them on the falling edge), and
+every sub-block works on the captured copy. dac_code, trim_code, cal, trained and fail come straight from registers.
+
+| File | Block |
+|---|---|
+| rtl/fuspam_ctrl.sv | top: reset synchroniser, capture, sequencer, code multiplexers |
+| rtl/fuspam_cal.sv | offset calibration and trip-code search |
+| rtl/fuspam_track.sv | threshold tracking core (INIT, TRACK, RUN) |
+| rtl/fuspam_prbs7_check.sv | PRBS7 checker and its counters |
+| rtl/fuspam_regs.sv | register block |
+| rtl/fuspam_gearbox.sv | 2:1 gearbox |
 
 ## Ports
 
@@ -16,7 +28,7 @@ thresholds, checks PRBS7 and hands 32-bit words to the port.
 | trim_code | out | 42 | seven 6-bit offset trims, field s in bits 6s+5:6s |
 | cal | out | 1 | CTLE mute during offset calibration |
 | rx_word | out | 32 | sixteen symbols, oldest in bits 31:30 |
-| rx_valid | out | 1 | rx_word is new, every second clk250 cycle |
+| rx_valid | out | 1 | rx_word is new, every second clk250 cycle while trained |
 | reg_addr | in | 6 | register address |
 | reg_wdata | in | 16 | write data, taken when reg_we is high |
 | reg_we | in | 1 | write enable |
@@ -35,9 +47,14 @@ Slicer fields, in the order of dac_code and trim_code:
 A slicer's output is high when its input is above its threshold. A higher DAC code raises the threshold, and a
 higher trim code raises the slicer's trip point. Mid codes are 64 (DAC) and 32 (trim).
 
+| Parameter | Default | Meaning |
+|---|---|---|
+| CAL_BLANK_CYCLES | 16 | cycles dropped after every code or trim change in calibration |
+| CAL_TIMEOUT_WORDS | 4096 | calibration time-out |
+
 ## Registers
 
-Sixteen bits each. Unused bits read 0.
+Sixteen bits each. Unused bits and unused addresses read 0.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
@@ -47,11 +64,125 @@ Sixteen bits each. Unused bits read 0.
 | 0x03 | STATUS | ro | 2:0 state (0 IDLE, 1 CAL, 2 INIT, 3 TRACK, 4 RUN, 5 FAIL), 3 trained, 4 fail, 5 CAL time-out, 6 TRACK time-out, 7 a slicer failed calibration, 9:8 INIT retries, 10 PRBS7 checker locked |
 | 0x04 | CAL_FAILED | ro | 6:0 slicers that failed calibration, bit s for field s |
 | 0x05 | SETTLE_WORDS | ro | words from the first INIT to RUN, saturating at 0xFFFF |
+| 0x06 | CAL_WORDS | ro | words spent in the last calibration |
 | 0x08 to 0x0B | LEVEL0 to LEVEL3 | ro | 8:0 tracked level as a DAC code with two fractional bits |
-| 0x10 to 0x16 | DAC0 to DAC6 | ro | 6:0 DAC code of field s |
-| 0x18 to 0x1E | TRIM0 to TRIM6 | rw | 5:0 trim code of field s; calibration overwrites them |
+| 0x10 to 0x16 | DAC0 to DAC6 | ro | 6:0 DAC code of field s, as driven on dac_code |
+| 0x18 to 0x1E | TRIM0 to TRIM6 | rw | 5:0 trim code of field s, default 32; calibration overwrites them when it ends |
 | 0x20 to 0x26 | TRIP0 to TRIP6 | ro | 6:0 trip code of field s, the DAC code at which the trimmed slicer trips at zero input |
 | 0x28, 0x29 | ERRORS | ro | PRBS7 symbol errors, low and high halves, saturating |
 | 0x2A, 0x2B | SYMBOLS | ro | PRBS7 symbols checked, low and high halves, saturating |
+| 0x30 to 0x3F | TRACK_STATUS0 to 15 | ro | the tracking core's status words, word n at 0x30 + n |
 
-Addresses 0x30 to 0x3F are kept for the tracking core's status.
+The tracking core's status words at 0x30 to 0x3F:
+
+| Address | Bits |
+|---|---|
+| 0x30 to 0x33 | updates that level k (L0 to L3) received in its last dwell |
+| 0x34 | 3:0 level received enough updates, 7:4 inner loop starved, 9:8 level in dwell, 10 half of the dwell, 13:12 TRACK phase (0 levels, 1 quantile loops, 2 confirm), 14 settle window good, 15 quantile loops done |
+| 0x35 to 0x3A | data slicer of field 0 to 5, 7:0 its quantile code on the lower level, 15:8 on the upper level, in half LSB |
+| 0x3B to 0x3D | threshold t (lower, middle, upper), 7:0 measured offset of the even slicer, 15:8 of the odd slicer, signed quarter LSB, saturating |
+| 0x3E | 7:0 data code rewrites in RUN, 15:8 level restores in RUN, saturating |
+| 0x3F | 7:0 worst spread of a threshold over the settle window, 15:8 worst one-way drift, quarter LSB |
+
+A write to CONTROL sets bits 1 to 3 and, with bit 0 set, starts training in the same write. A 32-bit read of ERRORS
+or SYMBOLS takes two reads, so the counters should be read while they are still (for example after clearing them in
+RUN and waiting a known number of words, or in FAIL).
+
+## Training sequence
+
+| State | Entered | Left |
+|---|---|---|
+| IDLE | reset | CONTROL.start |
+| CAL | CONTROL.start with skip calibration clear | all seven slicers done (INIT), or a failed slicer or the 4096-word time-out (FAIL) |
+| INIT, TRACK, RUN | calibration passed, or CONTROL.start with skip calibration set | run by the tracking core (20,000-word time-out, two retries, then FAIL with the TRACK time-out bit) |
+| FAIL | calibration or tracking failed | CONTROL.start |
+
+CONTROL.start restarts from any state. It also clears the PRBS7 counters. With skip calibration the trip codes are
+all 64 and the trims are whatever the TRIM registers hold. The tracking core is started five cycles after the trip
+codes are loaded, and STATUS shows INIT from the start until the core reports its own state.
+
+The lane codes follow the state:
+
+| State | dac_code | trim_code |
+|---|---|---|
+| IDLE, FAIL after calibration | 64 in every field | TRIM registers |
+| CAL | calibration's codes | calibration's trims |
+| INIT, TRACK, RUN, FAIL after tracking | tracking core's codes | TRIM registers |
+
+## Offset calibration
+
+While `cal` is high the CTLE is muted, so every slicer sees zero differential input. The slicers are calibrated one
+at a time in field order (e0, e1, e2, o0, o1, o2, error slicer). While a data slicer is calibrated, the data slicers
+below it in its phase are parked at DAC code 0 and those above it at 127, and its own DAC sits at 64. The phase's
+Gray level then counts the slicers that are high, so the slicer under test is high when the level is above its index
+in the phase (level above 0 for e0, above 1 for e1, equal to 3 for e2). The error slicer is read on err. The other
+phase keeps code 64 and is not read.
+
+Each measurement drops the first CAL_BLANK_CYCLES cycles after a code or trim change and then takes 64 decisions of
+the slicer under test (four a cycle). The output counts as high when more than 32 are high.
+
+1. Trim search. A six-step successive approximation from the MSB, starting at 32. A trial bit is kept while the
+   output is still high, because a higher trim raises the trip point. The result is the highest trim at which the
+   output is high, so the slicer's offset plus its DAC threshold at code 64 is cancelled to within one trim step.
+   If the search ends at 0, trim 0 is measured as well.
+2. Trip-code search. From code 64 the DAC code is stepped one code a measurement towards the change of the output.
+   Of the two codes around the change, the trip code is the one whose count of high decisions lies nearer 32. With
+   no noise at all both counts tie, and the trip code is then the lower code at which the output is low.
+
+A slicer is flagged in CAL_FAILED when the trim search ends at 63 with its output high, or at 0 with its output low,
+or when the trip-code search reaches code 0 or 127 without a change. The trims of a flagged slicer stay at the end
+of the range, and its trip code stays 64. On the time-out the slicer under test and every slicer after it are
+flagged. When calibration ends the trims are written to the TRIM registers and the trip codes to TRIP, and any flag
+or the time-out sends the state to FAIL.
+
+Data that leaks through the mute moves the trims, because a symmetric PRBS7 pattern leaves the count near 32 over a
+band of trims as wide as the inner level's leak. We ran tests/rtl/ctrl_tb.sv in Icarus with an inner level of 60 mV,
+0.5 mV of noise and offsets of +20, -5, +20, -30, +7, -12 and +11 mV (`+cal_leak=0.02` and `+cal_leak=0.05`). A leak
+of 2 % put the trims up to 1.3 steps from the ideal, and a leak of 5 % up to 2.3 steps. The cal_residual row holds
+the front end's residual in cal at 1 mV, less than one trim step.
+
+A measurement takes 33 cycles. Every slicer needs at least eight measurements (six trim steps, code 64 and one step
+of the trip code), so a calibration with one trip-code step a slicer takes 924 words (the Icarus testbench
+tests/rtl/ctrl_tb.sv prints cal_words). The 4096-word time-out leaves room for about 190 further trip-code steps.
+
+## PRBS7 checker
+
+The Gray pair of a symbol is two PRBS7 bits, MSB first, so word bit 15 is the oldest of the sixteen bits of a cycle.
+Both phases' symbols are checked.
+
+- Search. Each received bit is compared with the XOR of the bits six and seven before it. After 64 bits in a row that
+  agree the checker locks and loads its generator from the last seven received bits.
+- Locked. The generator runs on its own and each symbol is compared with it. A symbol is wrong when either of its
+  bits differs, so a single wrong symbol counts once. Four cycles in a row with a wrong symbol drop the lock and the
+  checker searches again.
+- The SYMBOLS counter adds the eight symbols of every locked cycle and ERRORS adds the wrong ones. Both saturate at
+  2^32 - 1 and are cleared by CONTROL bit 4 and by CONTROL.start.
+- The tracking core's checker condition is met when the checker has been locked with no wrong symbol for the last
+  2048 words (4096 cycles), or when CONTROL.live traffic is set.
+
+The checker counts the errors of training too (a data slicer parked by the tracking core loses symbols on its
+phase). To count errors in RUN only, clear the counters once trained is high.
+
+## Gearbox
+
+The gearbox pairs two captured 16-bit words into rx_word, the older in bits 31:16. rx_valid is high for one cycle
+every second cycle, and only while the state is RUN. Outside RUN rx_valid stays low and rx_word holds its last value
+(0 after reset), so that no unchecked data reaches the port and no output follows an unknown input after reset.
+
+## Checks
+
+`make rtl-check` runs Verilator lint (-Wall), Icarus (-g2012) and Yosys read_slang on every RTL file. The unit tests
+of the sub-blocks are tests/test_rtl_*.py, with their testbenches in tests/rtl/. They cover the eight offset sign
+patterns of R2 on both phases, offsets past the trim range, dead DAC paths, the calibration time-out, a restart
+during CAL, the checker's lock, error counts, carry and saturation, the gearbox order and the register defaults.
+
+Two command benches in signoff/fuspam.toml judge the RTL without corners:
+
+| Bench | Script | Figures | Row |
+|---|---|---|---|
+| reset | scripts/reset_test.tcl | unknown_outputs | reset_unknown, at most 0 |
+| synth | scripts/synth.tcl | latches, flops, cells | synth_latches, at most 0 (synth_cells is printed) |
+
+The reset test (tb/reset_test.sv, Icarus) drives every input except rst_n to X, asserts rst_n for five cycles,
+releases it with the clock running and checks every output bit at both clock edges for 64 cycles. Synthesis maps
+fuspam_ctrl flat onto the kit's typical library and fails on any latch.

@@ -1,107 +1,183 @@
 # Threshold tracking
 
-The tracking core (rtl/fuspam_track.sv) sets the six data thresholds and the error slicer threshold of the lane from the received data. Four sign-sign LMS loops track the levels L0 < L1 < L2 < L3 through the shared error slicer, following the 32 Gb/s PAM-4 transceiver paper (A 32 Gb/s PAM-4 Optical Transceiver With Active Back Termination in 40 nm CMOS Technology, Section III-D, equations (16) to (18)). Each data threshold is placed midway between its two neighbouring levels.
+The tracking core (rtl/fuspam_track.sv) sets the six data thresholds and the error slicer's threshold from the received data. Four sign-sign LMS loops track the levels L0 < L1 < L2 < L3 through the shared error slicer, following the 32 Gb/s PAM-4 transceiver paper (A 32 Gb/s PAM-4 Optical Transceiver With Active Back Termination in 40 nm CMOS Technology, Section III-D, equations (16) to (18)). Once the levels settle, each data slicer is parked on its two neighbouring levels as a quantile loop, which measures that slicer's own offset and DAC gain. Each data threshold is then the midpoint of that slicer's two quantile codes, and in RUN it follows the averaged level midpoints with hysteresis.
 
-## Operation
+The core sits inside fuspam_ctrl, which captures the lane's word and error bits on the rising edge of clk250 and hands them over as `word` and `err`. One clk250 cycle carries 8 symbols and 4 error decisions, and a 32-bit word is two cycles.
 
-The core runs on clk250 and takes word_in and err_in every cycle, which is 8 symbols and 4 error decisions. Every even symbol is Gray-decoded to a level. When it equals the level in dwell, its error bit is a vote: 1 means that the sample was above the error threshold.
+## Level loops
 
-- The dwell visits L0, L1, L2 and L3 in turn, dwell_words words (2 × dwell_words cycles) each. One pass over the four levels is a rotation.
+Every even symbol is Gray-decoded to a level. When it equals the level in dwell, its error bit is a vote (1 means that the sample was above the error threshold).
+
+- The dwell visits L0, L1, L2 and L3 in turn, `dwell_words` words each. One pass over the four levels is a rotation.
 - Each level is held as two sublevels in quarter LSB, relative to the error slicer's trip code. The error DAC is set to the sublevel in use, rounded to a code, plus that trip code.
-- A sublevel steps by a quarter LSB when the net votes reach VOTES (4). In normal mode both sublevels of a level take every symbol and move together.
-- In mirror mode the first half of a dwell takes only symbols whose predecessor was k and the second half only those whose predecessor was 3 − k. The level is the mean of the two sublevels, so the first post-cursor cancels.
-- The data threshold codes are (L3 + L2)/2, (L2 + L1)/2 and (L1 + L0)/2, rounded half up, plus the trip code of the slicer that uses them. Both banks get the same midpoints. All codes are clamped to 0 to 127.
-- For 16 cycles after every move of the error DAC, votes are ignored while the DAC settles and the pipeline empties.
+- A sublevel steps by a quarter LSB when the net votes reach VOTES (4). In normal mode both sublevels take every symbol and move together until the quantile loops have run.
+- In mirror mode the first half of a dwell takes only symbols whose predecessor was k and the second half only those whose predecessor was 3 − k (VOTES is then 1). The level is the mean of the two sublevels, so the first post-cursor cancels.
+- Normal mode switches to this split dwell when the quantile loops are done and keeps it in RUN. Without it a large first post-cursor leaves the median of a level anywhere in the gap between its two middle clusters (see the large post-cursor note).
+- Votes are ignored for 16 cycles after every move of the error DAC, while it settles and the pipeline empties.
+- A level counts as fed when it received at least a quarter of its expected updates in each half of its dwell. The expected count is one update a cycle while the dwell is not split and a quarter of that while it is, over the cycles that are not blanked.
 
-Tracking starts from ±outer_init and ±inner_init codes around the error slicer's trip code (15 and 6 by default, about ±81 and ±32 mV at 5.4 mV/LSB). The inner levels usually lie above the first thresholds, so the inner loops starve at first. While an inner level receives fewer than a quarter of its expected updates in either half of its dwell, the adjacent outer loop is held and the outer level is stepped outward by 4 LSB once a rotation.
+Tracking starts from ±`outer_init` and ±`inner_init` codes around the error slicer's trip code (15 and 6 by default, about ±81 and ±32 mV at 5.4 mV/LSB). The inner levels usually lie above the first thresholds, so the inner loops starve at first. While an inner level is not fed, the adjacent outer loop is held and the outer level is stepped outward by 4 LSB once a rotation (see the inner starvation note).
 
-The core settles when every threshold code has stayed within ±2 LSB for 2048 words and every level received at least a quarter of its expected updates in its last dwell. The expected count is one update a cycle in normal mode and a quarter of that per sublevel in mirror mode, over the cycles that are not blanked. On settling the core enters RUN, and the data codes are frozen there. The levels and the error slicer go on tracking. If the core has not settled 20,000 words after INIT, it starts INIT again. After the third attempt it enters FAIL and asserts track_timeout.
+## Averaged thresholds and the exit window
 
-| State | Entered | Left |
-|---|---|---|
-| IDLE | reset | rising edge of start |
-| INIT | start, or a time-out with attempts left | next cycle |
-| TRACK | after INIT | settled (RUN) or 20,000 words (INIT or FAIL) |
-| RUN | settled | rising edge of start |
-| FAIL | third time-out | rising edge of start |
+Each sublevel is summed over blocks of 1024 words, and the block averages are kept in 1/64 LSB. A midpoint is the mean of its two level averages, and a data code is rounded once from that midpoint plus the slicer's offset. Two consecutive blocks form the 2048-word window that every exit test uses. A window passes when all of the following hold:
+
+- every instantaneous midpoint stayed within ±2 LSB of the window average,
+- the two block averages of each midpoint are within 1 LSB of each other, so there is no one-way drift,
+- no dwell in the window was short, and every level was fed in its last dwell.
+
+While the levels first converge (TRACK phase 0), the data codes follow the instantaneous midpoints plus each slicer's trip code, as the level loops need working decisions. The first window that passes ends this phase, and its averages become the references.
+
+## Quantile loops
+
+TRACK phase 1 parks each data slicer in turn (e0, e1, e2, o0, o1, o2) on the level above its threshold and then on the level below. A parked slicer's code runs as a quantile loop in quarter LSB, started from the error slicer's sublevel plus the slicer's trip code.
+
+The parked slicer sits between the thresholds of its two neighbours, so the three outputs of its phase stay a valid thermometer code. For the Gray pair (MSB, LSB) that gives:
+
+| Parked slicer | Its decision from the pair |
+|---|---|
+| 0 (lower) | MSB or LSB, so decoded level ≥ 1 |
+| 1 (middle) | MSB, so decoded level ≥ 2 |
+| 2 (upper) | MSB and not LSB, so decoded level 3 |
+
+Slicer t is therefore high exactly when the decoded level is above t, and only symbols decoded t or t + 1 depend on it. The loop counts just those. With equally likely levels, a code at the median of level t + 1 has a quarter of these decisions above it, and a code at the median of level t has three quarters above it. This is the same condition as 1/8, 3/8, 5/8 and 7/8 of all decisions above the code at L3 to L0. The loop weights a high decision by 3 and a low one by 1 on the upper level (1 and 3 on the lower level) and steps once per 2 net weighted votes. The remainder is kept after a step. The step is 1 LSB for the first 64 cycles of a park and a quarter LSB after that, because in normal mode the start can lie 10 LSB from the population's median.
+
+Each level is measured twice, once on the symbols whose predecessor was k and once on those whose predecessor was 3 − k, in both filter modes. The predecessor comes from the other phase, which is not parked. The two results are averaged, so the first post-cursor cancels and each result comes from a single cluster. A park lasts 384 cycles. The code settles for 128 of them and is averaged over the last 256. Every vote counts, including those made with the previous code while a step is still in the pipeline. The limit cycle is then a few quarter steps wide, but the average has no bias, whereas dropping the votes after each step shifted it by up to 2 LSB on the replayed PRBS7 streams (see the quantile hold note). The DAC takes the quarter code rounded half up, so the average is read 1/8 LSB above the mean quarter code. The 24 parks take 4608 words.
+
+While a slicer is parked, data on its phase is lost, and the level loops are paused for the whole phase, because an even park corrupts their decisions and an odd park corrupts the mirror filter's predecessors. The slicer's threshold is the midpoint of its two quantile codes, so the offset and gain of its DAC path drop out. Its offset against the error slicer's midpoint is kept for RUN.
+
+TRACK phase 2 resumes the level loops and waits for a passing window and `checker_ok` (the PRBS7 checker locked with no error over the last 2048 words, or live traffic set). On leaving, the references move to this window's averages and the offsets take the difference, so the data codes stay exactly at the quantile midpoints.
+
+## RUN
+
+The level loops keep tracking. At every block end the window of the last two blocks is examined, and a threshold's reference is moved to its window average when the two differ by more than 3/4 LSB. This happens only when no dwell in the window was short and every level was fed. Every data code is the rounded sum of its reference and its slicer's offset.
+
+A short dwell after the quantile loops (an idle line, for one) puts every sublevel back to the average of the last block that had no short dwell. The codes hold, so a line that idles in RUN does not drag the thresholds toward zero, and data resumes without errors.
+
+## Start levels, retries and FAIL
+
+If the core has not reached RUN 20,000 words after INIT, it runs INIT again, twice at most. Each retry starts 8 LSB wider on the outer levels and 3 LSB wider on the inner ones, capped at 27 and 10 LSB. The cap keeps (outer + inner)/2 near 100 mV at 5.4 mV/LSB, below the lowest level-3 sample at the slow corner and THD −20 dB (about 130 mV), whatever the START_LEVELS register holds. After the third time-out the core enters FAIL with `track_timeout` set, and the data codes are left at the last block averages.
+
+| State | Code | Entered | Left |
+|---|---|---|---|
+| IDLE | 0 | reset | `start` |
+| INIT | 1 | `start`, or a time-out with retries left | after 3 cycles |
+| TRACK | 2 | INIT | exit window passed in phase 2 (RUN), or 20,000 words (INIT or FAIL) |
+| RUN | 3 | TRACK | `start` |
+| FAIL | 4 | third time-out | `start` |
+
+A rising edge of `start` restarts INIT from any state and clears `attempts` and `track_timeout`.
 
 ## Ports
 
 | Port | Dir | Width | Description |
 |---|---|---|---|
-| clk, rst_n | in | 1 | clk250, asynchronous reset, active low. Release must be synchronous to clk |
-| word_in, err_in | in | 16, 4 | from the lane, in the lane's word format. Registered before any logic |
-| start | in | 1 | rising edge starts INIT |
-| mirror_mode | in | 1 | 1 selects the mirror pattern filter |
-| dwell_words | in | 16 | dwell length in 32-bit words. Values below 20 are treated as 20 |
-| trip_code | in | 49 | trip code of each slicer at zero input, in dac_code field order |
-| outer_init, inner_init | in | 7, 7 | start magnitudes in LSB. outer_init must be above twice inner_init |
-| dac_code | out | 49 | threshold codes to the lane (even t0, t1, t2, odd t0, t1, t2, error) |
-| levels | out | 36 | L0 at [8:0] up to L3 at [35:27], absolute codes with two fractional bits |
-| level_updates | out | 64 | updates each level received in its last dwell, 16 bits a level |
-| level_ok, starved | out | 4, 4 | per level: enough updates in the last dwell, and inner loop starved (bits 1 and 2) |
-| dwell_level, attempts, state | out | 2, 2, 3 | status |
-| settled, track_timeout, fail | out | 1 | status |
+| clk, rst_n | in | 1 | clk250, asynchronous reset, active low, released synchronously by the top |
+| word, err | in | 16, 4 | captured lane word and error bits, in the lane's format |
+| start | in | 1 | one-cycle pulse, INIT from the current trip codes |
+| mirror_mode | in | 1 | CONTROL bit 1, the mirror pattern filter while the levels first converge (the dwell is split in both modes after the quantile loops) |
+| dwell_words | in | 16 | DWELL, in words. Values below 20 are treated as 20 |
+| trip_code | in | 49 | each slicer's trip code at zero input, in dac_code field order |
+| outer_init, inner_init | in | 7, 7 | START_LEVELS, in LSB. outer_init must be above twice inner_init |
+| checker_ok | in | 1 | PRBS7 checker locked and error free over 2048 words, or live traffic |
+| dac_code | out | 49 | all seven codes (even t0 to t2, odd t0 to t2, error) |
+| levels | out | 36 | L0 in [8:0] up to L3 in [35:27], absolute codes with two fractional bits |
+| state, attempts | out | 3, 2 | state code as in the table, INIT retries so far |
+| track_timeout | out | 1 | the third attempt timed out |
+| settle_words | out | 16 | words from `start` to RUN, saturating |
+| status | out | 256 | sixteen status words, word n in [16n+15:16n] |
 
-Every output is driven from a register or from registers alone, and is defined from reset. After reset dac_code holds 64 in every field.
+Every output comes from registers and is defined from reset. After reset dac_code holds 64 in every field.
+
+| Status word | Bits |
+|---|---|
+| 0 to 3 | updates that level k received in its last dwell |
+| 4 | 3:0 level fed in its last dwell, 6:5 inner loop starved, 9:8 level in dwell, 10 dwell half, 13:12 TRACK phase, 14 last window passed, 15 quantile loops done |
+| 5 to 10 | data slicer of field 0 to 5, 15:8 its quantile code on the upper level and 7:0 on the lower one, in half LSB |
+| 11 to 13 | threshold t, 7:0 offset of the even slicer and 15:8 of the odd one against the error slicer's midpoint, signed quarter LSB, saturating |
+| 14 | 7:0 code rewrites in RUN, 15:8 level restores after a short dwell, saturating |
+| 15 | 7:0 largest distance of a midpoint from its window average, 15:8 largest difference of the window halves, quarter LSB, saturating |
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| SETTLE_WORDS | 2048 | length of the settle window |
-| SETTLE_BAND | 2 | allowed code movement in the window, LSB |
-| TIMEOUT_WORDS | 20000 | time-out of one attempt |
-| RETRIES | 2 | INIT repeats before FAIL |
-| BLANK_CYCLES | 16 | cycles ignored after each move of the error DAC |
-| VOTES, MIRROR_VOTES | 4, 1 | net votes per quarter LSB step, normal and mirror mode |
+| SETTLE_WORDS | 2048 | exit window, a power of two |
+| SETTLE_BAND, DRIFT_BAND | 2, 1 | window limits, LSB |
+| TIMEOUT_WORDS, RETRIES | 20000, 2 | time-out of one attempt, INIT repeats before FAIL |
+| RETRY_OUTER, RETRY_INNER | 8, 3 | widening of the start levels per retry, LSB |
+| RETRY_OUTER_MAX, RETRY_INNER_MAX | 27, 10 | cap of the retry start levels, LSB |
+| BLANK_CYCLES | 16 | cycles ignored after each move of the error DAC or of a parked code |
+| VOTES, MIRROR_VOTES | 4, 1 | net votes per quarter LSB step of a level |
 | STARVE_STEP | 4 | outward step of a held outer level per rotation, LSB |
+| QUANTILE_SETTLE, QUANTILE_AVERAGE | 128, 256 | cycles of a park before and during its average |
+| QUANTILE_VOTES, QUANTILE_COARSE | 2, 64 | weighted votes per step, cycles of a park with 1 LSB steps |
+| REWRITE_BAND | 48 | move of an averaged midpoint that rewrites a code in RUN, 1/64 LSB |
 
-The register block must reset dwell_words to 256, outer_init to 15 and inner_init to 6.
+A change of `word` can step a level 4 cycles later, and the step reaches dac_code 3 cycles after that. A parked code reacts to its own decisions about 9 cycles after it changes, with 3 of those in the harness's model of the lane. A longer lane latency widens the quantile loop's limit cycle but does not bias its average.
 
-A change of word_in can step a level 4 cycles later, and the step reaches dac_code, for the error slicer and the data slicers alike, 3 cycles after that.
+## Track harness
 
-## Harness
-
-tb/harness.sv wraps the core for the model. `make harness` builds build/harness/Vharness with Verilator. It replays a stream of slicer-input voltages cyclically. The first symbol is even. Each symbol is compared with the threshold of every slicer at its current code, read from the DAC curve, plus that slicer's offset. The decisions are encoded into word_in and err_in as the lane's encoder and deserializer do. The trip code of each slicer is the code whose threshold, with the offset, is nearest 0 mV. The codes reach the decisions `latency` cycles after the core changes them.
+tb/track_harness.sv wraps the core for its unit tests, and `make track-harness` builds build/track-harness/Vtrack_harness with Verilator. It captures the word on the rising edge, as the top does, and holds `checker_ok` high unless told otherwise. It replays a stream of slicer-input voltages cyclically, the first symbol being even. Slicer s decides high when the sample is above gain_s × curve(code) + offset_s, and the decisions are encoded into word and error bits as the lane's encoder and deserializer do. The trip code of each slicer is the code whose threshold is nearest 0 mV. The codes reach the decisions `latency` cycles after the core changes them.
 
 | Plusarg | Default | Meaning |
 |---|---|---|
-| +stream=FILE | required | one v_mV per line |
+| +stream=FILE | required | one sample in mV per line |
 | +dac=FILE | required | 128 lines `code threshold_mV` |
-| +words=N | 64000 | 32-bit words to run, enough for three attempts |
-| +noise_mv=X | 0 | Gaussian noise per symbol, fixed seed |
+| +symbols=FILE | none | the sent symbol (0 to 3) of each stream line, to count symbol errors in RUN |
+| +words=N | 64000 | 32-bit words to run |
+| +noise_mv=X, +seed=N | 0, 0 | Gaussian noise per sample and its seed |
 | +mirror=0/1 | 0 | mirror_mode |
 | +latency=N | 3 | cycles from a code change to the decisions it affects |
 | +dwell=N, +outer=N, +inner=N | 256, 15, 6 | register settings |
-| +offset_e0=X ... +offset_o2=X, +offset_err=X | 0 | slicer offsets in mV |
-| +out=FILE | none | codes file: dac_e0 ... dac_err, level0 to level3, settle_words, trip_e0 ... trip_err |
-| +trace=FILE | none | every 64 words: word, L0 to L3 and the three even thresholds in mV |
+| +offset_e0=X ... +offset_err=X | 0 | slicer offsets in mV |
+| +gain_e0=X ... +gain_err=X | 1 | slicer DAC path gains |
+| +checker_from=N | 0 | words before checker_ok rises |
+| +idle_from=N, +idle_words=N | none | words of 0 mV (plus noise) in place of the stream |
+| +drift_from=N, +drift_words=N, +drift_scale=X | none | stream scaled from 1 to X over N words |
+| +out=FILE | none | dac_e0 ... dac_err, level0 to level3, settle_words, trip codes, status0 to status15 |
+| +trace=FILE | none | every 64 words, word, L0 to L3 and the three even thresholds in mV |
 
-It prints settle_words (-1 when it never settled), the thresholds of both banks and the levels in mV, attempts and track_timeout. A missing or garbled stream or DAC file stops it with exit code 1.
+It prints settle_words (−1 when RUN was never reached), the thresholds of both banks and the levels in mV, attempts, track_timeout, the state name, the core's own settle count, and the symbols compared and symbol errors in RUN. Symbols are compared once the codes written on entering RUN have reached the slicers, and idle words are skipped. A missing or garbled stream, DAC or symbol file stops it with exit code 1.
 
 ## Results
 
-tests/test_tracking.py runs these cases on an ideal DAC of 5.4 mV/LSB with trip code 64, 4096 random symbols and the harness defaults. The error is the largest distance of the six data codes from the ideal code of the correct threshold.
+### Track harness
 
-| Case | Mode | Settle words | Thresholds (mV) | Error (LSB) |
-|---|---|---|---|---|
-| clean, ±240 and ±80 mV | normal | 5300 | -162.0, 0.0, 162.0 | 0.37 |
-| same, 3 mV noise | normal | 5309 | -162.0, 0.0, 156.6 | 0.63 |
-| h1/h0 = 0.1 | normal | 5014 | -162.0, -5.4, 162.0 | 1.00 |
-| h1/h0 = 0.1 | mirror | 6949 | -162.0, 0.0, 162.0 | 0.37 |
-| THD -20 dB, outer 240 mV, 3 mV noise | normal | 5176 | -124.2, 0.0, 118.8 | 0.54 |
-| THD -20 dB, outer 220 mV, 3 mV noise | normal | 5159 | -113.4, 0.0, 113.4 | 0.34 |
-| THD -15 dB, outer 220 mV, 3 mV noise | normal | 4624 | -91.8, 0.0, 91.8 | 0.36 |
-| ±310 and ±103 mV, ±10 mV distortion | normal | 7800 | -210.6, 0.0, 205.2 | 0.76 |
-| same | mirror | 9104 | -205.2, 0.0, 205.2 | 0.24 |
-| THD -20 dB, outer 220 mV, start at the DAC end codes | normal | -1 | FAIL after 3 attempts | |
-| THD -15 dB, outer 220 mV, start at the DAC end codes | normal | -1 | FAIL after 3 attempts | |
+These figures come from the RTL in the track harness (Verilator) on synthetic streams, the cases of tests/test_tracking.py: an ideal DAC of 5.4 mV/LSB with trip code 64, 4096 random symbols, the harness defaults and no noise unless stated. The error is the largest distance of the six data codes from the ideal code of the correct threshold. No symbol error was counted in RUN in any case.
 
-Started at the end codes, both outer thresholds lie beyond every outer sample, so L0 and L3 get no updates. The core never settles and ends in FAIL, which is the intended outcome.
+| Case | Mode | Settle words | Even thresholds (mV) | Odd thresholds (mV) | Error (LSB) |
+|---|---|---|---|---|---|
+| ±240 and ±80 mV | normal | 12812 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
+| same, 3 mV noise | normal | 12812 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
+| h1/h0 = 0.1 | normal | 11788 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
+| h1/h0 = 0.1 | mirror | 13836 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
+| h1/h0 = 0.25, outer 220 mV, 254 PRBS7 symbols, 3 mV noise, seed 1 | normal | 11788 | −151.2, 0.0, 145.8 | −145.8, 0.0, 145.8 | 0.84 |
+| same, seed 2 | normal | 11788 | −145.8, 0.0, 145.8 | −145.8, 0.0, 145.8 | 0.16 |
+| THD −20 dB, outer 240 mV, 3 mV noise | normal | 12812 | −118.8, 0.0, 124.2 | −118.8, 0.0, 124.2 | 0.54 |
+| THD −20 dB, outer 220 mV, 3 mV noise | normal | 12812 | −113.4, 0.0, 113.4 | −108.0, 0.0, 113.4 | 0.66 |
+| THD −15 dB, outer 220 mV, 3 mV noise | normal | 10764 | −91.8, 0.0, 91.8 | −91.8, 0.0, 91.8 | 0.36 |
+| THD −20 dB, outer 220 mV, start at the DAC end codes | normal | 29741 (one retry) | −113.4, 0.0, 113.4 | −113.4, 0.0, 113.4 | 0.34 |
+| THD −15 dB, outer 220 mV, start at the DAC end codes | normal | 29741 (one retry) | −91.8, 0.0, 91.8 | −91.8, 0.0, 91.8 | 0.36 |
+| ±310 and ±103 mV, ±10 mV distortion | normal | 13836 | −205.2, 0.0, 205.2 | −205.2, 0.0, 205.2 | 0.24 |
+| same | mirror | 15884 | −205.2, 0.0, 205.2 | −205.2, 0.0, 205.2 | 0.24 |
+| gains 0.9 to 1.1 on the data slicers, 1.05 on the error slicer, two 5 to 6 mV offsets, 3 mV noise | normal | 13836 | −160.4, 0.0, 159.4 | −160.4, −1.1, 160.4 | within 0.23 |
 
-The tests also cover per-slicer offsets of ±12 mV with a 6.0 mV/LSB curve (each trip code found and applied), a repeat run with noise giving identical results, and a missing stream, a 127-line DAC file and a garbled stream, each of which must fail.
+In the gain case the error is counted in each slicer's own code, whose step is its gain times 5.4 mV. Without the quantile loops the 1.1 gain alone puts the upper even threshold 12 mV high.
 
-In normal mode on the h1/h0 = 0.1 channel without noise, the middle threshold sits exactly 1 LSB from its ideal code. That is the median ambiguity described in the mirror mode note, and it passes the ±1 LSB test with no margin.
+In RUN, with 3 mV noise on the ±240 and ±80 mV stream, scaling the stream to 0.85 over 10,000 words moved the codes 5 times and left the thresholds at −135.0 and 140.4 mV (ideal ±136), and scaling it to 1.15 moved them 7 times and left them at ±183.6 mV (ideal ±184). An idle line of 4000 words in RUN on the THD −20 dB stream at 220 mV gave 8 level restores and no code rewrite in both modes. The thresholds held at −113.4 and 113.4 mV on the even phase and −108.0 and 113.4 mV on the odd one, with no symbol error in the 370,912 symbols compared afterwards. The tests also cover three noise seeds in both modes on the h1/h0 = 0.1 channel, the exit waiting for `checker_ok`, a one-level stream that ends in FAIL with its codes held, per-slicer offsets of ±12 mV on a 6.0 mV/LSB curve, a repeat run giving identical results, and a missing or garbled input.
 
-We also ran the harness on 254 symbols of PRBS7 (two periods, from model/prbs.py) through a synthetic pulse of 1, 0.1 and 0.03 with a -0.02 pre-cursor, outer level 220 mV, 3 mV noise and 20,000 words, with the cubic applied after the ISI. At THD -20 dB both modes settled within 4700 words, but the upper and lower thresholds came out at ±113.4 mV while the centres of the peak-distortion eyes lie at +120.9 and -122.5 mV. The cubic squeezes the outer clusters much more than the inner ones, so the midpoint of the two medians sits nearer the wider inner cluster. This costs about 8 mV of the 24 mV half eye in that case. It follows from placing thresholds midway between the level medians and is not a fault of the loops, so the model's error-rate estimate must be made with the tracked codes, never with the eye centres.
+The start at the DAC end codes fails its first attempt, as both outer thresholds lie beyond every outer sample. The first retry starts at the capped 27 and 10 LSB and converges.
 
-The core has not yet been run on the model's streams or with the lane's measured DAC curves. Timing was estimated only before placement (see the timing note). The project flow has not been run on it.
+### Logic bench
+
+The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench`, then `signoff sim signoff/fuspam.toml logic`). With this RTL all 30 cases pass and no check fails. The settle count from the first INIT is 12,811 words for the typical and slow model streams, 11,787 for the fast one, and 13,835 for the gain spread case. The two starts at the DAC end codes need one retry and settle in 29,740 and 29,741 words. The h1/h0 = 0.25 case enters RUN after 11,787 words with every threshold and level inside its check and no symbol error.
+
+We also ran nominal_tt, nominal_slow, nominal_fast, thd20_slow, thd15_slow, h1_0p25, h1_0p1_normal and gain_spread with the bench's noise seeds 2 to 5, from a case list kept outside the project. All 32 runs passed every check, with settle counts of 9,739 to 13,835 words.
+
+The lane training harness (tb/harness.sv) was last run with the core before the quantile and split-dwell changes, on 254 PRBS7 symbols with 3 mV noise. RUN was reached in 11,787 to 13,835 words with every threshold within 1 LSB of its ideal code. It has not been run again with this RTL.
+
+## Limits
+
+- The core has been run on the model's streams only through the logic bench's behavioural slicers, not on the lane's transistor-level decisions.
+- Training takes 10,800 to 15,900 words in the cases above that need no retry, of which the quantile parks take 4608. A lane that needs more than 20,000 words will retry and may end in FAIL.
+- The quantile fractions assume that each level is equally likely after a given predecessor, as PRBS7 gives. Live traffic must be scrambled. On a replayed 254-symbol random pattern with h1/h0 = 0.25 the populations are unequal, and one run in the track harness left a lower threshold 3 LSB off with symbol errors in RUN.
+- Timing was estimated only before placement (see the averaging timing note), and the core's area grew about fourfold with the block sums and the quantile loops.

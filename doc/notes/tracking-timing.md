@@ -18,3 +18,5 @@ We changed the following:
 After OpenROAD repair_design and repair_timing on the unplaced netlist (wire RC set by hand, no clock tree), the block meets a 3.8 ns clock at the slow library, which is 4 ns less 5 %. It misses 3.6 ns by 0.2 ns. This is an estimate made before placement. The project flow must confirm it.
 
 The extra stages add about 5 cycles to the loop. This is covered by the vote count in the limit cycle note and by the blanking at each dwell change.
+
+The block averages and the quantile loops added later are covered in the averaging timing note.
