@@ -1,246 +1,194 @@
-// Closes the tracking loops around a stream of slicer-input voltages.
+// Lane training harness: fuspam_ctrl trained through its register port on a stream of slicer-input voltages.
 module harness;
 
+    import "DPI-C" function void exit(input int status);
+
+    localparam logic [5:0] CONTROL      = 6'h00;
+    localparam logic [5:0] STATUS       = 6'h03;
+    localparam logic [5:0] CAL_FAILED   = 6'h04;
+    localparam logic [5:0] SETTLE_WORDS = 6'h05;
+    localparam logic [5:0] LEVEL0       = 6'h08;
+    localparam logic [5:0] DAC0         = 6'h10;
+    localparam logic [5:0] TRIM0        = 6'h18;
+    localparam logic [5:0] TRIP0        = 6'h20;
+
+    localparam int RUN = 4, FAIL = 5;
+
     // PLUSARGS
-    string stream_file, dac_file, out_file, trace_file;
-    int    words     = 64000;
-    real   noise_mv  = 0.0;
-    int    mirror    = 0;
-    int    latency   = 3;     // clk250 cycles from a DAC code change to the decisions it affects
-    int    dwell     = 256;
-    int    outer     = 15;
-    int    inner     = 6;
-    real   offset_mv [7] = '{default: 0.0};  // per slicer, added to its DAC threshold
+    string stream_file, dac_file, offset_file, out_file, trace_file;
+    int    words        = 64000;
+    int    mirror       = 0;
+    real   noise_mv     = 0.0;
+    real   trim_step_mv = 1.5;
+    real   cal_leak     = 0.0;
 
     // DUT
-    logic        clk;
+    logic        clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic [15:0] word_in = '0;
-    logic [3:0]  err_in = '0;
-    logic        start = 1'b0;
-    logic [48:0] trip_code;
+    logic [15:0] word_in;
+    logic [3:0]  err_in;
     logic [48:0] dac_code;
-    logic [35:0] levels;
-    logic [63:0] level_updates;
-    logic [3:0]  level_ok, starved;
-    logic [1:0]  dwell_level, attempts;
-    logic [2:0]  state;
-    logic        settled, track_timeout, fail;
+    logic [41:0] trim_code;
+    logic        cal;
+    logic [31:0] rx_word;
+    logic        rx_valid;
+    logic [5:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        trained, fail;
 
-    fuspam_track dut (
-        .clk, .rst_n, .word_in, .err_in, .start,
-        .mirror_mode(mirror != 0),
-        .dwell_words(16'(dwell)),
-        .trip_code,
-        .outer_init(7'(outer)),
-        .inner_init(7'(inner)),
-        .dac_code, .levels, .level_updates, .level_ok, .starved,
-        .dwell_level, .attempts, .state, .settled, .track_timeout, .fail
+    fuspam_ctrl dut (
+        .clk, .rst_n, .word_in, .err_in, .dac_code, .trim_code, .cal, .rx_word, .rx_valid,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .trained, .fail
     );
 
-    initial begin
-        clk = 1'b0;
-        forever #2 clk = ~clk;
-    end
+    lane_slicers slicers (.clk, .dac_code, .trim_code, .cal, .word_in, .err_in);
 
-    // INPUT FILES
-    real stream [$];
-    int  stream_length;
-    real curve [128];
-    int  trip [7];
+    always #2 clk = ~clk;
 
-    task automatic read_stream();
-        int  fd, count;
-        real value;
-        fd = $fopen(stream_file, "r");
-        if (fd == 0) $fatal(1, "cannot open stream file '%s'", stream_file);
-        while (!$feof(fd)) begin
-            count = $fscanf(fd, "%f\n", value);
-            if (count == 1) stream.push_back(value);
-            else if (!$feof(fd)) $fatal(1, "garbled line %0d in stream file", stream.size() + 1);
-        end
-        $fclose(fd);
-        stream_length = stream.size();
-        if (stream_length < 16) $fatal(1, "stream file holds %0d symbols", stream_length);
+    // HELPERS
+    function automatic void input_error(input string message);
+        $display("error: %s", message);
+        exit(1);
+    endfunction
+
+    task automatic reg_write(input logic [5:0] address, input logic [15:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we = 1'b0;
     endtask
 
-    function automatic real magnitude(input real value);
-        return value < 0.0 ? -value : value;
-    endfunction
-
-    task automatic read_curve();
-        int  fd, count, code, lines;
-        real value;
-        bit  seen [128];
-        fd = $fopen(dac_file, "r");
-        if (fd == 0) $fatal(1, "cannot open DAC file '%s'", dac_file);
-        lines = 0;
-        while (!$feof(fd)) begin
-            count = $fscanf(fd, "%d %f\n", code, value);
-            if (count != 2) begin
-                if ($feof(fd) && count <= 0) break;
-                $fatal(1, "garbled line %0d in DAC file", lines + 1);
-            end
-            if (code < 0 || code > 127 || seen[code]) $fatal(1, "bad or repeated code %0d in DAC file", code);
-            seen[code]  = 1'b1;
-            curve[code] = value;
-            lines++;
-        end
-        $fclose(fd);
-        if (lines != 128) $fatal(1, "DAC file holds %0d codes, not 128", lines);
-
-        // trip codes
-        for (int s = 0; s < 7; s++) begin
-            trip[s] = 0;
-            for (int c = 1; c < 128; c++)
-                if (magnitude(curve[c] + offset_mv[s]) < magnitude(curve[trip[s]] + offset_mv[s]))
-                    trip[s] = c;
-        end
+    task automatic reg_read(input logic [5:0] address, output logic [15:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        reg_we   = 1'b0;
+        @(negedge clk);
+        data = reg_rdata;
     endtask
 
-    // NOISE
-    // Own xorshift generator with a fixed seed, so every simulator gives the same stream.
-    int unsigned noise_state = 32'h2545_f491;
-
-    function automatic real uniform();
-        noise_state ^= noise_state << 13;
-        noise_state ^= noise_state >> 17;
-        noise_state ^= noise_state << 5;
-        return (real'(noise_state >> 8) + 0.5) / 16777216.0;
+    function automatic string state_name(input int state);
+        string names [6] = '{"IDLE", "CAL", "INIT", "TRACK", "RUN", "FAIL"};
+        return (state >= 0 && state < 6) ? names[state] : "UNKNOWN";
     endfunction
 
-    function automatic real gaussian();
-        real u1, u2;
-        u1 = uniform();
-        u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-    endfunction
-
-    // DAC CURVE
-    function automatic real slicer_mv(input logic [48:0] codes, input int s);
-        return curve[codes[7*s +: 7]] + offset_mv[s];
-    endfunction
-
-    function automatic real level_mv(input logic [8:0] quarter_code);
-        int  low;
-        real fraction;
-        low = int'(quarter_code) / 4;
-        fraction = real'(int'(quarter_code) % 4) / 4.0;
-        if (low >= 127) return curve[127] + offset_mv[6];
-        return curve[low] + fraction * (curve[low + 1] - curve[low]) + offset_mv[6];
-    endfunction
-
-    // SLICER DECISIONS
-    logic [48:0] code_history [$];
-    longint      symbol_index = 0;
-
-    task automatic drive_word(input logic [48:0] codes);
-        real v;
-        logic q0, q1, q2;
-        int base, position;
-        for (int i = 0; i < 8; i++) begin
-            position = int'(symbol_index % longint'(stream_length));
-            v = stream[position];
-            if (noise_mv > 0.0) v += noise_mv * gaussian();
-            symbol_index++;
-
-            base = (i % 2 == 0) ? 0 : 3;
-            q0 = v > slicer_mv(codes, base);
-            q1 = v > slicer_mv(codes, base + 1);
-            q2 = v > slicer_mv(codes, base + 2);
-            word_in[15 - 2*i] = q1;
-            word_in[14 - 2*i] = q0 ^ q2;
-            if (i % 2 == 0) err_in[3 - i/2] = v > slicer_mv(codes, 6);
-        end
-    endtask
-
-    // TRACE AND RESULTS
+    // TRACE
     int trace_fd = 0;
 
     task automatic write_trace(input int word_index);
+        logic [15:0] data;
         if (trace_fd == 0) return;
         $fwrite(trace_fd, "%0d", word_index);
-        for (int k = 0; k < 4; k++) $fwrite(trace_fd, " %.2f", level_mv(levels[9*k +: 9]));
-        for (int s = 0; s < 3; s++) $fwrite(trace_fd, " %.2f", slicer_mv(dac_code, s));
+        for (int k = 0; k < 4; k++) begin
+            reg_read(LEVEL0 + 6'(k), data);
+            $fwrite(trace_fd, " %.2f", slicers.level_mv(data[8:0]));
+        end
+        for (int s = 0; s < 3; s++) $fwrite(trace_fd, " %.2f", slicers.threshold_mv(s));
         $fwrite(trace_fd, "\n");
     endtask
 
-    task automatic write_results(input int settle_words);
-        string names [7] = '{"dac_e0", "dac_e1", "dac_e2", "dac_o0", "dac_o1", "dac_o2", "dac_err"};
-        string trips [7] = '{"trip_e0", "trip_e1", "trip_e2", "trip_o0", "trip_o1", "trip_o2", "trip_err"};
-        int fd;
+    // RESULTS
+    task automatic write_results(input logic [15:0] status);
+        string       names [7] = '{"e0", "e1", "e2", "o0", "o1", "o2", "err"};
+        logic [15:0] data, failed_mask, settle;
+        real         level [4];
+        int          settle_words, fd;
+
+        for (int k = 0; k < 4; k++) begin
+            reg_read(LEVEL0 + 6'(k), data);
+            level[k] = slicers.level_mv(data[8:0]);
+        end
+        reg_read(CAL_FAILED, failed_mask);
+        reg_read(SETTLE_WORDS, settle);
+        settle_words = (int'(status[2:0]) == RUN) ? int'(settle) : -1;
 
         $display("settle_words = %0d", settle_words);
-        for (int s = 0; s < 3; s++) $display("threshold%0d_mv = %.2f", s, slicer_mv(dac_code, s));
-        for (int s = 0; s < 3; s++) $display("odd_threshold%0d_mv = %.2f", s, slicer_mv(dac_code, s + 3));
-        for (int k = 0; k < 4; k++) $display("level%0d_mv = %.2f", k, level_mv(levels[9*k +: 9]));
-        $display("attempts = %0d", attempts);
-        $display("track_timeout = %0d", track_timeout);
+        $display("state = %s", state_name(int'(status[2:0])));
+        for (int s = 0; s < 3; s++) $display("threshold%0d_mv = %.2f", s, slicers.threshold_mv(s));
+        for (int s = 0; s < 3; s++) $display("odd_threshold%0d_mv = %.2f", s, slicers.threshold_mv(s + 3));
+        for (int k = 0; k < 4; k++) $display("level%0d_mv = %.2f", k, level[k]);
+        $display("attempts = %0d", status[9:8]);
+        $display("track_timeout = %0d", status[6]);
+        $display("cal_failed = %0d", failed_mask[6:0]);
 
         if (out_file == "") return;
         fd = $fopen(out_file, "w");
-        if (fd == 0) $fatal(1, "cannot write '%s'", out_file);
-        for (int s = 0; s < 7; s++) $fwrite(fd, "%s %0d\n", names[s], dac_code[7*s +: 7]);
-        for (int k = 0; k < 4; k++) $fwrite(fd, "level%0d %.2f\n", k, real'(levels[9*k +: 9]) / 4.0);
+        if (fd == 0) input_error($sformatf("cannot write '%s'", out_file));
+        for (int s = 0; s < 7; s++) begin
+            reg_read(DAC0 + 6'(s), data);
+            $fwrite(fd, "dac_%s %0d\n", names[s], data[6:0]);
+        end
+        for (int s = 0; s < 7; s++) begin
+            reg_read(TRIM0 + 6'(s), data);
+            $fwrite(fd, "trim_%s %0d\n", names[s], data[5:0]);
+        end
+        for (int s = 0; s < 7; s++) begin
+            reg_read(TRIP0 + 6'(s), data);
+            $fwrite(fd, "trip_%s %0d\n", names[s], data[6:0]);
+        end
+        for (int k = 0; k < 4; k++) $fwrite(fd, "level%0d %.2f\n", k, level[k]);
         $fwrite(fd, "settle_words %0d\n", settle_words);
-        for (int s = 0; s < 7; s++) $fwrite(fd, "%s %0d\n", trips[s], trip_code[7*s +: 7]);
+        $fwrite(fd, "state %s\n", state_name(int'(status[2:0])));
+        $fwrite(fd, "cal_failed %0d\n", failed_mask[6:0]);
+        $fwrite(fd, "track_timeout %0d\n", status[6]);
         $fclose(fd);
     endtask
 
     // RUN
     initial begin
-        int settle_words;
+        logic [15:0] status;
+        longint      first, next_trace;
 
-        if (!$value$plusargs("stream=%s", stream_file)) $fatal(1, "+stream=FILE is required");
-        if (!$value$plusargs("dac=%s", dac_file)) $fatal(1, "+dac=FILE is required");
+        if (!$value$plusargs("stream=%s", stream_file)) input_error("+stream=FILE is required");
+        if (!$value$plusargs("dac=%s", dac_file)) input_error("+dac=FILE is required");
+        if (!$value$plusargs("offsets=%s", offset_file)) offset_file = "";
         if (!$value$plusargs("out=%s", out_file)) out_file = "";
         if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
         void'($value$plusargs("words=%d", words));
         void'($value$plusargs("noise_mv=%f", noise_mv));
         void'($value$plusargs("mirror=%d", mirror));
-        void'($value$plusargs("latency=%d", latency));
-        void'($value$plusargs("dwell=%d", dwell));
-        void'($value$plusargs("outer=%d", outer));
-        void'($value$plusargs("inner=%d", inner));
-        void'($value$plusargs("offset_e0=%f", offset_mv[0]));
-        void'($value$plusargs("offset_e1=%f", offset_mv[1]));
-        void'($value$plusargs("offset_e2=%f", offset_mv[2]));
-        void'($value$plusargs("offset_o0=%f", offset_mv[3]));
-        void'($value$plusargs("offset_o1=%f", offset_mv[4]));
-        void'($value$plusargs("offset_o2=%f", offset_mv[5]));
-        void'($value$plusargs("offset_err=%f", offset_mv[6]));
-        if (words < 1 || latency < 0 || dwell < 1 || dwell > 65535 || outer < 0 || outer > 127 || inner < 0 || inner > 127)
-            $fatal(1, "plusarg out of range");
+        void'($value$plusargs("trim_step_mv=%f", trim_step_mv));
+        void'($value$plusargs("cal_leak=%f", cal_leak));
+        if (words < 1 || noise_mv < 0.0 || trim_step_mv <= 0.0 || cal_leak < 0.0)
+            input_error("plusarg out of range");
 
-        read_stream();
-        read_curve();
-        for (int s = 0; s < 7; s++) trip_code[7*s +: 7] = 7'(trip[s]);
+        if (!slicers.load_stream(stream_file)) exit(1);
+        if (!slicers.load_dac(dac_file)) exit(1);
+        if (offset_file != "" && !slicers.load_offsets(offset_file)) exit(1);
+        slicers.noise_mv     = noise_mv;
+        slicers.trim_step_mv = trim_step_mv;
+        slicers.cal_leak     = cal_leak;
         if (trace_file != "") begin
             trace_fd = $fopen(trace_file, "w");
-            if (trace_fd == 0) $fatal(1, "cannot write '%s'", trace_file);
+            if (trace_fd == 0) input_error($sformatf("cannot write '%s'", trace_file));
             $fwrite(trace_fd, "# word level0_mv level1_mv level2_mv level3_mv threshold0_mv threshold1_mv threshold2_mv\n");
         end
 
-        // reset
+        // reset and start
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
-        repeat (2) @(negedge clk);
+        repeat (4) @(negedge clk);
+        reg_write(CONTROL, (mirror != 0) ? 16'h0003 : 16'h0001);
 
-        // track
-        settle_words = -1;
-        for (int cycles = 0; cycles < 2 * words; cycles++) begin
-            @(negedge clk);
-            start = (cycles == 0);
-            code_history.push_front(dac_code);
-            while (code_history.size() > latency + 1) void'(code_history.pop_back());
-            drive_word(code_history[code_history.size() - 1]);
-            if (settled && settle_words < 0) settle_words = (cycles + 1) / 2;
-            if (cycles % 128 == 0) write_trace(cycles / 2);
+        // train
+        status     = '0;
+        first      = slicers.cycle;
+        next_trace = 0;
+        while (slicers.cycle - first < 2 * longint'(words)) begin
+            if (slicers.cycle - first >= next_trace) begin
+                write_trace(int'((slicers.cycle - first) / 2));
+                next_trace += 128;
+            end
+            reg_read(STATUS, status);
+            if (int'(status[2:0]) == RUN || int'(status[2:0]) == FAIL) break;
         end
 
-        write_results(settle_words);
+        write_results(status);
         if (trace_fd != 0) $fclose(trace_fd);
-        $finish;
+        exit(int'(status[2:0]) == RUN ? 0 : 3);
     end
 
 endmodule

@@ -1,0 +1,676 @@
+// Self-checking bench of fuspam_ctrl with its loops closed through the behavioural lane.
+module logic_bench;
+
+    // REGISTER MAP
+    localparam logic [5:0] CONTROL      = 6'h00;
+    localparam logic [5:0] DWELL        = 6'h01;
+    localparam logic [5:0] START_LEVELS = 6'h02;
+    localparam logic [5:0] STATUS       = 6'h03;
+    localparam logic [5:0] CAL_FAILED   = 6'h04;
+    localparam logic [5:0] SETTLE_WORDS = 6'h05;
+    localparam logic [5:0] LEVEL0       = 6'h08;
+    localparam logic [5:0] DAC0         = 6'h10;
+    localparam logic [5:0] TRIM0        = 6'h18;
+    localparam logic [5:0] TRIP0        = 6'h20;
+    localparam logic [5:0] ERRORS_LOW   = 6'h28;
+    localparam logic [5:0] SYMBOLS_LOW  = 6'h2A;
+
+    localparam int IDLE = 0, CAL = 1, INIT = 2, TRACK = 3, RUN = 4, FAIL = 5;
+
+    localparam int CAL_TIMEOUT_WORDS = 4096;
+    localparam int TRACK_WORDS       = 3 * 20000;
+
+    // DUT
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [15:0] word_in;
+    logic [3:0]  err_in;
+    logic [48:0] dac_code;
+    logic [41:0] trim_code;
+    logic        cal;
+    logic [31:0] rx_word;
+    logic        rx_valid;
+    logic [5:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        trained, fail;
+
+    fuspam_ctrl dut (
+        .clk, .rst_n, .word_in, .err_in, .dac_code, .trim_code, .cal, .rx_word, .rx_valid,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .trained, .fail
+    );
+
+    lane_slicers slicers (.clk, .dac_code, .trim_code, .cal, .word_in, .err_in);
+
+    always #2 clk = ~clk;
+
+    // CASE SETTINGS
+    string case_name, scenario, expect_state;
+    string stream_file, symbol_file, expect_file, dac_file, default_dac;
+    int    mirror, live, outer, inner, dwell;
+    int    words_limit, run_words, idle_words, reset_words;
+    int    expect_mask, check_targets, prbs, seed;
+    real   expected [string];
+
+    // COUNTS
+    int    failures = 0;
+    int    cases = 0;
+    int    case_failures;
+    string missed [$];
+
+    function automatic void check(input bit ok, input string what);
+        if (ok) return;
+        failures++;
+        case_failures++;
+        $display("  FAIL %s: %s", case_name, what);
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // REGISTER PORT
+    task automatic reg_write(input logic [5:0] address, input logic [15:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [5:0] address, output logic [15:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        reg_we   = 1'b0;
+        @(negedge clk);
+        data = reg_rdata;
+    endtask
+
+    function automatic logic [15:0] mode_bits();
+        logic [15:0] bits = '0;
+        bits[1] = mirror != 0;
+        bits[2] = live != 0;
+        return bits;
+    endfunction
+
+    task automatic wait_words(input int count);
+        repeat (2 * count) @(negedge clk);
+    endtask
+
+    // CASE LINES
+    function automatic void split_words(input string line, ref string words [$]);
+        int start = -1;
+        words.delete();
+        for (int i = 0; i <= line.len(); i++) begin
+            bit space = (i == line.len()) || line.getc(i) == " " || line.getc(i) == "\t" ||
+                        line.getc(i) == "\n" || line.getc(i) == "\r";
+            if (!space && start < 0) start = i;
+            if (space && start >= 0) begin
+                words.push_back(line.substr(start, i - 1));
+                start = -1;
+            end
+        end
+    endfunction
+
+    function automatic int slicer_of(input string key, input string prefix);
+        if (key.len() <= prefix.len() || key.substr(0, prefix.len() - 1) != prefix) return -1;
+        return slicers.slicer_index(key.substr(prefix.len(), key.len() - 1));
+    endfunction
+
+    function automatic bit apply_setting(input string key, input string value);
+        int s;
+        case (key)
+            "scenario":      scenario = value;
+            "expect":        expect_state = value;
+            "stream":        stream_file = value;
+            "symbols":       symbol_file = value;
+            "expectations":  expect_file = value;
+            "dac":           dac_file = value;
+            "mirror":        mirror = value.atoi();
+            "live":          live = value.atoi();
+            "outer":         outer = value.atoi();
+            "inner":         inner = value.atoi();
+            "dwell":         dwell = value.atoi();
+            "words":         words_limit = value.atoi();
+            "run_words":     run_words = value.atoi();
+            "idle_words":    idle_words = value.atoi();
+            "reset_words":   reset_words = value.atoi();
+            "cal_failed":    expect_mask = value.atoi();
+            "targets":       check_targets = value.atoi();
+            "prbs":          prbs = value.atoi();
+            "seed":          seed = value.atoi();
+            "noise_mv":      slicers.noise_mv = value.atoreal();
+            "cal_leak":      slicers.cal_leak = value.atoreal();
+            "trim_step_mv":  slicers.trim_step_mv = value.atoreal();
+            "latency":       slicers.latency = value.atoi();
+            default: begin
+                s = slicer_of(key, "offset_");
+                if (s >= 0) begin
+                    slicers.offset_mv[s] = value.atoreal();
+                    return 1'b1;
+                end
+                s = slicer_of(key, "gain_");
+                if (s >= 0) begin
+                    slicers.gain[s] = value.atoreal();
+                    return 1'b1;
+                end
+                return 1'b0;
+            end
+        endcase
+        return 1'b1;
+    endfunction
+
+    function automatic bit load_expectations(input string path);
+        int    fd, number;
+        string line, name;
+        real   value;
+        expected.delete();
+        if (path == "") return 1'b1;
+        fd = $fopen(path, "r");
+        if (fd == 0) begin
+            $display("error: cannot open expectations '%s'", path);
+            return 1'b0;
+        end
+        number = 0;
+        while ($fgets(line, fd) > 0) begin
+            number++;
+            if (slicers.blank_line(line)) continue;
+            if (slicers.field_count(line) != 2 || $sscanf(line, "%s %f", name, value) != 2) begin
+                $display("error: garbled line %0d in expectations '%s'", number, path);
+                $fclose(fd);
+                return 1'b0;
+            end
+            expected[name] = value;
+        end
+        $fclose(fd);
+        return 1'b1;
+    endfunction
+
+    function automatic void defaults();
+        scenario      = "train";
+        expect_state  = "run";
+        stream_file   = "";
+        symbol_file   = "";
+        expect_file   = "";
+        dac_file      = default_dac;
+        mirror        = 0;
+        live          = 0;
+        outer         = -1;
+        inner         = -1;
+        dwell         = -1;
+        words_limit   = CAL_TIMEOUT_WORDS + TRACK_WORDS + 2000;
+        run_words     = 4096;
+        idle_words    = 8192;
+        reset_words   = 1000;
+        expect_mask   = 0;
+        check_targets = 1;
+        prbs          = 1;
+        seed          = 0;
+        slicers.noise_mv     = 3.0;
+        slicers.cal_leak     = 0.0;
+        slicers.trim_step_mv = 1.6;
+        slicers.latency      = 3;
+        slicers.idle_line    = 1'b0;
+        slicers.count_errors = 1'b0;
+        for (int s = 0; s < 7; s++) begin
+            slicers.offset_mv[s] = 0.0;
+            slicers.gain[s]      = 1.0;
+        end
+    endfunction
+
+    // RX WORD CHECK
+    // rx_word must be two consecutive lane words, older one on top, at one fixed delay.
+    bit     rx_checking = 1'b0;
+    int     rx_delay = -1;
+    longint rx_words = 0, rx_mismatches = 0;
+
+    function automatic logic [31:0] lane_pair(input int delay);
+        longint newest = slicers.cycle - 1 - longint'(delay);
+        return {slicers.driven[8'(newest - 1)], slicers.driven[8'(newest)]};
+    endfunction
+
+    always @(posedge clk) begin
+        if (rx_checking && rx_valid) begin
+            if (rx_delay < 0)
+                for (int delay = 8; delay >= 0; delay--)
+                    if (rx_word == lane_pair(delay)) rx_delay = delay;
+            if (rx_delay < 0 || rx_word != lane_pair(rx_delay)) rx_mismatches++;
+            rx_words++;
+        end
+    end
+
+    // TRAINING
+    int status_word;
+    int first_init_cycle, end_cycle, train_cycles;
+    bit saw_cal, saw_mute;
+
+    // STATUS is read every cycle, so that a one-cycle INIT is seen too.
+    task automatic train(input bit skip_calibration);
+        logic [15:0] data;
+        int state;
+        first_init_cycle = -1;
+        end_cycle        = -1;
+        saw_cal          = 1'b0;
+        saw_mute         = 1'b0;
+        reg_write(CONTROL, mode_bits() | 16'(skip_calibration) << 3 | 16'h1);
+        reg_addr = STATUS;
+        @(negedge clk);
+        for (train_cycles = 0; train_cycles < 2 * words_limit; train_cycles++) begin
+            @(negedge clk);
+            data  = reg_rdata;
+            state = int'(data[2:0]);
+            if (state == CAL) saw_cal = 1'b1;
+            if (state == CAL && cal) saw_mute = 1'b1;
+            if ((state == INIT || state == TRACK) && first_init_cycle < 0) first_init_cycle = train_cycles;
+            if (state == RUN || state == FAIL) begin
+                end_cycle = train_cycles;
+                break;
+            end
+        end
+        status_word = int'(data);
+    endtask
+
+    task automatic wait_state(input int wanted, input int limit_words, output bit reached);
+        logic [15:0] data;
+        reached  = 1'b0;
+        reg_addr = STATUS;
+        @(negedge clk);
+        for (int cycles = 0; cycles < 2 * limit_words; cycles++) begin
+            @(negedge clk);
+            data = reg_rdata;
+            if (int'(data[2:0]) == wanted) begin
+                reached = 1'b1;
+                break;
+            end
+        end
+    endtask
+
+    // CHECKS
+    // The error slicer's code moves in RUN, so a read may return the code of either end of the access.
+    task automatic check_registers_match_ports();
+        logic [15:0] data;
+        logic [6:0]  earlier;
+        for (int s = 0; s < 7; s++) begin
+            earlier = dac_code[7*s +: 7];
+            reg_read(DAC0 + 6'(s), data);
+            check(data == 16'(earlier) || data == 16'(dac_code[7*s +: 7]),
+                  $sformatf("DAC%0d reads %0d, port holds %0d", s, data, dac_code[7*s +: 7]));
+            reg_read(TRIM0 + 6'(s), data);
+            check(data == 16'(trim_code[6*s +: 6]), $sformatf("TRIM%0d reads %0d, port holds %0d", s, data, trim_code[6*s +: 6]));
+        end
+    endtask
+
+    task automatic check_calibration(input int mask);
+        logic [15:0] data;
+        reg_read(CAL_FAILED, data);
+        check(int'(data) == mask, $sformatf("CAL_FAILED reads 0x%02h, expected 0x%02h", data, mask));
+        for (int s = 0; s < 7; s++) begin
+            real residual, step;
+            int  trim, zero;
+            if (mask[s]) continue;
+            trim     = int'(trim_code[6*s +: 6]);
+            step     = slicers.trim_step_mv;
+            residual = slicers.threshold_at(s, 64, trim);
+            check(magnitude(residual) <= step,
+                  $sformatf("%s trim %0d leaves %.2f mV at code 64 (offset %.1f mV, step %.2f mV)",
+                            slicers.slicer_name(s), trim, residual, slicers.offset_mv[s], step));
+            reg_read(TRIP0 + 6'(s), data);
+            zero = slicers.zero_code(s);
+            check(int'(data) >= zero - 1 && int'(data) <= zero + 1,
+                  $sformatf("TRIP%0d reads %0d, the trimmed slicer trips at zero input at code %0d", s, data, zero));
+        end
+    endtask
+
+    task automatic check_thresholds();
+        for (int s = 0; s < 6; s++) begin
+            string bank, key;
+            real   value, lsb;
+            bank  = (s < 3) ? "e" : "o";
+            key   = $sformatf("%s%0d", bank, s % 3);
+            value = slicers.threshold_mv(s);
+            lsb   = slicers.lsb_mv(s);
+            if (expected.exists({"low_", key}))
+                check(value > expected[{"low_", key}] && value < expected[{"high_", key}],
+                      $sformatf("threshold %s at %.1f mV is outside its eye (%.1f, %.1f) mV", key, value,
+                                expected[{"low_", key}], expected[{"high_", key}]));
+            if (check_targets != 0 && expected.exists({"target_", key}))
+                check(magnitude(value - expected[{"target_", key}]) <= lsb + 0.001,
+                      $sformatf("threshold %s at %.1f mV is %.2f LSB from the midpoint %.1f mV", key, value,
+                                (value - expected[{"target_", key}]) / lsb, expected[{"target_", key}]));
+        end
+    endtask
+
+    task automatic check_levels();
+        logic [15:0] data;
+        real level [4];
+        real lsb = slicers.lsb_mv(6);
+        for (int k = 0; k < 4; k++) begin
+            reg_read(LEVEL0 + 6'(k), data);
+            level[k] = slicers.level_mv(data[8:0]);
+            if (check_targets != 0 && expected.exists($sformatf("level%0d", k)))
+                check(magnitude(level[k] - expected[$sformatf("level%0d", k)]) <= 2.0 * lsb,
+                      $sformatf("LEVEL%0d at %.1f mV, the median of its samples is %.1f mV", k, level[k],
+                                expected[$sformatf("level%0d", k)]));
+        end
+        check(level[0] < level[1] && level[1] < level[2] && level[2] < level[3],
+              $sformatf("levels out of order: %.1f %.1f %.1f %.1f mV", level[0], level[1], level[2], level[3]));
+    endtask
+
+    // Counters cleared, then a window of data in RUN
+    task automatic check_run_window();
+        logic [15:0] low, high;
+        longint counted;
+        reg_write(CONTROL, mode_bits() | 16'h10);
+        slicers.symbol_errors    = 0;
+        slicers.symbols_compared = 0;
+        slicers.count_errors     = 1'b1;
+        rx_delay      = -1;
+        rx_words      = 0;
+        rx_mismatches = 0;
+        rx_checking   = 1'b1;
+        wait_words(run_words);
+        rx_checking          = 1'b0;
+        slicers.count_errors = 1'b0;
+
+        if (slicers.symbols.size() != 0) begin
+            check(slicers.symbols_compared > 0, "no symbol compared in RUN");
+            check(slicers.symbol_errors == 0, $sformatf("%0d symbol errors in %0d symbols in RUN",
+                                                        slicers.symbol_errors, slicers.symbols_compared));
+        end
+        check(rx_words >= longint'(run_words) - 1 && rx_words <= longint'(run_words) + 1,
+              $sformatf("rx_valid %0d times in %0d words", rx_words, run_words));
+        check(rx_mismatches == 0, $sformatf("%0d of %0d rx words are not two lane words in order", rx_mismatches, rx_words));
+
+        if (prbs != 0) begin
+            reg_read(ERRORS_LOW, low);
+            reg_read(ERRORS_LOW + 6'd1, high);
+            counted = longint'({high, low});
+            check(counted == 0, $sformatf("ERRORS reads %0d after %0d words in RUN", counted, run_words));
+            reg_read(SYMBOLS_LOW, low);
+            reg_read(SYMBOLS_LOW + 6'd1, high);
+            counted = longint'({high, low});
+            check(counted >= 16 * longint'(run_words) && counted <= 16 * longint'(run_words) + 128,
+                  $sformatf("SYMBOLS reads %0d after %0d words", counted, run_words));
+        end
+    endtask
+
+    task automatic check_run();
+        logic [15:0] data;
+        int settle;
+        check(int'(status_word[2:0]) == RUN, $sformatf("training ended in state %0d, not RUN", status_word[2:0]));
+        if (int'(status_word[2:0]) != RUN) return;
+        check(trained && !fail && !cal, "trained, fail and cal pins do not say RUN");
+        check(status_word[3] && !status_word[4], $sformatf("STATUS 0x%04h does not say trained", status_word));
+
+        reg_read(SETTLE_WORDS, data);
+        settle = (end_cycle - first_init_cycle) / 2;
+        check(first_init_cycle >= 0, "INIT or TRACK never read in STATUS");
+        check(int'(data) > 0 && int'(data) >= settle - 4 && int'(data) <= settle + 4,
+              $sformatf("SETTLE_WORDS reads %0d, the bench counted %0d words", data, settle));
+        $display("  %s: RUN after %0d words, SETTLE_WORDS %0d", case_name, end_cycle / 2, data);
+
+        check_registers_match_ports();
+        check_thresholds();
+        check_levels();
+        check_run_window();
+        reg_read(STATUS, data);
+        check(int'(data[2:0]) == RUN, $sformatf("left RUN during the data window, STATUS 0x%04h", data));
+    endtask
+
+    task automatic check_fail(input bit track_failed);
+        logic [15:0] data;
+        logic [48:0] codes;
+        check(int'(status_word[2:0]) == FAIL, $sformatf("training ended in state %0d, not FAIL", status_word[2:0]));
+        if (int'(status_word[2:0]) != FAIL) return;
+        check(fail && !trained, "fail and trained pins do not say FAIL");
+        check(status_word[4] && !status_word[3], $sformatf("STATUS 0x%04h does not say fail", status_word));
+        if (track_failed) begin
+            check(status_word[6] == 1'b1, $sformatf("STATUS 0x%04h has no TRACK time-out", status_word));
+            check(status_word[9:8] == 2'd2, $sformatf("STATUS shows %0d INIT retries, not 2", status_word[9:8]));
+        end
+        $display("  %s: FAIL after %0d words, STATUS 0x%04h", case_name, end_cycle / 2, status_word);
+
+        // the codes must hold in FAIL
+        codes = dac_code;
+        wait_words(1024);
+        reg_read(STATUS, data);
+        check(int'(data[2:0]) == FAIL, $sformatf("left FAIL, STATUS 0x%04h", data));
+        check(dac_code[41:0] == codes[41:0], "data codes moved in FAIL");
+        for (int s = 0; s < 6; s++)
+            check(dac_code[7*s +: 7] != 7'd0 && dac_code[7*s +: 7] != 7'd127,
+                  $sformatf("data code %0d ran away to %0d", s, dac_code[7*s +: 7]));
+        check_registers_match_ports();
+    endtask
+
+    task automatic check_outcome();
+        case (expect_state)
+            "run":  check_run();
+            "fail": check_fail(1'b1);
+            // a wrong lock is never accepted, a time-out is
+            "safe": begin
+                if (int'(status_word[2:0]) == RUN) check_run();
+                else check_fail(1'b1);
+            end
+            default: check(1'b0, $sformatf("unknown expectation '%s'", expect_state));
+        endcase
+    endtask
+
+    // SCENARIOS
+    task automatic configure();
+        if (dwell >= 0) reg_write(DWELL, 16'(dwell));
+        if (outer >= 0 || inner >= 0) begin
+            logic [15:0] data;
+            reg_read(START_LEVELS, data);
+            if (outer >= 0) data[6:0] = 7'(outer);
+            if (inner >= 0) data[14:8] = 7'(inner);
+            reg_write(START_LEVELS, data);
+        end
+    endtask
+
+    task automatic apply_reset();
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (4) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk);
+    endtask
+
+    task automatic scenario_train();
+        configure();
+        train(1'b0);
+        check(end_cycle >= 0, $sformatf("neither RUN nor FAIL within %0d words", words_limit));
+        if (end_cycle < 0) return;
+        check(saw_cal, "CAL never read in STATUS");
+        check(saw_mute, "cal never high during CAL");
+        check_calibration(expect_mask);
+        check_outcome();
+    endtask
+
+    task automatic scenario_cal_fail();
+        configure();
+        train(1'b0);
+        check(end_cycle >= 0 && end_cycle <= 2 * (CAL_TIMEOUT_WORDS + 256),
+              $sformatf("no FAIL within the CAL time-out (ended at cycle %0d)", end_cycle));
+        if (end_cycle < 0) return;
+        check(int'(status_word[2:0]) == FAIL, $sformatf("calibration ended in state %0d, not FAIL", status_word[2:0]));
+        check(status_word[7] == 1'b1, $sformatf("STATUS 0x%04h does not flag a failed slicer", status_word));
+        check(status_word[6] == 1'b0, $sformatf("STATUS 0x%04h shows a TRACK time-out", status_word));
+        check(fail && !trained, "fail and trained pins do not say FAIL");
+        begin
+            logic [15:0] data;
+            reg_read(CAL_FAILED, data);
+            check(int'(data) == expect_mask, $sformatf("CAL_FAILED reads 0x%02h, expected 0x%02h", data, expect_mask));
+        end
+        $display("  %s: FAIL after %0d words, STATUS 0x%04h", case_name, end_cycle / 2, status_word);
+        check_registers_match_ports();
+    endtask
+
+    task automatic scenario_idle_resume();
+        logic [48:0] codes;
+        logic [15:0] data;
+        scenario_train();
+        if (int'(status_word[2:0]) != RUN) return;
+        codes = dac_code;
+        slicers.idle_line = 1'b1;
+        wait_words(idle_words);
+        slicers.idle_line        = 1'b0;
+        slicers.symbol_errors    = 0;
+        slicers.symbols_compared = 0;
+        slicers.count_errors     = 1'b1;
+        wait_words(run_words);
+        slicers.count_errors = 1'b0;
+        check(slicers.symbol_errors == 0, $sformatf("%0d symbol errors in %0d symbols after the idle line",
+                                                    slicers.symbol_errors, slicers.symbols_compared));
+        for (int s = 0; s < 6; s++)
+            check(int'(dac_code[7*s +: 7]) - int'(codes[7*s +: 7]) <= 1 && int'(codes[7*s +: 7]) - int'(dac_code[7*s +: 7]) <= 1,
+                  $sformatf("data code %0d moved from %0d to %0d over the idle line", s, codes[7*s +: 7], dac_code[7*s +: 7]));
+        reg_read(STATUS, data);
+        check(int'(data[2:0]) == RUN, $sformatf("left RUN over the idle line, STATUS 0x%04h", data));
+    endtask
+
+    task automatic check_reset_values();
+        logic [15:0] data;
+        check(!trained && !fail && !cal, "trained, fail or cal set after reset");
+        reg_read(STATUS, data);
+        check(data == 16'h0, $sformatf("STATUS reads 0x%04h after reset", data));
+        reg_read(CONTROL, data);
+        check(data == 16'h0, $sformatf("CONTROL reads 0x%04h after reset", data));
+        reg_read(DWELL, data);
+        check(data == 16'd256, $sformatf("DWELL reads %0d after reset", data));
+        reg_read(START_LEVELS, data);
+        check(data == 16'h060F, $sformatf("START_LEVELS reads 0x%04h after reset", data));
+        reg_read(CAL_FAILED, data);
+        check(data == 16'h0, $sformatf("CAL_FAILED reads 0x%04h after reset", data));
+        reg_read(SETTLE_WORDS, data);
+        check(data == 16'h0, $sformatf("SETTLE_WORDS reads %0d after reset", data));
+        for (int a = 0; a < 4; a++) begin
+            reg_read(ERRORS_LOW + 6'(a), data);
+            check(data == 16'h0, $sformatf("counter register 0x%02h reads %0d after reset", ERRORS_LOW + 6'(a), data));
+        end
+    endtask
+
+    task automatic scenario_reset_track();
+        bit reached;
+        configure();
+        reg_write(DWELL, 16'd300);
+        reg_write(CONTROL, mode_bits() | 16'h1);
+        wait_state(TRACK, CAL_TIMEOUT_WORDS + 1000, reached);
+        check(reached, "TRACK never read in STATUS");
+        wait_words(reset_words);
+        apply_reset();
+        check_reset_values();
+        scenario_train();
+    endtask
+
+    task automatic scenario_registers();
+        logic [15:0] data;
+        logic [41:0] trims;
+        check_reset_values();
+
+        // read and write
+        reg_write(DWELL, 16'h1234);
+        reg_read(DWELL, data);
+        check(data == 16'h1234, $sformatf("DWELL reads 0x%04h after writing 0x1234", data));
+        reg_write(DWELL, 16'd256);
+        reg_write(START_LEVELS, 16'hFFFF);
+        reg_read(START_LEVELS, data);
+        check(data == 16'h7F7F, $sformatf("START_LEVELS reads 0x%04h after writing 0xFFFF", data));
+        reg_write(START_LEVELS, 16'h060F);
+        reg_write(CONTROL, 16'hFFE6);
+        reg_read(CONTROL, data);
+        check(data == 16'h0006, $sformatf("CONTROL reads 0x%04h after writing 0xFFE6", data));
+        reg_read(STATUS, data);
+        check(data[2:0] == 3'(IDLE), "a write to CONTROL without start left IDLE");
+        reg_write(CONTROL, 16'h0);
+        reg_write(STATUS, 16'hFFFF);
+        reg_read(STATUS, data);
+        check(data == 16'h0, $sformatf("STATUS reads 0x%04h after a write", data));
+        reg_write(DAC0, ~16'(dac_code[6:0]));
+        reg_read(DAC0, data);
+        check(data == 16'(dac_code[6:0]), $sformatf("DAC0 reads %0d after a write to a read-only register", data));
+
+        // trims written by hand, then training without calibration
+        for (int s = 0; s < 7; s++) reg_write(TRIM0 + 6'(s), 16'hFFC0 | 16'(20 + 3 * s));
+        for (int s = 0; s < 7; s++) begin
+            reg_read(TRIM0 + 6'(s), data);
+            check(data == 16'(20 + 3 * s), $sformatf("TRIM%0d reads 0x%04h after writing %0d", s, data, 20 + 3 * s));
+            check(trim_code[6*s +: 6] == 6'(20 + 3 * s), $sformatf("trim_code field %0d holds %0d", s, trim_code[6*s +: 6]));
+            slicers.offset_mv[s] = -real'(3 * s - 12) * slicers.trim_step_mv;
+        end
+        trims = trim_code;
+        configure();
+        train(1'b1);
+        check(end_cycle >= 0, $sformatf("neither RUN nor FAIL within %0d words", words_limit));
+        if (end_cycle < 0) return;
+        check(!saw_cal, "CAL read in STATUS with calibration skipped");
+        check(trim_code == trims, "trims changed with calibration skipped");
+        for (int s = 0; s < 7; s++) begin
+            reg_read(TRIP0 + 6'(s), data);
+            check(data == 16'd64, $sformatf("TRIP%0d reads %0d with calibration skipped", s, data));
+        end
+        check_outcome();
+    endtask
+
+    // CASES
+    task automatic run_case(input string line);
+        string words [$];
+        bit    ok;
+        split_words(line, words);
+        if (words.size() == 0) return;
+        defaults();
+        case_name     = words[0];
+        case_failures = 0;
+        cases++;
+        ok = 1'b1;
+        for (int i = 1; i < words.size(); i++) begin
+            int split = -1;
+            for (int j = 0; j < words[i].len(); j++)
+                if (words[i].getc(j) == "=" && split < 0) split = j;
+            if (split <= 0 || !apply_setting(words[i].substr(0, split - 1), words[i].substr(split + 1, words[i].len() - 1))) begin
+                $display("error: case %s: bad setting '%s'", case_name, words[i]);
+                ok = 1'b0;
+            end
+        end
+        $display("case %s (%s)", case_name, scenario);
+        if (ok && stream_file != "") ok = slicers.load_stream(stream_file);
+        if (ok && symbol_file != "") ok = slicers.load_symbols(symbol_file);
+        if (ok) ok = slicers.load_dac(dac_file);
+        if (ok) ok = load_expectations(expect_file);
+        check(ok, "inputs could not be read");
+        slicers.reseed(32'h2545_f491 + 32'(seed));
+
+        if (ok) begin
+            apply_reset();
+            case (scenario)
+                "train":       scenario_train();
+                "cal_fail":    scenario_cal_fail();
+                "idle_resume": scenario_idle_resume();
+                "reset_track": scenario_reset_track();
+                "registers":   scenario_registers();
+                default:       check(1'b0, $sformatf("unknown scenario '%s'", scenario));
+            endcase
+        end
+        if (case_failures != 0) missed.push_back(case_name);
+        $display("case %s %s", case_name, case_failures == 0 ? "passed" : "FAILED");
+    endtask
+
+    initial begin
+        string case_file, line;
+        int    fd;
+        if (!$value$plusargs("cases=%s", case_file)) $fatal(1, "+cases=FILE is required");
+        if (!$value$plusargs("dac=%s", default_dac)) default_dac = "";
+        fd = $fopen(case_file, "r");
+        if (fd == 0) $fatal(1, "cannot open case file '%s'", case_file);
+        while ($fgets(line, fd) > 0)
+            if (!slicers.blank_line(line)) run_case(line);
+        $fclose(fd);
+
+        foreach (missed[i]) $display("missed case %s", missed[i]);
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
