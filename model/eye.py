@@ -110,13 +110,18 @@ def model_eye(pulse, symbols, alpha, step_ps=STEP_PS):
 # PEAK DISTORTION
 
 def cubic_range(low_mv, high_mv, alpha):
-    """Smallest and largest of x - alpha*x^3 over [low, high]."""
-    points = [low_mv, high_mv]
+    """Smallest and largest of x - alpha*x^3 over [low, high], element by element."""
+    low_mv = np.asarray(low_mv, dtype=float)
+    high_mv = np.asarray(high_mv, dtype=float)
+    ends = compress(low_mv, alpha), compress(high_mv, alpha)
+    smallest, largest = np.minimum(*ends), np.maximum(*ends)
     if alpha > 0:
-        turn = 1.0 / np.sqrt(3.0 * alpha)
-        points += [x for x in (-turn, turn) if low_mv < x < high_mv]
-    values = compress(np.array(points), alpha)
-    return values.min(), values.max()
+        for turn in (-1.0 / np.sqrt(3.0 * alpha), 1.0 / np.sqrt(3.0 * alpha)):
+            inside = (low_mv < turn) & (turn < high_mv)
+            value = compress(turn, alpha)
+            smallest = np.where(inside, np.minimum(smallest, value), smallest)
+            largest = np.where(inside, np.maximum(largest, value), largest)
+    return smallest, largest
 
 
 def peak_distortion_heights(main_mv, isi_mv, alpha):

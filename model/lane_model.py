@@ -9,36 +9,76 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+import itertools  # noqa: E402
+
 import numpy as np  # noqa: E402
 
+from budget import budget_figures, make_budget
 from compression import alpha_from_thd_db, fit_cubic, read_transfer, small_signal_gain, thd_db
-from eye import (DRIVER_LEVELS_MV, midway_thresholds, model_eye, peak_distortion_eye,
-                 symbol_voltages, tracked_levels)
+from eye import (DRIVER_LEVELS_MV, cubic_range, cursor_matrix, midway_thresholds, model_eye,
+                 peak_distortion_eye, symbol_voltages, tracked_levels)
 from prbs import prbs7_symbols
 from pulse import read_pulse, read_table
-from ser import harmful_offsets, per_symbol, ser_log10
+from ser import Samples, estimate, harmful_offsets
 
 PERIOD = 127            # PRBS7 symbols
-SLOPE_STEP_PS = 1.0
 DAC_CODES = 128
-CODE_NAMES = ("dac_e0", "dac_e1", "dac_e2", "dac_o0", "dac_o1", "dac_o2")
-RESIDUAL_OFFSET_MV = 6.0    # design value after trim
-NOISE_SIGMAS = 4.75         # Gaussian tail at 1e-6
+SLICERS = ("e0", "e1", "e2", "o0", "o1", "o2", "err")
+MID_TRIM = 32
+TRIM_STEP_MV = 1.5
+MOST_CURSORS = 5        # ISI cursors enumerated beside the main one, 4^6 patterns a bank
+CURSOR_FLOOR = 0.002    # of the main cursor; smaller cursors are taken at their worst
 
 
 # INPUTS
 
-def read_dac_curve(path):
-    _, table = read_table(path, 2)
+def read_dac_curves(path):
+    """Threshold of every slicer at every code (slicer, code), from one shared curve or seven."""
+    _, table = read_table(path, None)
+    if table.shape[1] not in (2, 1 + len(SLICERS)):
+        raise ValueError(f"{path}: expected 2 or {1 + len(SLICERS)} columns, found {table.shape[1]}")
     if len(table) != DAC_CODES or not np.array_equal(table[:, 0], np.arange(DAC_CODES)):
         raise ValueError(f"{path}: expected codes 0..127 in order, one a line")
-    thresholds = table[:, 1]
-    if thresholds[-1] - thresholds[0] < 20.0:
-        raise ValueError(f"{path}: span {thresholds[-1] - thresholds[0]:g} is not a DAC range in mV")
-    return thresholds
+    curves = np.tile(table[:, 1], (len(SLICERS), 1)) if table.shape[1] == 2 else table[:, 1:].T
+    spans = curves[:, -1] - curves[:, 0]
+    if np.any(spans < 20.0):
+        raise ValueError(f"{path}: span {spans.min():g} is not a DAC range in mV")
+    return curves
+
+
+def read_dac_curve(path):
+    return read_dac_curves(path)[-1]
+
+
+def read_offsets(path):
+    """Offset (mV) and DAC path gain of each slicer; a slicer not named has 0 and 1."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    offsets = np.zeros(len(SLICERS))
+    gains = np.ones(len(SLICERS))
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] not in SLICERS or len(fields) not in (2, 3):
+            raise ValueError(f"{path}:{number}: expected 'SLICER OFFSET_MV [GAIN]', found {line!r}")
+        try:
+            values = [float(value) for value in fields[1:]]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
+        slicer = SLICERS.index(fields[0])
+        offsets[slicer] = values[0]
+        if len(values) == 2:
+            if not 0.5 <= values[1] <= 2.0:
+                raise ValueError(f"{path}:{number}: gain {values[1]:g} is not near 1")
+            gains[slicer] = values[1]
+    return offsets, gains
 
 
 def read_codes(path):
+    """DAC codes and trims of the seven slicers from the harness. Trims are optional as a set,
+    since a training without calibration writes none; then every slicer is at mid trim."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
@@ -47,18 +87,31 @@ def read_codes(path):
         fields = line.split()
         if len(fields) == 2:
             values[fields[0]] = fields[1]
-    codes = []
-    for name in CODE_NAMES:
-        if name not in values:
-            raise ValueError(f"{path}: no {name}")
-        try:
-            code = int(values[name])
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {values[name]!r} is not an integer code") from None
-        if not 0 <= code < DAC_CODES:
-            raise ValueError(f"{path}: {name} = {code} is outside 0..127")
-        codes.append(code)
-    return np.array(codes).reshape(2, 3)
+
+    def integers(prefix, top, required):
+        names = [f"{prefix}_{slicer}" for slicer in SLICERS]
+        if not required and not any(name in values for name in names):
+            return np.full(len(SLICERS), MID_TRIM)
+        numbers = []
+        for name in names:
+            if name not in values:
+                raise ValueError(f"{path}: no {name}")
+            try:
+                number = int(values[name])
+            except ValueError:
+                raise ValueError(f"{path}: {name} = {values[name]!r} is not an integer code") from None
+            if not 0 <= number <= top:
+                raise ValueError(f"{path}: {name} = {number} is outside 0..{top}")
+            numbers.append(number)
+        return np.array(numbers)
+
+    return integers("dac", DAC_CODES - 1, True), integers("trim", 63, False)
+
+
+def slicer_thresholds(curves, codes, trims, offsets_mv, gains, trim_step_mv):
+    """Threshold of each slicer as the harness sets it, (7,)."""
+    rows = np.arange(len(SLICERS))
+    return gains * curves[rows, codes] + offsets_mv + (trims - MID_TRIM) * trim_step_mv
 
 
 def nearest_codes(curve_mv, thresholds_mv):
@@ -102,6 +155,8 @@ def build(args):
         clock = None
         phases = (eye.center_ps, eye.center_ps)
     else:
+        if args.delay_even is None or args.delay_odd is None:
+            raise ValueError("--clock-ps needs both clock-path delays")
         clock = args.clock_ps
         phases = (clock + args.delay_even, clock + args.delay_odd)
     return Lane(pulse, alpha, outer, eye, clock, phases)
@@ -119,24 +174,79 @@ def bank_samples(lane, count, offset_ps=0.0):
     return symbols, voltages
 
 
-def samples_and_slopes(lane, count):
-    symbols, voltages = bank_samples(lane, count)
-    _, later = bank_samples(lane, count, SLOPE_STEP_PS)
-    _, earlier = bank_samples(lane, count, -SLOPE_STEP_PS)
-    return symbols, voltages, (later - earlier) / (2 * SLOPE_STEP_PS)
+# SAMPLE SETS FOR THE ESTIMATE
+
+def prbs_samples(lane):
+    """Two PRBS7 periods, so that every pattern reaches both banks."""
+    count = 2 * PERIOD
+    symbols = np.array(prbs7_symbols(count))
+    periodic = np.array(prbs7_symbols(PERIOD))
+    banks = np.arange(count) % 2
+
+    def wave(offsets_ps):
+        values = np.empty((count, len(offsets_ps)))
+        for bank, phase in enumerate(lane.phases_ps):
+            chosen = banks == bank
+            at_phase = symbol_voltages(lane.pulse, periodic, phase + offsets_ps, lane.alpha)
+            values[chosen] = at_phase[:, np.flatnonzero(chosen) % PERIOD].T
+        return values, values
+
+    return Samples(symbols, banks, np.full(count, 1.0 / count), wave)
 
 
-def estimate(lane, bank_thresholds, noise_mv, jitter_ps, offset_mv=0.0, offsets_mv=None):
-    # Two periods put every pattern in both banks.
-    symbols, voltages, slopes = samples_and_slopes(lane, 2 * PERIOD)
-    banks = np.arange(len(symbols)) % 2
+def isi_cursors(lane):
+    """Symbol delays of the cursors that are enumerated, main cursor first: the largest
+    MOST_CURSORS at either bank's phase that reach CURSOR_FLOOR of the main cursor."""
+    index, matrix = cursor_matrix(lane.pulse, np.array(lane.phases_ps))
+    main = matrix[:, index == 0][:, 0]
+    relative = np.abs(matrix / main[:, None]).max(axis=0)
+    relative[index == 0] = np.inf
+    order = np.argsort(-relative, kind="stable")[:MOST_CURSORS + 1]
+    return index[order[relative[order] >= CURSOR_FLOOR]]
+
+
+def residual_isi_mv(lane, chosen):
+    """Largest sum of |ISI| left out of the enumeration at either bank's phase, in mV at the slicer."""
+    index, matrix = cursor_matrix(lane.pulse, np.array(lane.phases_ps))
+    rest = ~np.isin(index, chosen)
+    return float(DRIVER_LEVELS_MV.max() * np.abs(matrix[:, rest]).sum(axis=1).max())
+
+
+def pattern_samples(lane, chosen):
+    """Every combination of levels on the chosen cursors, equally likely, in both banks. The
+    cursors left out are added at their worst, toward the threshold in question."""
+    patterns = np.array(list(itertools.product(range(4), repeat=len(chosen))))
+    levels = DRIVER_LEVELS_MV[patterns]
+    count = len(patterns)
+
+    def wave(offsets_ps):
+        above, below = [], []
+        for phase in lane.phases_ps:
+            index, matrix = cursor_matrix(lane.pulse, phase + offsets_ps)
+            columns = [int(np.flatnonzero(index == k)[0]) for k in chosen]
+            rest = np.ones(len(index), dtype=bool)
+            rest[columns] = False
+            linear = levels @ matrix[:, columns].T
+            spread = DRIVER_LEVELS_MV.max() * np.abs(matrix[:, rest]).sum(axis=1)
+            low, high = cubic_range(linear - spread, linear + spread, lane.alpha)
+            above.append(high)
+            below.append(low)
+        return np.concatenate(above), np.concatenate(below)
+
+    return Samples(np.tile(patterns[:, 0], 2), np.repeat([0, 1], count), np.full(2 * count, 0.5 / count), wave)
+
+
+def sample_sets(lane):
+    chosen = isi_cursors(lane)
+    return {"prbs": prbs_samples(lane), "patterns": pattern_samples(lane, chosen)}, chosen
+
+
+def lane_estimate(sets, bank_thresholds, noise_mv, jitter_ps, offset_mv=0.0):
+    """Estimate over each sample set, with an optional harmful offset on every data slicer."""
     thresholds = np.array(bank_thresholds, dtype=float)
-    if offsets_mv is not None:
-        thresholds += np.reshape(offsets_mv, (2, 3))
     if offset_mv:
-        thresholds += harmful_offsets(voltages, slopes, symbols, thresholds, banks, offset_mv,
-                                      noise_mv, jitter_ps)
-    return ser_log10(voltages, slopes, symbols, per_symbol(thresholds, banks), noise_mv, jitter_ps)
+        thresholds += harmful_offsets(list(sets.values()), thresholds, offset_mv, noise_mv, jitter_ps)
+    return {name: estimate(samples, thresholds, noise_mv, jitter_ps) for name, samples in sets.items()}
 
 
 def per_bank(lane):
@@ -199,13 +309,17 @@ def load_state(args):
             continue
         value = saved.get(name, "none")
         if value == "none":
-            if name in ("clock_ps", "thd_db"):
+            if name in ("clock_ps", "thd_db", "delay_even", "delay_odd"):
                 continue
             raise ValueError(f"no {name} given or saved")
         setattr(args, name, value if name in ("pulse", "ctle", "dac") else float(value))
 
 
 # COMMANDS
+
+def worst(results):
+    return max(result.rate_log10 for result in results.values())
+
 
 def run_eye(args):
     lane = build(args)
@@ -222,15 +336,16 @@ def run_eye(args):
     pd_eye = peak_distortion_eye(lane.pulse, lane.alpha)
     thresholds = midway(lane)
     rounded = curve[nearest_codes(curve, thresholds)].reshape(2, 3)
-    ideal = estimate(lane, rounded, args.noise_mv, args.jitter_ps)
-    margin = edge_margins(lane, thresholds).min()
+    sets, _ = sample_sets(lane)
+    ideal = worst(lane_estimate(sets, rounded, args.noise_mv, args.jitter_ps))
+    even_symbols, even_voltages = per_bank(lane)[0]
+    budget = make_budget(lane.pulse, lane.alpha, lane.eye.center_ps, tracked_levels(even_voltages, even_symbols),
+                         args.noise_mv, args.jitter_ps)
     figures = {
         "model_eye_height_mv": lane.eye.height_mv,
         "model_eye_width_ui": lane.eye.width_ui,
         "model_worst_eye": lane.eye.worst_eye,
         "eye_center_ps": lane.eye.center_ps,
-        "phase_even_ps": lane.eye.center_ps - args.delay_even,
-        "phase_odd_ps": lane.eye.center_ps - args.delay_odd,
         "sample_phase_even_ps": lane.phases_ps[0],
         "sample_phase_odd_ps": lane.phases_ps[1],
         "pd_eye_height_mv": pd_eye.height_mv,
@@ -239,8 +354,8 @@ def run_eye(args):
         "alpha": lane.alpha,
         "thd_db": thd_db(lane.alpha, lane.outer_level_mv),
         "ideal_ser_log10": ideal,
-        "margin_mv": margin,
-        "budget_left_mv": margin - RESIDUAL_OFFSET_MV - NOISE_SIGMAS * args.noise_mv,
+        "margin_mv": edge_margins(lane, thresholds).min(),
+        **budget_figures(budget),
     }
     middles = eye_middles(lane)
     codes = nearest_codes(curve, middles).reshape(2, 3)
@@ -248,6 +363,9 @@ def run_eye(args):
         for eye in range(3):
             figures[f"eye_mid_{prefix}{eye}_mv"] = middles[bank, eye]
             figures[f"eye_mid_{prefix}{eye}_code"] = codes[bank, eye]
+    if args.delay_even is not None and args.delay_odd is not None:
+        figures["phase_even_ps"] = lane.eye.center_ps - args.delay_even
+        figures["phase_odd_ps"] = lane.eye.center_ps - args.delay_odd
     if lane.clock_ps is not None:
         figures["clock_phase_ps"] = lane.clock_ps
     for name, value in figures.items():
@@ -257,14 +375,30 @@ def run_eye(args):
 def run_estimate(args):
     load_state(args)
     lane = build(args)
-    curve = read_dac_curve(args.dac)
-    thresholds = curve[read_codes(args.codes)]
-    value = estimate(lane, thresholds, args.noise_mv, args.jitter_ps, args.offset_mv, args.offsets_mv)
-    print(f"noise_mv = {args.noise_mv:g}")
-    print(f"jitter_ps = {args.jitter_ps:g}")
-    print(f"offset_mv = {args.offset_mv:g}")
-    print(f"thd_db = {thd_db(lane.alpha, lane.outer_level_mv):.6g}")
-    print(f"ser_log10 = {value:.6g}")
+    curves = read_dac_curves(args.dac)
+    codes, trims = read_codes(args.codes)
+    offsets, gains = np.zeros(len(SLICERS)), np.ones(len(SLICERS))
+    if args.offsets is not None:
+        offsets, gains = read_offsets(args.offsets)
+    thresholds = slicer_thresholds(curves, codes, trims, offsets, gains, args.trim_step_mv)[:6].reshape(2, 3)
+
+    sets, chosen = sample_sets(lane)
+    results = lane_estimate(sets, thresholds, args.noise_mv, args.jitter_ps, args.offset_mv)
+    figures = {
+        "noise_mv": args.noise_mv,
+        "jitter_ps": args.jitter_ps,
+        "offset_mv": args.offset_mv,
+        "alpha": lane.alpha,
+        "thd_db": thd_db(lane.alpha, lane.outer_level_mv),
+        "isi_cursors": len(chosen),
+        "isi_residual_mv": residual_isi_mv(lane, chosen),
+        "jitter_sigmas": max(result.sigmas for result in results.values()),
+        "ser_prbs_log10": results["prbs"].rate_log10,
+        "ser_patterns_log10": results["patterns"].rate_log10,
+        "ser_log10": worst(results),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def parser_for(command):
@@ -273,9 +407,10 @@ def parser_for(command):
     parser = argparse.ArgumentParser(prog=f"lane_model.py {command}")
     parser.add_argument("--pulse", required=needed, help="pulse response, time_s v_mV with header")
     parser.add_argument("--ctle", required=needed, help="static transfer, vin_mV vout_mV")
-    parser.add_argument("--dac", required=needed, help="128 lines code threshold_mV")
-    parser.add_argument("--delay-even", type=float, required=needed, help="ckp pin to even sampling instant, ps")
-    parser.add_argument("--delay-odd", type=float, required=needed, help="ckn pin to odd sampling instant, ps")
+    parser.add_argument("--dac", required=needed,
+                        help="128 lines 'code threshold_mV', or 'code e0 e1 e2 o0 o1 o2 err' with a curve per slicer")
+    parser.add_argument("--delay-even", type=float, help="ckp pin to even sampling instant, ps")
+    parser.add_argument("--delay-odd", type=float, help="ckn pin to odd sampling instant, ps")
     parser.add_argument("--thd-db", type=float, help="set alpha for this THD instead of the CTLE fit")
     parser.add_argument("--clock-ps", type=float,
                         help="ckp phase after the even symbol starts, with ckn its complement")
@@ -286,8 +421,8 @@ def parser_for(command):
         parser.add_argument("--codes", required=True, help="codes file from the harness")
         parser.add_argument("--offset-mv", type=float, default=0.0,
                             help="slicer offset applied in the harmful direction of each data slicer")
-        parser.add_argument("--offsets-mv", type=float, nargs=6, metavar="MV",
-                            help="offsets of slicers e0 e1 e2 o0 o1 o2, added to their thresholds")
+        parser.add_argument("--offsets", help="lines 'SLICER OFFSET_MV [GAIN]' as given to the harness")
+        parser.add_argument("--trim-step-mv", type=float, default=TRIM_STEP_MV)
     else:
         parser.add_argument("--symbols", type=int, required=True, help="symbols in the stream")
     return parser

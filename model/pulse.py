@@ -26,7 +26,8 @@ class Pulse:
 # READING
 
 def read_table(path, columns):
-    """Numeric rows of a text file, with '#' lines returned as a list of headers."""
+    """Numeric rows of a text file, with '#' lines returned as a list of headers.
+    With columns None, every row must have as many as the first."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
@@ -39,6 +40,8 @@ def read_table(path, columns):
             headers.append(line[1:].strip())
             continue
         fields = line.split()
+        if columns is None and not rows:
+            columns = len(fields)
         if len(fields) != columns:
             raise ValueError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
         try:

@@ -1,6 +1,6 @@
 # Lane model
 
-The model predicts the eye at the slicer inputs, the clock phase for each bank and a symbol error rate estimate from block simulations made at the corner. It is a peak-distortion model built on one pulse response. The voltage of symbol n sampled at phase t after its start at the driver is
+The model predicts the eye at the slicer inputs, the clock phase for each bank, a voltage and timing budget and a symbol error rate estimate from block simulations made at the corner. It is a peak-distortion model built on one pulse response. The voltage of symbol n sampled at phase t after its start at the driver is
 
     x(n, t) = sum over k of a(n-k) h(t + kT),   v = x - alpha x^3
 
@@ -12,8 +12,9 @@ where a are the driver levels (-400, -133.3, +133.3, +400 mV), h is the pulse re
 |---|---|---|
 | pulse.txt | `# amplitude_mv`, `# ui_ps`, `# t0_ps` header, then `time_s v_mV` rows of the slicer-input response to one symbol | missing header, time not in seconds, response not in mV, fewer than 3 samples before t0, record not settled to 5 % of the peak in its last UI |
 | ctle_dc.txt | `vin_mV vout_mV`, pad to slicer input | sweep not rising or not crossing zero, values in volts |
-| dac_curve.txt | 128 lines `code threshold_mV` | other than codes 0 to 127 in order, span under 20 mV |
-| codes.txt | `name value` lines from the harness | any of dac_e0 to dac_o2 missing or outside 0 to 127 |
+| dac_curve.txt | 128 lines `code threshold_mV`, or `code e0 e1 e2 o0 o1 o2 err` with a curve per slicer | other than codes 0 to 127 in order, other than 2 or 8 columns, span under 20 mV |
+| codes.txt | `name value` lines from the harness | any of dac_e0 to dac_err missing or outside 0 to 127, trims given for some slicers only |
+| offsets | `SLICER OFFSET_MV [GAIN]` lines, as given to the harness | unknown slicer, a value that is not a number, gain outside 0.5 to 2 |
 
 The baseline is the median of the samples before t0. It is removed before h is divided by the amplitude, so a pulse at level 2 on a level 1 background works as well as one on zero.
 
@@ -27,44 +28,122 @@ The eye is taken on one period of PRBS7 (127 symbols) in steady state, swept in 
 
 The transistor waveform is measured the same way. The latency is found first by cross-correlating the waveform with the sent symbols held for one UI each (searched from 0 to 20 ns), and the phase sweep is then centred on it.
 
-Each bank's clock leads the eye centre by its own measured clock-pin-to-sampling delay, so both banks sample at the centre. With `--clock-ps` the model instead assumes that ckn is the complement of ckp, and the odd bank then samples at the ckp phase plus the odd delay.
+Each bank's clock leads the eye centre by its own measured clock-pin-to-sampling delay, so both banks sample at the centre. Without the delays (the model bench leaves out the delay deck) both banks sample at the centre and no clock phase is printed. With `--clock-ps` the model instead assumes that ckn is the complement of ckp, and the odd bank then samples at the ckp phase plus the odd delay.
 
-Alpha comes from a least-squares fit of c0 + c1 Vin + c2 Vin^2 + c3 Vin^3 to the static transfer within the input range that reaches the outer level, referred to the output as -c3/c1^3. With `--thd-db` it is set from the THD instead. The outer level is 400 mV times h at the linear eye centre.
+Alpha comes from a least-squares fit of c0 + c1 Vin + c2 Vin^2 + c3 Vin^3 to the static transfer within the input range that reaches the outer level, referred to the output as -c3/c1^3. With `--thd-db` it is set from the THD instead. The outer level is 400 mV times h at the linear eye centre. The THD that a run prints is computed back from the alpha it used and the outer level, so an alpha set on another amplitude shows in the figure.
 
 ## Error rate estimate
 
-The estimate is statistical and is always called an estimate. Every symbol of two PRBS7 periods (so each pattern falls in both banks) gets Gaussian noise of sigma^2 = sigma_n^2 + (s sigma_j)^2, where s is the local slope of v at its sampling instant. The chance that it crosses its upper and lower threshold is summed and averaged in the log domain, so rates far below 1e-300 are still reported. Defaults are 3 mV rms noise and 10 ps rms jitter. Thresholds come from the harness codes through the DAC curve.
+The estimate is statistical and is always called an estimate. Noise is Gaussian (3 mV rms in the lane script) and is added to the sample. Jitter is Gaussian in time (10 ps rms) and is integrated numerically over the model's own waveform: each symbol's voltage is evaluated at every point of a grid around its sampling instant, in steps of a tenth of a sigma, and the chance of crossing its threshold is averaged over the grid with Gaussian weights. The grid starts at +-8 sigma and is widened until the two tails it leaves out lie two decades below the estimate (20 sigma at most), so a rate of 1e-30 is taken out to about 12 sigma where the waveform curves. The slope at the centre is never used.
 
-Slicer offsets are applied in two ways:
+Two sets of symbols are estimated and the printed `ser_log10` is the worse of the two:
 
-- `--offset-mv X` moves every data slicer by X in whichever direction raises the rate more, each slicer tried alone.
-- `--offsets-mv` adds six given offsets (e0 e1 e2 o0 o1 o2).
+- PRBS7: every symbol of two PRBS7 periods, each sampled by its own bank, so every pattern falls in both banks.
+- Every ISI pattern: all 4^6 combinations of the main cursor and the five largest other cursors of the pulse's span (pre- and post-cursors alike, those under 0.2 % of the main cursor left out), equally likely, in both banks. The cursors that are not enumerated are added at their worst, toward the threshold in question, after the cubic.
+
+Chances are summed in the log domain, so rates far below 1e-300 are still reported. A symbol that crosses both neighbours is counted twice, which only matters near 1e-1.
+
+Each slicer's threshold is the one the harness applied: gain times its DAC curve at its code, plus its offset at mid trim, plus (trim - 32) times the trim step. Two more offset cases are estimated:
+
+- `--offset-mv 6` moves every data slicer by 6 mV in whichever direction raises the rate more, each slicer tried alone. This is the harmful-offset case of the review (R4), printed as `ser_offset6_log10`.
+- `--offsets` with an eight-column `--dac` gives each slicer its own offset and curve. This is the mismatch case below.
+
+## Budget
+
+The budget is counted at the eye centre, per eye and per side, for the intrinsic front end and for THD -20 dB. Each level after compression is the main cursor alone through the cubic. At peak distortion a level reaches as far as the sum of all other cursors at 400 mV allows, and each threshold sits midway between the levels that the tracking settles on (the median of the even bank's samples). The side of an eye is the distance from its threshold to the nearer edge of the level above (upper) or below (lower).
+
+| Term | Printed as | Source |
+|---|---|---|
+| Levels after compression | budget_CASE_level0_mv .. level3_mv | model |
+| Eye height at peak distortion | budget_CASE_pd_eye0_mv .. eye2_mv | model |
+| Threshold to the edge | budget_CASE_eyeE_lower_edge_mv, _upper_edge_mv | model |
+| Residual offset after trim | budget_CASE_offset_mv | design value, 6 mV |
+| Noise at 1e-6 | budget_CASE_noise_mv | 4.75 times the rms noise |
+| Left over | budget_CASE_eyeE_SIDE_left_mv, budget_CASE_left_mv (worst side) | edge less offset and noise |
+| Eye width at peak distortion | budget_CASE_width_ps | model, worst eye |
+| Jitter at 1e-6 | budget_CASE_jitter_ps | 2 times 4.75 times the rms jitter |
+| Aperture, placement error | budget_CASE_aperture_ps, _placement_ps | design values, 25 ps and 30 ps (+-15 ps) |
+| Timing left over | budget_CASE_timing_left_ps | width less the three terms |
+
+`residual_isi_pct` is the sum of the absolute ISI cursors at the sampling instant as a percentage of the main cursor, on the intrinsic front end. Own rows hold it at 10 % or less and the outer level at 220 mV or more at the slow corner, the values the plan's budget is counted from. These figures, with the eye, the budget and the estimate, move first when the CTLE loses its peaking, for example with a degeneration capacitor ten times too small. That fault has not been run on the model bench yet.
+
+## Training in the lane script
+
+The lane script runs three model cases and closes the real logic around each of them with the training harness: the intrinsic front end, THD -20 dB and THD -15 dB. The harness replays two PRBS7 periods of slicer-input voltages with 3 mV rms noise and trains for at most 66,000 words, which holds a calibration and three tracking attempts. The three cases run side by side, and so do the four estimates.
+
+- The intrinsic and THD -20 dB cases must reach RUN. A harness exit status of 3, a state other than RUN or a missing settle count stops the bench with a non-zero exit. Any other non-zero status is an input error and stops it too.
+- The THD -15 dB case is a stretch row and never stops the bench. It prints `trained_thd15` and, when training failed, the estimate on the codes the logic was left with. If the harness left no codes, or codes that give no estimate, the figure is printed as 0 (a rate of one).
+- The codes and trims of the intrinsic case go to the transistor lane.
+
+Printed figures: `settle_words` (THD -20 dB), `settle_words_intrinsic`, `settle_words_mismatch`, `ser_log10` with `ser_prbs_log10` and `ser_patterns_log10`, `ser_thd15_log10`, `ser_offset6_log10`, `ser_mismatch_log10`, and `thd_db`, `noise_mv`, `jitter_ps`, `jitter_sigmas`, `isi_cursors` and `isi_residual_mv` as the THD -20 dB estimate used them.
+
+## Mismatch case
+
+Levels are measured through the error slicer and applied through six other slicers, each with its own offset and DAC gain (R7). The lane script measures seven mismatch samples at its own corner: one deck a slicer, each a DAC and a slicer with its latch, with the corner's mismatch libraries and its own fixed seed (11 to 17). The seven ngspice processes run side by side while the model cases train.
+
+Each deck sweeps the 128 codes at DC, then bisects the slicer's trip point at codes 64, 0 and 127 with the inputs at 0.708 vdd through 350 ohm and the trim at 32, as the shared DAC curve deck does. The offset at mid trim is the trip point at code 64 less the pair gain times the DAC output there, and the curve is the DAC output times the pair gain of its half of the codes, with that offset taken out. `model/mismatch.py` writes the decks and joins the results into an eight-column curve file and an offsets file, which the harness and the estimate both read. The THD -20 dB stream is then trained and estimated on them.
+
+## Results
+
+All figures below are from the model, on block results from the schematic, printed by one run of the model bench at the slow corner: `signoff sim signoff/fuspam.toml model --corner slow --out build/model-x -j 1`. The model bench at six crossed corners is recorded in the note "Crossed corners: model bench".
+
+| Figure | Slow |
+|---|---|
+| settle_words (THD -20 dB) | 11274 |
+| settle_words_intrinsic, settle_words_thd15, settle_words_mismatch | 11274, 10249, 11273 |
+| ser_log10 (THD -20 dB), over PRBS7 and over every pattern | -38.4, -49.2 and -38.4 |
+| ser_thd15_log10 | -17.6 |
+| ser_offset6_log10 | -28.9 |
+| ser_mismatch_log10 | -40.4 |
+| jitter_sigmas, isi_cursors, isi_residual_mv | 16, 6, 8.4 mV |
+| model_eye_height_mv, model_eye_width_ui, pd_eye_height_mv | 174.9, 0.736, 158.4 |
+| outer_level_mv, residual_isi_pct, thd_intrinsic_db | 283.5, 5.0 %, -52.5 dB |
+
+The budget at the same run, upper eye, with the worse of its two sides:
+
+| Term | Intrinsic CTLE | THD -20 dB |
+|---|---|---|
+| Level 3 and level 2 after compression | 280.9, 94.4 mV | 194.4, 86.8 mV |
+| Eye height, peak distortion | 158.4 mV | 92.1 mV |
+| Threshold to the nearer edge | 79.1 mV | 41.1 mV |
+| Residual offset after trim | -6 mV | -6 mV |
+| Noise at 1e-6 | -14.3 mV | -14.3 mV |
+| Left over | 58.8 mV | 20.9 mV |
+| Eye width, peak distortion | 363 ps | 364 ps |
+| Jitter at 1e-6, aperture, placement | -95.1, -25, -30 ps | -95.1, -25, -30 ps |
+| Timing left over | 212.9 ps | 213.9 ps |
+
+The seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV. Note that in this run the calibration left every slicer 3.5 to 5 mV below zero after trim (trims 29 or 30 on the cases without offsets), and every estimate above includes that offset.
+
+The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the same run with `model/plot_training.py build/model-x/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png`. Calibration parks the data thresholds at the DAC ends for the first 400 words, the levels start low and step out to the received levels by about 4000 words, and each data slicer is then parked in turn on its two neighbouring levels before RUN.
 
 ## Command line
 
-    lane_model.py [eye] --pulse F --ctle F --dac F --delay-even PS --delay-odd PS --symbols N --out DIR
+    lane_model.py [eye] --pulse F --ctle F --dac F [--delay-even PS --delay-odd PS] --symbols N --out DIR
                         [--thd-db X] [--clock-ps PS] [--noise-mv 3] [--jitter-ps 10]
-    lane_model.py estimate --out DIR --codes F [--thd-db X] [--noise-mv 3] [--jitter-ps 10]
-                        [--offset-mv X | --offsets-mv E0 E1 E2 O0 O1 O2]
+    lane_model.py estimate --out DIR --codes F [--dac F] [--offsets F] [--trim-step-mv 1.5]
+                        [--offset-mv X] [--thd-db X] [--noise-mv 3] [--jitter-ps 10]
+    mismatch.py decks --header F --netlist F --out DIR
+    mismatch.py combine --dir DIR
+    plot_training.py TRACE PNG --title TEXT
 
-The eye run writes DIR/stream.txt (one `v_mV` a line, first symbol even) and DIR/model_inputs.txt, from which the estimate takes any input it is not given. Both exit non-zero with a message on a missing or garbled input and print no figure.
+The eye run writes DIR/stream.txt (one `v_mV` a line, first symbol even) and DIR/model_inputs.txt, from which the estimate takes any input it is not given. Every command exits non-zero with a message on a missing or garbled input and prints no figure.
 
 | Figure | Meaning |
 |---|---|
 | model_eye_height_mv, model_eye_width_ui, model_worst_eye | worst eye on PRBS7 with the cubic (eye 0 lowest) |
 | eye_center_ps | sampling instant after the symbol starts at the driver, channel latency included |
-| phase_even_ps, phase_odd_ps | clock phase of each bank, the eye centre less that bank's delay |
+| phase_even_ps, phase_odd_ps | clock phase of each bank, the eye centre less that bank's delay (only with the delays) |
 | sample_phase_even_ps, sample_phase_odd_ps | phases used for the stream |
-| clock_phase_ps | ckp phase, printed only with `--clock-ps` |
 | pd_eye_height_mv | worst-case eye from the sum of absolute cursors |
-| main_cursor_mv | pulse amplitude times h at the eye centre |
-| outer_level_mv | 400 mV times h at the linear eye centre |
+| main_cursor_mv, outer_level_mv | pulse amplitude and 400 mV times h at the eye centre |
 | alpha, thd_db | cubic referred to the slicer input (1/mV^2) and its THD at the outer level |
 | ideal_ser_log10 | estimate with thresholds midway between each bank's median levels, rounded to the DAC |
-| margin_mv | smallest distance from those unrounded thresholds to the nearer eye edge |
-| budget_left_mv | margin less 6 mV residual offset and 4.75 sigma of noise |
+| margin_mv | smallest distance from those unrounded thresholds to the nearer eye edge on PRBS7 |
+| residual_isi_pct, budget_* | budget, see above |
 | eye_mid_{e,o}{0,1,2}_mv, _code | middle of each eye opening per bank, and the nearest DAC code |
-| ser_log10 (estimate) | estimated log10 symbol error rate, with noise_mv, jitter_ps, offset_mv and thd_db |
+| ser_log10, ser_prbs_log10, ser_patterns_log10 (estimate) | estimated log10 symbol error rate, the worse of the two sets, and each set |
+| jitter_sigmas, isi_cursors, isi_residual_mv (estimate) | jitter cut-off used, cursors enumerated (main included), worst sum of those left out |
 
 ## Measurements on the transistor lane
 
