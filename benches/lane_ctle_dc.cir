@@ -1,11 +1,10 @@
 * fuspam lane: static transfer from the pads to the slicer input
-* A differential DC source at the driver end of the channel, 50 ohm a side, with the clocks held low.
+* A floating differential source at the driver end of the channel, 50 ohm a side, so the termination
+* holds its own common mode and the difference swings around it. The clocks are held low.
 
 .param tckp=1 tckn=1
 .include $ROOT/build/channel/channel.spice
-vdifference difference 0 0
-edrivep drivepsrc 0 vol='0.9+v(difference)/2'
-edriven drivensrc 0 vol='0.9-v(difference)/2'
+vdifference drivepsrc drivensrc 0
 rdrivep drivepsrc drivep 50
 rdriven drivensrc driven 50
 xchannel drivep driven padp padn channel

@@ -40,11 +40,12 @@ def ctle_dc(path):
     return "\n".join(lines) + "\n"
 
 
-def pulse(path, amplitude_mv, start_ps, background=None):
+def pulse(path, amplitude_mv, start_ps, background=None, tail_limit=None):
     """The slicer-input response to one symbol, with the header that model/pulse.py reads.
 
     The run with the background alone is subtracted, so the slicers' clock kickback, which is the same in
-    both runs, does not enter the pulse response."""
+    both runs, does not enter the pulse response. With tail_limit, a record whose last two UIs still hold more
+    than that fraction of the peak is refused, because the model would lose the rest of the tail."""
     if not amplitude_mv > 0:
         raise ValueError(f"pulse amplitude must be positive, not {amplitude_mv}")
     rows = read_table(path, 2)
@@ -57,9 +58,105 @@ def pulse(path, amplitude_mv, start_ps, background=None):
         if quiet[0, 0] > rows[0, 0] or quiet[-1, 0] < rows[-1, 0]:
             raise ValueError(f"{background}: the background run does not span the pulse run")
         volts = volts - np.interp(rows[:, 0], quiet[:, 0], quiet[:, 1])
+    if tail_limit is not None:
+        fraction = tail_fraction(rows[:, 0] * 1e12, volts, start_ps)
+        if fraction > tail_limit:
+            raise ValueError(f"{path}: the last two UIs of the record still hold {100 * fraction:.2f} % of the peak")
     lines = [f"# amplitude_mv {amplitude_mv:.4f}", f"# ui_ps {UI_PS:g}", f"# t0_ps {start_ps:.3f}"]
     lines += [f"{time:.6e} {value * 1e3:.4f}" for time, value in zip(rows[:, 0], volts)]
     return "\n".join(lines) + "\n"
+
+
+def tail_fraction(time_ps, volts, start_ps):
+    """Mean excursion from the pre-pulse level over the last two UIs, as a fraction of the peak.
+
+    Two UIs hold one sample of each bank, whose kickback differs a little between the pulse run and the
+    background run, so the mean keeps that alternation out of the tail."""
+    before = volts[time_ps < start_ps]
+    if len(before) < 3:
+        raise ValueError("fewer than 3 samples before the pulse, so no baseline")
+    response = volts - np.median(before)
+    peak = np.max(np.abs(response))
+    if peak <= 0:
+        raise ValueError("the pulse response is flat")
+    last = time_ps > time_ps[-1] - 2 * UI_PS
+    if np.count_nonzero(last) < 2:
+        raise ValueError("too few samples in the last two UIs")
+    return float(abs(np.trapezoid(response[last], time_ps[last]) / (time_ps[-1] - time_ps[last][0])) / peak)
+
+
+def post_cursor_span(path, fraction):
+    """Whole UIs from the main cursor to the last cursor above fraction of it, in a pulse.txt file, and
+    the time of the main cursor after the pulse starts at the driver.
+
+    Cursors are taken at the phase of the main cursor, so the span is the history a symbol needs."""
+    header = {}
+    samples = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if line.startswith("#") and len(fields) == 3:
+                header[fields[1]] = float(fields[2])
+            elif len(fields) == 2:
+                samples.append([float(field) for field in fields])
+    if "t0_ps" not in header or len(samples) < 2:
+        raise ValueError(f"{path}: not a pulse file")
+    table = np.array(samples)
+    tau_ps = table[:, 0] * 1e12 - header["t0_ps"]
+    response = table[:, 1]
+    peak = int(np.argmax(np.abs(response)))
+    main = response[peak]
+    cursors = np.interp(tau_ps[peak] + UI_PS * np.arange(1, 200), tau_ps, response, right=np.nan)
+    cursors = cursors[np.isfinite(cursors)]
+    large = np.flatnonzero(np.abs(cursors) > fraction * abs(main))
+    return (int(large[-1]) + 1 if len(large) else 0), float(tau_ps[peak])
+
+
+def sampling_delay(tests, tolerance_ps=5.0):
+    """Effective sampling instant from (crossing_ps, seen) pairs: midway between the latest step crossing
+    whose new level the slicer took and the earliest one that it missed. Returns (delay, bracket width)."""
+    seen = [crossing for crossing, new in tests if new]
+    missed = [crossing for crossing, new in tests if not new]
+    if not seen or not missed:
+        raise ValueError("the steps do not bracket the sampling instant")
+    early, late = max(seen), min(missed)
+    if early > late + tolerance_ps:
+        raise ValueError(f"a step crossing at {early:.1f} ps was taken and one at {late:.1f} ps was missed")
+    return (early + late) / 2, late - early
+
+
+def read_delay_tests(path):
+    """phase test crossing_ps seen lines, as a dict of (crossing_ps, seen) lists per phase."""
+    tests = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                phase, crossing, seen = fields[0], float(fields[2]), int(fields[3])
+            except (IndexError, ValueError):
+                raise ValueError(f"{path}:{number}: not a delay test: {line.strip()!r}") from None
+            if seen not in (0, 1) or not np.isfinite(crossing):
+                raise ValueError(f"{path}:{number}: not a delay test: {line.strip()!r}")
+            tests.setdefault(phase, []).append((crossing, bool(seen)))
+    if set(tests) != {"even", "odd"}:
+        raise ValueError(f"{path}: needs tests of both phases, found {sorted(tests)}")
+    return tests
+
+
+def prbs7_seed(position):
+    """Register state from which prbs.py's PRBS7 starts at symbol position."""
+    from prbs import SEED, prbs7
+    bits = 2 * position % 127
+    if bits == 0:
+        return SEED
+    if bits < 7:
+        bits += 127
+    state = 0
+    for bit in prbs7(bits)[-7:]:
+        state = (state << 1) | bit
+    return state
 
 
 def main(argv=None):
@@ -72,12 +169,33 @@ def main(argv=None):
     response.add_argument("--amplitude-mv", type=float, required=True)
     response.add_argument("--start-ps", type=float, required=True)
     response.add_argument("--background", help="the same run with the background symbols alone")
+    response.add_argument("--tail-limit", type=float, help="largest mean over the last two UIs, fraction of the peak")
+    span = commands.add_parser("span")
+    span.add_argument("pulse")
+    span.add_argument("--fraction", type=float, required=True)
+    delay = commands.add_parser("delay")
+    delay.add_argument("tests")
+    seed = commands.add_parser("seed")
+    seed.add_argument("position", type=int)
     args = parser.parse_args(argv)
     try:
         if args.command == "ctle-dc":
             sys.stdout.write(ctle_dc(args.table))
+        elif args.command == "pulse":
+            sys.stdout.write(pulse(args.table, args.amplitude_mv, args.start_ps, args.background, args.tail_limit))
+        elif args.command == "span":
+            span, peak_ps = post_cursor_span(args.pulse, args.fraction)
+            print(f"post_cursor_ui = {span}")
+            print(f"main_cursor_ps = {peak_ps:.1f}")
+        elif args.command == "delay":
+            for phase, tests in sorted(read_delay_tests(args.tests).items()):
+                delay, bracket = sampling_delay(tests)
+                print(f"delay_{phase}_ps = {delay:.1f}")
+                print(f"delay_{phase}_bracket_ps = {bracket:.1f}")
         else:
-            sys.stdout.write(pulse(args.table, args.amplitude_mv, args.start_ps, args.background))
+            if args.position < 0:
+                raise ValueError("the PRBS7 position must not be negative")
+            print(f"0x{prbs7_seed(args.position):02X}")
     except ValueError as error:
         print(f"lane_files: {error}", file=sys.stderr)
         return 1

@@ -21,26 +21,28 @@ def main(argv=None):
     parser.add_argument("run", help="a lane run folder, or a folder above one")
     parser.add_argument("png")
     parser.add_argument("--start-ps", type=float, default=1000.0)
-    parser.add_argument("--lead", type=int, default=48)
+    parser.add_argument("--lead", type=int, default=16)
     args = parser.parse_args(argv)
 
-    found = sorted(Path(args.run).rglob("lane_analog.txt"))
-    if len(found) != 1:
-        print(f"plot_eye: expected one lane_analog.txt under {args.run}, found {len(found)}", file=sys.stderr)
+    found = sorted(Path(args.run).rglob("window*_analog.txt"))
+    if not found or len({path.parent for path in found}) != 1:
+        print(f"plot_eye: expected the window records of one lane run under {args.run}, found {len(found)}",
+              file=sys.stderr)
         return 1
     folder = found[0].parent
-    table = increasing(read_table(found[0], 4))
-    time_ps, v_mv = check_waveform(table[:, 0], table[:, 1] * 1e3)
-    sent = read_symbols(folder / "driver_symbols.txt")
-    latency = align(time_ps, v_mv, sent, args.start_ps, UI_PS)
 
-    # Two UIs per trace, centred on the symbol
+    # Two UIs per trace, centred on the symbol, from every window
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    first = args.start_ps + latency + args.lead * UI_PS
-    last = args.start_ps + latency + len(sent) * UI_PS - 2 * UI_PS
-    for begin in np.arange(first - UI_PS / 2, last, UI_PS):
-        inside = (time_ps >= begin) & (time_ps <= begin + 2 * UI_PS)
-        axes.plot(time_ps[inside] - begin, v_mv[inside], color="tab:blue", linewidth=0.3, alpha=0.5)
+    for path in found:
+        table = increasing(read_table(path, 4))
+        time_ps, v_mv = check_waveform(table[:, 0], table[:, 1] * 1e3)
+        sent = read_symbols(folder / f"driver_{path.name.removesuffix('_analog.txt')}_symbols.txt")
+        latency = align(time_ps, v_mv, sent, args.start_ps, UI_PS)
+        first = args.start_ps + latency + args.lead * UI_PS
+        last = min(args.start_ps + latency + len(sent) * UI_PS, time_ps[-1]) - 2 * UI_PS
+        for begin in np.arange(first - UI_PS / 2, last, UI_PS):
+            inside = (time_ps >= begin) & (time_ps <= begin + 2 * UI_PS)
+            axes.plot(time_ps[inside] - begin, v_mv[inside], color="tab:blue", linewidth=0.3, alpha=0.5)
     axes.set_xlim(0, 2 * UI_PS)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("slicer input (mV, differential)")

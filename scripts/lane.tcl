@@ -17,18 +17,23 @@ set dir $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set python [expr {[file executable $root/.venv/bin/python] ? "$root/.venv/bin/python" : "python3"}]
 set harness $root/build/harness/Vharness
+set started_ms [clock milliseconds]
+set clock_ticks [exec getconf CLK_TCK]
 
-# Symbols: the lane compares 256 after 48 lead-in symbols
-set lead_symbols 48
-set compared_symbols 256
 set ui_ps 500.0
 set noise_mv 3.0
 set jitter_ps 10.0
 
 # HELPERS
 
+# Decks still running are stopped, so that a failed bench leaves no simulation behind.
 proc fail {message} {
     puts stderr "lane.tcl: $message"
+    if {[array exists ::running]} {
+        foreach name [array names ::running] {
+            catch {exec kill {*}[pid $::running($name)]}
+        }
+    }
     exit 1
 }
 
@@ -64,14 +69,38 @@ proc need {found names where} {
     }
 }
 
-# Run a deck body with the corner's models and cells; returns the log text.
+# SIMULATIONS
+# Every deck runs as its own ngspice process, so independent decks can run side by side.
 # ngspice exits 0 after many failures, so its log is searched as well.
-proc simulate {name body} {
-    global dir root
+
+proc start_deck {name body} {
+    global dir root running
     set deck "* fuspam $name\n.include \"$::env(SIGNOFF_HEADER)\"\n.include \"$::env(SIGNOFF_NETLIST)\"\n"
     append deck [string map [list {$ROOT} $root] $body] "\n.end\n"
     spit $dir/$name.sp $deck
-    set status [catch {exec ngspice -b $name.sp > $dir/$name.log 2>@1} message]
+    set running($name) [open "|ngspice -b $name.sp >& $name.log" w]
+    set ::deck_started($name) [clock milliseconds]
+}
+
+# CPU seconds of the children reaped so far
+proc children_cpu {} {
+    set stat [slurp /proc/self/stat]
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($::clock_ticks)}]
+}
+
+proc finish_deck {name} {
+    global dir running
+    if {![info exists running($name)]} {
+        fail "no deck $name was started"
+    }
+    set before [children_cpu]
+    set status [catch {close $running($name)} message]
+    unset running($name)
+    set channel [open $dir/deck_times.txt a]
+    puts $channel [format "%-12s %8.1f CPU s %8.0f s wall" $name [expr {[children_cpu] - $before}] \
+        [expr {[file mtime $dir/$name.log] - $::deck_started($name) / 1000.0}]]
+    close $channel
     set log [slurp $dir/$name.log]
     if {$status} {
         fail "ngspice failed on $name: $message (see $dir/$name.log)"
@@ -92,7 +121,7 @@ proc deck_body {file} {
 }
 
 proc run_python {args} {
-    global python root dir
+    global python
     set status [catch {exec $python {*}$args 2>@stderr} output]
     if {$status} {
         fail "python [lindex $args 0] failed: $output"
@@ -102,51 +131,78 @@ proc run_python {args} {
 
 cd $dir
 
-# Deck from the lane fixture, a bench fragment and the run's own values
-proc lane_deck {name fragment substitutions} {
+# LANE DECKS
+# A lane deck is the lane fixture, one bench fragment and the run's own files. $PINS names the
+# code and trim pin drivers of that deck, so decks with different codes can run together.
+
+proc lane_body {fragment substitutions {extra ""}} {
     global root vdd
     set map [list {$ROOT} $root {$VDD} $vdd {$PDK_ROOT} $::env(PDK_ROOT) {*}$substitutions]
     set body [string map $map [deck_body benches/lane_common.cir]]
-    append body \n [string map $map [deck_body $fragment]]
-    return [simulate $name $body]
+    append body \n [string map $map [deck_body $fragment]] \n $extra
+    return $body
 }
 
-proc bits_params {prefix value width} {
-    set lines {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        lappend lines ".param ${prefix}_bit$bit=[expr {($value >> $bit) & 1}]"
-    }
-    return $lines
+proc start_lane_deck {name fragment pins {substitutions {}} {extra ""}} {
+    start_deck $name [lane_body $fragment [list {$PINS} $pins {*}$substitutions] $extra]
 }
 
-# Code and trim pins: field s of the code bus holds bits 7s..7s+6
-proc code_params {codes trims} {
-    set lines {}
-    set field 0
-    foreach code $codes {
-        for {set bit 0} {$bit < 7} {incr bit} {
-            lappend lines ".param code_bit[expr {7*$field + $bit}]=[expr {($code >> $bit) & 1}]"
-        }
-        incr field
+# Code and trim pins are logic outputs. A dfrbpq_1 output is about 4 kohm rising and 3.2 kohm
+# falling in the typical Liberty, so every pin is driven through the weaker of the two.
+set pin_ohms 4k
+
+# Field s of the code bus holds bits 7s..7s+6, and field s of the trim bus bits 6s..6s+5.
+# top is lane, or lane_slicers for decks that need no deserializer.
+proc pin_drivers {path top codes trims} {
+    global pin_ohms
+    set pins {}
+    for {set pin 48} {$pin >= 0} {incr pin -1} {
+        lappend pins code$pin
     }
-    set field 0
-    foreach trim $trims {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            lappend lines ".param trim_bit[expr {6*$field + $bit}]=[expr {($trim >> $bit) & 1}]"
-        }
-        incr field
+    for {set pin 41} {$pin >= 0} {incr pin -1} {
+        lappend pins trim$pin
     }
-    return [join $lines \n]
+    if {$top eq "lane"} {
+        set outputs {word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0
+            err3 err2 err1 err0 clk250}
+    } else {
+        set outputs {qe0 qe1 qe2 qe3 qo0 qo1 qo2 ck_even ck_odd}
+    }
+    set lines [list "xlane vdd 0 padp padn ckp ckn ibias cal [join $pins] [join $outputs] $top"]
+    foreach {bus values width} [list code $codes 7 trim $trims 6] {
+        set field 0
+        foreach value $values {
+            for {set bit 0} {$bit < $width} {incr bit} {
+                set pin [expr {$width*$field + $bit}]
+                set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
+                lappend lines "v$bus$pin ${bus}_source$pin 0 $level" "r$bus$pin ${bus}_source$pin $bus$pin $pin_ohms"
+            }
+            incr field
+        }
+    }
+    spit $path "[join $lines \n]\n"
 }
 
 set mid_codes {64 64 64 64 64 64 64}
 set mid_trims {32 32 32 32 32 32 32}
 
+# CPU TIME
+# The children of this script are waited for, so the kernel has added their time to its own.
+proc report_time {} {
+    global dir started_ms
+    set stat [slurp /proc/self/stat]
+    set fields [lrange [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "] 11 14]
+    set seconds [expr {double([tcl::mathop::+ {*}$fields]) / $::clock_ticks}]
+    set wall [expr {([clock milliseconds] - $started_ms) / 1000.0}]
+    spit $dir/bench_time.txt [format "cpu_s %.1f\nwall_s %.1f\n" $seconds $wall]
+    puts stderr [format "lane.tcl: %.0f CPU s, %.0f s wall" $seconds $wall]
+}
+
 # The block runs, the model with its training and the transistor lane each have their own file.
 source $root/scripts/lane_blocks.tcl
 source $root/scripts/lane_training.tcl
-if {$mode eq "model"} {
-    exit 0
+if {$mode eq "lane"} {
+    source $root/scripts/lane_transistor.tcl
 }
-source $root/scripts/lane_transistor.tcl
+report_time
 exit 0

@@ -1,36 +1,145 @@
 # BLOCK SIMULATIONS AT THIS CORNER
+# Every block deck starts at once, and the script then waits for each of them. The model bench leaves
+# out the clock-path delay, which only places the transistor lane's clocks.
+
+pin_drivers $dir/pins_slicers.spice lane_slicers $mid_codes $mid_trims
+pin_drivers $dir/pins_mid.spice lane $mid_codes $mid_trims
 
 # DAC curve, referred to the slicer input
-simulate dac_curve [deck_body benches/dac_curve.sp]
+start_deck dac_curve [deck_body benches/dac_curve.sp]
+
+# Static transfer, pads to slicer input
+start_lane_deck ctle_dc benches/lane_ctle_dc.cir pins_slicers.spice
+
+# Pulse response: one symbol at level 2 on level 1, and the background alone
+# The channel delays the main cursor by about 4.5 ns and the CTLE's tail decays by about 8 % a UI, so
+# the record runs 34 UI after the pulse starts, and a tail that still holds 0.15 % of the peak over the
+# last two UIs fails the bench.
+set pulse_lead 1
+set pulse_tail 33
+set pulse_start_ps [expr {$pulse_lead*$ui_ps}]
+set pulse_stop [format %.0fp [expr {$pulse_start_ps + (1 + $pulse_tail)*$ui_ps}]]
+set pulse_delay [format %.1fp [expr {$pulse_start_ps - $pulse_lead*$ui_ps}]]
+set background_symbols [lrepeat [expr {$pulse_lead + 1 + $pulse_tail}] 1]
+set pulse_symbols [lreplace $background_symbols $pulse_lead $pulse_lead 2]
+foreach {name symbols} [list background $background_symbols pulse $pulse_symbols] {
+    run_python $root/model/prbs.py --list [join $symbols ,] --delay $pulse_delay --out $dir/driver_$name.spice
+    start_lane_deck $name benches/lane_pulse.cir pins_slicers.spice \
+        [list {$STOP} $pulse_stop {$DRIVER} driver_$name.spice {$WAVE} ${name}_wave.txt]
+}
+
+# Clock pin to effective sampling instant, per phase
+# Each phase takes delay_tests steps, one a clock period, bisecting the pad step's position over
+# delay_span_ps from delay_early_ps after its clock edge. A decision is read 650 ps after the edge.
+set delay_tests 7
+set delay_early_ps -100.0
+set delay_span_ps 512.0
+set delay_first_ps 3000.0
+
+proc delay_deck {} {
+    global delay_tests delay_early_ps delay_span_ps delay_first_ps vdd
+    set middle [expr {$delay_early_ps + $delay_span_ps/2}]
+    set lines {}
+
+    # Stacked step sources, an up step at each even edge and a down step at each odd one. One pair at
+    # the middle position comes first, so that every test step follows a step 500 ps earlier.
+    set node step0
+    foreach {phase sign offset} {even 1 -1000.0 odd -1 -500.0} {
+        set start [expr {$delay_first_ps + $offset + $middle}]
+        lappend lines [format "vstep_%s_lead step_%s_lead %s pwl(0 0 %.1fp 0 %.1fp %.1f)" \
+            $phase $phase $node [expr {$start - 40}] [expr {$start + 40}] [expr {0.8*$sign}]]
+        set node step_${phase}_lead
+    }
+    for {set test 0} {$test < $delay_tests} {incr test} {
+        foreach {phase sign offset} {even 1 0.0 odd -1 500.0} {
+            set edge [expr {$delay_first_ps + 1000.0*$test + $offset}]
+            set next step_${phase}_$test
+            set start [expr {$edge + $middle}]
+            lappend lines [format "vstep_%s_%d %s %s pwl(0 0 %.1fp 0 %.1fp %.1f)" \
+                $phase $test $next $node [expr {$start - 40}] [expr {$start + 40}] [expr {0.8*$sign}]]
+            set node $next
+        }
+    }
+    lappend lines "vstep_top stepp $node 0" ""
+
+    # Bisection, one decision at a time in the order they happen
+    lappend lines .control "set num_threads=1" "let half = [expr {$vdd/2}]"
+    foreach phase {even odd} {
+        lappend lines "let ${phase}_early = $delay_early_ps" "let ${phase}_late = [expr {$delay_early_ps + $delay_span_ps}]"
+    }
+    set first yes
+    for {set test 0} {$test < $delay_tests} {incr test} {
+        foreach {phase slicer offset level} {even qe1 0.0 "gt half" odd qo1 500.0 "lt half"} {
+            set edge [expr {$delay_first_ps + 1000.0*$test + $offset}]
+            lappend lines "stop when time > [format %.1fp [expr {$edge + 650}]]"
+            if {$first eq "yes"} {
+                lappend lines "tran 5p [format %.0fp [expr {$delay_first_ps + 1000.0*$delay_tests + 1300}]] 0 20p"
+                set first no
+            } else {
+                lappend lines resume
+            }
+            lappend lines "delete all" \
+                "meas tran decision find v(xlane.$slicer) at=[format %.1fp [expr {$edge + 640}]]" \
+                "let position = (${phase}_early + ${phase}_late)/2" \
+                "if decision $level" "  let ${phase}_early = position" "else" "  let ${phase}_late = position" "end" \
+                "let ${phase}_new_$test = decision $level"
+            if {$test + 1 < $delay_tests} {
+                set next_edge [expr {$edge + 1000.0}]
+                set sign [expr {$phase eq "even" ? 0.8 : -0.8}]
+                lappend lines "let ramp_start = ($next_edge + (${phase}_early + ${phase}_late)/2 - 40)*1e-12" \
+                    "let ramp_end = ramp_start + 80e-12" \
+                    "alter @vstep_${phase}_[expr {$test + 1}]\[pwl\] = \[ 0 0 \$&ramp_start 0 \$&ramp_end $sign \]"
+            }
+        }
+    }
+    lappend lines resume
+
+    # Slicer-input crossing of every step, and whether the slicer saw the new level
+    for {set test 0} {$test < $delay_tests} {incr test} {
+        foreach {phase offset direction} {even 0.0 rise odd 500.0 fall} {
+            set edge [expr {$delay_first_ps + 1000.0*$test + $offset}]
+            lappend lines "meas tran ${phase}_cross_$test when v(xlane.xslicers.slp)=v(xlane.xslicers.sln) $direction=1 td=[format %.1fp [expr {$edge - 400}]]" \
+                "let ${phase}_cross_ps_$test = ${phase}_cross_$test*1e12 - $edge" \
+                "print ${phase}_cross_ps_$test ${phase}_new_$test"
+        }
+    }
+    lappend lines .endc
+    return [join $lines \n]
+}
+
+if {$mode eq "lane"} {
+    start_lane_deck delay benches/lane_delay.cir pins_mid.spice {} [delay_deck]
+}
+
+# RESULTS
+
+finish_deck dac_curve
 if {![file exists $dir/dac_curve.txt]} {
     fail "the DAC curve deck wrote no dac_curve.txt"
 }
 
-# Static transfer, pads to slicer input
-spit $dir/lane_params.spice "[code_params $mid_codes $mid_trims]\n"
-set log [lane_deck ctle_dc benches/lane_ctle_dc.cir {}]
+finish_deck ctle_dc
 spit $dir/ctle_dc.txt [run_python $root/model/lane_files.py ctle-dc ctle_dc_wave.txt]
 
-# Clock pin to effective sampling instant, per phase
-set log [lane_deck delay benches/lane_delay.cir {}]
-set delays [figures $log]
-need $delays {delay_even_ps delay_odd_ps} "the delay deck"
-set delay_even [dict get $delays delay_even_ps]
-set delay_odd [dict get $delays delay_odd_ps]
-puts "sample_delay_even_ps = $delay_even"
-puts "sample_delay_odd_ps = $delay_odd"
-
-# Pulse response: one symbol at level 2 on level 1
-set pulse_start_ps 2000.0
-set pulse_symbols [concat [lrepeat 4 1] 2 [lrepeat 19 1]]
-# The background alone runs as well, so that the clock kickback drops out of the difference.
-set pulse_stop [list {$STOP} [format %.0fp [expr {$pulse_start_ps + 20*$ui_ps}]]]
-set pulse_delay [format %.1fp [expr {$pulse_start_ps - 4*$ui_ps}]]
-run_python $root/model/prbs.py --list [join [lrepeat [llength $pulse_symbols] 1] ,] --delay $pulse_delay --out $dir/driver.spice
-lane_deck background benches/lane_pulse.cir $pulse_stop
-file rename -force $dir/pulse_wave.txt $dir/background_wave.txt
-run_python $root/model/prbs.py --list [join $pulse_symbols ,] --delay $pulse_delay --out $dir/driver.spice
-lane_deck pulse benches/lane_pulse.cir $pulse_stop
+finish_deck background
+finish_deck pulse
 spit $dir/pulse.txt [run_python $root/model/lane_files.py pulse pulse_wave.txt --amplitude-mv [expr {800.0/3}] \
-    --start-ps $pulse_start_ps --background background_wave.txt]
+    --start-ps $pulse_start_ps --background background_wave.txt --tail-limit 0.0015]
 
+if {$mode eq "lane"} {
+    set found [figures [finish_deck delay]]
+    set rows {}
+    for {set test 0} {$test < $delay_tests} {incr test} {
+        foreach phase {even odd} {
+            need $found [list ${phase}_cross_ps_$test ${phase}_new_$test] "the delay deck"
+            lappend rows "$phase $test [dict get $found ${phase}_cross_ps_$test] [expr {int([dict get $found ${phase}_new_$test])}]"
+        }
+    }
+    spit $dir/delay_tests.txt "[join $rows \n]\n"
+    set delays [figures [run_python $root/model/lane_files.py delay delay_tests.txt]]
+    need $delays {delay_even_ps delay_odd_ps} "the delay measurement"
+    set delay_even [dict get $delays delay_even_ps]
+    set delay_odd [dict get $delays delay_odd_ps]
+    puts "sample_delay_even_ps = $delay_even"
+    puts "sample_delay_odd_ps = $delay_odd"
+}

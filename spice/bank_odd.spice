@@ -13,7 +13,13 @@ xs2 inp inn thp2 thn2 ck outp2 outn2 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 tri
 xl2 outn2 outp2 q2 qb2 vdd vss sr_latch
 
 * DUMMY SLICER
-* Matches the even bank's clock and input load. It shares the middle threshold and sits at mid trim.
-xs3 inp inn thp1 thn1 ck outp3 outn3 vdd vss vss vss vss vss vdd vss strongarm
+* Matches the even bank's clock and input load at mid trim. Its threshold pair is parked at 0.75 and
+* 0.67 vdd by its own divider, so its kickback stays off the o1 DAC.
+xs3 inp inn park_p park_n ck outp3 outn3 vdd vss vss vss vss vss vdd vss strongarm
 xl3 outn3 outp3 q3 qb3 vdd vss sr_latch
+xpark_top vdd park_p vss rppd w=1u l=23u m=1 b=0     ; 6 kohm, 40 uA through the divider
+xpark_mid park_p park_n vss rppd w=1u l=7.7u m=1 b=0     ; 2 kohm, 0.08 vdd between the pair
+xpark_bottom park_n vss vss rppd w=1u l=61.5u m=1 b=0     ; 16 kohm
+xpark_cap_p park_p vss cap_cmim w=10u l=10u m=1     ; 150 fF against kickback, as on a DAC output
+xpark_cap_n park_n vss cap_cmim w=10u l=10u m=1
 .ends bank_odd

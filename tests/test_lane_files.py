@@ -69,3 +69,92 @@ def test_increasing_keeps_the_later_of_a_repeated_time():
     kept = lane_files.increasing(rows)
     assert kept[:, 0].tolist() == [0.0, 1.0, 2.0, 3.0]
     assert kept[:, 1].tolist() == [1.0, 3.0, 4.0, 5.0]
+
+
+def test_pulse_tail_limit(tmp_path):
+    times = [i * 100e-12 for i in range(80)]
+    settled = [0.050 * (25 <= i < 30) + 0.0004 * (1 if i % 10 < 5 else -1) * (i >= 30) for i in range(80)]
+    lingering = [s + 0.0001 * (i >= 30) for i, s in enumerate(settled)]
+    good = write(tmp_path / "good.txt", "time v\n" + "".join(f"{t} {v}\n" for t, v in zip(times, settled)))
+    bad = write(tmp_path / "bad.txt", "time v\n" + "".join(f"{t} {v}\n" for t, v in zip(times, lingering)))
+    assert lane_files.pulse(good, 266.67, 2000.0, tail_limit=0.001)
+    with pytest.raises(ValueError, match="last two UIs"):
+        lane_files.pulse(bad, 266.67, 2000.0, tail_limit=0.001)
+
+
+def pulse_file(path, cursors_mv, t0_ps=1000.0, phase_ps=700.0):
+    """A pulse.txt whose cursors at phase_ps + k UI are cursors_mv[k], linear in between."""
+    tau = np.arange(0.0, phase_ps + 500.0 * (len(cursors_mv) + 2), 10.0)
+    knots = [0.0] + [phase_ps + 500.0 * k for k in range(len(cursors_mv))] + [tau[-1]]
+    values = np.interp(tau, knots, [0.0] + list(cursors_mv) + [0.0])
+    lines = ["# amplitude_mv 266.6700", "# ui_ps 500", f"# t0_ps {t0_ps:.3f}"]
+    lines += [f"{(t + t0_ps) * 1e-12:.6e} {v:.4f}" for t, v in zip(tau, values)]
+    return write(path, "\n".join(lines) + "\n")
+
+
+def test_post_cursor_span_counts_to_the_last_large_cursor(tmp_path):
+    path = pulse_file(tmp_path / "pulse.txt", [1.0, 0.2, 0.01, 0.006, 0.001, 0.0])
+    assert lane_files.post_cursor_span(path, 0.005) == (3, pytest.approx(700.0))
+    assert lane_files.post_cursor_span(path, 0.02)[0] == 1
+
+
+def test_post_cursor_span_sees_negative_cursors(tmp_path):
+    path = pulse_file(tmp_path / "pulse.txt", [-1.0, 0.0, -0.3, 0.0, 0.0])
+    assert lane_files.post_cursor_span(path, 0.01)[0] == 2
+
+
+def test_post_cursor_span_needs_a_pulse_file(tmp_path):
+    with pytest.raises(ValueError):
+        lane_files.post_cursor_span(write(tmp_path / "x.txt", "1 2\n3 4\n"), 0.01)
+
+
+def test_sampling_delay_is_midway_between_the_bracketing_steps():
+    tests = [(156.0, False), (-50.0, True), (50.0, True), (103.0, False), (76.0, True), (89.0, False)]
+    delay, bracket = lane_files.sampling_delay(tests)
+    assert delay == pytest.approx(82.5)
+    assert bracket == pytest.approx(13.0)
+
+
+@pytest.mark.parametrize("tests", [[(10.0, True), (20.0, True)], [(10.0, False), (20.0, False)]])
+def test_sampling_delay_needs_both_sides(tests):
+    with pytest.raises(ValueError, match="bracket"):
+        lane_files.sampling_delay(tests)
+
+
+def test_sampling_delay_refuses_a_missed_step_well_before_a_taken_one():
+    with pytest.raises(ValueError, match="missed"):
+        lane_files.sampling_delay([(100.0, True), (80.0, False)])
+
+
+def test_delay_tests_need_both_phases(tmp_path):
+    path = write(tmp_path / "d.txt", "even 0 10.0 1\neven 1 30.0 0\n")
+    with pytest.raises(ValueError, match="both phases"):
+        lane_files.read_delay_tests(path)
+
+
+@pytest.mark.parametrize("line", ["even 0 abc 1", "even 0 10.0 2", "even 0"])
+def test_delay_tests_garbled(tmp_path, line):
+    path = write(tmp_path / "d.txt", f"{line}\nodd 0 10.0 1\n")
+    with pytest.raises(ValueError, match="not a delay test"):
+        lane_files.read_delay_tests(path)
+
+
+def test_delay_command_prints_both_phases(tmp_path, capsys):
+    path = write(tmp_path / "d.txt", "even 0 100 0\neven 1 60 1\nodd 0 140 1\nodd 1 180 0\n")
+    assert lane_files.main(["delay", path]) == 0
+    out = capsys.readouterr().out
+    assert "delay_even_ps = 80.0" in out
+    assert "delay_odd_ps = 160.0" in out
+
+
+@pytest.mark.parametrize("position", [0, 1, 3, 64, 127, 128, 200])
+def test_seed_starts_the_pattern_at_its_position(position):
+    from prbs import prbs7_symbols
+    seed = lane_files.prbs7_seed(position)
+    assert prbs7_symbols(40, seed) == prbs7_symbols(position + 40)[position:]
+
+
+def test_window_seeds_differ_by_one_symbol():
+    from prbs import prbs7_symbols
+    assert prbs7_symbols(10, lane_files.prbs7_seed(128)) == prbs7_symbols(11)[1:]
+

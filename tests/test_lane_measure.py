@@ -1,22 +1,27 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 import lane_measure
+from measure import Comparison
 from prbs import gray_encode, prbs7_symbols
 
 VDD = 1.2
 
 
-def digital_table(words, errors, period=4e-9, step=50e-12):
-    """clk250 rising at k*period + period/2, bits changing at k*period (the falling edge)."""
-    time = np.arange(0, period * len(words), step)
+def capture_table(words, errors, period=4e-9, step=50e-12, clock_to_q=300e-12):
+    """clk250 rising at k*period + period/2; flop outputs take word k clock_to_q after rising edge k."""
+    time = np.arange(0, period * (len(words) + 1), step)
     clock = np.where((time % period) >= period / 2, VDD, 0.0)
+    taken = np.floor((time - period / 2 - clock_to_q) / period).astype(int)
+    slot = np.clip(taken, 0, len(words) - 1)
+    valid = taken >= 0
     columns = [time, clock]
-    slot = np.minimum((time // period).astype(int), len(words) - 1)
     for bit in range(15, -1, -1):
-        columns.append(VDD * ((np.array(words)[slot] >> bit) & 1))
+        columns.append(VDD * valid * ((np.array(words)[slot] >> bit) & 1))
     for bit in range(4):
-        columns.append(VDD * np.array(errors)[slot][:, bit])
+        columns.append(VDD * valid * np.array(errors)[slot][:, bit])
     return np.column_stack(columns)
 
 
@@ -28,54 +33,123 @@ def word_of(levels):
     return word
 
 
-def test_rising_edges_interpolated():
+def test_crossings_interpolated_both_ways():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     clock = np.array([0.0, 0.4, 1.2, 1.2, 0.0])
-    assert lane_measure.rising_edges(time, clock, 0.6) == pytest.approx([1.25])
+    assert lane_measure.crossings(time, clock, 0.6) == pytest.approx([1.25])
+    assert lane_measure.crossings(time, clock, 0.6, rising=False) == pytest.approx([3.5])
 
 
-def test_words_taken_at_rising_edge_oldest_symbol_first():
+def test_words_read_from_the_flops_oldest_symbol_first():
     words = [0x8001, 0x1234, 0xFFFE]
     errors = [[1, 0, 0, 0], [0, 0, 0, 1], [0, 1, 1, 0]]
-    _, taken, flags = lane_measure.sample_words(digital_table(words, errors), VDD)
+    _, taken, flags = lane_measure.captured_words(capture_table(words, errors), VDD)
     assert taken == words
     assert [list(map(int, flag)) for flag in flags] == errors
 
 
+def test_words_read_after_the_edge_not_before():
+    # The flop output still holds the previous word at the rising edge itself.
+    words = [0x0000, 0xFFFF, 0x0000, 0xFFFF]
+    _, taken, _ = lane_measure.captured_words(capture_table(words, [[0] * 4] * 4, clock_to_q=900e-12), VDD)
+    assert taken == words
+
+
 def test_words_need_a_clock():
-    table = digital_table([1, 2, 3], [[0] * 4] * 3)
+    table = capture_table([1, 2, 3], [[0] * 4] * 3)
     table[:, 1] = 0.0
     with pytest.raises(ValueError, match="clk250"):
-        lane_measure.sample_words(table, VDD)
+        lane_measure.captured_words(table, VDD)
 
 
 def test_words_need_every_column():
-    table = digital_table([1, 2, 3], [[0] * 4] * 3)
+    table = capture_table([1, 2, 3], [[0] * 4] * 3)
     with pytest.raises(ValueError, match="columns"):
-        lane_measure.sample_words(table[:, :-1], VDD)
+        lane_measure.captured_words(table[:, :-1], VDD)
+
+
+def test_symbols_from_captured_words_follow_the_gray_code():
+    sent = prbs7_symbols(24)
+    words = [word_of(sent[8 * k:8 * k + 8]) for k in range(3)]
+    _, taken, _ = lane_measure.captured_words(capture_table(words, [[0] * 4] * 3), VDD)
+    assert lane_measure.words_to_symbols(taken) == sent
 
 
 def test_compare_window_counts_only_inside():
-    sent = prbs7_symbols(304)
+    sent = prbs7_symbols(180)
     lag = 6
-    received = list(sent[lag:lag + 280])
-    received[10] = (received[10] + 1) % 4          # sent symbol 16, before the window
+    received = list(sent[lag:lag + 170])
+    received[2] = (received[2] + 1) % 4            # sent symbol 8, before the window
     received[100] = (received[100] + 2) % 4        # sent symbol 106, inside
-    result = lane_measure.compare_window(received, sent, lead=48, compared=200)
+    result = lane_measure.compare_window(received, sent, lead=12, compared=128)
     assert result.lag == lag
     assert result.errors == 1
-    assert result.symbols == 200
+    assert result.symbols == 128
 
 
 def test_compare_window_must_be_covered():
-    sent = prbs7_symbols(304)
+    sent = prbs7_symbols(180)
     with pytest.raises(ValueError, match="cover"):
-        lane_measure.compare_window(list(sent[40:300]), sent, lead=48, compared=256)
+        lane_measure.compare_window(list(sent[40:100]), sent, lead=12, compared=128)
+
+
+def test_compare_window_needs_the_symbols_sent():
+    with pytest.raises(ValueError, match="sent"):
+        lane_measure.compare_window(prbs7_symbols(200), prbs7_symbols(100), lead=12, compared=128)
+
+
+def eye(height, width):
+    return SimpleNamespace(height_mv=height, width_ui=width, center_ps=700.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_windows_combine_errors_energy_and_worst_eye(order):
+    windows = [(Comparison(1, 128, 3), 3.0, eye(80.0, 0.5)), (Comparison(2, 128, 5), 4.0, eye(60.0, 0.6))]
+    if order:
+        windows.reverse()
+    errors, symbols, energy, worst, width = lane_measure.combine(windows)
+    assert (errors, symbols) == (3, 256)
+    assert energy == pytest.approx(3.5)
+    assert worst.height_mv == 60.0
+    assert width == 0.5
 
 
 def test_main_fails_on_missing_files(tmp_path, capsys):
-    code = lane_measure.main(["--analog", str(tmp_path / "a"), "--digital", str(tmp_path / "d"),
-                              "--symbols", str(tmp_path / "s"), "--start-ps", "1000", "--lead", "48",
-                              "--compared", "256", "--model-eye-mv", "100"])
+    code = lane_measure.main(["--window", str(tmp_path / "a"), str(tmp_path / "d"), str(tmp_path / "s"),
+                              "--start-ps", "1000", "--lead", "12", "--compared", "128", "--model-eye-mv", "100"])
     assert code == 1
     assert "symbol_errors" not in capsys.readouterr().out
+
+
+def window_files(tmp_path, name, sent, latency_ps=4300.0, flip=None, start_ps=1000.0):
+    """Records of one lane window: the slicer input holds each sent level for its UI after latency_ps,
+    and the capture flops take 8 symbols a clk250 period, the first word holding sent symbols 0 to 7
+    shifted by 16 symbols."""
+    levels_mv = np.array([-150.0, -50.0, 50.0, 150.0])
+    time = np.arange(0.0, start_ps + 500.0 * len(sent) + 12000.0, 10.0)
+    slot = np.floor((time - start_ps - latency_ps) / 500.0).astype(int)
+    volts = np.where((slot >= 0) & (slot < len(sent)), levels_mv[np.array(sent)[np.clip(slot, 0, len(sent) - 1)]], 0.0)
+    analog = np.column_stack([time * 1e-12, volts * 1e-3, np.full_like(time, -0.01), np.full_like(time, VDD)])
+    received = [0] * 16 + list(sent)
+    if flip is not None:
+        received[16 + flip] = (received[16 + flip] + 1) % 4
+    words = [word_of(received[8 * k:8 * k + 8]) for k in range(len(received) // 8)]
+    digital = capture_table(words, [[0] * 4] * len(words))
+    paths = [tmp_path / f"{name}_analog.txt", tmp_path / f"{name}_digital.txt", tmp_path / f"{name}_symbols.txt"]
+    np.savetxt(paths[0], analog, header="time v i vdd", comments="")
+    np.savetxt(paths[1], digital, header=" ".join(["time", "clk"] + [f"b{bit}" for bit in range(20)]), comments="")
+    paths[2].write_text("".join(f"{level}\n" for level in sent))
+    return [str(path) for path in paths]
+
+
+def test_main_adds_up_two_windows(tmp_path, capsys):
+    first = window_files(tmp_path, "window0", prbs7_symbols(160))
+    second = window_files(tmp_path, "window1", prbs7_symbols(161)[1:], flip=40)
+    code = lane_measure.main(["--window", *first, "--window", *second, "--start-ps", "1000", "--lead", "12",
+                              "--compared", "128", "--model-eye-mv", "100"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "symbol_errors = 1" in out
+    assert "symbols = 256" in out
+    assert "energy_pj_per_bit = 3.0000" in out
+    assert "eye_height_mv = 100.00" in out

@@ -4,7 +4,7 @@ Each phase clock (ckp, ckn) enters its own clock buffer, which drives the four s
 
 ## Clock buffer
 
-The buffer is two inverters, 8 µm / 16 µm into 28 µm / 60 µm (n / p). The 50 Ω clock source sees about 30 fF. The last stage drives about 165 fF (four strongarm clk pins, the deserializer's clock pins on that phase and 100 µm of wire), so its edges stay under 60 ps at the slow corner. Both phases use the same cell. The even phase clock carries 15 clock pins of the deserializer and the odd one 10, which moves the two buffer delays apart by about 1 ps.
+The buffer is two inverters, 8 µm / 16 µm into 28 µm / 60 µm (n / p). The 50 Ω clock source sees about 30 fF. The last stage drives about 165 fF (four strongarm clk pins, the deserializer's clock pins on that phase and 100 µm of wire), so its edges stay under 60 ps at the slow corner. Both phases use the same cell. The even phase clock carries 15 clock pins of the deserializer and the odd one 10, which moves the two buffer delays apart by about 1 ps. In the lane, each buffer reaches its bank and the deserializer through an estimated 10 Ω of route resistance (Rparasitic, 100 µm of 1 µm Metal3), which adds about 1.5 ps to the edge.
 
 ## Data path of one phase
 
