@@ -3,8 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := termination ctle strongarm sr_latch threshold_dac clock_buffer divider thermometer_encoder demux
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists venv test lane bathtub harness
-all: venv netlists harness channel frontend
+.PHONY: all netlists venv test lane bathtub harness crossed
+all: venv netlists harness logic_bench track-harness channel frontend
 
 venv: .venv/done
 
@@ -32,20 +32,52 @@ lane: all
 	signoff sim signoff/fuspam.toml lane --corner tt --out build/lane-tt -j 1
 	$(PYTHON) model/plot_eye.py build/lane-tt doc/plots/eye_tt.png
 
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of benches/crossed.toml, outside CI. Every bench runs
+# even when one before it fails, and the target fails at the end if any did. doc/crossed_corners.md
+# records what these runs printed.
+CROSSED := ss_cold,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+
+crossed: all
+	@mkdir -p build/crossed
+	status=0; for bench in frontend slicer dac deserializer model reset logic; do \
+		signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 5 --out build/crossed/$$bench \
+			-j $(shell nproc) > build/crossed/$$bench.log 2>&1 || { echo "crossed: $$bench failed"; status=1; }; \
+	done; exit $$status
+
 # SLOW-CORNER BATHTUB
 # The lane's clock phase is swept in 25 ps steps around the model's placement.
 bathtub: all
 	tclsh scripts/bathtub.tcl slow 25
 
-# TRACKING HARNESS
-HARNESS_SOURCES := rtl/fuspam_track.sv tb/harness.sv
+# LOGIC BENCH
+# The lane's training harness and the self-checking logic bench, both around the whole fuspam_ctrl.
+LOGIC_RTL      := $(wildcard rtl/*.sv)
+BENCH_VERILATE := verilator --binary -j 1 --timescale 1ns/1ps -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	-Wno-BLKSEQ -Wno-PROCASSINIT -CFLAGS -O1
 
+.PHONY: logic_bench
 harness: build/harness/Vharness
+logic_bench: build/logic/Vlogic_bench
 
-build/harness/Vharness: $(HARNESS_SOURCES)
+build/harness/Vharness: $(LOGIC_RTL) tb/lane_slicers.sv tb/harness.sv
 	@mkdir -p build/harness
-	verilator --binary -j 1 --timescale 1ns/1ps --top-module harness -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
-		-Mdir build/harness -o Vharness $(HARNESS_SOURCES)
+	$(BENCH_VERILATE) --top-module harness -Mdir build/harness -o Vharness $^
+
+build/logic/Vlogic_bench: $(LOGIC_RTL) tb/lane_slicers.sv tb/logic_bench.sv
+	@mkdir -p build/logic
+	$(BENCH_VERILATE) --top-module logic_bench -Mdir build/logic -o Vlogic_bench $^
+
+# TRACKING CORE
+TRACK_SOURCES := rtl/fuspam_track.sv tb/track_harness.sv
+
+.PHONY: track-harness
+track-harness: build/track-harness/Vtrack_harness
+
+build/track-harness/Vtrack_harness: $(TRACK_SOURCES)
+	@mkdir -p build/track-harness
+	verilator --binary -j 1 --timescale 1ns/1ps --top-module track_harness -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+		-Mdir build/track-harness -o Vtrack_harness $(TRACK_SOURCES)
 
 # CHANNEL
 .PHONY: channel
@@ -80,3 +112,20 @@ dac100: build/xschem/threshold_dac.spice build/xschem/strongarm.spice build/xsch
 	  cat build/signoff-dac100/spec/table.md; \
 	  printf '\nThe command printed:\n\n```\n'; cat build/signoff-dac100.log; printf '```\n'; } > doc/dac_fast_100.md; \
 	exit $$status
+
+# LOGIC
+# fuspam_ctrl and its sub-blocks through Verilator lint, Icarus and Yosys, then the reset test and synthesis.
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: rtl-check reset-test synth
+rtl-check:
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module fuspam_ctrl $(RTL_SOURCES)
+	@mkdir -p build/rtl-check
+	iverilog -g2012 -o build/rtl-check/fuspam_ctrl.vvp -s fuspam_ctrl $(RTL_SOURCES)
+	yosys -q -p "read_slang $(RTL_SOURCES) --top fuspam_ctrl; hierarchy -check -top fuspam_ctrl; proc; check -assert"
+
+reset-test:
+	tclsh scripts/reset_test.tcl
+
+synth:
+	tclsh scripts/synth.tcl

@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan was reviewed before any design work by reviewers who had no part in it and worked from the
 requirements and the plan alone. Each fault below was shown with a failing case and the plan was changed.
-A second reading of the plan later added S1 and S2. No limit was eased.
+A second reading of the plan later added S1 and S2. The first transistor lane was then read as a design
+review, with short runs of its blocks and model (L1 to L13), and the plan as changed by those rows was read
+once more (M1 to M5). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,8 @@ A second reading of the plan later added S1 and S2. No limit was eased.
      - Slicers are trimmed one at a time with the other two parked at the DAC end codes. The lane's encoder
        defines every non-thermometer code (101 reads as level 0).
      - Deserializer bench: every thermometer and non-thermometer code on both phases. The calibration logic
-       and its eight-pattern case are not built yet and stand in the pending list.
+       and the logic bench's eight sign patterns of +20, -5, +20 mV on a phase (cases offsets_*), every trim
+       within one step of the offset it cancels.
    * - R3
      - Levels started high put the upper threshold above every level-3 sample at the slow corner. L3 never
        updates, the codes are still, the settle test passes and RUN starts with half the symbols wrong.
@@ -39,7 +42,7 @@ A second reading of the plan later added S1 and S2. No limit was eased.
      - Tracking starts low (about +-80 and +-35 mV, outer above twice inner). A level counts as settled only
        after a quarter of its expected updates in its dwell. A time-out re-runs INIT twice, then fails.
      - Harness test from the DAC end codes (tests/test_tracking.py). The planted logic fault (levels started
-       at the top code) is not built yet and stands in the pending list.
+       at the top code) is the fault logic_init on the logic bench, with its cases start_end_codes_*.
    * - R4
      - The budget priced compression at the CTLE (THD near -37 dB) while the error-rate row holds THD at
        -20 dB, where the upper eye halves and the estimate at the slow corner is 10^-3.8.
@@ -56,8 +59,8 @@ A second reading of the plan later added S1 and S2. No limit was eased.
      - In CAL the CTLE tail is steered into a dummy pair with its gates at the input common mode, sharing
        the loads. Nothing is added to the output nodes.
      - Frontend bench: cal_residual_sampled_mv with cal set and PRBS7 through the channel (own row
-       cal_residual, 1 mV). It misses at the slow corner and stands in the pending list. The logic case that
-       keeps data running through CAL comes with the calibration logic (pending).
+       cal_residual, 1 mV), met after three recorded attempts (doc/notes/cal_residual-attempts.md). Logic bench
+       case cal_with_data keeps 4 % of the data on the slicers through CAL.
    * - R6
      - A pattern filter that keeps only symbols whose predecessor is also k settles each level at
        (h0 + h1) a_k, moving the upper threshold about 10 mV.
@@ -70,8 +73,8 @@ A second reading of the plan later added S1 and S2. No limit was eased.
      - medium
      - Each slicer's trip code at zero input is found after trim, and every threshold is written relative to
        its own trip code.
-     - DAC bench: instance_difference_mv. The model case with per-slicer offsets and mismatch curves waits for
-       offset calibration (pending).
+     - DAC bench: instance_difference_mv. Model bench: ser_mismatch_log10, trained with per-slicer offsets and
+       DAC curves of seven fixed-seed mismatch samples at the corner.
    * - R8
      - Every row at every corner and sample, and each fault at every corner, came to 115 to 210 CPU minutes.
      - high
@@ -108,3 +111,133 @@ A second reading of the plan later added S1 and S2. No limit was eased.
        rising edge.
      - Deserializer bench: word_delay_min_ps and word_delay_max_ps at every corner. Their use as the flow's
        input delays waits for the flow (pending).
+   * - L1
+     - The termination's centre tap and the CTLE's gates had no DC path inside the slice, so an idle or AC-
+       coupled line floated them and the CTLE drew 1.15 mA at slow with a partner at 0.55 V.
+     - high
+     - The centre tap is held at about 0.78 vdd by an rppd divider with its cap_cmim. The bench driver is AC-
+       coupled (100 nF a leg). A DC-coupled partner must sit between 0.85 and 0.95 V.
+     - Frontend bench: ctle_bias_ma, ctle_bias_cm_low_ma and ctle_bias_cm_high_ma at every corner (own rows
+       ctle_bias, ctle_bias_cm_low, ctle_bias_cm_high, at least 1.9 mA).
+   * - L2
+     - At slow the CTLE tail had 0.248 V against a Vdsat of 0.255 V at rest, and THD passed -30 dB by 0.46 dB.
+     - high
+     - Tails four times wider (Vdsat 0.175 V at slow), an 80 um input pair, degeneration retuned for the pulse
+       response.
+     - Frontend bench: ctle_thd_db at the slicer input's outer level, AC-coupled and at both ends of the DC-
+       coupled range (own row ctle_thd tightened to -32 dB; ctle_thd_cm_low, ctle_thd_cm_high), tail and pair
+       margins (own rows tail_margin, pair_margin and their _cm_low and _cm_high forms, at least 0 mV).
+   * - L3
+     - The cal pair shared one undegenerated tail, so its offset reached the slicers with a gain of 2.5 in
+       CAL, and no bench had the CTLE in cal with mismatch.
+     - medium
+     - The cal pair is a degenerated copy of the input pair with its own tails and a switch across the outputs
+       in cal. The strongarm's trim is a complementary bank, balanced at code 32.
+     - Slicer bench driven by the front end in cal, the CTLE's devices in the mismatch samples:
+       offset_trimmed_mv and the trim range at every corner (own rows slicer_trim_low and slicer_trim_high, at
+       least 55 mV each side).
+   * - L4
+     - The CTLE's output common mode spread from 0.785 to 0.974 V while the benches held the slicer inputs at
+       0.85 V or 0.708 vdd, so at fast the real threshold gain was 0.905, not 1.12.
+     - high
+     - The DACs stay vdd-referenced (M2). The slicer, DAC and DAC-curve decks drive each slicer from its own
+       front end, so every figure is taken at the CTLE's own common mode and source impedance.
+     - DAC rows at every corner; the model's DAC curve from benches/dac_curve.sp at the corner.
+   * - L5
+     - A gain spread between DAC paths (0.91 and 1.09) costs 4.8 mV of the lower eye's margin, and the trip
+       code removes only the offset.
+     - medium
+     - Each data slicer of both phases is parked in turn as a quantile loop on its two neighbouring levels,
+       and its threshold is the midpoint of its own two codes (M3).
+     - Logic bench case gain_spread (+-10 % on both phases); tracking unit tests; the model's mismatch case
+       ser_mismatch_log10 at THD -20 dB.
+   * - L6
+     - Data thresholds were frozen from one instant of a loop that dithers by an LSB, and never followed drift
+       in RUN.
+     - medium
+     - Thresholds from level sums averaged over two 1024-word blocks and rounded once; in RUN a code is
+       rewritten only when its averaged midpoint moves by more than 3/4 LSB.
+     - Logic bench: thresholds within +-1 LSB of the closed-form midpoints in every case that reaches RUN (two
+       cases miss by 0.08 and 0.18 LSB, listed in signoff/pending); tracking unit tests with drift in RUN.
+   * - L7
+     - The harness exited 0 and wrote codes when training ended in FAIL, settle_words = -1 was printed, and
+       with h1/h0 = 0.25 the loops locked wrongly and the settle rule took it.
+     - high
+     - A FAIL or a missing settle count stops the model and lane benches (intrinsic and THD -20 dB); the THD
+       -15 dB stretch case prints its worst figure. TRACK ends only with no one-way drift, every level's
+       update quota met and the PRBS7 checker locked error-free over 2048 words (a register bit drops this for
+       live traffic). Retries start wider; FAIL keeps the averaged thresholds.
+     - Model bench: settle_words_intrinsic and settle_words printed, harness exit status checked. Logic bench
+       cases h1_0p25, live traffic, idle line and one-level stream (h1_0p25 still enters RUN on a wrong lock,
+       listed in signoff/pending).
+   * - L8
+     - The estimate linearised jitter by the slope at the eye centre, 3 to 11 decades optimistic, over the
+       PRBS7 patterns only.
+     - high
+     - Jitter integrated numerically over the model's own waveform; the estimate over two PRBS7 periods and
+       over every pattern of the largest six cursors, the worse taken.
+     - Known-answer tests on a curved waveform, which the linearised formula fails by more than 20 decades
+       (tests/test_model_ser.py).
+   * - L9
+     - thd_db = -20 was printed as a constant, so the model_thd row could not fail.
+     - high
+     - thd_db, noise_mv and jitter_ps are printed from the values the estimate used.
+     - Unit test with alpha set on the main cursor instead of the outer level: thd_db moves from -20 to -8.9
+       dB.
+   * - L10
+     - CI took 45 to 55 minutes on 8 cores, mostly the lane's serial block decks and one 167 ns transient.
+     - high
+     - Block decks side by side inside the lane script; the transient in two 128-symbol windows from PRBS7
+       positions 0 and 128, side by side; the model bench without the delay deck.
+     - signoff_all.tcl prints each bench's CPU and wall time; the README names the run. The deserializer's kit
+       cells cost three times the analog lane (doc/lane_cost.md), so the 30-minute aim is not met.
+   * - L11
+     - The lane's clock edge was placed by the start of its 40 ps ramp while the delay was measured from its
+       50 % point.
+     - low
+     - Placed by the 50 % point.
+     - Lane bench prints the placed and the model's phase per bank.
+   * - L12
+     - Mutated copies of the model with the jitter slope doubled or zeroed, or the odd offsets ignored, passed
+       every test.
+     - medium
+     - Known-answer tests with a non-zero slope and unequal even and odd offsets in both orders.
+     - Each mutation, applied to a copy, fails a test in tests/test_model_ser.py or tests/test_model_cli.py.
+   * - L13
+     - The lane read the word pins by interpolating at the clk250 edge; the capture flops were never read.
+     - medium
+     - The lane compares what the 20 capture flops took, read after each clk250 rising edge.
+     - Lane bench symbol compare (model/lane_measure.py and its tests).
+   * - M1
+     - With the first cut's sizes no input common mode kept both the CTLE tail and the input pair in
+       saturation at ss, 105 C.
+     - high
+     - As L1 and L2: wider tail and pair, on-chip VCM at about 0.78 vdd, AC-coupled bench driver, DC-coupled
+       range 0.85 to 0.95 V.
+     - Frontend bench margins at every corner; crossed corners (doc/crossed_corners.md), where ss at -40 C
+       gives the smallest tail margin, 34 mV, in a run made by hand.
+   * - M2
+     - A replica cannot set the common mode of fourteen ladder outputs.
+     - high
+     - No replica; the DACs stay vdd-referenced and are characterised at the CTLE's own output common mode.
+     - DAC and slicer benches driven by the front end.
+   * - M3
+     - An error slicer comparing decisions with a data slicer cannot see a gain difference in an open eye.
+     - medium
+     - Quantile loops on every data slicer of both phases (L5).
+     - Logic bench case gain_spread; model mismatch case.
+   * - M4
+     - Two 128-symbol windows at 14 CPU s/ns still gave 31 to 33 minutes on the critical path.
+     - medium
+     - Delay found in one transient, lead-in and tail from the pulse's span, block decks side by side, the
+       model bench without the delay deck. The deck was profiled (doc/lane_cost.md).
+     - CI time per bench printed. The lane stays near 20 CPU s/ns, because the deserializer dominates, so this
+       fault is not closed.
+   * - M5
+     - In an idle line the levels fell and the rewritten upper threshold moved 6.4 LSB, so a quarter of
+       level-2 symbols read as 3 on resume.
+     - medium
+     - RUN rewrites codes only from rotations in which every level met its update quota; otherwise the codes
+       hold and the levels return to the last good average.
+     - Logic bench case idle_in_run (no symbol error after resume); tracking unit test with a 4000-word
+       idle line.

@@ -1,0 +1,40 @@
+# Crossed corners
+
+The locked corners pair slow MOS with worst-case passives at 105 C and fast MOS with best-case passives at
+-40 C. Real parts can also sit at the crossings that the specification's ranges allow, so each block's
+shortest bench was run once, outside CI, at six more corners (benches/crossed.toml, `make crossed`):
+
+| Corner | MOS | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 | -40 | wcs |
+| ff_hot_low | ff | 1.14 | 105 | bcs |
+| tt_wcs | tt | 1.20 | 27 | wcs |
+| tt_bcs | tt | 1.20 | 27 | bcs |
+| ss_bcs | ss | 1.14 | 105 | bcs |
+| ff_wcs | ff | 1.26 | -40 | wcs |
+
+Each block's table, with the command that made it, is in doc/crossed/. The figures come from the
+schematics (the logic's from RTL). The runs were made on a machine shared with other simulations, so
+some stopped at their time-outs.
+
+## What failed
+
+- Slicer trim range: the own rows of at least 55 mV each side miss at ss_bcs on all five samples
+  (-52.2 and +50.1 mV) and at ss_cold on one sample (+54.3 mV). The trimmed offset holds everywhere
+  (2.73 mV worst). Listed in signoff/pending (crossed_slicer_trim_range).
+- ss_cold operating point: the frontend bench (four loaded front ends) and the lane's static-transfer deck
+  did not converge at ss, -40 C within their time-outs under signoff. A run by hand of the same frontend
+  deck with KLU converged and met every row there. Listed (crossed_ss_cold_operating_point).
+- Deserializer at tt_wcs and tt_bcs: stopped by the bench's time-out twice, so nothing is known there.
+  Listed (crossed_deserializer_typical_passives).
+- Model: the stretch estimate at THD -15 dB misses -6 at ff_hot_low (-5.5) and ss_bcs (-4.3); the residual
+  peak distortion reaches 10.3 % at ss_bcs against the plan's 10 % at slow, leaving 1.9 mV of the THD -20 dB
+  budget on its worst side. The row's estimate at THD -20 dB is met at every crossing that ran (-15.6 worst).
+
+## What held
+
+- Front end: every own row at ff_hot_low, tt_wcs, tt_bcs, ss_bcs and ff_wcs. The tightest margin is the
+  input pair's at ff_hot_low with a DC-coupled partner at 0.95 V (26 mV).
+- DAC: every row at every crossing, nominal runs only (the span is narrowest at ss_bcs, +-313 mV).
+- Deserializer: every row at ss_cold, ff_hot_low, ss_bcs and ff_wcs.
+- Reset test and logic bench: the same figures at every crossing, since no corner bears on RTL.
