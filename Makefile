@@ -83,17 +83,17 @@ build/track-harness/Vtrack_harness: $(TRACK_SOURCES)
 .PHONY: channel
 channel: build/channel/channel.spice
 
-build/channel/channel.spice: channel/make_channel.py channel/channel.toml
+build/channel/channel.spice: channel/make_channel.py channel/channel.toml .venv/done
 	$(PYTHON) channel/make_channel.py channel/channel.toml build/channel
 
-doc/plots/channel_loss.png: channel/make_channel.py channel/channel.toml
+doc/plots/channel_loss.png: channel/make_channel.py channel/channel.toml .venv/done
 	$(PYTHON) channel/make_channel.py channel/channel.toml build/channel --plot $@
 
 # FRONT END BENCH
 .PHONY: frontend
 frontend: build/frontend/prbs7_driver.spice
 
-build/frontend/prbs7_driver.spice: model/prbs.py
+build/frontend/prbs7_driver.spice: model/prbs.py .venv/done
 	$(PYTHON) model/prbs.py --out $@ --symbols 32 --delay 0.5n
 
 # DAC MISMATCH RUN
