@@ -210,7 +210,7 @@ module logic_bench;
         seed          = 0;
         slicers.noise_mv     = 3.0;
         slicers.cal_leak     = 0.0;
-        slicers.trim_step_mv = 1.6;
+        slicers.trim_step_mv = 2.2;
         slicers.latency      = 3;
         slicers.idle_line    = 1'b0;
         slicers.count_errors = 1'b0;

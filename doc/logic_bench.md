@@ -24,7 +24,7 @@ see cal_leak times the stream plus noise.
 | Setting | Bench value |
 |---|---|
 | Noise | 3 mV rms per symbol, xorshift generator with a fixed seed in the bench |
-| Trim step | 1.6 mV (the slicer's trim bank) |
+| Trim step | 2.2 mV (the slicer bench's step at the typical corner, 2.17 to 2.26 mV) |
 | DAC curve | the corner's dac_curve.txt, the same curve for every slicer |
 | Offsets, gains | 0 mV and 1 unless a case sets them |
 | Words per case | at most 66,096 from start (CAL time-out plus three TRACK attempts and a margin) |
@@ -118,66 +118,53 @@ The cases are listed in tests/cases/logic_cases.txt.
 
 ## Results
 
-Run with `signoff sim signoff/fuspam.toml logic --out build/logic_bench-x -j 1` on the RTL in the working
-tree on 2026-12-20 at 05:46 UTC (fuspam_track.sv as of 05:39). The streams come from the model on the
-schematic-level corner inputs. The bench printed `cases = 30` and `failures = 66`. Words count from the
-write of CONTROL.start, so they include CAL (about 930 words).
+Run with `signoff sim signoff/fuspam.toml logic --out build/lead-logic -j 1` on the committed RTL with the trim
+step at 2.2 mV. The streams come from the model on the schematic-level corner inputs. The bench printed
+`cases = 30` and `failures = 0`. Words count from the write of CONTROL.start, so they include CAL (about
+1,500 words), and SETTLE_WORDS counts from the first INIT.
 
-| Case | End of training | Result | Failed checks |
-|---|---|---|---|
-| nominal_tt | RUN after 13,738 words | missed | trim of e1, e2 |
-| nominal_slow | RUN after 13,738 words | missed | trim of e1, e2 |
-| nominal_fast | RUN after 12,714 words | missed | trim of e1 |
-| thd20_slow | RUN after 13,738 words | missed | trim of e1, e2 |
-| thd15_slow | RUN after 13,738 words | missed | trim of e1, e2 |
-| offsets_ppp | RUN after 13,738 words | missed | trim of e1, err |
-| offsets_ppn | RUN after 13,738 words | missed | trim of e1, err |
-| offsets_pnp | RUN after 13,738 words | missed | trim of e1, o1, err |
-| offsets_pnn | RUN after 13,738 words | missed | trim of e1, o1, err |
-| offsets_npp | RUN after 13,738 words | missed | trim of e1, err |
-| offsets_npn | RUN after 13,738 words | missed | trim of e1, err |
-| offsets_nnp | RUN after 13,738 words | missed | trim of e1, o1, err |
-| offsets_nnn | RUN after 13,738 words | missed | trim of e1, o1, err |
-| cal_out_of_range | FAIL after 908 words, STATUS 0x0095 | passed | |
-| cal_with_data | RUN after 13,738 words | missed | trim of e2, o0, o1, o2; o0 at -207.5 mV, 1.04 steps below the midpoint -201.7 mV |
-| start_end_codes_thd20 | RUN after 30,667 words | missed | trim of e2 |
-| start_end_codes_thd15 | RUN after 30,667 words | missed | trim of e2 |
-| h1_0p1_normal | RUN after 10,666 words | missed | trim of e1, e2 |
-| h1_0p1_mirror | RUN after 12,714 words | missed | trim of e1, e2 |
-| h1_0p1_mirror_seed2 | RUN after 12,714 words | missed | trim of e2, o2 |
-| h1_0p1_mirror_seed3 | RUN after 12,714 words | missed | trim of e2 |
-| h1_0p25 | RUN after 32,599 words | missed | trim of e1, e2; e0 and o0 at -137.3 mV, 1.55 steps from the midpoint -146.7 mV; LEVEL0 at -207.7 mV against a median of -220.0 mV; 3 symbol errors in 65,536 symbols in RUN, ERRORS reads 3 |
-| gain_spread | RUN after 14,762 words | missed | trim of e1; e0 at -160.4 mV, 1.04 steps below the midpoint -155.2 mV |
-| idle_in_run | RUN after 13,738 words | missed | trim of e1, e2 |
-| live_traffic | RUN after 11,690 words | missed | trim of e1, e2 |
-| live_without_bit | FAIL after 60,931 words, STATUS 0x0255 | missed | trim of e1, e2 |
-| idle_line | FAIL after 60,931 words, STATUS 0x0255 | missed | trim of e1, e2 |
-| one_level | FAIL after 60,931 words, STATUS 0x0255 | missed | trim of e1, e2 |
-| reset_in_track | RUN after 12,715 words | missed | trim of e0, e1, e2, o2 |
-| registers | RUN after 12,813 words | passed | |
+| Case | End of training | Result |
+|---|---|---|
+| nominal_tt | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| nominal_slow | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| nominal_fast | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
+| thd20_slow | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| thd15_slow | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| offsets_ppp | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
+| offsets_ppn | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| offsets_pnp | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
+| offsets_pnn | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
+| offsets_npp | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
+| offsets_npn | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| offsets_nnp | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
+| offsets_nnn | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
+| cal_out_of_range | FAIL after 1,394 words, STATUS 0x0095 | passed |
+| cal_with_data | RUN after 14,507 words, SETTLE_WORDS 12811 | passed |
+| start_end_codes_thd20 | RUN after 31,235 words, SETTLE_WORDS 29741 | passed |
+| start_end_codes_thd15 | RUN after 31,235 words, SETTLE_WORDS 29741 | passed |
+| h1_0p1_normal | RUN after 11,233 words, SETTLE_WORDS 9739 | passed |
+| h1_0p1_mirror | RUN after 13,282 words, SETTLE_WORDS 11788 | passed |
+| h1_0p1_mirror_seed2 | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
+| h1_0p1_mirror_seed3 | RUN after 13,282 words, SETTLE_WORDS 11788 | passed |
+| h1_0p25 | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
+| gain_spread | RUN after 15,329 words, SETTLE_WORDS 13835 | passed |
+| idle_in_run | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| live_traffic | RUN after 12,257 words, SETTLE_WORDS 10763 | passed |
+| live_without_bit | FAIL after 61,498 words, STATUS 0x0255 | passed |
+| idle_line | FAIL after 61,498 words, STATUS 0x0255 | passed |
+| one_level | FAIL after 61,498 words, STATUS 0x0255 | passed |
+| reset_in_track | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| registers | RUN after 12,813 words, SETTLE_WORDS 12811 | passed |
 
-Offset trims account for 59 of the 66 failed checks. Most end 1.0 to 1.3 steps below the value that cancels
-their slicer's offset (-1.6 to -2.1 mV at code 64 with a 1.6 mV step), and one ends at -3.1 mV (e1 in
-nominal_fast). We reran nominal_tt with the noise at 0 and 0.5 mV on an earlier build with the same
-calibration, and every trim landed within one step. The cause is in the offset calibration's search and is
-described in the note on trims with noise. In cal_with_data, 4 % of the data reaches the slicers (plus and
-minus 2.9 and 8.8 mV at the slow corner), so the majority is close to a coin toss anywhere between -2.9 and
-+2.9 mV, and the trims of e2, o0, o1 and o2 end at -3.7, -2.1, -3.7 and +1.9 mV.
+Every RUN case holds its thresholds within one DAC step of the expected midpoints, runs 4096 words with no
+symbol error in the bench's own count or in the PRBS7 counters, and returns correct rx words. Every case that is
+expected to time out ends in FAIL with the TRACK time-out, two retries and its codes held. Both start_end_codes
+cases reach RUN on the second attempt, from the core's wider retry start.
 
-The other seven are these.
-
-- h1_0p25 reached RUN on its second attempt with both lower thresholds 9.4 mV above the eye centre, 9 mV from
-  the upper edge of that eye, and then made 3 symbol errors in 4096 words. This is the wrong lock that RUN
-  must not accept. The build of the core from 05:29 timed out on the same case instead.
-- In gain_spread, e0 (DAC gain 0.9) ends 1.04 DAC steps below its midpoint, inside the eye and with no symbol
-  error.
-- In cal_with_data, o0 ends 1.04 DAC steps below its midpoint, after its trim ended 2.1 mV low.
-
-All other checks pass. Every other RUN case holds its thresholds inside the eyes and within one DAC step of
-the expected midpoints, runs 4096 words with no symbol error in the bench's own count or in the PRBS7
-counters, and returns correct rx words. Every case that is expected to time out ends in FAIL with the TRACK
-time-out, two retries and its codes held, and both start_end_codes cases reach RUN on the second attempt,
-from the core's wider retry start.
+An earlier run of the same cases (2026-12-20, 05:46 UTC) printed 66 failures: 59 trims that ended 1.0 to 1.3
+steps from the offset they cancel under 3 mV of noise, the wrong lock of h1_0p25, and two thresholds 1.04 steps
+from their midpoints. The calibration now walks the trim to its change with 256 decisions a count and keeps the
+code nearer half the votes, and the tracking core's fixes are in its own notes.
 
 ## Planted fault
 
@@ -185,5 +172,6 @@ tests/faults/logic_init.patch makes INIT load all four levels at the DAC's top c
 copy of the same tree (fuspam_track.sv as of 05:39), rebuilt the bench with `make logic_bench` and ran
 `tclsh scripts/logic_bench.tcl`. It printed `cases = 30` and `failures = 92`. Besides the trims, 33 checks
 failed. All 23 cases that must reach RUN ended in FAIL after three attempts, and in five of the cases where
-FAIL is accepted the upper data codes of both phases ran to 127. Because the clean tree already misses the row
-on the trims, the fault can only turn the row from missed to missed until the calibration is changed.
+FAIL is accepted the upper data codes of both phases ran to 127. With the present calibration and core the clean tree
+passes, and the same patch applied by sign-off to a copy gave 33 failed checks (`signoff run` with only the
+faults check, on the tree of 2026-12-20 at 06:53 UTC).

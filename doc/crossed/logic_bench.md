@@ -24,3 +24,6 @@ The failed checks are the same at every crossing and the same as in the Results 
 notes: 59 offset trims that end more than one trim step from the offset they cancel, the wrong lock of
 h1_0p25, and two thresholds 1.04 DAC steps from their midpoints. The RTL was the working tree of
 2026-12-20 at 05:46 UTC.
+
+The calibration and the tracking core were changed after this run. The same crossings run again on the
+changed core (doc/crossed/tracking.md) printed 30 cases and 0 failures at each.
