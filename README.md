@@ -11,72 +11,119 @@ its two neighbouring levels, so the three eyes stay open when the front end comp
  800 mVppd       coupled RLGC, -7 dB      2 x 50 ohm     2 mA    |    threshold pair, SC trim, SR latch        |
  80 ps edges     at 1 GHz                 rppd, 200 fF   cal     +--> odd bank: 3 data StrongARM + dummy ------+
                                                                         ^   ^                                 |
- ckp, ckn 1 GHz -> clock buffers ---------------------------------------+   7 threshold DACs (7-bit R-2R) <---+-- tracking core
- ibias 50 uA    -> CTLE tail mirror                                          |                                |
-                                              per phase: encoder -> 1:4 demux -> word[15:0], err[3:0] on clk250
+ ckp, ckn 1 GHz -> clock buffers ---------------------------------------+   7 threshold DACs (7-bit R-2R) <---+-- fuspam_ctrl: training,
+ ibias 50 uA    -> CTLE tail mirror                                          |   and 6-bit trims                  |   offset calibration,
+                                              per phase: encoder -> 1:4 demux -> word[15:0], err[3:0] on clk250  tracking, PRBS7 check,
+                                                                                                                  registers, 2:1 gearbox
+                                                                                                                  -> rx_word[31:0]
 ```
 
 The leaf cells are xschem schematics in cells/. The levels above them (frontend, banks, deserializer, lane) are
-hand-written SPICE in spice/. The tracking core is rtl/fuspam_track.sv. The model in model/ takes the block
-simulations of each corner, and a Verilator harness in tb/ closes the tracking loops around it. The transistor lane
-then runs with the codes that the tracking core found.
+hand-written SPICE in spice/. The logic is fuspam_ctrl in rtl/: the training sequencer (CAL, INIT, TRACK, RUN,
+FAIL), the slicers' offset calibration, the tracking core (rtl/fuspam_track.sv), the PRBS7 checker, the register
+block and the 2:1 gearbox. Its ports and registers are in doc/registers.md. The model in model/ takes the block
+simulations of each corner, and a Verilator harness in tb/ runs the whole fuspam_ctrl around it. The transistor
+lane then runs with the DAC and trim codes that the logic found on the model.
+
+## Input common mode and channel
+
+The slice sets its own input common mode. The termination's centre tap is held at about 0.78 vdd (0.89, 0.94
+and 0.98 V at the slow, typical and fast corners) by an rppd divider, so an AC-coupled line needs nothing from
+its partner. The bench driver is AC-coupled by 100 nF a leg. A DC-coupled partner must hold its common mode
+between 0.85 and 0.95 V, over which the frontend bench keeps both the CTLE's tail and its input pair in
+saturation at every corner (doc/notes/frontend-common-mode.md).
+
+The channel is our own coupled RLGC model of a package and a board trace, with skin and dielectric loss. Its
+binding figure is the loss, -7.0 dB Sdd21 at 1 GHz with the pads. The board trace keeps physical line values for
+100 um FR4 stripline, which loses about 11 dB/m at 1 GHz, so the trace is about 0.6 m long (598 mm) to reach
+that loss. No compliance with a standard is claimed.
 
 ## Results
 
-The lane and model figures below come from one `make test` run on a clean clone of this tree. The block figures
-per corner come from `signoff sim signoff/fuspam.toml BENCH --corner CORNER` runs, and the worst of each row in that
-`make test` run (build/signoff/fuspam/spec/table.md) is the same. Everything is simulated on the schematics, since no
-layout exists yet.
-Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates with
-3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
+Every figure below comes from one clean-clone run of `bash .ci/run` (commit f0d3a11, 8 cores, `make test`, whose
+sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). Everything is simulated on the schematics,
+since no layout exists yet; the model's figures are from the model on those schematic block runs. Block figures are
+the worst of the mismatch samples that the row asks for. Rates from the model are estimates with 3 mV rms noise
+and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| prbs_typical, prbs_corners | PRBS7 symbol errors | 0 | 0 | 0 | 0 | lane bench, transistor lane (schematic) |
-| prbs_symbols | symbols compared after 48 lead-in symbols | at least 254 | 256 | 256 | 256 | lane bench, transistor lane (schematic) |
-| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 150.8 | 173.9 | 140.3 | lane bench, transistor lane (schematic, bank not drawn yet) |
-| eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.624 | 0.740 | 0.740 | lane bench, transistor lane (schematic, bank not drawn yet) |
-| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 3.29 | 2.86 | 3.96 | lane bench, transistor lane (schematic) |
-| model_agreement | model against transistors, worst eye height (%) | at most 20 | 1.8 | 0.4 | 4.3 | lane bench, model and schematic |
-| | delay from clock pin to effective sampling instant, even / odd (ps) | | 113.7 / 115.6 | 167.1 / 164.4 | 84.8 / 86.0 | lane bench, schematic |
-| model_settle | words to settle at THD -20 dB | at most 20,000 | 4216 | 5972 | 2880 | model bench, model on schematic blocks |
-| model_ser | estimated SER at THD -20 dB, log10 | at most -6 | -36.3 | -29.8 | -28.3 | model bench, model on schematic blocks |
-| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -16.5 | -14.3 | -20.7 | model bench, model on schematic blocks |
-| | estimated SER at THD -20 dB with 6 mV on every data slicer in its harmful direction, log10 | | -28.0 | -22.5 | -21.2 | model bench, model on schematic blocks |
-| slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 1.46 | 1.46 | 1.66 | slicer bench, schematic |
-| slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 20.8 | 21.6 | 20.8 | slicer bench, schematic |
-| dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 5.63 | 5.08 | 6.19 | dac bench, schematic |
-| dac_step | largest step over +-300 mV, worst of 10 samples (mV) | at most 8 | 6.48 | 5.95 | 7.08 | dac bench, schematic |
-| dac_span_low, dac_span_high | lowest and highest threshold, worst of 10 samples (mV) | -300 and +300 | -372.9 / 369.4 | -345.2 / 342.5 | -405.2 / 400.2 | dac bench, schematic |
-| return_loss | differential return loss, 10 MHz to 2 GHz (dB) | at most -12 | -21.5 | -19.6 | -21.4 | frontend bench, schematic |
-| ctle_thd (own) | CTLE THD at the outer level (dB) | at most -30 | -32.6 | -30.5 | -33.5 | frontend bench, schematic |
-| cal_residual (own) | residual at the sampling instants, cal set, PRBS7 running (mV) | at most 1 | 0.29 | 1.44 | 0.20 | frontend bench, schematic |
-| deserializer_words (own) | wrong word bits over every code on both phases | 0 | 0 | 0 | 0 | deserializer bench, schematic |
-| word_launch_min, word_launch_max (own) | word change after the falling edge of clk250 (ps) | 0 to 1000 | 252 to 304 | 367 to 439 | 179 to 214 | deserializer bench, schematic |
+| prbs_typical, prbs_corners | PRBS7 symbol errors, captured by the logic's input flops | 0 | 0 | 0 | 0 | lane bench, transistor lane |
+| prbs_symbols | symbols compared, two windows of 128 from PRBS7 positions 0 and 128 | at least 254 | 256 | 256 | 256 | lane bench, transistor lane |
+| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 167.7 | 173.7 | 152.2 | lane bench, transistor lane (bank not drawn yet) |
+| eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.680 | 0.734 | 0.710 | lane bench, transistor lane (bank not drawn yet) |
+| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 3.17 | 2.68 | 3.75 | lane bench, transistor lane |
+| model_agreement | model against transistors, worst eye height (%) | at most 20 | 1.94 | 0.69 | 2.30 | lane bench, model and transistor lane |
+| | delay from clock pin to effective sampling instant, even / odd (ps) | | 118.2 / 118.4 | 169.1 / 165.7 | 87.4 / 87.6 | lane bench, one transient |
+| model_settle | words to settle at THD -20 dB (CAL not counted) | at most 20,000 | 12811 | 12811 | 12811 | model bench, fuspam_ctrl on the model |
+| model_ser | estimated SER at THD -20 dB, log10, worse of PRBS7 and every ISI pattern | at most -6 | -25.3 | -40.8 | -18.8 | model bench |
+| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -13.6 | -13.8 | -4.9 (missed) | model bench |
+| model_thd, model_noise, model_jitter | THD, noise and jitter that the estimate used | -20 dB, 3 mV, 10 ps | -20, 3, 10 | -20, 3, 10 | -20, 3, 10 | model bench |
+| | estimated SER at THD -20 dB, 6 mV on every data slicer in its harmful direction, log10 | | -19.7 | -30.8 | -12.8 | model bench |
+| | estimated SER at THD -20 dB, seven mismatch samples' offsets and DAC curves, log10 | | -25.6 | -37.9 | -19.0 | model bench |
+| | voltage budget left at THD -20 dB, worst side (mV) | | 16.6 | 20.9 | 7.4 | model bench |
+| model_residual_isi, model_outer_level (own) | residual peak distortion (% of the main cursor) and outer level (mV) at slow | at most 10, at least 220 | | 5.0, 283.5 | | model bench |
+| slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 2.09 | 2.55 | 1.98 | slicer bench, front end in cal |
+| slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 31.0 | 31.7 | 32.1 | slicer bench, front end in cal |
+| slicer_trim_low, slicer_trim_high (own) | trim range from code 32, worst of 20 samples (mV) | -55 and +55 | -68.8 / 67.0 | -69.3 / 66.8 | -65.6 / 63.5 | slicer bench |
+| dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 5.03 | 5.18 | 5.01 | dac bench, at the CTLE's common mode |
+| dac_step | largest step over +-300 mV, worst of 10 samples (mV) | at most 8 | 5.95 | 6.25 | 5.87 | dac bench |
+| dac_span_low, dac_span_high | lowest and highest threshold, worst of 10 samples (mV) | -300 and +300 | -339.2 / 340.5 | -360.5 / 360.8 | -330.2 / 331.2 | dac bench |
+| return_loss | differential return loss, 10 MHz to 2 GHz (dB) | at most -12 | -20.0 | -18.4 | -20.1 | frontend bench |
+| ctle_thd (own) | CTLE THD at the outer level, AC-coupled (dB) | at most -32 | -48.9 | -47.7 | -49.6 | frontend bench |
+| ctle_thd_cm_low, ctle_thd_cm_high (own) | the same with a DC-coupled partner at 0.85 and 0.95 V (dB) | at most -30 | -49.4 / -48.8 | -48.1 / -46.3 | -49.6 / -49.6 | frontend bench |
+| tail_margin, pair_margin (own) | CTLE tail and input pair Vds - Vdsat, AC-coupled (mV) | at least 0 | 168 / 170 | 80 / 113 | 252 / 215 | frontend bench |
+| tail_margin_cm_low, pair_margin_cm_high (own) | tail at 0.85 V and pair at 0.95 V, the tighter ends (mV) | at least 0 | 93 / 158 | 45 / 60 | 139 / 248 | frontend bench |
+| ctle_bias (own) | CTLE tail current, AC-coupled (mA) | at least 1.9 | 2.10 | 2.07 | 2.18 | frontend bench |
+| cal_residual (own) | residual at the sampling instants, cal set, PRBS7 running (mV) | at most 1 | 0.10 | 0.74 | 0.07 | frontend bench |
+| deserializer_words (own) | wrong word bits over every code on both phases | 0 | 0 | 0 | 0 | deserializer bench |
+| word_launch_min, word_launch_max (own) | word change after the falling edge of clk250 (ps) | 0 to 1000 | 252 to 304 | 367 to 439 | 179 to 214 | deserializer bench |
+| logic_bench, logic_cases | failed checks and cases of the logic bench | 0 and at least 3 | 0 of 30 | | | logic bench, RTL |
+| reset_unknown | outputs unknown after reset with X on every input | 0 | 0 | | | reset test, RTL in Icarus |
+| synth_latches (own) | latches after synthesis onto the kit's cells (19,654 cells) | 0 | 0 | | | synth bench |
 
-The rows still open, with their best figures, are listed in signoff/pending, which CI prints. Further notes are in
-doc/ (model, tracking, deserializer, threshold DAC) and doc/notes/ (design failures met, with cause and fix).
-doc/design_review.rst holds the review of the plan.
+The rows still open are listed in signoff/pending, which CI prints: the IBIS, AMI and flow rows and the parts not
+built yet. Further notes are in doc/ (model, tracking, logic bench, registers, lane cost, deserializer, threshold
+DAC, crossed corners) and doc/notes/ (design failures met, with cause and fix). doc/design_review.rst holds the
+review of the plan and of the first lane.
 
 ## Running
 
 Two commands do all the set-up on a fresh machine (a Python venv with numpy, scipy, scikit-rf, matplotlib and
-pytest, the xschem netlists, the channel and the Verilator harness):
+pytest, the xschem netlists, the channel, and the Verilator builds of the training harness and the logic bench):
 
 | Command | What it does |
 |---|---|
-| `make lane` | the transistor lane at the typical corner, and its eye in doc/plots/eye_tt.png |
-| `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, the pending list and each bench's run time |
+| `make lane` | the transistor lane at the typical corner, trained by the logic on the model, and its eye in doc/plots/eye_tt.png |
+| `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, the pending list and each bench's CPU and wall time |
 
-A whole `make test` took about 37 minutes on 8 cores, most of it the lane bench at its three corners, which start
-first. `signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The tools used where they are installed: ngspice 45, xschem, Verilator, the IHP SG13G2 kit under $PDK_ROOT.
-.ci/run installs the Debian packages it needs and calls `make test`.
+A whole `bash .ci/run` on a clean clone (commit f0d3a11, with an empty HOME) took 83 minutes on 8 cores: 6
+minutes of set-up and measurement tests, 55 minutes of sign-off rows and 21 minutes of planted faults. The lane
+bench sets the rows' time: about 55 minutes of wall time and 80 CPU minutes at each corner, its three corners side
+by side. The faults' time is mostly the DAC fault's 30 mismatch runs. The benches took 421 CPU minutes without the
+faults, and signoff_all.tcl prints each bench's share. This is well over the 30-minute aim, because the
+deserializer's kit cells cost three times the analog lane in every transient window (doc/lane_cost.md), and it
+has not been measured on 2 cores. `signoff` is a tool this project needs; it is installed on the machine and is not part of the
+tree. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list. The tools used where they are installed: ngspice 45, xschem, Verilator, Icarus
+Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages it needs,
+builds everything with `make -j all` and calls `make test`.
 
-Longer runs are make targets whose results are recorded in doc/: `make dac100` (100 DAC mismatch samples at the fast
-corner) and `make bathtub` (the slow-corner lane with its clock phase swept in 25 ps steps).
+Other targets:
 
-Plots: doc/plots/channel_loss.png is generated by `make doc/plots/channel_loss.png`. doc/plots/eye_tt.png is
-generated by model/plot_eye.py, which `make lane` calls; the committed one was drawn from the typical lane run of the
-clean-clone `make test` above (transistor lane, schematic).
+| Target | What it does |
+|---|---|
+| `make rtl-check` | Verilator lint, Icarus and Yosys on fuspam_ctrl |
+| `make reset-test`, `make synth` | the reset test in Icarus and the synthesis that counts latches, as the sign-off benches run them |
+| `make logic_bench` | builds the logic bench (doc/logic_bench.md) |
+| `make crossed` | each block's shortest bench at six crossed corners, recorded in doc/crossed_corners.md |
+| `make dac100` | 100 DAC mismatch samples at the fast corner, recorded in doc/dac_fast_100.md |
+| `make bathtub` | the slow-corner lane with its clock phase swept in 25 ps steps |
+
+doc/dac_fast_100.md was recorded on the first lane's DAC bench and has not been re-run on the present one. The
+bathtub has not been run on this lane, so no result of it is recorded.
+
+Plots: doc/plots/channel_loss.png is generated by `make doc/plots/channel_loss.png`. doc/plots/eye_tt.png is drawn
+by model/plot_eye.py from the typical lane run of the clean-clone check named above (transistor lane, schematic).
+doc/plots/training_slow.png is drawn by model/plot_training.py from the harness trace of a model bench run at the
+slow corner, THD -20 dB (doc/model.md names the run).
