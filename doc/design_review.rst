@@ -157,8 +157,9 @@ once more (M1 to M5). No limit was eased.
      - medium
      - Thresholds from level sums averaged over two 1024-word blocks and rounded once; in RUN a code is
        rewritten only when its averaged midpoint moves by more than 3/4 LSB.
-     - Logic bench: thresholds within +-1 LSB of the closed-form midpoints in every case that reaches RUN (two
-       cases miss by 0.08 and 0.18 LSB, listed in signoff/pending); tracking unit tests with drift in RUN.
+     - Logic bench: thresholds within +-1 LSB of the closed-form midpoints in every case that reaches RUN, 30
+       cases with no failed check (an earlier core missed by 0.08 and 0.18 LSB; doc/notes/tracking-quantile-hold.md);
+       tracking unit tests with drift in RUN.
    * - L7
      - The harness exited 0 and wrote codes when training ended in FAIL, settle_words = -1 was printed, and
        with h1/h0 = 0.25 the loops locked wrongly and the settle rule took it.
@@ -168,8 +169,8 @@ once more (M1 to M5). No limit was eased.
        update quota met and the PRBS7 checker locked error-free over 2048 words (a register bit drops this for
        live traffic). Retries start wider; FAIL keeps the averaged thresholds.
      - Model bench: settle_words_intrinsic and settle_words printed, harness exit status checked. Logic bench
-       cases h1_0p25, live traffic, idle line and one-level stream (h1_0p25 still enters RUN on a wrong lock,
-       listed in signoff/pending).
+       cases h1_0p25, live traffic, idle line and one-level stream, all passing (an earlier core entered RUN on
+       a wrong lock at h1/h0 = 0.25; doc/notes/tracking-large-postcursor.md).
    * - L8
      - The estimate linearised jitter by the slope at the eye centre, 3 to 11 decades optimistic, over the
        PRBS7 patterns only.

@@ -113,7 +113,7 @@ The budget at the same run, upper eye, with the worse of its two sides:
 | Jitter at 1e-6, aperture, placement | -95.1, -25, -30 ps | -95.1, -25, -30 ps |
 | Timing left over | 212.9 ps | 213.9 ps |
 
-The seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV. Note that in this run the calibration left every slicer 3.5 to 5 mV below zero after trim (trims 29 or 30 on the cases without offsets), and every estimate above includes that offset.
+The seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV. Note that in this run the calibration left every slicer 3.5 to 5 mV below zero after trim (trims 29 or 30 on the cases without offsets), and every estimate above includes that offset. The calibration's trim search was changed after this run (it now walks the trim to its change with 256 decisions a count), and the model figures of the later clean-clone check are in the README.
 
 The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the same run with `model/plot_training.py build/model-x/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png`. Calibration parks the data thresholds at the DAC ends for the first 400 words, the levels start low and step out to the received levels by about 4000 words, and each data slicer is then parked in turn on its two neighbouring levels before RUN.
 
