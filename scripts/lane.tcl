@@ -89,6 +89,23 @@ proc children_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($::clock_ticks)}]
 }
 
+# The first failure of a deck that skips gmin stepping is taken as its operating point's, and the deck
+# runs once more, alone, with gmin stepping.
+proc deck_error {name status message} {
+    global dir
+    set log [slurp $dir/$name.log]
+    if {$status} {
+        return "ngspice failed on $name: $message (see $dir/$name.log)"
+    }
+    foreach pattern {{(?m)^\s*Error} {(?m)^\s*error:} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*Fatal}
+            {source stepping failed} {iteration limit reached} {(?i)no convergence}} {
+        if {[regexp $pattern $log match]} {
+            return "ngspice reported '$match' in $name (see $dir/$name.log)"
+        }
+    }
+    return ""
+}
+
 proc finish_deck {name} {
     global dir running
     if {![info exists running($name)]} {
@@ -97,21 +114,25 @@ proc finish_deck {name} {
     set before [children_cpu]
     set status [catch {close $running($name)} message]
     unset running($name)
+    set error [deck_error $name $status $message]
+    set deck [slurp $dir/$name.sp]
+    set retried ""
+    if {$error ne "" && [regsub -line {^\.option gminsteps=0$} $deck {} deck]} {
+        puts stderr "lane.tcl: $error; running $name again with gmin stepping"
+        file rename -force $dir/$name.log $dir/$name.first.log
+        spit $dir/$name.sp $deck
+        set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+        set error [deck_error $name $status $message]
+        set retried " (run again with gmin stepping)"
+    }
     set channel [open $dir/deck_times.txt a]
-    puts $channel [format "%-12s %8.1f CPU s %8.0f s wall" $name [expr {[children_cpu] - $before}] \
-        [expr {[file mtime $dir/$name.log] - $::deck_started($name) / 1000.0}]]
+    puts $channel [format "%-12s %8.1f CPU s %8.0f s wall%s" $name [expr {[children_cpu] - $before}] \
+        [expr {[file mtime $dir/$name.log] - $::deck_started($name) / 1000.0}] $retried]
     close $channel
-    set log [slurp $dir/$name.log]
-    if {$status} {
-        fail "ngspice failed on $name: $message (see $dir/$name.log)"
+    if {$error ne ""} {
+        fail $error
     }
-    foreach pattern {{(?m)^\s*Error} {(?m)^\s*error:} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*Fatal}
-            {source stepping failed} {iteration limit reached} {(?i)no convergence}} {
-        if {[regexp $pattern $log match]} {
-            fail "ngspice reported '$match' in $name (see $dir/$name.log)"
-        }
-    }
-    return $log
+    return [slurp $dir/$name.log]
 }
 
 proc deck_body {file} {

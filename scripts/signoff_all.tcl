@@ -9,6 +9,15 @@ if {![llength $configurations]} {
 set root [pwd]
 set ticks [exec getconf CLK_TCK]
 
+# MEASUREMENT TESTS
+# A test command on the command line runs side by side with the sign-off, and its log is printed before
+# the verdicts.
+file mkdir build
+set tests ""
+if {[llength $argv]} {
+    set tests [open [list | {*}$argv >& build/tests.log] w]
+}
+
 # PENDING LIST
 puts "== signoff/pending"
 if {[file exists signoff/pending]} {
@@ -156,6 +165,17 @@ foreach configuration $configurations {
     lappend verdicts "$name: [lindex $lines end]"
 }
 puts [format "== every configuration: %.0f s wall" [expr {([clock milliseconds] - $all_started) / 1000.0}]]
+
+if {$tests ne ""} {
+    set tests_failed [catch {close $tests} message]
+    puts "== measurement tests: $argv"
+    set lines [split [string trimright [slurp build/tests.log]] \n]
+    puts [join [lrange $lines [expr {$tests_failed ? 0 : [llength $lines] - 3}] end] \n]
+    if {$tests_failed} {
+        puts "measurement tests failed: $message"
+        set status 1
+    }
+}
 
 # VERDICTS
 foreach verdict $verdicts {
