@@ -43,12 +43,14 @@ xslicer_odd3 bias_p bias bias bias ck_odd out_o3p out_o3n trim_high 0 0 0 0 0 vd
 * LATCH OUTPUTS
 * Each bit is a square wave whose period is a whole number of symbols. The periods of a phase are
 * coprime (2, 3, 5), so every thermometer and non-thermometer code appears within 30 symbols.
+* The 2-symbol period is on t0 of both phases, because it would hold each slot of a 4-symbol word
+* constant, and t1 alone makes the msb.
 vdata_e0 source_e0 0 pulse(0 {vdd} {period+data_delay-edge/2} {edge} {edge} {1*period-edge} {2*period})
 vdata_e1 source_e1 0 pulse(0 {vdd} {2*period+data_delay-edge/2} {edge} {edge} {1*period-edge} {3*period})
 vdata_e2 source_e2 0 pulse(0 {vdd} {period+data_delay-edge/2} {edge} {edge} {2*period-edge} {5*period})
 vdata_e3 source_e3 0 pulse(0 {vdd} {3*period+data_delay-edge/2} {edge} {edge} {3*period-edge} {7*period})
-vdata_o0 source_o0 0 pulse(0 {vdd} {1.5*period+data_delay-edge/2} {edge} {edge} {3*period-edge} {5*period})
-vdata_o1 source_o1 0 pulse(0 {vdd} {2.5*period+data_delay-edge/2} {edge} {edge} {1*period-edge} {2*period})
+vdata_o0 source_o0 0 pulse(0 {vdd} {2.5*period+data_delay-edge/2} {edge} {edge} {1*period-edge} {2*period})
+vdata_o1 source_o1 0 pulse(0 {vdd} {1.5*period+data_delay-edge/2} {edge} {edge} {3*period-edge} {5*period})
 vdata_o2 source_o2 0 pulse(0 {vdd} {1.5*period+data_delay-edge/2} {edge} {edge} {2*period-edge} {3*period})
 
 * Latch output resistance and the latch's own 7.5 fF of output wire
@@ -110,7 +112,7 @@ xloadclk clk250 0 cparasitic C=20f
 
 .control
 set num_threads=1
-tran 20p 56n
+tran 20p 48.5n
 let half = supply / 2
 let low = 0.1 * supply
 let high = 0.9 * supply
@@ -130,8 +132,8 @@ let data_delay_ps = data_delay_even * 1e12
 print clock_delay_even_ps clock_delay_odd_ps clock_edge_max_ps data_delay_ps
 
 * POWER OVER 32 NS OF STEADY DATA
-meas tran current_digital avg i(vdigital) from=20n to=52n
-meas tran current_clock avg i(vclock) from=20n to=52n
+meas tran current_digital avg i(vdigital) from=16n to=48n
+meas tran current_clock avg i(vclock) from=16n to=48n
 let deserializer_power_mw = -current_digital * supply * 1e3
 let clock_buffer_power_mw = -current_clock * supply * 1e3
 print deserializer_power_mw clock_buffer_power_mw

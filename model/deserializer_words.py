@@ -10,9 +10,9 @@ ODD_INPUTS = ["q_odd0", "q_odd1", "q_odd2"]
 CLOCKS = ["ck_even", "ck_odd", "clk250"]
 COLUMNS = CLOCKS + EVEN_INPUTS + ODD_INPUTS + WORD_BITS + ERROR_BITS
 
-LATENCY_EDGES = 5         # ck_even edges from the oldest symbol's edge to the last edge before its clk250 fall
+LATENCY_EDGES = 4         # ck_even edges from the oldest symbol's edge to the last edge before its clk250 fall
 SAMPLE_POINT = 0.7        # where a latch output is read, as a fraction of the clock period after its edge
-SETTLE_S = 10e-9          # words launched before this are power-up flush
+SETTLE_S = 6e-9           # words launched before this are power-up flush
 RAIL_FRACTION = 0.2       # an input read farther than this from a rail is an error in the bench
 
 

@@ -36,7 +36,7 @@ def stream(count, seed):
     return generator.integers(0, 2, size=(count, 4))
 
 
-def bench(latency=5, delay_even=250e-12, delay_odd=250e-12, swap_at=None):
+def bench(latency=4, delay_even=250e-12, delay_odd=250e-12, swap_at=None):
     """Waveforms of a deserializer that behaves as specified, with the given latency and output delays."""
     time = np.arange(0, STOP, STEP)
     waves = {"time": time}
@@ -79,7 +79,7 @@ def bench(latency=5, delay_even=250e-12, delay_odd=250e-12, swap_at=None):
 def test_clean_words_have_no_error_and_every_code():
     figures = words.check(bench())
     assert figures["word_errors"] == 0
-    assert figures["words_checked"] == 8
+    assert figures["words_checked"] == 9
     assert figures["codes_even"] == 8 and figures["codes_odd"] == 8
 
 
@@ -102,8 +102,9 @@ def test_swapped_gray_bits_count_two_errors():
     assert words.check(bench(swap_at=number))["word_errors"] == 2
 
 
-def test_one_symbol_slip_is_caught():
-    assert words.check(bench(latency=6))["word_errors"] > 10
+@pytest.mark.parametrize("latency", [3, 5])
+def test_one_symbol_slip_is_caught(latency):
+    assert words.check(bench(latency=latency))["word_errors"] > 10
 
 
 def test_late_word_shows_in_delay_not_as_a_pass():
