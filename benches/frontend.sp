@@ -92,32 +92,18 @@ set fourgridsize=500
 set wr_singlescale
 set wr_vecnames
 
-* OPERATING POINT
-op
-let output_cm_v = (v(outap) + v(outan)) / 2
-let input_cm_v = (v(padap) + v(padan)) / 2
-let ctle_power_mw = -v(vdda) * i(vsupa) * 1000
-let supply = v(vddc)
-set supply_volts = "$&supply"
-echo "output_cm_v = $&output_cm_v"
-echo "input_cm_v = $&input_cm_v"
-echo "ctle_power_mw = $&ctle_power_mw"
-let cm_low = v(semflp)
-let cm_high = v(semfhp)
-set cm_low_volts = "$&cm_low"
-set cm_high_volts = "$&cm_high"
-
-* TAIL CURRENT
-let ctle_bias_ma = 1000 * (@n.xfronta.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfronta.xctle.xm4.nsg13_lv_nmos[ids])
-let ctle_bias_cm_low_ma = 1000 * (@n.xfrontl.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfrontl.xctle.xm4.nsg13_lv_nmos[ids])
-let ctle_bias_cm_high_ma = 1000 * (@n.xfronth.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfronth.xctle.xm4.nsg13_lv_nmos[ids])
-echo "ctle_bias_ma = $&ctle_bias_ma"
-echo "ctle_bias_cm_low_ma = $&ctle_bias_cm_low_ma"
-echo "ctle_bias_cm_high_ma = $&ctle_bias_cm_high_ma"
+* Every analysis finds its operating point by source stepping alone (no direct try, no gmin
+* stepping, no transient operating point). The direct try fails at every corner, and gmin stepping
+* takes more iterations. A failed search must stop the run, because ngspice's transient operating
+* point leaves the AC-coupled pads millivolts away from their common mode, which settles in
+* milliseconds.
+optran 0 0 1 0 10u 0
 
 * RETURN LOSS AND PAD CAPACITANCE
 * The side impedance is read at the pad, behind the DC block, and S11 is taken against 50 ohm a
 * side. The pad capacitance is read at 1 GHz and the termination resistance at 10 MHz.
+let cal_level = @vcalc[dc]
+set cal_volts = "$&cal_level"
 alter vcalc dc=0
 ac dec 50 10meg 2g
 let vd = v(padap) - v(padan)
@@ -138,6 +124,10 @@ meas ac ctle_gain_peak_db max gain_db from=10meg to=2g
 * The outer level's pad amplitude at 1 GHz is the driver EMF times the channel's response, with
 * the driver's own 50 ohm and 200 fF pole (0.8 V is its outer-level EMF, differential peak).
 * Each copy's EMF is scaled by its own pad response.
+let cm_low = @vsinelp[dc]
+let cm_high = @vsinehp[dc]
+set cm_low_volts = "$&cm_low"
+set cm_high_volts = "$&cm_high"
 let driver_outer = 0.8
 let driver_pole = 1 / sqrt(1 + (2 * pi * 1e9 * 50 * 200e-15)^2)
 let channel_pad = mag(v(padcp) - v(padcn))
@@ -165,17 +155,41 @@ alter @vsinehn[sin] = [ $cm_high_volts -$&side_h 1g ]
 ac lin 1000 25meg 25g
 let response = v(outcp) - v(outcn)
 wrdata frontend_response.txt real(response) imag(response)
-alter vcalc dc=$supply_volts
+alter vcalc dc=$cal_volts
 
 * TRANSIENT
-save all
+save v(outap) v(outan) v(outlp) v(outln) v(outhp) v(outhn) v(outcp) v(outcn)
++ v(padap) v(padan) v(vdda) i(vsupa)
 + @n.xfronta.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfronta.xctle.xm2.nsg13_lv_nmos[vsat]
 + @n.xfronta.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfronta.xctle.xm4.nsg13_lv_nmos[vsat]
 + @n.xfrontl.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfrontl.xctle.xm2.nsg13_lv_nmos[vsat]
 + @n.xfrontl.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfrontl.xctle.xm4.nsg13_lv_nmos[vsat]
 + @n.xfronth.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfronth.xctle.xm2.nsg13_lv_nmos[vsat]
 + @n.xfronth.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfronth.xctle.xm4.nsg13_lv_nmos[vsat]
++ @n.xfronta.xctle.xm3.nsg13_lv_nmos[ids] @n.xfronta.xctle.xm4.nsg13_lv_nmos[ids]
++ @n.xfrontl.xctle.xm3.nsg13_lv_nmos[ids] @n.xfrontl.xctle.xm4.nsg13_lv_nmos[ids]
++ @n.xfronth.xctle.xm3.nsg13_lv_nmos[ids] @n.xfronth.xctle.xm4.nsg13_lv_nmos[ids]
 tran 5p 16n 0 10p
+
+* OPERATING POINT
+* The transient's first point is the bench's operating point, with cal set on the PRBS copy.
+let output_cm_v = (v(outap)[0] + v(outan)[0]) / 2
+let input_cm_v = (v(padap)[0] + v(padan)[0]) / 2
+let ctle_power_mw = -v(vdda)[0] * i(vsupa)[0] * 1000
+echo "output_cm_v = $&output_cm_v"
+echo "input_cm_v = $&input_cm_v"
+echo "ctle_power_mw = $&ctle_power_mw"
+
+* TAIL CURRENT
+let tails_a = @n.xfronta.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfronta.xctle.xm4.nsg13_lv_nmos[ids]
+let tails_l = @n.xfrontl.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfrontl.xctle.xm4.nsg13_lv_nmos[ids]
+let tails_h = @n.xfronth.xctle.xm3.nsg13_lv_nmos[ids] + @n.xfronth.xctle.xm4.nsg13_lv_nmos[ids]
+let ctle_bias_ma = 1000 * tails_a[0]
+let ctle_bias_cm_low_ma = 1000 * tails_l[0]
+let ctle_bias_cm_high_ma = 1000 * tails_h[0]
+echo "ctle_bias_ma = $&ctle_bias_ma"
+echo "ctle_bias_cm_low_ma = $&ctle_bias_cm_low_ma"
+echo "ctle_bias_cm_high_ma = $&ctle_bias_cm_high_ma"
 
 * THD
 * fourier reads the last period, harmonics 2 to 9.

@@ -95,6 +95,13 @@ def test_worst_return_loss_at_the_bottom_of_the_band(tmp_path):
     assert figures["return_loss_db"] == pytest.approx(s11_db(side), abs=0.05)
 
 
+def test_failed_operating_point_gives_no_figures(tmp_path):
+    # Source stepping fails on a node that only capacitors reach.
+    load = "rloadp padap 0 75\nrloadn padan 0 75\ncfloatp padap floating 1p\ncfloatn floating 0 1p\n"
+    figures = run_deck(tmp_path, PADS + load, "RETURN LOSS AND PAD CAPACITANCE")
+    assert "termination_ohms" not in figures
+
+
 def test_return_loss_without_pads_fails(tmp_path):
     circuit = PADS.replace("padap", "elsewherep").replace("padan", "elsewheren")
     load = "rloadp elsewherep 0 75\nrloadn elsewheren 0 75\n"
@@ -311,7 +318,7 @@ def test_tail_current_adds_both_tails_of_each_copy(tmp_path, monkeypatch):
     for copy, drains in (("a", (0.6, 0.6, 0.6, 0.6)), ("l", (0.6, 0.6, 0.3, 0.6)), ("h", (0.6, 0.6, 0.6, 0.05))):
         circuit += f"xfront{copy} {copy}1 {copy}2 {copy}3 {copy}4 g 0 frontend\n"
         circuit += "".join(drain(f"{copy}{index}", f"{copy}{index}", volts) for index, volts in enumerate(drains, 1))
-    figures = run_deck(tmp_path, circuit, "OPERATING POINT", "TAIL CURRENT")
+    figures = run_deck(tmp_path, circuit, "TRANSIENT", "OPERATING POINT", "TAIL CURRENT")
     names = {"a": "ctle_bias_ma", "l": "ctle_bias_cm_low_ma", "h": "ctle_bias_cm_high_ma"}
     for copy, name in names.items():
         tails = drain_currents_ma(tmp_path / f"tails_{copy}", circuit, [f"v{copy}3", f"v{copy}4"])
@@ -363,8 +370,7 @@ eoutan outan 0 padan 0 1
 def test_sine_gives_the_pads_the_driver_level_through_the_channel(tmp_path):
     # The stand-in channel passes a quarter of the driver EMF to the pads at every frequency.
     circuit = SINE_FIXTURE + sine_copy("l", 0.85) + sine_copy("h", 0.95)
-    figures = run_deck(tmp_path, circuit, "OPERATING POINT", "RETURN LOSS AND PAD CAPACITANCE",
-                       "SINE AMPLITUDE", "TRANSIENT", "THD")
+    figures = run_deck(tmp_path, circuit, "RETURN LOSS AND PAD CAPACITANCE", "SINE AMPLITUDE", "TRANSIENT", "THD")
     pole = 1 / math.sqrt(1 + (2 * math.pi * 1e9 * 50 * 200e-15) ** 2)
     expected = 800 * pole * 0.25
     assert figures["sine_pad_mv"] == pytest.approx(expected, abs=0.2)
@@ -373,5 +379,5 @@ def test_sine_gives_the_pads_the_driver_level_through_the_channel(tmp_path):
 
 def test_sine_without_channel_pads_fails(tmp_path):
     circuit = SINE_FIXTURE.replace("padc", "elsewhere") + sine_copy("l", 0.85) + sine_copy("h", 0.95)
-    figures = run_deck(tmp_path, circuit, "OPERATING POINT", "RETURN LOSS AND PAD CAPACITANCE", "SINE AMPLITUDE")
+    figures = run_deck(tmp_path, circuit, "RETURN LOSS AND PAD CAPACITANCE", "SINE AMPLITUDE")
     assert "sine_pad_mv" not in figures
