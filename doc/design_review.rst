@@ -85,7 +85,8 @@ once more (M1 to M5). No limit was eased.
      - One 1:4 demux after retiming both phases onto one clock leaves the odd data a half-cycle path with
        negative slack at the slow corner.
      - medium
-     - Each phase is demultiplexed on its own clock and both are captured on clk250.
+     - Each phase's symbols are captured on its own clock, by latches on one-of-four window gates, and both
+       phases are copied into the output latches in one word window, which opens as clk250 falls.
      - Deserializer bench and the lane's symbol compare at every corner. OpenSTA on the deserializer is not
        run yet (pending).
    * - R10

@@ -37,7 +37,7 @@ puts [format "clock_phase_odd_ps = %.1f" [phase_of [expr {$tckn - $start_ps - $u
 # Two windows from PRBS7 positions 0 and 128, run side by side. 128 is 1 modulo the period of 127,
 # so every pattern reaches both banks. The lead-in covers the pulse's post-cursors above 0.3 % of the
 # main cursor. The tail covers the channel's delay to the main cursor and 10.5 ns more, in which the
-# last compared symbol is decided, leaves the deserializer at most 5.9 ns after its clock edge, is
+# last compared symbol is decided, leaves the deserializer at most 4.7 ns after its clock edge, is
 # taken by a capture flop up to 2 ns later and read out 2 ns after that.
 set compared_symbols 128
 set span [figures [run_python $root/model/lane_files.py span pulse.txt --fraction 0.003]]

@@ -25,8 +25,9 @@ some stopped at their time-outs.
 - ss_cold operating point: the frontend bench (four loaded front ends) and the lane's static-transfer deck
   did not converge at ss, -40 C within their time-outs under signoff. A run by hand of the same frontend
   deck with KLU converged and met every row there. Listed (crossed_ss_cold_operating_point).
-- Deserializer at tt_wcs and tt_bcs: stopped by the bench's time-out twice, so nothing is known there.
-  Listed (crossed_deserializer_typical_passives).
+- Deserializer at ss_cold: after the deserializer was rebuilt from latches on window gates
+  (doc/deserializer.md), its bench found no operating point at ss, -40 C (the transient operating point
+  failed). The first design met every row there. Listed (crossed_ss_cold_deserializer).
 - Model: the stretch estimate at THD -15 dB misses -6 at ff_hot_low (-5.5) and ss_bcs (-4.3); the residual
   peak distortion reaches 10.3 % at ss_bcs against the plan's 10 % at slow, leaving 1.9 mV of the THD -20 dB
   budget on its worst side. The row's estimate at THD -20 dB is met at every crossing that ran (-15.6 worst).
@@ -36,5 +37,8 @@ some stopped at their time-outs.
 - Front end: every own row at ff_hot_low, tt_wcs, tt_bcs, ss_bcs and ff_wcs. The tightest margin is the
   input pair's at ff_hot_low with a DC-coupled partner at 0.95 V (26 mV).
 - DAC: every row at every crossing, nominal runs only (the span is narrowest at ss_bcs, +-313 mV).
-- Deserializer: every row at ss_cold, ff_hot_low, ss_bcs and ff_wcs.
+- Deserializer: the present design meets every row at ff_hot_low, tt_wcs, tt_bcs, ss_bcs and ff_wcs (word
+  launch 149 to 296 ps after the falling edge of clk250, 0 word errors in 11 words at each), from a
+  run of `signoff sim benches/crossed.toml deserializer` at the six crossings on the tree at commit 1470356. The first design's runs at tt_wcs and
+  tt_bcs had timed out.
 - Reset test and logic bench: the same figures at every crossing, since no corner bears on RTL.
