@@ -59,7 +59,7 @@ xfrontend_a padp_a padn_a inp_a inn_a bias_a cal_a vdd vss frontend
 xfrontend_b padp_b padn_b inp_b inn_b bias_b cal_b vdd vss frontend
 
 * CLOCK AND TRIM
-vclock clock_drive 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
+vclock clock_drive 0 pulse(0 {vdd} 20p 40p 40p 460p 1n)
 rclock_a clock_drive clk_a 50
 rclock_b clock_drive clk_b 50
 
@@ -88,7 +88,11 @@ xslicer_b inp_b inn_b thp_b thn_b clk_b outp_b outn_b trim5_b trim4_b trim3_b tr
 xlatch_b outn_b outp_b q_b qb_b vdd vss sr_latch
 
 * KLU solves this netlist about 15 % faster than the default solver, with equal figures.
-.option klu
+* The first Newton pass of every operating point stops on a singular matrix, so noopiter goes
+* straight to gmin stepping, which finds the same point. A gmin step is abandoned after 20
+* iterations and retried with a smaller step (itl2), which needs fewer iterations in all than
+* the default limit of 50.
+.option klu noopiter itl2=20
 
 .control
 set num_threads=1
@@ -160,10 +164,12 @@ end
 
 * TRIP POINTS
 * Each instance is bisected on its own inputs in the same transient. Code 64 comes first, over
-* +-45 mV of slicer offset. Code 127 is searched for a pair gain of 0.9 to 1.3 from there, code 0
-* with the gain found above code 64, and codes 96 and 32 close to the line through their
-* neighbours. Every point ends within 1 mV. The clock rises 100 ps after the operating point
-* and the decision is read 300 ps later, at the end of the run.
+* +-45 mV of slicer offset. Code 127 is searched for a pair gain of 0.8 to 1.2 from there, which
+* spans the corners (about 0.9 at fast and 1.1 at slow), code 0 with the gain found above code 64,
+* and codes 96 and 32 close to the line through their neighbours. Every point ends within 1 mV.
+* The clock rises 20 ps after the operating point and the decision is read 300 ps later, at the
+* end of the run. The 16 ps step limit leaves every trip point within its last bisection step of
+* the one found with the default 8 ps.
 let trip_codes = vector(5)*32
 let trip_codes[4] = 127
 let order = vector(5)*0
@@ -191,8 +197,8 @@ while index lt 5
     let half_b = 0.045
   end
   if index eq 1
-    let centre_a = trip_a[2] + 1.1*(dac_a[code] - dac_a[64])
-    let centre_b = trip_b[2] + 1.1*(dac_b[code] - dac_b[64])
+    let centre_a = trip_a[2] + dac_a[code] - dac_a[64]
+    let centre_b = trip_b[2] + dac_b[code] - dac_b[64]
     let half_a = 0.2*abs(dac_a[code] - dac_a[64]) + 0.005
     let half_b = 0.2*abs(dac_b[code] - dac_b[64]) + 0.005
   end
@@ -235,7 +241,7 @@ while index lt 5
       let cell = floor(place)
       let level = drive_grid_b[cell] + (place - cell)*(drive_grid_b[cell + 1] - drive_grid_b[cell])
       alter vdrive_b dc = $&level
-      tran 10p 0.4n
+      tran 10p 0.32n 0 16p
       set result = $curplot
       setplot const
       let last = length({$result}.time) - 1

@@ -30,7 +30,7 @@ xfilter_p thp vss cap_cmim w=25u l=25u m=1
 xfilter_n thn vss cap_cmim w=25u l=25u m=1
 
 * CLOCK, 1 GHz through 50 ohm with 40 ps edges
-Vclk clock_source 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
+Vclk clock_source 0 pulse(0 {vdd} 20p 40p 40p 460p 1n)
 Rclk clock_source clk 50
 
 * TRIM CODE, static register outputs through 1 kohm, code 32 at start
@@ -51,13 +51,15 @@ Rtrim0 trim0_source trim0 1k
 xslicer inp inn thp thn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss strongarm
 xlatch outn outp q qb vdd vss sr_latch
 
-.option klu
+* The first Newton pass of every operating point stops on a singular matrix, so noopiter goes
+* straight to gmin stepping, which finds the same point.
+.option klu noopiter
 
 .control
 set num_threads=1
 option noinit
 
-* Each decision is read at 1.45 ns, from the second evaluation. The first one starts from the
+* Each decision is read at 1.37 ns, from the second evaluation. The first one starts from the
 * operating point, where the floating nodes of the off trim cells have not yet pumped to their
 * running level, and trips up to 40 mV away from the running slicer.
 
@@ -99,8 +101,8 @@ foreach pass 1 2 3 4 5 6
   if $pass eq 1
     let trim_value = 32
     let centre = 0
-    let half = 0.1
-    let steps = 8
+    let half = 0.05
+    let steps = 7
   end
   if $pass eq 3
     let trim_value = trim_code
@@ -138,7 +140,7 @@ foreach pass 1 2 3 4 5 6
         alter vtrim$&bit dc = $&bit_voltage
         let bit = bit + 1
       end
-      tran 10p 1.45n
+      tran 10p 1.37n 0 20p
       set result = $curplot
       setplot const
       let last = length({$result}.time) - 1
@@ -224,7 +226,7 @@ foreach pass 1 2 3 4 5 6
           let level = common - middle/2
           alter vthn dc = $&level
         end
-        tran 10p 1.45n
+        tran 10p 1.37n 0 20p
         set result = $curplot
         setplot const
         let last = length({$result}.time) - 1
