@@ -168,8 +168,8 @@ end
 * spans the corners (about 0.9 at fast and 1.1 at slow), code 0 with the gain found above code 64,
 * and codes 96 and 32 close to the line through their neighbours. Every point ends within 1 mV.
 * The clock rises 20 ps after the operating point and the decision is read 300 ps later, at the
-* end of the run. The 16 ps step limit leaves every trip point within its last bisection step of
-* the one found with the default 8 ps.
+* end of the run. The 16 ps step limit moves a trip point by about one final bisection step at
+* most, against the default 8 ps.
 let trip_codes = vector(5)*32
 let trip_codes[4] = 127
 let order = vector(5)*0

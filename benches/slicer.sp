@@ -62,6 +62,8 @@ option noinit
 * Each decision is read at 1.37 ns, from the second evaluation. The first one starts from the
 * operating point, where the floating nodes of the off trim cells have not yet pumped to their
 * running level, and trips up to 40 mV away from the running slicer.
+* The 10 ps print step also caps the time step. A 20 ps cap moved the trip points at trim codes
+* 0 and 63 by up to 3.7 final bisection steps at fast.
 
 * OPEN-CIRCUIT PAD VOLTAGES
 alter rline_p = 1e9
@@ -140,7 +142,7 @@ foreach pass 1 2 3 4 5 6
         alter vtrim$&bit dc = $&bit_voltage
         let bit = bit + 1
       end
-      tran 10p 1.37n 0 20p
+      tran 10p 1.37n
       set result = $curplot
       setplot const
       let last = length({$result}.time) - 1
@@ -226,7 +228,7 @@ foreach pass 1 2 3 4 5 6
           let level = common - middle/2
           alter vthn dc = $&level
         end
-        tran 10p 1.37n 0 20p
+        tran 10p 1.37n
         set result = $curplot
         setplot const
         let last = length({$result}.time) - 1

@@ -47,10 +47,10 @@ cmim a side) at 0.708 vdd. The clock is 1 GHz through 50 ohm with 40 ps edges
 and the trim code reaches the cell through 1 kohm.
 
 In cal the input cannot be moved, so every trip point is bisected on
-thp - thn. Each decision is the second of a 1.45 ns run (see
+thp - thn. Each decision is the second of a 1.37 ns run (see
 slicer-first-evaluation.md). The passes are:
 
-- the threshold at the trip at code 32 (8 steps over +-100 mV),
+- the threshold at the trip at code 32 (7 steps over +-50 mV),
 - a 6-step successive approximation of the code at zero threshold, keeping a
   bit while the decision is high, as the logic's calibration does,
 - the threshold at the trip at the code found, and at codes 0 and 63,

@@ -15,7 +15,7 @@ conducts. Bisected trip points at code 0 read:
 |---|---|---|---|---|---|
 | Trip point at code 0, tt (mV) | -12.5 | -50.5 | -51.0 | -51.2 | -51.4 |
 
-The slicer bench now reads the second decision of a 1.45 ns run, which is
+The slicer bench now reads the second decision of a 1.37 ns run, which is
 within 1 mV of the running value. In the lane and in the logic's calibration
 the slicers run for many cycles, so they see the running value.
 
