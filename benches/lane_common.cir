@@ -9,11 +9,6 @@
 .option klu
 .option noinit
 
-* Gmin stepping spends about 3,500 Newton iterations on this lane and fails before source stepping finds
-* the operating point in about 300, so it is skipped. A deck whose operating point still fails is run
-* again by the lane script with gmin stepping.
-.option gminsteps=0
-
 * SUPPLY AND BIAS
 * The bias current is drawn from the lane's own supply, so the energy figure includes it.
 vsupply vdd 0 {vdd}

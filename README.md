@@ -41,7 +41,10 @@ that loss. No compliance with a standard is claimed.
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (commit f0d3a11, 8 cores, `make test`, whose
-sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). Everything is simulated on the schematics,
+sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). The deserializer and the block benches
+have changed since, and no clean-clone run of the present tree has finished. The new deserializer's own figures
+are in doc/deserializer.md, and one lane run of it at slow is in doc/lane_cost.md (0 symbol errors in 256, eye
+173.86 mV and 0.734 UI, 2.52 pJ/bit). Everything is simulated on the schematics,
 since no layout exists yet; the model's figures are from the model on those schematic block runs. Block figures are
 the worst of the mismatch samples that the row asks for. Rates from the model are estimates with 3 mV rms noise
 and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
@@ -95,15 +98,17 @@ pytest, the xschem netlists, the channel, and the Verilator builds of the traini
 | Command | What it does |
 |---|---|
 | `make lane` | the transistor lane at the typical corner, trained by the logic on the model, and its eye in doc/plots/eye_tt.png |
-| `make test` | the measurement tests, then `signoff run` on every configuration in signoff/, the pending list and each bench's CPU and wall time |
+| `make test` | the pending list, then `signoff run` on every configuration in signoff/ with the measurement tests side by side, each bench's CPU and wall time, the tests' result and the verdicts |
 
 A whole `bash .ci/run` on a clean clone (commit f0d3a11, with an empty HOME) took 83 minutes on 8 cores: 6
 minutes of set-up and measurement tests, 55 minutes of sign-off rows and 21 minutes of planted faults. The lane
-bench sets the rows' time: about 55 minutes of wall time and 80 CPU minutes at each corner, its three corners side
-by side. The faults' time is mostly the DAC fault's 30 mismatch runs. The benches took 421 CPU minutes without the
-faults, and signoff_all.tcl prints each bench's share. This is well over the 30-minute aim, because the
-deserializer's kit cells cost three times the analog lane in every transient window (doc/lane_cost.md), and it
-has not been measured on 2 cores. `signoff` is a tool this project needs; it is installed on the machine and is not part of the
+bench set the rows' time, about 55 minutes of wall time and 80 CPU minutes at each corner, its three corners side
+by side. The benches took 421 CPU minutes without the faults, and signoff_all.tcl prints each bench's share.
+Since then the block decks' operating points, the deserializer and the block benches have become cheaper, and
+the measurement tests run beside the sign-off (doc/lane_cost.md). A lane bench at slow took 53 CPU minutes
+with its windows' operating points found by source stepping. The windows now use gmin stepping again, which
+adds about 12 CPU minutes, and they take three quarters of the bench. No whole clean-clone run of the present tree has
+finished, so its total time is not known, and the 30-minute aim is not met. `signoff` is a tool this project needs; it is installed on the machine and is not part of the
 tree. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list. The tools used where they are installed: ngspice 45, xschem, Verilator, Icarus
 Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages it needs,
