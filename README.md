@@ -43,8 +43,8 @@ that loss. No compliance with a standard is claimed.
 Every figure below comes from one clean-clone run of `bash .ci/run` (commit f0d3a11, 8 cores, `make test`, whose
 sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). The deserializer and the block benches
 have changed since, and no clean-clone run of the present tree has finished. The new deserializer's own figures
-are in doc/deserializer.md, and one lane run of it at slow is in doc/lane_cost.md (0 symbol errors in 256, eye
-173.86 mV and 0.734 UI, 2.52 pJ/bit). Everything is simulated on the schematics,
+are in doc/deserializer.md, and one lane run of it at slow is in doc/lane_cost.md (`signoff sim` of the lane bench on the
+schematics at commit 1470356: 0 symbol errors in 256, eye 173.86 mV and 0.734 UI, 2.52 pJ/bit). Everything is simulated on the schematics,
 since no layout exists yet; the model's figures are from the model on those schematic block runs. Block figures are
 the worst of the mismatch samples that the row asks for. Rates from the model are estimates with 3 mV rms noise
 and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
