@@ -9,6 +9,16 @@
 .option klu
 .option noinit
 
+* OPERATING POINT
+* Source stepping finds a lane deck's operating point in a few hundred Newton iterations, where gmin
+* stepping spends thousands (about six CPU minutes on a transistor window at slow). Where it fails, as on
+* the transistor windows at tt and fast, the lane script runs the deck again with gmin stepping before
+* source stepping. The transient operating point stays off: it leaves the AC-coupled pads off their
+* common mode, which settles in milliseconds, and it ran for over 40 CPU minutes on a window.
+.control
+optran 1 0 1 0 10u 0
+.endc
+
 * SUPPLY AND BIAS
 * The bias current is drawn from the lane's own supply, so the energy figure includes it.
 vsupply vdd 0 {vdd}

@@ -5,12 +5,6 @@
 * with alter before the simulation resumes. The lane script writes the step sources and the control
 * block, one test a clock period.
 
-* Gmin stepping spends about 3,500 Newton iterations on the block decks and fails before
-* source stepping finds the operating point in about 300, so it is skipped. A deck whose operating point
-* still fails is run again by the lane script with gmin stepping. The transistor windows keep gmin
-* stepping, because source stepping fails on them at tt and fast.
-.option gminsteps=0
-
 .param tckp=1n tckn=1.5n
 
 * STEPS AT THE PADS

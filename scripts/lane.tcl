@@ -89,8 +89,13 @@ proc children_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($::clock_ticks)}]
 }
 
-# The first failure of a deck that skips gmin stepping is taken as its operating point's, and the deck
-# runs once more, alone, with gmin stepping.
+# OPERATING POINTS
+# Every lane deck first looks for its operating point by source stepping alone, with ngspice's transient
+# operating point off (benches/lane_common.cir). A deck whose search fails is run again at once with gmin
+# stepping before source stepping, while the other decks go on, and deck_times.txt says so.
+set first_search {optran 1 0 1 0 10u 0}
+set second_search {optran 1 1 1 0 10u 0}
+
 proc deck_error {name status message} {
     global dir
     set log [slurp $dir/$name.log]
@@ -106,33 +111,70 @@ proc deck_error {name status message} {
     return ""
 }
 
+# A deck has ended when its process is gone or waits to be reaped.
+proc deck_ended {channel} {
+    foreach pid [pid $channel] {
+        if {![catch {slurp /proc/$pid/stat} stat]} {
+            if {[lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 0] ne "Z"} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Waits for the named decks in the order they end. A deck's CPU time is read as its process is reaped.
+proc finish_decks {names} {
+    global dir running first_search second_search
+    foreach name $names {
+        if {![info exists running($name)]} {
+            fail "no deck $name was started"
+        }
+        set cpu($name) 0.0
+        set retried($name) ""
+    }
+    set waiting $names
+    while {[llength $waiting]} {
+        set still {}
+        foreach name $waiting {
+            if {![deck_ended $running($name)]} {
+                lappend still $name
+                continue
+            }
+            set before [children_cpu]
+            set status [catch {close $running($name)} message]
+            unset running($name)
+            set cpu($name) [expr {$cpu($name) + [children_cpu] - $before}]
+            set error [deck_error $name $status $message]
+            set deck [slurp $dir/$name.sp]
+            if {$error ne "" && $retried($name) eq "" && [string first "\n$first_search\n" $deck] >= 0
+                    && [regexp {source stepping failed} [slurp $dir/$name.log]]} {
+                puts stderr "lane.tcl: $error; running $name again with gmin stepping"
+                file rename -force $dir/$name.log $dir/$name.first.log
+                spit $dir/$name.sp [string map [list "\n$first_search\n" "\n$second_search\n"] $deck]
+                set running($name) [open "|ngspice -b $name.sp >& $name.log" w]
+                set retried($name) " (run again with gmin stepping)"
+                lappend still $name
+                continue
+            }
+            set channel [open $dir/deck_times.txt a]
+            puts $channel [format "%-12s %8.1f CPU s %8.0f s wall%s" $name $cpu($name) \
+                [expr {[file mtime $dir/$name.log] - $::deck_started($name) / 1000.0}] $retried($name)]
+            close $channel
+            if {$error ne ""} {
+                fail $error
+            }
+        }
+        set waiting $still
+        if {[llength $waiting]} {
+            after 1000
+        }
+    }
+}
+
 proc finish_deck {name} {
-    global dir running
-    if {![info exists running($name)]} {
-        fail "no deck $name was started"
-    }
-    set before [children_cpu]
-    set status [catch {close $running($name)} message]
-    unset running($name)
-    set error [deck_error $name $status $message]
-    set deck [slurp $dir/$name.sp]
-    set retried ""
-    if {$error ne "" && [regsub -line {^\.option gminsteps=0$} $deck {} deck]} {
-        puts stderr "lane.tcl: $error; running $name again with gmin stepping"
-        file rename -force $dir/$name.log $dir/$name.first.log
-        spit $dir/$name.sp $deck
-        set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-        set error [deck_error $name $status $message]
-        set retried " (run again with gmin stepping)"
-    }
-    set channel [open $dir/deck_times.txt a]
-    puts $channel [format "%-12s %8.1f CPU s %8.0f s wall%s" $name [expr {[children_cpu] - $before}] \
-        [expr {[file mtime $dir/$name.log] - $::deck_started($name) / 1000.0}] $retried]
-    close $channel
-    if {$error ne ""} {
-        fail $error
-    }
-    return [slurp $dir/$name.log]
+    finish_decks [list $name]
+    return [slurp $::dir/$name.log]
 }
 
 proc deck_body {file} {

@@ -113,16 +113,15 @@ if {$mode eq "lane"} {
 
 # RESULTS
 
-finish_deck dac_curve
+# The four decks that every bench needs are waited for together, so that one whose operating point
+# has to be searched again starts its second run as soon as its first ends.
+finish_decks {dac_curve ctle_dc background pulse}
 if {![file exists $dir/dac_curve.txt]} {
     fail "the DAC curve deck wrote no dac_curve.txt"
 }
 
-finish_deck ctle_dc
 spit $dir/ctle_dc.txt [run_python $root/model/lane_files.py ctle-dc ctle_dc_wave.txt]
 
-finish_deck background
-finish_deck pulse
 spit $dir/pulse.txt [run_python $root/model/lane_files.py pulse pulse_wave.txt --amplitude-mv [expr {800.0/3}] \
     --start-ps $pulse_start_ps --background background_wave.txt --tail-limit 0.0015]
 

@@ -75,9 +75,7 @@ foreach {window position} {0 0 1 128} {
         {$DRIVER} driver_window$window.spice {$ANALOG} window${window}_analog.txt {$DIGITAL} window${window}_digital.txt]
     lappend windows --window window${window}_analog.txt window${window}_digital.txt driver_window${window}_symbols.txt
 }
-foreach window {0 1} {
-    finish_deck window$window
-}
+finish_decks {window0 window1}
 
 set report [run_python $root/model/lane_measure.py {*}$windows --start-ps $start_ps --lead $lead_symbols \
     --compared $compared_symbols --model-eye-mv [dict get $intrinsic model_eye_height_mv]]

@@ -32,20 +32,27 @@ lane bench wrote, while the machine carried a load of 4 to 8 on 8 cores.
 
 | Change | Effect at slow |
 |---|---|
-| The block decks skip gmin stepping (`.option gminsteps=0` in the static-transfer, pulse and delay fragments). A deck whose operating point still fails runs once more with gmin stepping, and deck_times.txt says so. | static transfer 107 to 17 CPU s, pulse and background 175 to 110 CPU s each |
+| The block decks skip gmin stepping (static transfer, pulse and delay). A deck whose operating point still fails runs once more with gmin stepping, and deck_times.txt says so. | static transfer 107 to 17 CPU s, pulse and background 175 to 110 CPU s each |
 | The deserializer captures each symbol once, in a latch on a one-of-four window gate, and copies the word into output latches (doc/deserializer.md): 886 transistors instead of 1,604 | each window 1,545 to 1,320 CPU s, the delay deck 158 to 117 CPU s |
 | The measurement tests run beside the sign-off instead of before it | about 4.5 minutes off CI's critical path |
+| Every lane deck, windows included, searches by source stepping alone with ngspice's transient operating point off (`optran 1 0 1 0 10u 0` in the lane fixture). A deck whose search fails runs again at once with gmin stepping before source stepping, while the other decks go on. | each window's operating point about 6 CPU minutes to under one |
 
 The figures that the lane bench printed did not move with the operating-point change (energy 2.6784 and
 2.6785 pJ/bit, every other figure equal).
 
-The transistor windows keep gmin stepping. At slow, source stepping found their operating point in under a
-minute instead of about six, but in a clean-clone check of commit 28a6da2 it failed on window 0 at tt and on
-both windows at fast. ngspice then falls back to a transient operating point, which carried the tt window to
-its end (the lane script then ran it again with gmin stepping, because such a point leaves the AC-coupled
-pads off their common mode) and had not finished after 40 CPU minutes at fast. That check was stopped, so it
-gave no verdict. The new deserializer lowered the energy to 2.52 pJ/bit at slow,
-because it has fewer clock pins and no shift register toggling.
+The windows' search by source stepping alone fails at tt and fast, at a capture latch of the error
+deserializer that has no state of its own at DC. There it ends after about 45 CPU s, and the second run with
+gmin stepping finds the point in about 1,600 iterations (70 CPU s). At slow it succeeded in the runs of the
+table below. Before, a failed search
+fell back on ngspice's transient operating point, which leaves the AC-coupled pads off their common mode and ran
+for over 40 CPU minutes on a window at fast; it is now off in every lane deck. A lane bench at tt on this
+scheme (`signoff sim signoff/fuspam.toml lane --corner tt -j 1`, load about 3) ran both windows twice, the second
+runs side by side, and met every lane row: 61 CPU minutes and 29 minutes of wall time, windows of 1,551 and 1,571
+CPU s with their first tries, 0 symbol errors in 256, eye 167.84 mV and 0.686 UI, 2.99 pJ/bit, model agreement
+2.02 %.
+
+The new deserializer lowered the energy to 2.52 pJ/bit at slow, because it has fewer clock pins and no shift
+register toggling.
 
 ## Measured runs
 
@@ -58,9 +65,8 @@ with the other benches of the team's work on the same 8 cores.
 | with the operating-point change (commit 9269ef2) | 5 to 8 | 61 min | 31.5 min | 1,544 / 1,550 | 421 |
 | with the new deserializer as well (commit 1470356) | 4 to 8 | 53 min | 25.7 min | 1,320 / 1,330 | 380 |
 
-The windows of the last two rows found their operating points by source stepping, which the windows no
-longer use, so each window now takes about 6 CPU minutes more at slow. All three runs printed 0 symbol errors
-in 256 and met every lane row. The last one printed an eye of
+The windows of the last two rows found their operating points by source stepping, as the windows do again
+at slow. All three runs printed 0 symbol errors in 256 and met every lane row. The last one printed an eye of
 173.86 mV and 0.734 UI, 2.52 pJ/bit and a model agreement of 0.59 %.
 
 A window's transient is now about 16 CPU s a nanosecond, or 5 CPU s for each of its 256 compared bits with the
