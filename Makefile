@@ -59,16 +59,16 @@ BENCH_VERILATE := verilator --binary -j 1 --timescale 1ns/1ps -Wall -Wno-DECLFIL
 harness: build/harness/Vharness
 logic_bench: build/logic/Vlogic_bench
 
-build/harness/Vharness: $(LOGIC_RTL) tb/lane_slicers.sv tb/harness.sv
+build/harness/Vharness: $(LOGIC_RTL) tb/bench_common.sv tb/lane_slicers.sv tb/harness.sv
 	@mkdir -p build/harness
 	$(BENCH_VERILATE) --top-module harness -Mdir build/harness -o Vharness $^
 
-build/logic/Vlogic_bench: $(LOGIC_RTL) tb/lane_slicers.sv tb/logic_bench.sv
+build/logic/Vlogic_bench: $(LOGIC_RTL) tb/bench_common.sv tb/lane_slicers.sv tb/logic_bench.sv
 	@mkdir -p build/logic
 	$(BENCH_VERILATE) --top-module logic_bench -Mdir build/logic -o Vlogic_bench $^
 
 # TRACKING CORE
-TRACK_SOURCES := rtl/fuspam_track.sv tb/track_harness.sv
+TRACK_SOURCES := rtl/fuspam_track.sv tb/bench_common.sv tb/track_harness.sv
 
 .PHONY: track-harness
 track-harness: build/track-harness/Vtrack_harness

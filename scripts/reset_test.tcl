@@ -1,29 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/reset_test.tcl ?-rtl DIR? ?-out DIR?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set rtl_dir [file join $root rtl]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set out_dir $env(SIGNOFF_DIR)
-} else {
-    set out_dir [file join $root build reset]
-}
-
-foreach {option value} $argv {
-    switch -- $option {
-        -rtl { set rtl_dir $value }
-        -out { set out_dir $value }
-        default {
-            puts stderr "reset_test: unknown option '$option'"
-            exit 1
-        }
-    }
-}
-
-proc fail {message} {
-    puts stderr "reset_test: $message"
-    exit 1
-}
+set script_name reset_test
+set build_folder reset
+source [file join [file dirname [file normalize [info script]]] rtl_setup.tcl]
 
 # Runs a command and returns its output, failing on a missing tool or a non-zero exit.
 proc run {args} {
@@ -42,10 +22,7 @@ proc run {args} {
 }
 
 # BUILD
-set sources [lsort [glob -nocomplain -directory $rtl_dir *.sv]]
-if {[llength $sources] == 0} {
-    fail "no RTL in $rtl_dir"
-}
+set sources [rtl_sources $rtl_dir]
 set bench [file join $root tb reset_test.sv]
 if {![file exists $bench]} {
     fail "missing $bench"

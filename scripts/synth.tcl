@@ -1,29 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/synth.tcl ?-rtl DIR? ?-out DIR?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set rtl_dir [file join $root rtl]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set out_dir $env(SIGNOFF_DIR)
-} else {
-    set out_dir [file join $root build synth]
-}
-
-foreach {option value} $argv {
-    switch -- $option {
-        -rtl { set rtl_dir $value }
-        -out { set out_dir $value }
-        default {
-            puts stderr "synth: unknown option '$option'"
-            exit 1
-        }
-    }
-}
-
-proc fail {message} {
-    puts stderr "synth: $message"
-    exit 1
-}
+set script_name synth
+set build_folder synth
+source [file join [file dirname [file normalize [info script]]] rtl_setup.tcl]
 
 # The typical library gives the cell count; timing belongs to the flow.
 if {![info exists env(PDK_ROOT)]} {
@@ -37,10 +17,7 @@ if {[auto_execok yosys] eq ""} {
     fail "yosys not found"
 }
 
-set sources [lsort [glob -nocomplain -directory $rtl_dir *.sv]]
-if {[llength $sources] == 0} {
-    fail "no RTL in $rtl_dir"
-}
+set sources [rtl_sources $rtl_dir]
 file mkdir $out_dir
 foreach name {latches flops cells} {
     file delete -force [file join $out_dir $name.txt]

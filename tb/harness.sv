@@ -1,18 +1,8 @@
 // Lane training harness: fuspam_ctrl trained through its register port on a stream of slicer-input voltages.
 module harness;
 
+    import bench_common::*;
     import "DPI-C" function void exit(input int status);
-
-    localparam logic [5:0] CONTROL      = 6'h00;
-    localparam logic [5:0] STATUS       = 6'h03;
-    localparam logic [5:0] CAL_FAILED   = 6'h04;
-    localparam logic [5:0] SETTLE_WORDS = 6'h05;
-    localparam logic [5:0] LEVEL0       = 6'h08;
-    localparam logic [5:0] DAC0         = 6'h10;
-    localparam logic [5:0] TRIM0        = 6'h18;
-    localparam logic [5:0] TRIP0        = 6'h20;
-
-    localparam int RUN = 4, FAIL = 5;
 
     // PLUSARGS
     string stream_file, dac_file, offset_file, out_file, trace_file;
@@ -32,9 +22,9 @@ module harness;
     logic        cal;
     logic [31:0] rx_word;
     logic        rx_valid;
-    logic [5:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
+    logic [5:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic        reg_we;
     logic [15:0] reg_rdata;
     logic        trained, fail;
 
@@ -45,6 +35,8 @@ module harness;
 
     lane_slicers slicers (.clk, .dac_code, .trim_code, .cal, .word_in, .err_in);
 
+    register_port port (.clk, .reg_rdata, .reg_addr, .reg_wdata, .reg_we);
+
     always #2 clk = ~clk;
 
     // HELPERS
@@ -52,23 +44,6 @@ module harness;
         $display("error: %s", message);
         exit(1);
     endfunction
-
-    task automatic reg_write(input logic [5:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we = 1'b0;
-    endtask
-
-    task automatic reg_read(input logic [5:0] address, output logic [15:0] data);
-        @(negedge clk);
-        reg_addr = address;
-        reg_we   = 1'b0;
-        @(negedge clk);
-        data = reg_rdata;
-    endtask
 
     function automatic string state_name(input int state);
         string names [6] = '{"IDLE", "CAL", "INIT", "TRACK", "RUN", "FAIL"};
@@ -83,7 +58,7 @@ module harness;
         if (trace_fd == 0) return;
         $fwrite(trace_fd, "%0d", word_index);
         for (int k = 0; k < 4; k++) begin
-            reg_read(LEVEL0 + 6'(k), data);
+            port.read(LEVEL0 + 6'(k), data);
             $fwrite(trace_fd, " %.2f", slicers.level_mv(data[8:0]));
         end
         for (int s = 0; s < 3; s++) $fwrite(trace_fd, " %.2f", slicers.threshold_mv(s));
@@ -92,17 +67,16 @@ module harness;
 
     // RESULTS
     task automatic write_results(input logic [15:0] status);
-        string       names [7] = '{"e0", "e1", "e2", "o0", "o1", "o2", "err"};
         logic [15:0] data, failed_mask, settle;
         real         level [4];
         int          settle_words, fd;
 
         for (int k = 0; k < 4; k++) begin
-            reg_read(LEVEL0 + 6'(k), data);
+            port.read(LEVEL0 + 6'(k), data);
             level[k] = slicers.level_mv(data[8:0]);
         end
-        reg_read(CAL_FAILED, failed_mask);
-        reg_read(SETTLE_WORDS, settle);
+        port.read(CAL_FAILED, failed_mask);
+        port.read(SETTLE_WORDS, settle);
         settle_words = (int'(status[2:0]) == RUN) ? int'(settle) : -1;
 
         $display("settle_words = %0d", settle_words);
@@ -118,16 +92,16 @@ module harness;
         fd = $fopen(out_file, "w");
         if (fd == 0) input_error($sformatf("cannot write '%s'", out_file));
         for (int s = 0; s < 7; s++) begin
-            reg_read(DAC0 + 6'(s), data);
-            $fwrite(fd, "dac_%s %0d\n", names[s], data[6:0]);
+            port.read(DAC0 + 6'(s), data);
+            $fwrite(fd, "dac_%s %0d\n", slicer_name(s), data[6:0]);
         end
         for (int s = 0; s < 7; s++) begin
-            reg_read(TRIM0 + 6'(s), data);
-            $fwrite(fd, "trim_%s %0d\n", names[s], data[5:0]);
+            port.read(TRIM0 + 6'(s), data);
+            $fwrite(fd, "trim_%s %0d\n", slicer_name(s), data[5:0]);
         end
         for (int s = 0; s < 7; s++) begin
-            reg_read(TRIP0 + 6'(s), data);
-            $fwrite(fd, "trip_%s %0d\n", names[s], data[6:0]);
+            port.read(TRIP0 + 6'(s), data);
+            $fwrite(fd, "trip_%s %0d\n", slicer_name(s), data[6:0]);
         end
         for (int k = 0; k < 4; k++) $fwrite(fd, "level%0d %.2f\n", k, level[k]);
         $fwrite(fd, "settle_words %0d\n", settle_words);
@@ -171,7 +145,7 @@ module harness;
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
-        reg_write(CONTROL, (mirror != 0) ? 16'h0003 : 16'h0001);
+        port.write(CONTROL, (mirror != 0) ? 16'h0003 : 16'h0001);
 
         // train
         status     = '0;
@@ -182,7 +156,7 @@ module harness;
                 write_trace(int'((slicers.cycle - first) / 2));
                 next_trace += 128;
             end
-            reg_read(STATUS, status);
+            port.read(STATUS, status);
             if (int'(status[2:0]) == RUN || int'(status[2:0]) == FAIL) break;
         end
 

@@ -8,6 +8,8 @@ module lane_slicers (
     output logic [3:0]  err_in
 );
 
+    import bench_common::magnitude, bench_common::slicer_index, bench_common::slicer_name;
+
     localparam int SLICERS = 7;
     localparam int CODES   = 128;
 
@@ -39,19 +41,6 @@ module lane_slicers (
             gain[s]      = 1.0;
         end
     end
-
-    // NAMES
-    function automatic int slicer_index(input string name);
-        string names [SLICERS] = '{"e0", "e1", "e2", "o0", "o1", "o2", "err"};
-        for (int s = 0; s < SLICERS; s++)
-            if (name == names[s]) return s;
-        return -1;
-    endfunction
-
-    function automatic string slicer_name(input int s);
-        string names [SLICERS] = '{"e0", "e1", "e2", "o0", "o1", "o2", "err"};
-        return names[s];
-    endfunction
 
     // INPUT FILES
     function automatic bit blank_line(input string line);
@@ -222,26 +211,7 @@ module lane_slicers (
     endfunction
 
     // NOISE
-    // Own xorshift generator with a fixed seed, so that every run and simulator sees the same noise.
-    int unsigned noise_state = 32'h2545_f491;
-
-    function automatic void reseed(input int unsigned seed);
-        noise_state = (seed == 0) ? 32'h2545_f491 : seed;
-    endfunction
-
-    function automatic real uniform();
-        noise_state ^= noise_state << 13;
-        noise_state ^= noise_state >> 17;
-        noise_state ^= noise_state << 5;
-        return (real'(noise_state >> 8) + 0.5) / 16777216.0;
-    endfunction
-
-    function automatic real gaussian();
-        real u1, u2;
-        u1 = uniform();
-        u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-    endfunction
+    noise_source noise ();
 
     // THRESHOLDS
     function automatic real threshold_at(input int s, input int code, input int trim);
@@ -276,7 +246,7 @@ module lane_slicers (
             real here, there;
             here  = threshold_at(s, c, trim);
             there = threshold_at(s, best, trim);
-            if ((here < 0.0 ? -here : here) < (there < 0.0 ? -there : there)) best = c;
+            if (magnitude(here) < magnitude(there)) best = c;
         end
         return best;
     endfunction
@@ -294,7 +264,7 @@ module lane_slicers (
             position = int'(symbol_index % longint'(stream.size()));
             v = idle_line ? 0.0 : stream[position];
             if (muted) v = cal_leak * v;
-            if (noise_mv > 0.0) v += noise_mv * gaussian();
+            if (noise_mv > 0.0) v += noise_mv * noise.gaussian();
             symbol_index++;
 
             base = (i % 2 == 0) ? 0 : 3;

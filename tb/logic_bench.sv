@@ -1,21 +1,7 @@
 // Self-checking bench of fuspam_ctrl with its loops closed through the behavioural lane.
 module logic_bench;
 
-    // REGISTER MAP
-    localparam logic [5:0] CONTROL      = 6'h00;
-    localparam logic [5:0] DWELL        = 6'h01;
-    localparam logic [5:0] START_LEVELS = 6'h02;
-    localparam logic [5:0] STATUS       = 6'h03;
-    localparam logic [5:0] CAL_FAILED   = 6'h04;
-    localparam logic [5:0] SETTLE_WORDS = 6'h05;
-    localparam logic [5:0] LEVEL0       = 6'h08;
-    localparam logic [5:0] DAC0         = 6'h10;
-    localparam logic [5:0] TRIM0        = 6'h18;
-    localparam logic [5:0] TRIP0        = 6'h20;
-    localparam logic [5:0] ERRORS_LOW   = 6'h28;
-    localparam logic [5:0] SYMBOLS_LOW  = 6'h2A;
-
-    localparam int IDLE = 0, CAL = 1, INIT = 2, TRACK = 3, RUN = 4, FAIL = 5;
+    import bench_common::*;
 
     localparam int CAL_TIMEOUT_WORDS = 4096;
     localparam int TRACK_WORDS       = 3 * 20000;
@@ -30,9 +16,9 @@ module logic_bench;
     logic        cal;
     logic [31:0] rx_word;
     logic        rx_valid;
-    logic [5:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
+    logic [5:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic        reg_we;
     logic [15:0] reg_rdata;
     logic        trained, fail;
 
@@ -42,6 +28,8 @@ module logic_bench;
     );
 
     lane_slicers slicers (.clk, .dac_code, .trim_code, .cal, .word_in, .err_in);
+
+    register_port port (.clk, .reg_rdata, .reg_addr, .reg_wdata, .reg_we);
 
     always #2 clk = ~clk;
 
@@ -66,28 +54,7 @@ module logic_bench;
         $display("  FAIL %s: %s", case_name, what);
     endfunction
 
-    function automatic real magnitude(input real value);
-        return value < 0.0 ? -value : value;
-    endfunction
-
-    // REGISTER PORT
-    task automatic reg_write(input logic [5:0] address, input logic [15:0] data);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we = 1'b0;
-    endtask
-
-    task automatic reg_read(input logic [5:0] address, output logic [15:0] data);
-        @(negedge clk);
-        reg_addr = address;
-        reg_we   = 1'b0;
-        @(negedge clk);
-        data = reg_rdata;
-    endtask
-
+    // CONTROL AND WAITS
     function automatic logic [15:0] mode_bits();
         logic [15:0] bits = '0;
         bits[1] = mirror != 0;
@@ -116,7 +83,7 @@ module logic_bench;
 
     function automatic int slicer_of(input string key, input string prefix);
         if (key.len() <= prefix.len() || key.substr(0, prefix.len() - 1) != prefix) return -1;
-        return slicers.slicer_index(key.substr(prefix.len(), key.len() - 1));
+        return slicer_index(key.substr(prefix.len(), key.len() - 1));
     endfunction
 
     function automatic bit apply_setting(input string key, input string value);
@@ -254,8 +221,8 @@ module logic_bench;
         end_cycle        = -1;
         saw_cal          = 1'b0;
         saw_mute         = 1'b0;
-        reg_write(CONTROL, mode_bits() | 16'(skip_calibration) << 3 | 16'h1);
-        reg_addr = STATUS;
+        port.write(CONTROL, mode_bits() | 16'(skip_calibration) << 3 | 16'h1);
+        port.select(STATUS);
         @(negedge clk);
         for (train_cycles = 0; train_cycles < 2 * words_limit; train_cycles++) begin
             @(negedge clk);
@@ -275,7 +242,7 @@ module logic_bench;
     task automatic wait_state(input int wanted, input int limit_words, output bit reached);
         logic [15:0] data;
         reached  = 1'b0;
-        reg_addr = STATUS;
+        port.select(STATUS);
         @(negedge clk);
         for (int cycles = 0; cycles < 2 * limit_words; cycles++) begin
             @(negedge clk);
@@ -294,17 +261,17 @@ module logic_bench;
         logic [6:0]  earlier;
         for (int s = 0; s < 7; s++) begin
             earlier = dac_code[7*s +: 7];
-            reg_read(DAC0 + 6'(s), data);
+            port.read(DAC0 + 6'(s), data);
             check(data == 16'(earlier) || data == 16'(dac_code[7*s +: 7]),
                   $sformatf("DAC%0d reads %0d, port holds %0d", s, data, dac_code[7*s +: 7]));
-            reg_read(TRIM0 + 6'(s), data);
+            port.read(TRIM0 + 6'(s), data);
             check(data == 16'(trim_code[6*s +: 6]), $sformatf("TRIM%0d reads %0d, port holds %0d", s, data, trim_code[6*s +: 6]));
         end
     endtask
 
     task automatic check_calibration(input int mask);
         logic [15:0] data;
-        reg_read(CAL_FAILED, data);
+        port.read(CAL_FAILED, data);
         check(int'(data) == mask, $sformatf("CAL_FAILED reads 0x%02h, expected 0x%02h", data, mask));
         for (int s = 0; s < 7; s++) begin
             real residual, step;
@@ -315,8 +282,8 @@ module logic_bench;
             residual = slicers.threshold_at(s, 64, trim);
             check(magnitude(residual) <= step,
                   $sformatf("%s trim %0d leaves %.2f mV at code 64 (offset %.1f mV, step %.2f mV)",
-                            slicers.slicer_name(s), trim, residual, slicers.offset_mv[s], step));
-            reg_read(TRIP0 + 6'(s), data);
+                            slicer_name(s), trim, residual, slicers.offset_mv[s], step));
+            port.read(TRIP0 + 6'(s), data);
             zero = slicers.zero_code(s);
             check(int'(data) >= zero - 1 && int'(data) <= zero + 1,
                   $sformatf("TRIP%0d reads %0d, the trimmed slicer trips at zero input at code %0d", s, data, zero));
@@ -347,7 +314,7 @@ module logic_bench;
         real level [4];
         real lsb = slicers.lsb_mv(6);
         for (int k = 0; k < 4; k++) begin
-            reg_read(LEVEL0 + 6'(k), data);
+            port.read(LEVEL0 + 6'(k), data);
             level[k] = slicers.level_mv(data[8:0]);
             if (check_targets != 0 && expected.exists($sformatf("level%0d", k)))
                 check(magnitude(level[k] - expected[$sformatf("level%0d", k)]) <= 2.0 * lsb,
@@ -362,7 +329,7 @@ module logic_bench;
     task automatic check_run_window();
         logic [15:0] low, high;
         longint counted;
-        reg_write(CONTROL, mode_bits() | 16'h10);
+        port.write(CONTROL, mode_bits() | 16'h10);
         slicers.symbol_errors    = 0;
         slicers.symbols_compared = 0;
         slicers.count_errors     = 1'b1;
@@ -384,12 +351,12 @@ module logic_bench;
         check(rx_mismatches == 0, $sformatf("%0d of %0d rx words are not two lane words in order", rx_mismatches, rx_words));
 
         if (prbs != 0) begin
-            reg_read(ERRORS_LOW, low);
-            reg_read(ERRORS_LOW + 6'd1, high);
+            port.read(ERRORS_LOW, low);
+            port.read(ERRORS_LOW + 6'd1, high);
             counted = longint'({high, low});
             check(counted == 0, $sformatf("ERRORS reads %0d after %0d words in RUN", counted, run_words));
-            reg_read(SYMBOLS_LOW, low);
-            reg_read(SYMBOLS_LOW + 6'd1, high);
+            port.read(SYMBOLS_LOW, low);
+            port.read(SYMBOLS_LOW + 6'd1, high);
             counted = longint'({high, low});
             check(counted >= 16 * longint'(run_words) && counted <= 16 * longint'(run_words) + 128,
                   $sformatf("SYMBOLS reads %0d after %0d words", counted, run_words));
@@ -404,7 +371,7 @@ module logic_bench;
         check(trained && !fail && !cal, "trained, fail and cal pins do not say RUN");
         check(status_word[3] && !status_word[4], $sformatf("STATUS 0x%04h does not say trained", status_word));
 
-        reg_read(SETTLE_WORDS, data);
+        port.read(SETTLE_WORDS, data);
         settle = (end_cycle - first_init_cycle) / 2;
         check(first_init_cycle >= 0, "INIT or TRACK never read in STATUS");
         check(int'(data) > 0 && int'(data) >= settle - 4 && int'(data) <= settle + 4,
@@ -415,7 +382,7 @@ module logic_bench;
         check_thresholds();
         check_levels();
         check_run_window();
-        reg_read(STATUS, data);
+        port.read(STATUS, data);
         check(int'(data[2:0]) == RUN, $sformatf("left RUN during the data window, STATUS 0x%04h", data));
     endtask
 
@@ -435,7 +402,7 @@ module logic_bench;
         // the codes must hold in FAIL
         codes = dac_code;
         wait_words(1024);
-        reg_read(STATUS, data);
+        port.read(STATUS, data);
         check(int'(data[2:0]) == FAIL, $sformatf("left FAIL, STATUS 0x%04h", data));
         check(dac_code[41:0] == codes[41:0], "data codes moved in FAIL");
         for (int s = 0; s < 6; s++)
@@ -459,13 +426,13 @@ module logic_bench;
 
     // SCENARIOS
     task automatic configure();
-        if (dwell >= 0) reg_write(DWELL, 16'(dwell));
+        if (dwell >= 0) port.write(DWELL, 16'(dwell));
         if (outer >= 0 || inner >= 0) begin
             logic [15:0] data;
-            reg_read(START_LEVELS, data);
+            port.read(START_LEVELS, data);
             if (outer >= 0) data[6:0] = 7'(outer);
             if (inner >= 0) data[14:8] = 7'(inner);
-            reg_write(START_LEVELS, data);
+            port.write(START_LEVELS, data);
         end
     endtask
 
@@ -500,7 +467,7 @@ module logic_bench;
         check(fail && !trained, "fail and trained pins do not say FAIL");
         begin
             logic [15:0] data;
-            reg_read(CAL_FAILED, data);
+            port.read(CAL_FAILED, data);
             check(int'(data) == expect_mask, $sformatf("CAL_FAILED reads 0x%02h, expected 0x%02h", data, expect_mask));
         end
         $display("  %s: FAIL after %0d words, STATUS 0x%04h", case_name, end_cycle / 2, status_word);
@@ -526,27 +493,27 @@ module logic_bench;
         for (int s = 0; s < 6; s++)
             check(int'(dac_code[7*s +: 7]) - int'(codes[7*s +: 7]) <= 1 && int'(codes[7*s +: 7]) - int'(dac_code[7*s +: 7]) <= 1,
                   $sformatf("data code %0d moved from %0d to %0d over the idle line", s, codes[7*s +: 7], dac_code[7*s +: 7]));
-        reg_read(STATUS, data);
+        port.read(STATUS, data);
         check(int'(data[2:0]) == RUN, $sformatf("left RUN over the idle line, STATUS 0x%04h", data));
     endtask
 
     task automatic check_reset_values();
         logic [15:0] data;
         check(!trained && !fail && !cal, "trained, fail or cal set after reset");
-        reg_read(STATUS, data);
+        port.read(STATUS, data);
         check(data == 16'h0, $sformatf("STATUS reads 0x%04h after reset", data));
-        reg_read(CONTROL, data);
+        port.read(CONTROL, data);
         check(data == 16'h0, $sformatf("CONTROL reads 0x%04h after reset", data));
-        reg_read(DWELL, data);
+        port.read(DWELL, data);
         check(data == 16'd256, $sformatf("DWELL reads %0d after reset", data));
-        reg_read(START_LEVELS, data);
+        port.read(START_LEVELS, data);
         check(data == 16'h060F, $sformatf("START_LEVELS reads 0x%04h after reset", data));
-        reg_read(CAL_FAILED, data);
+        port.read(CAL_FAILED, data);
         check(data == 16'h0, $sformatf("CAL_FAILED reads 0x%04h after reset", data));
-        reg_read(SETTLE_WORDS, data);
+        port.read(SETTLE_WORDS, data);
         check(data == 16'h0, $sformatf("SETTLE_WORDS reads %0d after reset", data));
         for (int a = 0; a < 4; a++) begin
-            reg_read(ERRORS_LOW + 6'(a), data);
+            port.read(ERRORS_LOW + 6'(a), data);
             check(data == 16'h0, $sformatf("counter register 0x%02h reads %0d after reset", ERRORS_LOW + 6'(a), data));
         end
     endtask
@@ -554,8 +521,8 @@ module logic_bench;
     task automatic scenario_reset_track();
         bit reached;
         configure();
-        reg_write(DWELL, 16'd300);
-        reg_write(CONTROL, mode_bits() | 16'h1);
+        port.write(DWELL, 16'd300);
+        port.write(CONTROL, mode_bits() | 16'h1);
         wait_state(TRACK, CAL_TIMEOUT_WORDS + 1000, reached);
         check(reached, "TRACK never read in STATUS");
         wait_words(reset_words);
@@ -570,31 +537,31 @@ module logic_bench;
         check_reset_values();
 
         // read and write
-        reg_write(DWELL, 16'h1234);
-        reg_read(DWELL, data);
+        port.write(DWELL, 16'h1234);
+        port.read(DWELL, data);
         check(data == 16'h1234, $sformatf("DWELL reads 0x%04h after writing 0x1234", data));
-        reg_write(DWELL, 16'd256);
-        reg_write(START_LEVELS, 16'hFFFF);
-        reg_read(START_LEVELS, data);
+        port.write(DWELL, 16'd256);
+        port.write(START_LEVELS, 16'hFFFF);
+        port.read(START_LEVELS, data);
         check(data == 16'h7F7F, $sformatf("START_LEVELS reads 0x%04h after writing 0xFFFF", data));
-        reg_write(START_LEVELS, 16'h060F);
-        reg_write(CONTROL, 16'hFFE6);
-        reg_read(CONTROL, data);
+        port.write(START_LEVELS, 16'h060F);
+        port.write(CONTROL, 16'hFFE6);
+        port.read(CONTROL, data);
         check(data == 16'h0006, $sformatf("CONTROL reads 0x%04h after writing 0xFFE6", data));
-        reg_read(STATUS, data);
+        port.read(STATUS, data);
         check(data[2:0] == 3'(IDLE), "a write to CONTROL without start left IDLE");
-        reg_write(CONTROL, 16'h0);
-        reg_write(STATUS, 16'hFFFF);
-        reg_read(STATUS, data);
+        port.write(CONTROL, 16'h0);
+        port.write(STATUS, 16'hFFFF);
+        port.read(STATUS, data);
         check(data == 16'h0, $sformatf("STATUS reads 0x%04h after a write", data));
-        reg_write(DAC0, ~16'(dac_code[6:0]));
-        reg_read(DAC0, data);
+        port.write(DAC0, ~16'(dac_code[6:0]));
+        port.read(DAC0, data);
         check(data == 16'(dac_code[6:0]), $sformatf("DAC0 reads %0d after a write to a read-only register", data));
 
         // trims written by hand, then training without calibration
-        for (int s = 0; s < 7; s++) reg_write(TRIM0 + 6'(s), 16'hFFC0 | 16'(20 + 3 * s));
+        for (int s = 0; s < 7; s++) port.write(TRIM0 + 6'(s), 16'hFFC0 | 16'(20 + 3 * s));
         for (int s = 0; s < 7; s++) begin
-            reg_read(TRIM0 + 6'(s), data);
+            port.read(TRIM0 + 6'(s), data);
             check(data == 16'(20 + 3 * s), $sformatf("TRIM%0d reads 0x%04h after writing %0d", s, data, 20 + 3 * s));
             check(trim_code[6*s +: 6] == 6'(20 + 3 * s), $sformatf("trim_code field %0d holds %0d", s, trim_code[6*s +: 6]));
             slicers.offset_mv[s] = -real'(3 * s - 12) * slicers.trim_step_mv;
@@ -607,7 +574,7 @@ module logic_bench;
         check(!saw_cal, "CAL read in STATUS with calibration skipped");
         check(trim_code == trims, "trims changed with calibration skipped");
         for (int s = 0; s < 7; s++) begin
-            reg_read(TRIP0 + 6'(s), data);
+            port.read(TRIP0 + 6'(s), data);
             check(data == 16'd64, $sformatf("TRIP%0d reads %0d with calibration skipped", s, data));
         end
         check_outcome();
@@ -639,7 +606,7 @@ module logic_bench;
         if (ok) ok = slicers.load_dac(dac_file);
         if (ok) ok = load_expectations(expect_file);
         check(ok, "inputs could not be read");
-        slicers.reseed(32'h2545_f491 + 32'(seed));
+        slicers.noise.reseed(32'h2545_f491 + 32'(seed));
 
         if (ok) begin
             apply_reset();

@@ -1,6 +1,8 @@
 // Closes the tracking loops around a stream of slicer-input voltages.
 module track_harness;
 
+    import bench_common::magnitude, bench_common::slicer_name, bench_common::slicer_plusarg;
+
     // PLUSARGS
     string stream_file, dac_file, out_file, trace_file;
     int    words     = 64000;
@@ -98,10 +100,6 @@ module track_harness;
         if (truth.size() != stream_length) $fatal(1, "symbol file holds %0d symbols, stream %0d", truth.size(), stream_length);
     endtask
 
-    function automatic real magnitude(input real value);
-        return value < 0.0 ? -value : value;
-    endfunction
-
     task automatic read_curve();
         int  fd, count, code, lines;
         real value;
@@ -133,22 +131,7 @@ module track_harness;
     endtask
 
     // NOISE
-    // Own xorshift generator with a fixed seed, so every simulator gives the same stream.
-    int unsigned noise_state = 32'h2545_f491;
-
-    function automatic real uniform();
-        noise_state ^= noise_state << 13;
-        noise_state ^= noise_state >> 17;
-        noise_state ^= noise_state << 5;
-        return (real'(noise_state >> 8) + 0.5) / 16777216.0;
-    endfunction
-
-    function automatic real gaussian();
-        real u1, u2;
-        u1 = uniform();
-        u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-    endfunction
+    noise_source noise ();
 
     // DAC CURVE
     function automatic real slicer_mv(input logic [48:0] codes, input int s);
@@ -185,7 +168,7 @@ module track_harness;
         for (int i = 0; i < 8; i++) begin
             position = int'(symbol_index % longint'(stream_length));
             v = idle ? 0.0 : stream[position] * stream_scale(word_index);
-            if (noise_mv > 0.0) v += noise_mv * gaussian();
+            if (noise_mv > 0.0) v += noise_mv * noise.gaussian();
             symbol_index++;
 
             base = (i % 2 == 0) ? 0 : 3;
@@ -225,8 +208,6 @@ module track_harness;
     endfunction
 
     task automatic write_results(input int settle_words);
-        string names [7] = '{"dac_e0", "dac_e1", "dac_e2", "dac_o0", "dac_o1", "dac_o2", "dac_err"};
-        string trips [7] = '{"trip_e0", "trip_e1", "trip_e2", "trip_o0", "trip_o1", "trip_o2", "trip_err"};
         int fd;
 
         $display("settle_words = %0d", settle_words);
@@ -245,10 +226,10 @@ module track_harness;
         if (out_file == "") return;
         fd = $fopen(out_file, "w");
         if (fd == 0) $fatal(1, "cannot write '%s'", out_file);
-        for (int s = 0; s < 7; s++) $fwrite(fd, "%s %0d\n", names[s], dac_code[7*s +: 7]);
+        for (int s = 0; s < 7; s++) $fwrite(fd, "dac_%s %0d\n", slicer_name(s), dac_code[7*s +: 7]);
         for (int k = 0; k < 4; k++) $fwrite(fd, "level%0d %.2f\n", k, real'(levels[9*k +: 9]) / 4.0);
         $fwrite(fd, "settle_words %0d\n", settle_words);
-        for (int s = 0; s < 7; s++) $fwrite(fd, "%s %0d\n", trips[s], trip_code[7*s +: 7]);
+        for (int s = 0; s < 7; s++) $fwrite(fd, "trip_%s %0d\n", slicer_name(s), trip_code[7*s +: 7]);
         for (int w = 0; w < 16; w++) $fwrite(fd, "status%0d %0d\n", w, status[16*w +: 16]);
         $fclose(fd);
     endtask
@@ -268,20 +249,10 @@ module track_harness;
         void'($value$plusargs("dwell=%d", dwell));
         void'($value$plusargs("outer=%d", outer));
         void'($value$plusargs("inner=%d", inner));
-        void'($value$plusargs("offset_e0=%f", offset_mv[0]));
-        void'($value$plusargs("offset_e1=%f", offset_mv[1]));
-        void'($value$plusargs("offset_e2=%f", offset_mv[2]));
-        void'($value$plusargs("offset_o0=%f", offset_mv[3]));
-        void'($value$plusargs("offset_o1=%f", offset_mv[4]));
-        void'($value$plusargs("offset_o2=%f", offset_mv[5]));
-        void'($value$plusargs("offset_err=%f", offset_mv[6]));
-        void'($value$plusargs("gain_e0=%f", gain[0]));
-        void'($value$plusargs("gain_e1=%f", gain[1]));
-        void'($value$plusargs("gain_e2=%f", gain[2]));
-        void'($value$plusargs("gain_o0=%f", gain[3]));
-        void'($value$plusargs("gain_o1=%f", gain[4]));
-        void'($value$plusargs("gain_o2=%f", gain[5]));
-        void'($value$plusargs("gain_err=%f", gain[6]));
+        for (int s = 0; s < 7; s++) begin
+            offset_mv[s] = slicer_plusarg("offset_", s, offset_mv[s]);
+            gain[s]      = slicer_plusarg("gain_", s, gain[s]);
+        end
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("checker_from=%d", checker_from));
         void'($value$plusargs("idle_from=%d", idle_from));
@@ -291,8 +262,7 @@ module track_harness;
         void'($value$plusargs("drift_scale=%f", drift_scale));
         if (!$value$plusargs("symbols=%s", symbol_file)) symbol_file = "";
         if (drift_words < 1 || idle_words < 0) $fatal(1, "plusarg out of range");
-        noise_state ^= 32'(seed) * 32'h9e37_79b9;
-        if (noise_state == 0) noise_state = 32'h2545_f491;
+        noise.reseed(noise.state ^ 32'(seed) * 32'h9e37_79b9);
         if (words < 1 || latency < 0 || dwell < 1 || dwell > 65535 || outer < 0 || outer > 127 || inner < 0 || inner > 127)
             $fatal(1, "plusarg out of range");
 

@@ -47,7 +47,8 @@ def bench(tmp_path_factory):
     (folder / "slicer_top.sv").write_text(TOP)
     subprocess.run(["verilator", "--binary", "-j", "1", "--timescale", "1ns/1ps", "-Wno-fatal", "-CFLAGS", "-O0",
                     "--top-module", "slicer_top", "-Mdir", str(folder / "obj"), "-o", "Vslicer_top",
-                    str(ROOT / "tb" / "lane_slicers.sv"), str(folder / "slicer_top.sv")],
+                    str(ROOT / "tb" / "bench_common.sv"), str(ROOT / "tb" / "lane_slicers.sv"),
+                    str(folder / "slicer_top.sv")],
                    check=True, capture_output=True)
     (folder / "stream.txt").write_text("".join(f"{v}\n" for v in [-200, -60, 60, 200, 200, 60, -60, -200] * 2))
     (folder / "dac.txt").write_text("".join(f"{c} {(c - 64) * 5.0:.1f}\n" for c in range(128)))

@@ -15,7 +15,8 @@ LSB_MV = 5.4
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     image = tmp_path_factory.mktemp("ctrl") / "ctrl_tb.vvp"
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "rtl" / "ctrl_tb.sv"]
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "bench_common.sv",
+                                                     ROOT / "tests" / "rtl" / "ctrl_tb.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "ctrl_tb", *map(str, sources)],
                    check=True, capture_output=True)
     return image

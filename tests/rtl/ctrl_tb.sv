@@ -1,6 +1,8 @@
 // Calibration and training of fuspam_ctrl around a behavioural slicer model on a PRBS7 line.
 module ctrl_tb;
 
+    import bench_common::*;
+
     // PLUSARGS
     real offset_mv [7];
     real gain [7];
@@ -27,32 +29,20 @@ module ctrl_tb;
     logic        cal;
     logic [31:0] rx_word;
     logic        rx_valid;
-    logic [5:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
+    logic [5:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic        reg_we;
     logic [15:0] reg_rdata;
     logic        trained, fail;
 
     fuspam_ctrl dut (.*);
 
+    register_port port (.clk, .reg_rdata, .reg_addr, .reg_wdata, .reg_we);
+
     always #2 clk = ~clk;
 
     // NOISE
-    int unsigned noise_state = 32'h1234_5678;
-
-    function automatic real uniform();
-        noise_state ^= noise_state << 13;
-        noise_state ^= noise_state >> 17;
-        noise_state ^= noise_state << 5;
-        return (real'(noise_state >> 8) + 0.5) / 16777216.0;
-    endfunction
-
-    function automatic real gaussian();
-        real u1, u2;
-        u1 = uniform();
-        u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-    endfunction
+    noise_source #(.SEED(32'h1234_5678)) noise ();
 
     // PRBS7 LINE
     logic [6:0] prbs = 7'h7F;
@@ -109,7 +99,7 @@ module ctrl_tb;
         for (int i = 0; i < 8; i++) begin
             v = symbol_mv();
             if (muted) v = cal_leak * v;
-            v += noise_mv * gaussian();
+            v += noise_mv * noise.gaussian();
             base = (i % 2 == 0) ? 0 : 3;
             q0 = v > threshold_mv(base, codes, trims);
             q1 = v > threshold_mv(base + 1, codes, trims);
@@ -120,37 +110,14 @@ module ctrl_tb;
         end
     end
 
-    // REGISTER PORT
-    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = value;
-        reg_we    = 1'b1;
-        @(negedge clk);
-        reg_we    = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [5:0] address, output logic [15:0] value);
-        @(negedge clk);
-        reg_addr = address;
-        @(negedge clk);
-        value = reg_rdata;
-    endtask
-
     // RUN
-    string names [7];
-
     initial begin
         logic [15:0] value, status;
         int          cycles;
-        real         setting;
 
-        names = '{"e0", "e1", "e2", "o0", "o1", "o2", "err"};
         for (int s = 0; s < 7; s++) begin
-            offset_mv[s] = 0.0;
-            gain[s]      = 1.0;
-            if ($value$plusargs({"offset_", names[s], "=%f"}, setting)) offset_mv[s] = setting;
-            if ($value$plusargs({"gain_", names[s], "=%f"}, setting)) gain[s] = setting;
+            offset_mv[s] = slicer_plusarg("offset_", s, 0.0);
+            gain[s]      = slicer_plusarg("gain_", s, 1.0);
         end
         void'($value$plusargs("trim_step_mv=%f", trim_step_mv));
         void'($value$plusargs("lsb_mv=%f", lsb_mv));
@@ -173,27 +140,27 @@ module ctrl_tb;
         // register read-back
         if (registers != 0) begin
             for (int address = 0; address < 64; address++) begin
-                read_register(6'(address), value);
+                port.read(6'(address), value);
                 $display("reset_%0d = %0d", address, value);
             end
-            write_register(6'h01, 16'd300);
-            write_register(6'h02, 16'h92B4);
-            write_register(6'h1B, 16'hFFD1);
-            write_register(6'h00, 16'h0016);
-            write_register(6'h10, 16'h0055);
+            port.write(DWELL, 16'd300);
+            port.write(START_LEVELS, 16'h92B4);
+            port.write(TRIM0 + 6'd3, 16'hFFD1);
+            port.write(CONTROL, 16'h0016);
+            port.write(DAC0, 16'h0055);
             for (int address = 0; address < 64; address++) begin
-                read_register(6'(address), value);
+                port.read(6'(address), value);
                 $display("written_%0d = %0d", address, value);
             end
             $finish;
         end
 
         // calibration
-        write_register(6'h00, 16'(1 | (live << 2) | (skip << 3)));
+        port.write(CONTROL, 16'(1 | (live << 2) | (skip << 3)));
         if (abort_at > 0) begin
             int cal_cycles;
             repeat (abort_at) @(negedge clk);
-            write_register(6'h00, 16'h0009);
+            port.write(CONTROL, 16'h0009);
             repeat (4) @(negedge clk);
             cal_cycles = 0;
             repeat (10000) begin
@@ -204,22 +171,22 @@ module ctrl_tb;
         end
         cycles = 0;
         do begin
-            read_register(6'h03, status);
+            port.read(STATUS, status);
             cycles += 2;
-        end while (status[2:0] == 3'd1 && cycles < 20000);
-        if (status[2:0] == 3'd1) $fatal(1, "still in CAL after %0d cycles", cycles);
+        end while (int'(status[2:0]) == CAL && cycles < 20000);
+        if (int'(status[2:0]) == CAL) $fatal(1, "still in CAL after %0d cycles", cycles);
 
         for (int s = 0; s < 7; s++) begin
-            read_register(6'(8'h18 + s), value);
-            $display("trim_%s = %0d", names[s], value);
+            port.read(TRIM0 + 6'(s), value);
+            $display("trim_%s = %0d", slicer_name(s), value);
         end
         for (int s = 0; s < 7; s++) begin
-            read_register(6'(8'h20 + s), value);
-            $display("trip_%s = %0d", names[s], value);
+            port.read(TRIP0 + 6'(s), value);
+            $display("trip_%s = %0d", slicer_name(s), value);
         end
-        read_register(6'h04, value);
+        port.read(CAL_FAILED, value);
         $display("cal_failed = %0d", value);
-        read_register(6'h06, value);
+        port.read(CAL_WORDS, value);
         $display("cal_words = %0d", value);
         $display("cal_timeout = %0d", status[5]);
         $display("state_after_cal = %0d", status[2:0]);
@@ -227,16 +194,16 @@ module ctrl_tb;
         // training
         if (words > 0) begin
             repeat (2 * words) @(negedge clk);
-            read_register(6'h03, status);
+            port.read(STATUS, status);
             $display("state = %0d", status[2:0]);
             $display("trained = %0d", trained);
             $display("attempts = %0d", status[9:8]);
             $display("checker_locked = %0d", status[10]);
-            read_register(6'h05, value);
+            port.read(SETTLE_WORDS, value);
             $display("settle_words = %0d", value);
             for (int s = 0; s < 7; s++) begin
-                read_register(6'(8'h10 + s), value);
-                $display("dac_%s = %0d", names[s], value);
+                port.read(DAC0 + 6'(s), value);
+                $display("dac_%s = %0d", slicer_name(s), value);
             end
         end
         $finish;

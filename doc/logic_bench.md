@@ -5,8 +5,8 @@ slicers and deserializer. It drives the register port as a user would: it writes
 reads back the levels, codes, trims, trip codes and counters. Each case checks concrete results and the bench
 counts cases and failed checks. A case that fails stays in the list and is printed as a miss.
 
-`make logic_bench` builds build/logic/Vlogic_bench with Verilator from rtl/*.sv, tb/lane_slicers.sv and
-tb/logic_bench.sv. `tclsh scripts/logic_bench.tcl` makes every case's stream in its run folder, runs the binary
+`make logic_bench` builds build/logic/Vlogic_bench with Verilator from rtl/*.sv, tb/bench_common.sv,
+tb/lane_slicers.sv and tb/logic_bench.sv. `tclsh scripts/logic_bench.tcl` makes every case's stream in its run folder, runs the binary
 once over all cases and prints `cases = N` and `failures = N`. It exits non-zero when the binary is missing
 or fails, or when either line is absent. In sign-off it is the bench `logic`, judged by the rows logic_bench (failures,
 at most 0) and logic_cases (cases, at least 3). A whole run takes about 20 s on one core.
