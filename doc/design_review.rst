@@ -192,7 +192,8 @@ once more (M1 to M5). No limit was eased.
      - Block decks side by side inside the lane script; the transient in two 128-symbol windows from PRBS7
        positions 0 and 128, side by side; the model bench without the delay deck.
      - signoff_all.tcl prints each bench's CPU and wall time; the README names the run. The 30-minute aim is
-       not met: the six transistor windows alone are about 130 CPU minutes (doc/lane_cost.md).
+       not met: a clean-clone CI took 63 minutes, 45 of rows at about seven busy cores and 17 of faults
+       (doc/lane_cost.md).
    * - L11
      - The lane's clock edge was placed by the start of its 40 ps ramp while the delay was measured from its
        50 % point.
@@ -233,8 +234,9 @@ once more (M1 to M5). No limit was eased.
      - medium
      - Delay found in one transient, lead-in and tail from the pulse's span, block decks side by side, the
        model bench without the delay deck. The deck was profiled (doc/lane_cost.md).
-     - CI time per bench printed. The block decks skip gmin stepping and the deserializer has 886 transistors
-       instead of 1,604, but a window's transient still takes about 16 CPU s/ns, so this fault is not closed.
+     - CI time per bench printed. The lane decks search their operating point by source stepping first and
+       the deserializer has 886 transistors instead of 1,604, but a window's transient still takes about 16
+       CPU s/ns, so this fault is not closed.
    * - M5
      - In an idle line the levels fell and the rewritten upper threshold moved 6.4 LSB, so a quarter of
        level-2 symbols read as 3 on resume.

@@ -40,47 +40,44 @@ that loss. No compliance with a standard is claimed.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` (commit f0d3a11, 8 cores, `make test`, whose
-sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). The deserializer and the block benches
-have changed since, and no clean-clone run of the present tree has finished. The new deserializer's own figures
-are in doc/deserializer.md, and one lane run of it at slow is in doc/lane_cost.md (`signoff sim` of the lane bench on the
-schematics at commit 1470356: 0 symbol errors in 256, eye 173.86 mV and 0.734 UI, 2.52 pJ/bit). Everything is simulated on the schematics,
-since no layout exists yet; the model's figures are from the model on those schematic block runs. Block figures are
-the worst of the mismatch samples that the row asks for. Rates from the model are estimates with 3 mV rms noise
-and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
+Every figure below comes from one clean-clone run of `bash .ci/run` (commit d95ed05, 8 cores, `make test`, whose
+sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). Everything is simulated on the
+schematics, since no layout exists yet; the model's figures are from the model on those schematic block runs.
+Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates
+with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | prbs_typical, prbs_corners | PRBS7 symbol errors, captured by the logic's input flops | 0 | 0 | 0 | 0 | lane bench, transistor lane |
 | prbs_symbols | symbols compared, two windows of 128 from PRBS7 positions 0 and 128 | at least 254 | 256 | 256 | 256 | lane bench, transistor lane |
-| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 167.7 | 173.7 | 152.2 | lane bench, transistor lane (bank not drawn yet) |
-| eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.680 | 0.734 | 0.710 | lane bench, transistor lane (bank not drawn yet) |
-| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 3.17 | 2.68 | 3.75 | lane bench, transistor lane |
-| model_agreement | model against transistors, worst eye height (%) | at most 20 | 1.94 | 0.69 | 2.30 | lane bench, model and transistor lane |
-| | delay from clock pin to effective sampling instant, even / odd (ps) | | 118.2 / 118.4 | 169.1 / 165.7 | 87.4 / 87.6 | lane bench, one transient |
+| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 167.8 | 173.9 | 151.7 | lane bench, transistor lane (bank not drawn yet) |
+| eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.686 | 0.734 | 0.708 | lane bench, transistor lane (bank not drawn yet) |
+| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 2.99 | 2.52 | 3.55 | lane bench, transistor lane |
+| model_agreement | model against transistors, worst eye height (%) | at most 20 | 2.02 | 0.59 | 2.03 | lane bench, model and transistor lane |
+| | delay from clock pin to effective sampling instant, even / odd (ps) | | 114.1 / 118.1 | 165.2 / 165.4 | 83.5 / 87.5 | lane bench, one transient |
 | model_settle | words to settle at THD -20 dB (CAL not counted) | at most 20,000 | 12811 | 12811 | 12811 | model bench, fuspam_ctrl on the model |
-| model_ser | estimated SER at THD -20 dB, log10, worse of PRBS7 and every ISI pattern | at most -6 | -25.3 | -40.8 | -18.8 | model bench |
+| model_ser | estimated SER at THD -20 dB, log10, worse of PRBS7 and every ISI pattern | at most -6 | -25.3 | -40.8 | -18.0 | model bench |
 | model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -13.6 | -13.8 | -4.9 (missed) | model bench |
 | model_thd, model_noise, model_jitter | THD, noise and jitter that the estimate used | -20 dB, 3 mV, 10 ps | -20, 3, 10 | -20, 3, 10 | -20, 3, 10 | model bench |
-| | estimated SER at THD -20 dB, 6 mV on every data slicer in its harmful direction, log10 | | -19.7 | -30.8 | -12.8 | model bench |
-| | estimated SER at THD -20 dB, seven mismatch samples' offsets and DAC curves, log10 | | -25.6 | -37.9 | -19.0 | model bench |
-| | voltage budget left at THD -20 dB, worst side (mV) | | 16.6 | 20.9 | 7.4 | model bench |
+| | estimated SER at THD -20 dB, 6 mV on every data slicer in its harmful direction, log10 | | -19.7 | -30.8 | -12.1 | model bench |
+| | estimated SER at THD -20 dB, seven mismatch samples' offsets and DAC curves, log10 | | -25.6 | -37.9 | -18.1 | model bench |
+| | voltage budget left at THD -20 dB, worst side (mV) | | 16.6 | 20.9 | 7.0 | model bench |
 | model_residual_isi, model_outer_level (own) | residual peak distortion (% of the main cursor) and outer level (mV) at slow | at most 10, at least 220 | | 5.0, 283.5 | | model bench |
 | slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 2.09 | 2.55 | 1.98 | slicer bench, front end in cal |
 | slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 31.0 | 31.7 | 32.1 | slicer bench, front end in cal |
 | slicer_trim_low, slicer_trim_high (own) | trim range from code 32, worst of 20 samples (mV) | -55 and +55 | -68.8 / 67.0 | -69.3 / 66.8 | -65.6 / 63.5 | slicer bench |
-| dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 5.03 | 5.18 | 5.01 | dac bench, at the CTLE's common mode |
-| dac_step | largest step over +-300 mV, worst of 10 samples (mV) | at most 8 | 5.95 | 6.25 | 5.87 | dac bench |
-| dac_span_low, dac_span_high | lowest and highest threshold, worst of 10 samples (mV) | -300 and +300 | -339.2 / 340.5 | -360.5 / 360.8 | -330.2 / 331.2 | dac bench |
+| dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 5.04 | 5.19 | 5.01 | dac bench, at the CTLE's common mode |
+| dac_step | largest step over +-300 mV, worst of 10 samples (mV) | at most 8 | 5.95 | 6.24 | 5.87 | dac bench |
+| dac_span_low, dac_span_high | lowest and highest threshold, worst of 10 samples (mV) | -300 and +300 | -338.4 / 340.0 | -361.0 / 360.4 | -330.5 / 331.4 | dac bench |
 | return_loss | differential return loss, 10 MHz to 2 GHz (dB) | at most -12 | -20.0 | -18.4 | -20.1 | frontend bench |
 | ctle_thd (own) | CTLE THD at the outer level, AC-coupled (dB) | at most -32 | -48.9 | -47.7 | -49.6 | frontend bench |
 | ctle_thd_cm_low, ctle_thd_cm_high (own) | the same with a DC-coupled partner at 0.85 and 0.95 V (dB) | at most -30 | -49.4 / -48.8 | -48.1 / -46.3 | -49.6 / -49.6 | frontend bench |
 | tail_margin, pair_margin (own) | CTLE tail and input pair Vds - Vdsat, AC-coupled (mV) | at least 0 | 168 / 170 | 80 / 113 | 252 / 215 | frontend bench |
 | tail_margin_cm_low, pair_margin_cm_high (own) | tail at 0.85 V and pair at 0.95 V, the tighter ends (mV) | at least 0 | 93 / 158 | 45 / 60 | 139 / 248 | frontend bench |
 | ctle_bias (own) | CTLE tail current, AC-coupled (mA) | at least 1.9 | 2.10 | 2.07 | 2.18 | frontend bench |
-| cal_residual (own) | residual at the sampling instants, cal set, PRBS7 running (mV) | at most 1 | 0.10 | 0.74 | 0.07 | frontend bench |
+| cal_residual (own) | residual at the sampling instants, cal set, PRBS7 running (mV) | at most 1 | 0.10 | 0.78 | 0.07 | frontend bench |
 | deserializer_words (own) | wrong word bits over every code on both phases | 0 | 0 | 0 | 0 | deserializer bench |
-| word_launch_min, word_launch_max (own) | word change after the falling edge of clk250 (ps) | 0 to 1000 | 252 to 304 | 367 to 439 | 179 to 214 | deserializer bench |
+| word_launch_min, word_launch_max (own) | word change after the falling edge of clk250 (ps) | 0 to 1000 | 199 to 214 | 282 to 304 | 147 to 154 | deserializer bench |
 | logic_bench, logic_cases | failed checks and cases of the logic bench | 0 and at least 3 | 0 of 30 | | | logic bench, RTL |
 | reset_unknown | outputs unknown after reset with X on every input | 0 | 0 | | | reset test, RTL in Icarus |
 | synth_latches (own) | latches after synthesis onto the kit's cells (19,654 cells) | 0 | 0 | | | synth bench |
@@ -100,19 +97,19 @@ pytest, the xschem netlists, the channel, and the Verilator builds of the traini
 | `make lane` | the transistor lane at the typical corner, trained by the logic on the model, and its eye in doc/plots/eye_tt.png |
 | `make test` | the pending list, then `signoff run` on every configuration in signoff/ with the measurement tests side by side, each bench's CPU and wall time, the tests' result and the verdicts |
 
-A whole `bash .ci/run` on a clean clone (commit f0d3a11, with an empty HOME) took 83 minutes on 8 cores: 6
-minutes of set-up and measurement tests, 55 minutes of sign-off rows and 21 minutes of planted faults. The lane
-bench set the rows' time, about 55 minutes of wall time and 80 CPU minutes at each corner, its three corners side
-by side. The benches took 421 CPU minutes without the faults, and signoff_all.tcl prints each bench's share.
-Since then the block decks' operating points, the deserializer and the block benches have become cheaper, and
-the measurement tests run beside the sign-off (doc/lane_cost.md). A lane bench at slow took 53 CPU minutes
-with its windows' operating points found by source stepping. The windows now use gmin stepping again, which
-adds about 12 CPU minutes, and they take three quarters of the bench. No whole clean-clone run of the present tree has
-finished, so its total time is not known, and the 30-minute aim is not met. `signoff` is a tool this project needs; it is installed on the machine and is not part of the
-tree. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list. The tools used where they are installed: ngspice 45, xschem, Verilator, Icarus
-Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages it needs,
-builds everything with `make -j all` and calls `make test`.
+A whole `bash .ci/run` on a clean clone (commit d95ed05, with an empty HOME, nothing else running) took 63 minutes
+(3,764 s) on 8 cores: 68 s of set-up and builds, 45 minutes of sign-off rows and 17 minutes of planted faults,
+with the measurement tests (7 minutes) beside the sign-off. The benches took 324 CPU minutes without the faults
+(lane 180, slicer 49, DAC 34, model 22, frontend 21, deserializer 18), so the rows kept about seven of the eight
+cores busy. The lane bench set the rows' time, 39 to 45 minutes of wall time and 54 to 65 CPU minutes at each
+corner, its three corners side by side. Most of the faults' 994 s went to the DAC fault, whose 30 samples ran
+two at a time. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
+
+`signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list. The tools used where they are installed: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys with
+read_slang, the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages it needs, builds everything
+with `make -j all` and calls `make test`.
 
 Other targets:
 

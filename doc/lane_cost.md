@@ -73,3 +73,27 @@ A window's transient is now about 16 CPU s a nanosecond, or 5 CPU s for each of 
 lead-in and the tail, against about one CPU second a bit that we had planned on. The windows take about
 three quarters of the lane bench, so the bench's critical path is the block decks (about 2 minutes), the
 model and training (about 1 minute) and one window (about 22 minutes).
+
+## CI time
+
+| Tree | Clean-clone `bash .ci/run` | Sign-off rows | Planted faults | Bench CPU without faults |
+|---|---|---|---|---|
+| commit f0d3a11 | 83 min | 55 min | 21 min | 421 min |
+| commit 2dcee57 | 3,757 s, as its landing's CI reported it | not read | not read | not read |
+| commit d95ed05 | 3,764 s | 2,701 s | 994 s | 324 min |
+
+The runs toward the 30-minute aim, in order:
+
+- Block decks side by side inside the lane script, the transient split into two windows, and the model bench
+  without the delay deck: 83 minutes.
+- Block decks without gmin stepping, and the measurement tests beside the sign-off.
+- The latch deserializer and cheaper DAC, slicer and frontend benches: 63 minutes.
+- The windows' operating point by source stepping first, with a second run at once where it fails, and no
+  transient operating point: 63 minutes again. The slow lane bench took 39 minutes of wall time in that run
+  against 43 and 45 at tt and fast, so the rows were no longer waiting on slow alone.
+
+The last run shows why the total did not move. Its rows kept about seven of the eight cores busy for 45
+minutes (324 CPU minutes, 180 of them the lane's), so they only shrink with the CPU they use. The faults then
+ran for 17 minutes, nearly all of it the DAC fault's 30 samples at about 68 CPU s each, two at a time. Thirty
+minutes would need the rows under about 190 CPU minutes and a fault phase of a few minutes, while the six
+transistor windows alone take about 150 CPU minutes at 16 CPU s a nanosecond.
