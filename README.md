@@ -82,8 +82,8 @@ with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low e
 | reset_unknown | outputs unknown after reset with X on every input | 0 | 0 | | | reset test, RTL in Icarus |
 | synth_latches (own) | latches after synthesis onto the kit's cells (19,654 cells) | 0 | 0 | | | synth bench |
 
-The rows still open are listed in signoff/pending, which CI prints: the IBIS, AMI and flow rows and the parts not
-built yet. Further notes are in doc/ (model, tracking, logic bench, registers, lane cost, deserializer, threshold
+The rows still open are listed in signoff/pending, which CI prints: the IBIS, AMI and flow rows, the parts not
+built yet, what failed at the crossed corners and CI's time. Further notes are in doc/ (model, tracking, logic bench, registers, lane cost, deserializer, threshold
 DAC, crossed corners) and doc/notes/ (design failures met, with cause and fix). doc/design_review.rst holds the
 review of the plan and of the first lane.
 
