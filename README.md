@@ -102,8 +102,8 @@ A whole `bash .ci/run` on a clean clone (commit d95ed05, with an empty HOME, not
 with the measurement tests (7 minutes) beside the sign-off. The benches took 324 CPU minutes without the faults
 (lane 180, slicer 49, DAC 34, model 22, frontend 21, deserializer 18), so the rows kept about seven of the eight
 cores busy. The lane bench set the rows' time, 39 to 45 minutes of wall time and 54 to 65 CPU minutes at each
-corner, its three corners side by side. Most of the faults' 994 s went to the DAC fault, whose 30 samples ran
-two at a time. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
+corner, its three corners side by side. The faults' 994 s match the DAC fault rerunning its 30 samples two at a
+time, as it was seen running. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the

@@ -94,6 +94,7 @@ The runs toward the 30-minute aim, in order:
 
 The last run shows why the total did not move. Its rows kept about seven of the eight cores busy for 45
 minutes (324 CPU minutes, 180 of them the lane's), so they only shrink with the CPU they use. The faults then
-ran for 17 minutes, nearly all of it the DAC fault's 30 samples at about 68 CPU s each, two at a time. Thirty
-minutes would need the rows under about 190 CPU minutes and a fault phase of a few minutes, while the six
-transistor windows alone take about 150 CPU minutes at 16 CPU s a nanosecond.
+ran for 17 minutes, which is about what the DAC fault needs to rerun its 30 samples (68 CPU s each in the
+rows) two at a time, as it was seen running. Thirty minutes would need the rows under about 190 CPU minutes
+and a fault phase of a few minutes, while the six transistor windows alone take about 150 CPU minutes at 16
+CPU s a nanosecond.
