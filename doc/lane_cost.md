@@ -90,7 +90,7 @@ The runs toward the 30-minute aim, in order:
 - The latch deserializer and cheaper DAC, slicer and frontend benches: 63 minutes.
 - The windows' operating point by source stepping first, with a second run at once where it fails, and no
   transient operating point: 63 minutes again. The slow lane bench took 39 minutes of wall time in that run
-  against 43 and 45 at tt and fast, so the rows were no longer waiting on slow alone.
+  against 43 and 45 at tt and fast.
 
 The last run shows why the total did not move. Its rows kept about seven of the eight cores busy for 45
 minutes (324 CPU minutes, 180 of them the lane's), so they only shrink with the CPU they use. The faults then
