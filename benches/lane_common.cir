@@ -16,7 +16,7 @@
 * source stepping. The transient operating point stays off: it leaves the AC-coupled pads off their
 * common mode, which settles in milliseconds, and it ran for over 40 CPU minutes on a window.
 .control
-optran 1 0 1 0 10u 0
+$OP_SEARCH
 .endc
 
 * SUPPLY AND BIAS

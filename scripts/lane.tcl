@@ -91,8 +91,8 @@ proc children_cpu {} {
 
 # OPERATING POINTS
 # Every lane deck first looks for its operating point by source stepping alone, with ngspice's transient
-# operating point off (benches/lane_common.cir). A deck whose search fails is run again at once with gmin
-# stepping before source stepping, while the other decks go on, and deck_times.txt says so.
+# operating point off ($OP_SEARCH in benches/lane_common.cir). A deck whose search fails is run again at once
+# with gmin stepping before source stepping, while the other decks go on, and deck_times.txt says so.
 set first_search {optran 1 0 1 0 10u 0}
 set second_search {optran 1 1 1 0 10u 0}
 
@@ -199,8 +199,8 @@ cd $dir
 # code and trim pin drivers of that deck, so decks with different codes can run together.
 
 proc lane_body {fragment substitutions {extra ""}} {
-    global root vdd
-    set map [list {$ROOT} $root {$VDD} $vdd {$PDK_ROOT} $::env(PDK_ROOT) {*}$substitutions]
+    global root vdd first_search
+    set map [list {$ROOT} $root {$VDD} $vdd {$PDK_ROOT} $::env(PDK_ROOT) {$OP_SEARCH} $first_search {*}$substitutions]
     set body [string map $map [deck_body benches/lane_common.cir]]
     append body \n [string map $map [deck_body $fragment]] \n $extra
     return $body

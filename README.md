@@ -83,9 +83,9 @@ with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low e
 | synth_latches (own) | latches after synthesis onto the kit's cells (19,654 cells) | 0 | 0 | | | synth bench |
 
 The rows still open are listed in signoff/pending, which CI prints: the IBIS, AMI and flow rows, the parts not
-built yet, what failed at the crossed corners and CI's time. Further notes are in doc/ (model, tracking, logic bench, registers, lane cost, deserializer, threshold
-DAC, crossed corners) and doc/notes/ (design failures met, with cause and fix). doc/design_review.rst holds the
-review of the plan and of the first lane.
+built yet, what failed at the crossed corners and CI's time. Further notes are in doc/ (model, tracking, logic
+bench, registers, lane cost, deserializer, threshold DAC, crossed corners) and doc/notes/ (design failures met,
+with cause and fix). doc/design_review.rst holds the review of the plan and of the first lane.
 
 ## Running
 
@@ -98,12 +98,13 @@ pytest, the xschem netlists, the channel, and the Verilator builds of the traini
 | `make test` | the pending list, then `signoff run` on every configuration in signoff/ with the measurement tests side by side, each bench's CPU and wall time, the tests' result and the verdicts |
 
 A whole `bash .ci/run` on a clean clone (commit d95ed05, with an empty HOME, nothing else running) took 63 minutes
-(3,764 s) on 8 cores: 68 s of set-up and builds, 45 minutes of sign-off rows and 17 minutes of planted faults,
-with the measurement tests (7 minutes) beside the sign-off. The benches took 324 CPU minutes without the faults
-(lane 180, slicer 49, DAC 34, model 22, frontend 21, deserializer 18), so the rows kept about seven of the eight
-cores busy. The lane bench set the rows' time, 39 to 45 minutes of wall time and 54 to 65 CPU minutes at each
-corner, its three corners side by side. The faults' 994 s match the DAC fault rerunning its 30 samples two at a
-time, as it was seen running. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
+(3,764 s) on 8 cores: 68 s outside the sign-off run (set-up and builds), 45 minutes of sign-off rows and 17 minutes
+of planted faults, with the measurement tests (7 minutes) beside the sign-off. The benches took 324 CPU minutes
+without the faults (lane 180, slicer 49, DAC 34, model 22, frontend 21, deserializer 18), so the rows kept about
+seven of the eight cores busy. The lane bench set the rows' time, 39 to 45 minutes of wall time and 54 to 65 CPU
+minutes at each corner, its three corners side by side. The faults' 994 s match the DAC fault rerunning its 30
+samples two at a time, as it was seen running. The 30-minute aim is not met; doc/lane_cost.md records what was
+tried.
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the

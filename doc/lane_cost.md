@@ -35,21 +35,21 @@ lane bench wrote, while the machine carried a load of 4 to 8 on 8 cores.
 | The block decks skip gmin stepping (static transfer, pulse and delay). A deck whose operating point still fails runs once more with gmin stepping, and deck_times.txt says so. | static transfer 107 to 17 CPU s, pulse and background 175 to 110 CPU s each |
 | The deserializer captures each symbol once, in a latch on a one-of-four window gate, and copies the word into output latches (doc/deserializer.md): 886 transistors instead of 1,604 | each window 1,545 to 1,320 CPU s, the delay deck 158 to 117 CPU s |
 | The measurement tests run beside the sign-off instead of before it | about 4.5 minutes off CI's critical path |
-| Every lane deck, windows included, searches by source stepping alone with ngspice's transient operating point off (`optran 1 0 1 0 10u 0` in the lane fixture). A deck whose search fails runs again at once with gmin stepping before source stepping, while the other decks go on. | each window's operating point about 6 CPU minutes to under one |
+| Every lane deck, windows included, searches by source stepping alone with ngspice's transient operating point off (`optran 1 0 1 0 10u 0`, which the lane script writes into the lane fixture). A deck whose search fails runs again at once with gmin stepping before source stepping, while the other decks go on. | each window's operating point about 6 CPU minutes to under one |
 
 The figures that the lane bench printed did not move with the operating-point change (energy 2.6784 and
 2.6785 pJ/bit, every other figure equal).
 
 The windows' search by source stepping alone fails at tt and fast, at a capture latch of the error
-deserializer that has no state of its own at DC. There it ends after about 45 CPU s, and the second run with
-gmin stepping finds the point in about 1,600 iterations (70 CPU s). At slow it succeeded in the runs of the
-table below. Before, a failed search
-fell back on ngspice's transient operating point, which leaves the AC-coupled pads off their common mode and ran
-for over 40 CPU minutes on a window at fast; it is now off in every lane deck. A lane bench at tt on this
-scheme (`signoff sim signoff/fuspam.toml lane --corner tt -j 1`, load about 3) ran both windows twice, the second
-runs side by side, and met every lane row: 61 CPU minutes and 29 minutes of wall time, windows of 1,551 and 1,571
-CPU s with their first tries, 0 symbol errors in 256, eye 167.84 mV and 0.686 UI, 2.99 pJ/bit, model agreement
-2.02 %.
+deserializer, whose internal nodes ngspice last printed about halfway between the rails. There the search
+ends after about 45 CPU s, and the second run with gmin stepping finds the point in about 1,600 iterations
+(70 CPU s). At slow it succeeded in the runs of the table below. Before, a failed search fell back on
+ngspice's transient operating point, which leaves the AC-coupled pads off their common mode and ran for over
+40 CPU minutes on a window at fast; it is now off in every lane deck. A lane bench at tt on this scheme
+(`signoff sim signoff/fuspam.toml lane --corner tt -j 1`, load about 3) ran both windows twice, the second runs
+side by side, and met every lane row: 61 CPU minutes and 29 minutes of wall time, windows of 1,551 and 1,571
+CPU s with their first tries, 0 symbol errors in 256, eye 167.84 mV and 0.686 UI, 2.99 pJ/bit, model
+agreement 2.02 %.
 
 The new deserializer lowered the energy to 2.52 pJ/bit at slow, because it has fewer clock pins and no shift
 register toggling.
