@@ -192,8 +192,8 @@ once more (M1 to M5). No limit was eased.
      - Block decks side by side inside the lane script; the transient in two 128-symbol windows from PRBS7
        positions 0 and 128, side by side; the model bench without the delay deck.
      - signoff_all.tcl prints each bench's CPU and wall time; the README names the run. The 30-minute aim is
-       not met: a clean-clone CI took 63 minutes, 45 of rows at about seven busy cores and 17 of faults
-       (doc/lane_cost.md).
+       not met: a clean-clone CI took 58 to 63 minutes, about 40 to 45 of rows at about seven busy cores
+       and 17 of faults (doc/lane_cost.md).
    * - L11
      - The lane's clock edge was placed by the start of its 40 ps ramp while the delay was measured from its
        50 % point.

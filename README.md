@@ -40,8 +40,9 @@ that loss. No compliance with a standard is claimed.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` (commit d95ed05, 8 cores, `make test`, whose
-sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). Everything is simulated on the
+Every figure below comes from one clean-clone run of `bash .ci/run` (commit 8a78703, 8 cores, `make test`, whose
+sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). An earlier run of commit d95ed05 printed
+the same values.csv. Everything is simulated on the
 schematics, since no layout exists yet; the model's figures are from the model on those schematic block runs.
 Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates
 with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
@@ -97,14 +98,15 @@ pytest, the xschem netlists, the channel, and the Verilator builds of the traini
 | `make lane` | the transistor lane at the typical corner, trained by the logic on the model, and its eye in doc/plots/eye_tt.png |
 | `make test` | the pending list, then `signoff run` on every configuration in signoff/ with the measurement tests side by side, each bench's CPU and wall time, the tests' result and the verdicts |
 
-A whole `bash .ci/run` on a clean clone (commit d95ed05, with an empty HOME, nothing else running) took 63 minutes
-(3,764 s) on 8 cores: 68 s outside the sign-off run (set-up and builds), 45 minutes of sign-off rows and 17 minutes
-of planted faults, with the measurement tests (7 minutes) beside the sign-off. The benches took 324 CPU minutes
-without the faults (lane 180, slicer 49, DAC 34, model 22, frontend 21, deserializer 18), so the rows kept about
-seven of the eight cores busy. The lane bench set the rows' time, 39 to 45 minutes of wall time and 54 to 65 CPU
-minutes at each corner, its three corners side by side. The faults' 994 s match the DAC fault rerunning its 30
-samples two at a time, as it was seen running. The 30-minute aim is not met; doc/lane_cost.md records what was
-tried.
+A whole `bash .ci/run` on a clean clone (commit 8a78703, with an empty HOME, nothing else running) took 58 minutes
+(3,484 s) on 8 cores: 63 s outside the sign-off run (set-up and builds), 40 minutes of sign-off rows and 17 minutes
+of planted faults, with the measurement tests (6 minutes) beside the sign-off. The benches took 295 CPU minutes
+without the faults (lane 166, slicer 43, DAC 29, model 20, frontend 19, deserializer 17), so the rows kept about
+seven of the eight cores busy. The lane bench set the rows' time, 36 to 40 minutes of wall time and 50 to 60 CPU
+minutes at each corner, its three corners side by side. The faults' 993 s match the DAC fault rerunning its 30
+samples two at a time, as it was seen running. Commit d95ed05, whose lane decks held the same operating-point line
+written in the fixture instead of by the script, took 3,764 s with the same figures, so CI's time varies by several
+minutes between runs. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the

@@ -81,6 +81,7 @@ model and training (about 1 minute) and one window (about 22 minutes).
 | commit f0d3a11 | 83 min | 55 min | 21 min | 421 min |
 | commit 2dcee57 | 3,757 s, as its landing's CI reported it | not read | not read | not read |
 | commit d95ed05 | 3,764 s | 2,701 s | 994 s | 324 min |
+| commit 8a78703 | 3,484 s | 2,427 s | 993 s | 295 min |
 
 The runs toward the 30-minute aim, in order:
 
@@ -89,10 +90,10 @@ The runs toward the 30-minute aim, in order:
 - Block decks without gmin stepping, and the measurement tests beside the sign-off.
 - The latch deserializer and cheaper DAC, slicer and frontend benches: 63 minutes.
 - The windows' operating point by source stepping first, with a second run at once where it fails, and no
-  transient operating point: 63 minutes again. The slow lane bench took 39 minutes of wall time in that run
-  against 43 and 45 at tt and fast.
+  transient operating point: 63 and 58 minutes in two runs of the same lane decks, with identical figures. The
+  slow lane bench took 39 and 36 minutes of wall time against 43 and 39 at tt and 45 and 40 at fast.
 
-The last run shows why the total did not move. Its rows kept about seven of the eight cores busy for 45
+The run of d95ed05 shows why the total hardly moved. Its rows kept about seven of the eight cores busy for 45
 minutes (324 CPU minutes, 180 of them the lane's), so they only shrink with the CPU they use. The faults then
 ran for 17 minutes, which is about what the DAC fault needs to rerun its 30 samples (68 CPU s each in the
 rows) two at a time, as it was seen running. Thirty minutes would need the rows under about 190 CPU minutes
