@@ -12,8 +12,8 @@ module fuspam_prbs7_check #(
 
     output logic        locked,
     output logic        clean,            // locked with no error over the last CLEAN_WORDS words
-    output logic [31:0] errors,           // symbol errors while locked, saturating
-    output logic [31:0] symbols           // symbols checked while locked, saturating
+    output logic [31:0] errors,           // symbol errors since the first lock, saturating
+    output logic [31:0] symbols           // symbols since the first lock, saturating
 );
 
     localparam int CLEAN_CYCLES = 2 * CLEAN_WORDS;
@@ -53,9 +53,15 @@ module fuspam_prbs7_check #(
     end
 
     // LOCK
+    // Lock is refused on an all-zero history, which satisfies the recurrence. A word of zeros drops lock at once:
+    // PRBS7 never holds more than six zero bits in a row, and a whole word of them takes at least five
+    // neighbouring-level errors among its eight symbols, so it is a dead line rather than data with errors.
     logic [7:0]  good_bits;
     logic [2:0]  errored_cycles;
     logic [12:0] clean_cycles;
+    logic        dead;
+
+    assign dead = word == 16'd0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -72,7 +78,7 @@ module fuspam_prbs7_check #(
             // Conditions are written so that an unknown word takes the branch that drops lock.
             if (!locked) begin
                 clean_cycles <= '0;
-                if (search_miss == 16'd0) begin
+                if (search_miss == 16'd0 && received[22:16] != 7'd0) begin
                     if (good_bits >= 8'(LOCK_BITS - 16)) begin
                         locked    <= 1'b1;
                         generator <= received[22:16];
@@ -91,11 +97,11 @@ module fuspam_prbs7_check #(
                         clean_cycles <= clean_cycles + 1'b1;
                 end else begin
                     clean_cycles <= '0;
-                    if (errored_cycles == 3'(LOSS_CYCLES - 1)) begin
+                    if (!dead && errored_cycles != 3'(LOSS_CYCLES - 1)) begin
+                        errored_cycles <= errored_cycles + 1'b1;
+                    end else begin
                         locked         <= 1'b0;
                         errored_cycles <= '0;
-                    end else begin
-                        errored_cycles <= errored_cycles + 1'b1;
                     end
                 end
             end
@@ -104,6 +110,9 @@ module fuspam_prbs7_check #(
     assign clean = locked && clean_cycles == 13'(CLEAN_CYCLES);
 
     // COUNTERS
+    // Counting starts at the first lock after a reset or clear and then never stops. A symbol that the checker
+    // could not compare, in a dead word or out of lock, counts as an error, so ERRORS keeps rising on a dead or
+    // broken line and ERRORS over SYMBOLS never understates the error rate.
     // The errors found in a cycle are registered before they are added, and each counter adds in 16-bit halves,
     // the upper half one cycle after the carry, to keep every adder short at 250 MHz.
     logic        counting;
@@ -134,8 +143,13 @@ module fuspam_prbs7_check #(
             errors_full   <= 1'b0;
             symbols_full  <= 1'b0;
         end else begin
-            counting   <= locked;
-            errors_new <= locked ? error_count : 4'd0;
+            counting <= counting || locked;
+            if (locked && !dead)
+                errors_new <= error_count;
+            else if (counting || locked)
+                errors_new <= 4'd8;
+            else
+                errors_new <= 4'd0;
 
             if (!symbols_full) begin
                 symbols_carry <= counting && symbols_low[16];

@@ -138,3 +138,43 @@ def test_counters_saturate(bench, tmp_path):
     figures = run(bench, tmp_path, words, preset=(200, 0xFFFFFF00, 0xFFFFFFFE))
     assert figures["symbols"] == 0xFFFFFFFF
     assert figures["errors"] == 0xFFFFFFFF
+
+
+# DEAD LINE
+# A lane that decides level 0 on every symbol delivers words of zeros, which satisfy the recurrence.
+
+def test_all_zero_stream_never_locks(bench, tmp_path):
+    figures = run(bench, tmp_path, [0] * 400)
+    assert figures["first_lock"] == -1
+    assert figures["symbols"] == 0
+    assert figures["errors"] == 0
+
+
+@pytest.mark.parametrize("dead_from", [120, 333])
+def test_dead_line_after_lock_counts_every_symbol(bench, tmp_path, dead_from):
+    words = prbs_words(dead_from) + [0] * (400 - dead_from)
+    figures = run(bench, tmp_path, words)
+    assert figures["first_lock"] <= 6
+    assert figures["locked"] == 0
+    assert figures["locked_cycles"] == dead_from - figures["first_lock"] + 1
+    # the last word is still in the counters' input register when the bench stops
+    assert figures["errors"] == 8 * (400 - dead_from - 1)
+    assert figures["symbols"] == 8 * (400 - figures["first_lock"] - 1)
+
+
+def test_dead_line_inside_a_word_counts_from_the_next_word(bench, tmp_path):
+    words = prbs_words(200)
+    words[150] &= 0xFF00
+    words[151:] = [0] * 49
+    figures = run(bench, tmp_path, words)
+    assert figures["locked"] == 0
+    assert 8 * (200 - 151 - 1) <= figures["errors"] <= 8 * (200 - 150 - 1)
+
+
+def test_line_back_from_dead_relocks_and_keeps_counting(bench, tmp_path):
+    words = prbs_words(100) + [0] * 100 + prbs_words(200, skip=11)
+    figures = run(bench, tmp_path, words)
+    assert figures["locked"] == 1
+    assert figures["symbols"] == 8 * (400 - figures["first_lock"] - 1)
+    # every dead word and every word of the new search counts, and nothing after the new lock
+    assert 8 * 100 <= figures["errors"] <= 8 * 106
