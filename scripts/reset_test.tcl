@@ -44,16 +44,38 @@ if {![file exists $image]} {
 
 # RUN
 set output [run vvp -n $image]
-set found {}
+set figures {unknown_outputs {} assert_without_clock {} release_edges {}}
 foreach line [split $output \n] {
-    if {[regexp {^unknown_outputs = ([0-9]+)$} $line -> count]} {
-        lappend found $count
+    if {[regexp {^(unknown_outputs|assert_without_clock|release_edges) = (-?[0-9]+)$} $line -> name value]} {
+        dict lappend figures $name $value
     } elseif {[regexp {^(unknown |checked_cycles)} $line]} {
         puts $line
     }
 }
-if {[llength $found] != 1} {
-    puts $output
-    fail "expected one unknown_outputs line, found [llength $found]"
+dict for {name found} $figures {
+    if {[llength $found] != 1} {
+        puts $output
+        fail "expected one $name line, found [llength $found]"
+    }
 }
-puts "unknown_outputs = [lindex $found 0]"
+puts "unknown_outputs = [dict get $figures unknown_outputs]"
+
+# RESET RELEASE
+# The internal reset is fuspam_ctrl's net reset_n. A release between clock edges, or on the first edge, can leave
+# flops metastable or out of step, so either fails the bench whatever the unknown count.
+set asserted [dict get $figures assert_without_clock]
+set edges [dict get $figures release_edges]
+puts "assert_without_clock = $asserted"
+puts "release_edges = $edges"
+if {$asserted != 1} {
+    fail "reset_n did not fall with rst_n before a clock edge"
+}
+if {$edges < 0} {
+    fail "reset_n never rose after rst_n was released"
+}
+if {$edges == 0} {
+    fail "reset_n rose between clock edges: the release is asynchronous"
+}
+if {$edges < 2} {
+    fail "reset_n rose on the first clock edge after the release, not through two flops"
+}

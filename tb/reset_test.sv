@@ -51,12 +51,31 @@ module reset_test;
         return count;
     endfunction
 
+    // RELEASE
+    // The internal reset must fall with rst_n and rise only on a rising edge of clk, two edges after rst_n rises,
+    // so that no flop leaves reset between edges. rst_n is released halfway between two rising edges.
+    logic     releasing = 1'b0;
+    int       release_edges = -1;     // rising edges of clk up to the one that releases reset_n, 0 between edges
+    int       edges_since_release = 0;
+    realtime  last_rise;
+    logic     assert_seen = 1'b0;
+
+    always @(posedge clk) begin
+        last_rise = $realtime;
+        if (releasing) edges_since_release++;
+    end
+
+    always @(posedge dut.reset_n)
+        if (releasing && release_edges < 0)
+            release_edges = $realtime == last_rise ? edges_since_release : 0;
+
     // RUN
     initial begin
         ever_unknown = '0;
 
         repeat (3) @(negedge clk);
         rst_n = 1'b0;
+        #1 assert_seen = dut.reset_n === 1'b0;
         @(negedge clk);
         for (int c = 0; c < RESET_CYCLES; c++) begin
             @(negedge clk);
@@ -64,6 +83,7 @@ module reset_test;
         end
 
         rst_n = 1'b1;
+        releasing = 1'b1;
         for (int c = 0; c < CHECK_CYCLES; c++) begin
             @(posedge clk);
             #1 check();
@@ -80,6 +100,8 @@ module reset_test;
         report_port("trim_code", 52, 42);
         report_port("dac_code", 94, 49);
         $display("checked_cycles = %0d", CHECK_CYCLES);
+        $display("assert_without_clock = %0d", assert_seen);
+        $display("release_edges = %0d", release_edges);
         $display("unknown_outputs = %0d", total_unknown());
         $finish;
     end

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 
@@ -44,6 +45,34 @@ def test_register_without_reset_is_counted(tmp_path):
     assert result.returncode == 0, result.stderr
     assert unknown_outputs(result) == 32
     assert "unknown rx_word: 32 of 32 bits" in result.stdout
+
+
+def figure(result, name):
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
+    assert len(lines) == 1, result.stdout + result.stderr
+    return int(lines[0].split(" = ")[1])
+
+
+def test_tree_releases_reset_through_two_flops(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "assert_without_clock") == 1
+    assert figure(result, "release_edges") == 2
+
+
+def test_asynchronous_release_fails(tmp_path):
+    folder = copy_rtl(tmp_path)
+    top = folder / "fuspam_ctrl.sv"
+    patch = ("// Deliberate test bug: rst_n drives the internal reset directly, so it is released between clock edges.\n"
+             "    assign reset_n = rst_n;")
+    text, count = re.subn(r"assign reset_n = [^;]+;", lambda _: patch, top.read_text())
+    assert count == 1
+    top.write_text(text)
+    result = run(tmp_path, rtl=folder)
+    assert result.returncode != 0
+    assert unknown_outputs(result) == 0
+    assert figure(result, "release_edges") == 0
+    assert "the release is asynchronous" in result.stderr
 
 
 def test_syntax_error_fails(tmp_path):
