@@ -143,6 +143,12 @@ proc require_training {name codes} {
         set settle [expr {[dict exists $codes settle_words] ? [dict get $codes settle_words] : "none"}]
         fail "training on $name did not reach RUN (state $state, settle count $settle); see $dir/train_$name.out"
     }
+    foreach figure {threshold_settle_words cal_words} {
+        set value [expr {[dict exists $codes $figure] ? [dict get $codes $figure] : "none"}]
+        if {![string is integer -strict $value] || $value < 0} {
+            fail "training on $name reached RUN but left $figure at $value; see $dir/train_$name.out"
+        }
+    }
 }
 
 proc start_estimate {name case codes args} {
@@ -222,7 +228,9 @@ if {[dict get $trained(thd15) trained]} {
 
 # FIGURES
 
-puts "settle_words = [dict get $trained(thd20) settle_words]"
+foreach name {settle_words threshold_settle_words cal_words} {
+    puts "$name = [dict get $trained(thd20) $name]"
+}
 puts "settle_words_intrinsic = [dict get $trained(intrinsic) settle_words]"
 puts "settle_words_mismatch = [dict get $trained(mismatch) settle_words]"
 puts "trained_thd15 = [dict get $trained(thd15) trained]"

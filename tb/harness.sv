@@ -39,6 +39,13 @@ module harness;
 
     always #2 clk = ~clk;
 
+    // DRIVEN CODES
+    // The data codes of every cycle, taken at the rising edge that ends it. A STATUS read that returns at
+    // the next falling edge shows the state of that same cycle.
+    logic [41:0] driven_codes [$];
+
+    always @(posedge clk) driven_codes.push_back(dac_code[41:0]);
+
     // HELPERS
     function automatic void input_error(input string message);
         $display("error: %s", message);
@@ -65,11 +72,74 @@ module harness;
         $fwrite(trace_fd, "\n");
     endtask
 
+    // THRESHOLD SETTLE
+    // Words from the first INIT to the end of the last cycle in which a data code was more than one code from
+    // the code it had when RUN was read. A park, in which the logic moves one data slicer onto its neighbouring
+    // levels and back, is left out. It begins with a jump of more than one code while the other bank's code of
+    // the same threshold moves by one code at most, because the level loops move both banks together. It ends
+    // with the next jump that lands within one code of where it left, and a stretch that holds a retry is no park.
+    longint retries [$];                // earliest cycle of each retry
+
+    function automatic int data_code(input longint cycle, input int s);
+        return int'(driven_codes[cycle][7*s +: 7]);
+    endfunction
+
+    function automatic bit apart(input int first, input int second);
+        return first - second > 1 || second - first > 1;
+    endfunction
+
+    function automatic bit jumps(input longint cycle, input int s);
+        return apart(data_code(cycle, s), data_code(cycle - 1, s));
+    endfunction
+
+    // End of the park that starts at cycle, or -1 when none does
+    function automatic longint park_end(input longint cycle, input int s, input longint run_cycle);
+        int     rest;
+        longint back;
+
+        if (!jumps(cycle, s) || jumps(cycle, (s + 3) % 6)) return -1;
+        rest = data_code(cycle - 1, s);
+        back = cycle + 1;
+        while (back <= run_cycle && !(jumps(back, s) && !apart(data_code(back, s), rest))) back++;
+        if (back > run_cycle) return -1;
+        foreach (retries[r])
+            if (retries[r] >= cycle && retries[r] <= back) return -1;
+        return back;
+    endfunction
+
+    function automatic int threshold_settle(input longint first_init, input longint run_cycle);
+        longint last_off, k, back;
+        int     final_code;
+        bit     returned;
+
+        last_off = first_init - 1;
+        for (int s = 0; s < 6; s++) begin
+            final_code = data_code(run_cycle, s);
+            returned   = 1'b0;
+            k          = first_init;
+            while (k <= run_cycle) begin
+                // the jump that ends a park starts none
+                back     = returned ? -1 : park_end(k, s, run_cycle);
+                returned = back > 0;
+                if (returned) begin
+                    k = back;
+                    continue;
+                end
+                if (k > last_off && apart(data_code(k, s), final_code))
+                    last_off = k;
+                k++;
+            end
+        end
+
+        return int'((last_off - first_init + 2) / 2);
+    endfunction
+
     // RESULTS
-    task automatic write_results(input logic [15:0] status);
-        logic [15:0] data, failed_mask, settle;
+    task automatic write_results(input logic [15:0] status, input longint first_init, input longint run_cycle);
+        logic [15:0] data, failed_mask, settle, calibration;
         real         level [4];
-        int          settle_words, fd;
+        int          settle_words, threshold_settle_words, cal_words, fd;
+        bit          reached;
 
         for (int k = 0; k < 4; k++) begin
             port.read(LEVEL0 + 6'(k), data);
@@ -77,9 +147,17 @@ module harness;
         end
         port.read(CAL_FAILED, failed_mask);
         port.read(SETTLE_WORDS, settle);
-        settle_words = (int'(status[2:0]) == RUN) ? int'(settle) : -1;
+        port.read(CAL_WORDS, calibration);
+
+        // without RUN no figure is given that a limit could take
+        reached                = int'(status[2:0]) == RUN && first_init >= 0;
+        settle_words           = reached ? int'(settle) : -1;
+        threshold_settle_words = reached ? threshold_settle(first_init, run_cycle) : -1;
+        cal_words              = reached ? int'(calibration) : -1;
 
         $display("settle_words = %0d", settle_words);
+        $display("threshold_settle_words = %0d", threshold_settle_words);
+        $display("cal_words = %0d", cal_words);
         $display("state = %s", state_name(int'(status[2:0])));
         for (int s = 0; s < 3; s++) $display("threshold%0d_mv = %.2f", s, slicers.threshold_mv(s));
         for (int s = 0; s < 3; s++) $display("odd_threshold%0d_mv = %.2f", s, slicers.threshold_mv(s + 3));
@@ -105,6 +183,8 @@ module harness;
         end
         for (int k = 0; k < 4; k++) $fwrite(fd, "level%0d %.2f\n", k, level[k]);
         $fwrite(fd, "settle_words %0d\n", settle_words);
+        $fwrite(fd, "threshold_settle_words %0d\n", threshold_settle_words);
+        $fwrite(fd, "cal_words %0d\n", cal_words);
         $fwrite(fd, "state %s\n", state_name(int'(status[2:0])));
         $fwrite(fd, "cal_failed %0d\n", failed_mask[6:0]);
         $fwrite(fd, "track_timeout %0d\n", status[6]);
@@ -114,7 +194,8 @@ module harness;
     // RUN
     initial begin
         logic [15:0] status;
-        longint      first, next_trace;
+        logic [1:0]  attempts;
+        longint      first, next_trace, last_read, first_init, run_cycle;
 
         if (!$value$plusargs("stream=%s", stream_file)) input_error("+stream=FILE is required");
         if (!$value$plusargs("dac=%s", dac_file)) input_error("+dac=FILE is required");
@@ -148,19 +229,31 @@ module harness;
         port.write(CONTROL, (mirror != 0) ? 16'h0003 : 16'h0001);
 
         // train
+        // INIT is taken to begin in the cycle after the last read that did not show it, so trace reads
+        // between two STATUS reads can only lengthen the threshold settle.
         status     = '0;
         first      = slicers.cycle;
         next_trace = 0;
+        last_read  = longint'(driven_codes.size()) - 1;
+        first_init = -1;
+        run_cycle  = -1;
+        attempts   = '0;
         while (slicers.cycle - first < 2 * longint'(words)) begin
             if (slicers.cycle - first >= next_trace) begin
                 write_trace(int'((slicers.cycle - first) / 2));
                 next_trace += 128;
             end
             port.read(STATUS, status);
+            if (first_init < 0 && int'(status[2:0]) >= INIT && int'(status[2:0]) <= RUN)
+                first_init = last_read + 1;
+            if (status[9:8] != attempts) retries.push_back(last_read + 1);
+            attempts = status[9:8];
+            last_read = longint'(driven_codes.size()) - 1;
+            if (int'(status[2:0]) == RUN) run_cycle = last_read;
             if (int'(status[2:0]) == RUN || int'(status[2:0]) == FAIL) break;
         end
 
-        write_results(status);
+        write_results(status, first_init, run_cycle);
         if (trace_fd != 0) $fclose(trace_fd);
         exit(int'(status[2:0]) == RUN ? 0 : 3);
     end

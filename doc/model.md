@@ -71,11 +71,31 @@ The budget is counted at the eye centre, per eye and per side, for the intrinsic
 
 The lane script runs three model cases and closes the real logic around each of them with the training harness: the intrinsic front end, THD -20 dB and THD -15 dB. The harness replays two PRBS7 periods of slicer-input voltages with 3 mV rms noise and trains for at most 66,000 words, which holds a calibration and three tracking attempts. The three cases run side by side, and so do the four estimates.
 
-- The intrinsic and THD -20 dB cases must reach RUN. A harness exit status of 3, a state other than RUN or a missing settle count stops the bench with a non-zero exit. Any other non-zero status is an input error and stops it too.
+- The intrinsic and THD -20 dB cases must reach RUN. A harness exit status of 3, a state other than RUN, or a settle or CAL count that is missing or negative stops the bench with a non-zero exit. Any other non-zero status is an input error and stops it too.
 - The THD -15 dB case is a stretch row and never stops the bench. It prints `trained_thd15` and, when training failed, the estimate on the codes the logic was left with. If the harness left no codes, or codes that give no estimate, the figure is printed as 0 (a rate of one).
 - The codes and trims of the intrinsic case go to the transistor lane.
 
-Printed figures: `settle_words` (THD -20 dB), `settle_words_intrinsic`, `settle_words_mismatch`, `ser_log10` with `ser_prbs_log10` and `ser_patterns_log10`, `ser_thd15_log10`, `ser_offset6_log10`, `ser_mismatch_log10`, and `thd_db`, `noise_mv`, `jitter_ps`, `jitter_sigmas`, `isi_cursors` and `isi_residual_mv` as the THD -20 dB estimate used them.
+Printed figures: `settle_words`, `threshold_settle_words` and `cal_words` (THD -20 dB), `settle_words_intrinsic`, `settle_words_mismatch`, `ser_log10` with `ser_prbs_log10` and `ser_patterns_log10`, `ser_thd15_log10`, `ser_offset6_log10`, `ser_mismatch_log10`, and `thd_db`, `noise_mv`, `jitter_ps`, `jitter_sigmas`, `isi_cursors` and `isi_residual_mv` as the THD -20 dB estimate used them.
+
+## Settle figures
+
+Three counts describe how long training took, all in 32-bit words (two cycles of clk250):
+
+| Figure | From | To | Source |
+|---|---|---|---|
+| settle_words | first INIT, retries included | RUN | SETTLE_WORDS register |
+| threshold_settle_words | first INIT | end of the last word in which a data code was more than one code from its code at RUN, parks left out | data codes on dac_code, every cycle |
+| cal_words | start of calibration | its end | CAL_WORDS register |
+
+The settle row holds settle_words, the stricter of the two settle counts. It follows the sequencer's schedule (the level blocks, the parks and the 2,048-word confirm window), so it moves only in whole level blocks and reads the same at every corner where the levels take the same number of blocks. threshold_settle_words shows when the six data thresholds reached the codes they hold in RUN, and it moves with the stream. The error slicer's code is not counted, because it keeps tracking in RUN.
+
+The harness counts threshold_settle_words from the codes the logic drives and from STATUS, with no view of the logic's internal state. INIT is taken to begin in the cycle after the last STATUS read that did not show it, so a late read can only lengthen the count. The codes at RUN are those driven in the cycle of the first read that shows RUN. A park, in which one data slicer is moved onto its neighbouring levels to measure its own midpoint, is left out:
+
+- It starts with a jump of more than one code while the other bank's code of the same threshold moves by one code at most. The level loops move both banks together and in single steps, with an occasional two-code jump on both.
+- It ends with the next jump of that code that lands within one code of where it left. A park that never comes back, or comes back elsewhere, is counted.
+- A stretch that holds a retry (a change of the attempt count in STATUS) is never a park.
+
+When training ends without RUN, the harness prints and writes all three figures as -1, and the lane script stops the bench for the intrinsic, THD -20 dB and mismatch cases.
 
 ## Mismatch case
 
