@@ -55,9 +55,15 @@ LOGIC_RTL      := $(wildcard rtl/*.sv)
 BENCH_VERILATE := verilator --binary -j 1 --timescale 1ns/1ps -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-BLKSEQ -Wno-PROCASSINIT -CFLAGS -O1
 
-.PHONY: logic_bench
+.PHONY: logic_bench mutations
 harness: build/harness/Vharness
 logic_bench: build/logic/Vlogic_bench
+
+# MUTATIONS
+# Each patch in tests/mutations on its own copy of the tree through the whole logic bench, outside CI.
+# doc/logic_bench.md records which cases fail each one.
+mutations:
+	tclsh scripts/mutations.tcl
 
 build/harness/Vharness: $(LOGIC_RTL) tb/bench_common.sv tb/lane_slicers.sv tb/harness.sv
 	@mkdir -p build/harness

@@ -118,12 +118,20 @@ foreach line [split [slurp $case_file] \n] {
         fail "case $name is listed twice"
     }
     lappend names $name
+    if {[llength $argv] && $name ni $argv} {
+        continue
+    }
     set folder [make_stream [lindex $line 1]]
     set settings [list stream=$folder/stream.txt dac=$folder/dac_curve.txt expectations=$folder/expect.txt]
     if {[file exists $folder/symbols.txt]} {
         lappend settings symbols=$folder/symbols.txt
     }
     lappend lines [join [concat $name $settings [lrange $line 2 end]] " "]
+}
+foreach name $argv {
+    if {$name ni $names} {
+        fail "no case $name in $case_file"
+    }
 }
 if {[llength $lines] == 0} {
     fail "no cases in $case_file"

@@ -12,6 +12,7 @@ module lane_slicers (
 
     localparam int SLICERS = 7;
     localparam int CODES   = 128;
+    localparam real DEAD_MV = -10000.0;  // below every DAC code
 
     // SETTINGS
     real stream [$];
@@ -24,11 +25,16 @@ module lane_slicers (
     real noise_mv     = 0.0;
     int  latency      = 3;             // clk250 cycles from a code change to the decisions
     bit  idle_line    = 1'b0;          // the line rests at 0 mV, noise only
+    real stream_gain  = 1.0;           // scales the stream, for gain drift
+    bit  dead_line    = 1'b0;          // every slicer decides low, level 0 on every symbol
+    int  inject_every = 0;             // symbols between injected errors
+    bit  inject       = 1'b0;
 
     // RESULTS
     bit     count_errors = 1'b0;
     longint symbol_errors = 0;
     longint symbols_compared = 0;
+    longint injected = 0;
     longint symbol_index = 0;
     longint cycle = 0;
     logic [15:0] driven [256];         // word_in of each cycle, indexed by cycle mod 256
@@ -251,6 +257,18 @@ module lane_slicers (
         return best;
     endfunction
 
+    // Code at which the trimmed threshold crosses 0 mV, interpolated between codes
+    function automatic real crossing_code(input int s);
+        int trim = int'(trim_code[6*s +: 6]);
+        for (int c = 1; c < CODES; c++) begin
+            real below, above;
+            below = threshold_at(s, c - 1, trim);
+            above = threshold_at(s, c, trim);
+            if (below < 0.0 && above >= 0.0) return real'(c - 1) + (0.0 - below) / (above - below);
+        end
+        return threshold_at(s, 0, trim) >= 0.0 ? 0.0 : real'(CODES - 1);
+    endfunction
+
     // DECISIONS
     logic [48:0] code_history [$];
     logic [41:0] trim_history [$];
@@ -262,9 +280,16 @@ module lane_slicers (
         int   base, position, decided;
         for (int i = 0; i < 8; i++) begin
             position = int'(symbol_index % longint'(stream.size()));
-            v = idle_line ? 0.0 : stream[position];
+            v = idle_line ? 0.0 : stream_gain * stream[position];
+
+            // An injected error sends the mirror level (3 - k), which always decides another symbol.
+            if (inject && inject_every > 0 && symbol_index % longint'(inject_every) == 0) begin
+                v = -v;
+                injected++;
+            end
             if (muted) v = cal_leak * v;
             if (noise_mv > 0.0) v += noise_mv * noise.gaussian();
+            if (dead_line) v = DEAD_MV;
             symbol_index++;
 
             base = (i % 2 == 0) ? 0 : 3;

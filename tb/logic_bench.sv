@@ -39,6 +39,9 @@ module logic_bench;
     int    mirror, live, outer, inner, dwell;
     int    words_limit, run_words, idle_words, reset_words;
     int    expect_mask, check_targets, prbs, seed;
+    int    ramp_words, hold_words, inject_every, dead_words, trip_exact;
+    real   ramp_from, ramp_to, wobble;
+    int    wobble_words;
     real   expected [string];
 
     // COUNTS
@@ -53,6 +56,64 @@ module logic_bench;
         case_failures++;
         $display("  FAIL %s: %s", case_name, what);
     endfunction
+
+    // GAIN RAMP
+    // The stream is scaled from ramp_from to ramp_to over ramp_words words once the ramp is started.
+    bit     ramp_running = 1'b0;
+    longint ramp_cycle;
+
+    task automatic start_ramp();
+        ramp_cycle   = 0;
+        ramp_running = ramp_words > 0;
+        slicers.stream_gain = ramp_words > 0 ? ramp_from : ramp_to;
+    endtask
+
+    always @(negedge clk)
+        if (ramp_running) begin
+            ramp_cycle++;
+            if (ramp_cycle >= 2 * longint'(ramp_words)) begin
+                slicers.stream_gain = ramp_to;
+                ramp_running = 1'b0;
+            end else begin
+                slicers.stream_gain = ramp_from + (ramp_to - ramp_from) * real'(ramp_cycle) / real'(2 * ramp_words)
+                                    + wobble * $sin(6.283185307179586 * real'(ramp_cycle) / real'(2 * wobble_words));
+            end
+        end
+
+    // CODE WATCH
+    // Largest distance of each data code from the codes held when the watch starts, over every cycle.
+    bit          watching = 1'b0;
+    logic [48:0] watch_codes;
+    int          watch_distance [6];
+
+    task automatic start_watch();
+        watch_codes = dac_code;
+        for (int s = 0; s < 6; s++) watch_distance[s] = 0;
+        watching = 1'b1;
+    endtask
+
+    always @(posedge clk)
+        if (watching)
+            for (int s = 0; s < 6; s++) begin
+                int distance;
+                distance = int'(dac_code[7*s +: 7]) - int'(watch_codes[7*s +: 7]);
+                if (distance < 0) distance = -distance;
+                if (distance > watch_distance[s]) watch_distance[s] = distance;
+            end
+
+    // COUNTERS
+    // The high half is read on both sides of the low half, so that a carry between the reads is seen and
+    // the read repeated. at_cycle is the lane cycle of the low half's read.
+    task automatic read_counter(input logic [5:0] low_address, output longint value, output longint at_cycle);
+        logic [15:0] high, low, again;
+        do begin
+            port.read(low_address + 6'd1, high);
+            port.read(low_address, low);
+            at_cycle = slicers.cycle;
+            port.read(low_address + 6'd1, again);
+        end while (high != again);
+        value = longint'({high, low});
+    endtask
 
     // CONTROL AND WAITS
     function automatic logic [15:0] mode_bits();
@@ -108,6 +169,15 @@ module logic_bench;
             "targets":       check_targets = value.atoi();
             "prbs":          prbs = value.atoi();
             "seed":          seed = value.atoi();
+            "ramp_words":    ramp_words = value.atoi();
+            "ramp_from":     ramp_from = value.atoreal();
+            "ramp_to":       ramp_to = value.atoreal();
+            "hold_words":    hold_words = value.atoi();
+            "wobble":        wobble = value.atoreal();
+            "wobble_words":  wobble_words = value.atoi();
+            "inject_every":  inject_every = value.atoi();
+            "dead_words":    dead_words = value.atoi();
+            "trip_exact":    trip_exact = value.atoi();
             "noise_mv":      slicers.noise_mv = value.atoreal();
             "cal_leak":      slicers.cal_leak = value.atoreal();
             "trim_step_mv":  slicers.trim_step_mv = value.atoreal();
@@ -155,6 +225,11 @@ module logic_bench;
         return 1'b1;
     endfunction
 
+    // Every expectation is linear in the stream, so it scales with the stream's present gain.
+    function automatic real expect_mv(input string key);
+        return slicers.stream_gain * expected[key];
+    endfunction
+
     function automatic void defaults();
         scenario      = "train";
         expect_state  = "run";
@@ -175,12 +250,26 @@ module logic_bench;
         check_targets = 1;
         prbs          = 1;
         seed          = 0;
+        ramp_words    = 0;
+        ramp_from     = 1.0;
+        ramp_to       = 1.0;
+        hold_words    = 4096;
+        wobble        = 0.0;
+        wobble_words  = 1024;
+        inject_every  = 0;
+        dead_words    = 1024;
+        trip_exact    = 0;
+        ramp_running  = 1'b0;
+        watching      = 1'b0;
         slicers.noise_mv     = 3.0;
         slicers.cal_leak     = 0.0;
         slicers.trim_step_mv = 2.2;
         slicers.latency      = 3;
         slicers.idle_line    = 1'b0;
         slicers.count_errors = 1'b0;
+        slicers.dead_line    = 1'b0;
+        slicers.inject       = 1'b0;
+        slicers.stream_gain  = 1.0;
         for (int s = 0; s < 7; s++) begin
             slicers.offset_mv[s] = 0.0;
             slicers.gain[s]      = 1.0;
@@ -230,7 +319,10 @@ module logic_bench;
             state = int'(data[2:0]);
             if (state == CAL) saw_cal = 1'b1;
             if (state == CAL && cal) saw_mute = 1'b1;
-            if ((state == INIT || state == TRACK) && first_init_cycle < 0) first_init_cycle = train_cycles;
+            if ((state == INIT || state == TRACK) && first_init_cycle < 0) begin
+                first_init_cycle = train_cycles;
+                if (ramp_words > 0 && scenario == "train") start_ramp();
+            end
             if (state == RUN || state == FAIL) begin
                 end_cycle = train_cycles;
                 break;
@@ -287,6 +379,15 @@ module logic_bench;
             zero = slicers.zero_code(s);
             check(int'(data) >= zero - 1 && int'(data) <= zero + 1,
                   $sformatf("TRIP%0d reads %0d, the trimmed slicer trips at zero input at code %0d", s, data, zero));
+
+            // Without noise the slicer reads low at zero input from the code above its crossing on, so
+            // the crossing must lie within half a code of the middle of the step below TRIP.
+            if (trip_exact != 0) begin
+                real crossing = slicers.crossing_code(s);
+                check(magnitude(crossing - (real'(int'(data)) - 0.5)) <= 0.5,
+                      $sformatf("TRIP%0d reads %0d, the noise-free trimmed slicer crosses zero at code %.2f", s, data,
+                                crossing));
+            end
         end
     endtask
 
@@ -299,13 +400,13 @@ module logic_bench;
             value = slicers.threshold_mv(s);
             lsb   = slicers.lsb_mv(s);
             if (expected.exists({"low_", key}))
-                check(value > expected[{"low_", key}] && value < expected[{"high_", key}],
+                check(value > expect_mv({"low_", key}) && value < expect_mv({"high_", key}),
                       $sformatf("threshold %s at %.1f mV is outside its eye (%.1f, %.1f) mV", key, value,
-                                expected[{"low_", key}], expected[{"high_", key}]));
+                                expect_mv({"low_", key}), expect_mv({"high_", key})));
             if (check_targets != 0 && expected.exists({"target_", key}))
-                check(magnitude(value - expected[{"target_", key}]) <= lsb + 0.001,
+                check(magnitude(value - expect_mv({"target_", key})) <= lsb + 0.001,
                       $sformatf("threshold %s at %.1f mV is %.2f LSB from the midpoint %.1f mV", key, value,
-                                (value - expected[{"target_", key}]) / lsb, expected[{"target_", key}]));
+                                (value - expect_mv({"target_", key})) / lsb, expect_mv({"target_", key})));
         end
     endtask
 
@@ -317,9 +418,9 @@ module logic_bench;
             port.read(LEVEL0 + 6'(k), data);
             level[k] = slicers.level_mv(data[8:0]);
             if (check_targets != 0 && expected.exists($sformatf("level%0d", k)))
-                check(magnitude(level[k] - expected[$sformatf("level%0d", k)]) <= 2.0 * lsb,
+                check(magnitude(level[k] - expect_mv($sformatf("level%0d", k))) <= 2.0 * lsb,
                       $sformatf("LEVEL%0d at %.1f mV, the median of its samples is %.1f mV", k, level[k],
-                                expected[$sformatf("level%0d", k)]));
+                                expect_mv($sformatf("level%0d", k))));
         end
         check(level[0] < level[1] && level[1] < level[2] && level[2] < level[3],
               $sformatf("levels out of order: %.1f %.1f %.1f %.1f mV", level[0], level[1], level[2], level[3]));
@@ -337,14 +438,30 @@ module logic_bench;
         rx_words      = 0;
         rx_mismatches = 0;
         rx_checking   = 1'b1;
-        wait_words(run_words);
+        slicers.injected = 0;
+        if (inject_every > 0) begin
+            wait_words(64);
+            slicers.inject_every = inject_every;
+            slicers.inject       = 1'b1;
+            wait_words(run_words - 128);
+            slicers.inject = 1'b0;
+            wait_words(64);
+        end else begin
+            wait_words(run_words);
+        end
         rx_checking          = 1'b0;
         slicers.count_errors = 1'b0;
 
         if (slicers.symbols.size() != 0) begin
             check(slicers.symbols_compared > 0, "no symbol compared in RUN");
-            check(slicers.symbol_errors == 0, $sformatf("%0d symbol errors in %0d symbols in RUN",
-                                                        slicers.symbol_errors, slicers.symbols_compared));
+            check(slicers.symbol_errors == slicers.injected,
+                  $sformatf("%0d symbol errors in %0d symbols in RUN, %0d injected", slicers.symbol_errors,
+                            slicers.symbols_compared, slicers.injected));
+        end
+        if (inject_every > 0) begin
+            check(slicers.injected > 0, "no error injected in RUN");
+            $display("  %s: %0d errors injected, the bench counted %0d", case_name, slicers.injected,
+                     slicers.symbol_errors);
         end
         check(rx_words >= longint'(run_words) - 1 && rx_words <= longint'(run_words) + 1,
               $sformatf("rx_valid %0d times in %0d words", rx_words, run_words));
@@ -354,7 +471,8 @@ module logic_bench;
             port.read(ERRORS_LOW, low);
             port.read(ERRORS_LOW + 6'd1, high);
             counted = longint'({high, low});
-            check(counted == 0, $sformatf("ERRORS reads %0d after %0d words in RUN", counted, run_words));
+            check(counted == slicers.symbol_errors, $sformatf("ERRORS reads %0d after %0d words in RUN, the bench counted %0d",
+                                                              counted, run_words, slicers.symbol_errors));
             port.read(SYMBOLS_LOW, low);
             port.read(SYMBOLS_LOW + 6'd1, high);
             counted = longint'({high, low});
@@ -426,7 +544,12 @@ module logic_bench;
 
     // SCENARIOS
     task automatic configure();
-        if (dwell >= 0) port.write(DWELL, 16'(dwell));
+        if (dwell >= 0) begin
+            logic [15:0] data;
+            port.write(DWELL, 16'(dwell));
+            port.read(DWELL, data);
+            $display("  %s: DWELL reads %0d after writing %0d", case_name, data, dwell);
+        end
         if (outer >= 0 || inner >= 0) begin
             logic [15:0] data;
             port.read(START_LEVELS, data);
@@ -452,6 +575,17 @@ module logic_bench;
         check(saw_cal, "CAL never read in STATUS");
         check(saw_mute, "cal never high during CAL");
         check_calibration(expect_mask);
+        if (ramp_words > 0 && scenario == "train") begin
+            check(int'(status_word[2:0]) != RUN || end_cycle >= first_init_cycle + 2 * ramp_words,
+                  $sformatf("RUN read %0d words into a gain ramp of %0d words", (end_cycle - first_init_cycle) / 2,
+                            ramp_words));
+            if (wobble != 0.0)
+                $display("  %s: gain %.2f to %.2f and +-%.0f %% every %0d words, over %0d words from the first INIT",
+                         case_name, ramp_from, ramp_to, 100.0 * wobble, wobble_words, ramp_words);
+            else
+                $display("  %s: gain %.2f to %.2f over %0d words from the first INIT", case_name, ramp_from,
+                         ramp_to, ramp_words);
+        end
         check_outcome();
     endtask
 
@@ -480,6 +614,7 @@ module logic_bench;
         scenario_train();
         if (int'(status_word[2:0]) != RUN) return;
         codes = dac_code;
+        start_watch();
         slicers.idle_line = 1'b1;
         wait_words(idle_words);
         slicers.idle_line        = 1'b0;
@@ -488,13 +623,58 @@ module logic_bench;
         slicers.count_errors     = 1'b1;
         wait_words(run_words);
         slicers.count_errors = 1'b0;
+        watching = 1'b0;
         check(slicers.symbol_errors == 0, $sformatf("%0d symbol errors in %0d symbols after the idle line",
                                                     slicers.symbol_errors, slicers.symbols_compared));
+        for (int s = 0; s < 6; s++)
+            check(watch_distance[s] <= 1, $sformatf("data code %0d went %0d codes from %0d during or after the idle line",
+                                                    s, watch_distance[s], codes[7*s +: 7]));
         for (int s = 0; s < 6; s++)
             check(int'(dac_code[7*s +: 7]) - int'(codes[7*s +: 7]) <= 1 && int'(codes[7*s +: 7]) - int'(dac_code[7*s +: 7]) <= 1,
                   $sformatf("data code %0d moved from %0d to %0d over the idle line", s, codes[7*s +: 7], dac_code[7*s +: 7]));
         port.read(STATUS, data);
         check(int'(data[2:0]) == RUN, $sformatf("left RUN over the idle line, STATUS 0x%04h", data));
+    endtask
+
+    // A slow gain drift in RUN, then a hold, after which the thresholds must sit at the scaled midpoints.
+    task automatic scenario_drift_in_run();
+        scenario_train();
+        if (int'(status_word[2:0]) != RUN) return;
+        slicers.symbol_errors    = 0;
+        slicers.symbols_compared = 0;
+        slicers.count_errors     = 1'b1;
+        start_ramp();
+        wait_words(ramp_words + hold_words);
+        slicers.count_errors = 1'b0;
+        $display("  %s: gain %.2f to %.2f over %0d words in RUN, then %0d words held", case_name, ramp_from, ramp_to,
+                 ramp_words, hold_words);
+        check(slicers.symbol_errors == 0, $sformatf("%0d symbol errors in %0d symbols over the drift",
+                                                    slicers.symbol_errors, slicers.symbols_compared));
+        check_registers_match_ports();
+        check_thresholds();
+        check_levels();
+        check_run_window();
+    endtask
+
+    // A dead line after lock decides level 0 on every symbol, which the PRBS7 recurrence accepts.
+    task automatic scenario_dead_line();
+        logic [15:0] data;
+        longint errors_before, errors_after, cycle_before, cycle_after, dead_symbols;
+        scenario_train();
+        if (int'(status_word[2:0]) != RUN) return;
+        slicers.dead_line = 1'b1;
+        wait_words(64);
+        read_counter(ERRORS_LOW, errors_before, cycle_before);
+        wait_words(dead_words);
+        read_counter(ERRORS_LOW, errors_after, cycle_after);
+        port.read(STATUS, data);
+        slicers.dead_line = 1'b0;
+        dead_symbols = 8 * (cycle_after - cycle_before);
+        $display("  %s: ERRORS rose by %0d over %0d symbols of dead line, STATUS 0x%04h", case_name,
+                 errors_after - errors_before, dead_symbols, data);
+        check(errors_after - errors_before == dead_symbols,
+              $sformatf("ERRORS rose by %0d over %0d symbols of dead line", errors_after - errors_before, dead_symbols));
+        check(data[10] == 1'b0, $sformatf("STATUS 0x%04h shows the checker locked on a dead line", data));
     endtask
 
     task automatic check_reset_values();
@@ -614,6 +794,8 @@ module logic_bench;
                 "train":       scenario_train();
                 "cal_fail":    scenario_cal_fail();
                 "idle_resume": scenario_idle_resume();
+                "drift_in_run": scenario_drift_in_run();
+                "dead_line":   scenario_dead_line();
                 "reset_track": scenario_reset_track();
                 "registers":   scenario_registers();
                 default:       check(1'b0, $sformatf("unknown scenario '%s'", scenario));
