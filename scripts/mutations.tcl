@@ -154,8 +154,8 @@ foreach path $patches {
     lassign $parsed - change files
 
     set copy [make_copy $name]
-    if {[catch {exec patch -p1 --dry-run --fuzz=0 -d $copy -i [file normalize $path]} message] ||
-        [catch {exec patch -p1 --fuzz=0 --no-backup-if-mismatch -d $copy -i [file normalize $path]} message]} {
+    if {[catch {exec patch -p1 --batch --dry-run --fuzz=0 -d $copy -i [file normalize $path]} message] ||
+        [catch {exec patch -p1 --batch --fuzz=0 --no-backup-if-mismatch -d $copy -i [file normalize $path]} message]} {
         puts "$name: patch does not apply: $message"
         lappend rows [list $name $change "patch does not apply" {}]
         set status 1

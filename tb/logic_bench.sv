@@ -781,6 +781,11 @@ module logic_bench;
             end
         end
         $display("case %s (%s)", case_name, scenario);
+
+        // The stream restarts on a rising edge, away from the slicers' falling-edge block. Loaded in the
+        // falling edge's time step it would start a word early or late depending on the order of the two
+        // blocks, which differs between the first case and the others.
+        @(posedge clk);
         if (ok && stream_file != "") ok = slicers.load_stream(stream_file);
         if (ok && symbol_file != "") ok = slicers.load_symbols(symbol_file);
         if (ok) ok = slicers.load_dac(dac_file);

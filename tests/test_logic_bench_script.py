@@ -69,3 +69,21 @@ def test_bad_case_file_fails(project, line):
     fake_bench(project, 'echo "cases = 1"; echo "failures = 0"')
     (project / "tests" / "cases" / "logic_cases.txt").write_text(line)
     assert run(project).returncode == 1
+
+
+def test_named_cases_only(project):
+    fake_bench(project, 'echo "cases = 1"; echo "failures = 0"')
+    (project / "tests" / "cases" / "logic_cases.txt").write_text(CASE + "idle {idle} live=1\n")
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run(["tclsh", str(SCRIPT), "idle"], cwd=project, env=environment, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert (project / "build" / "logic_bench-run" / "cases.txt").read_text().startswith("idle stream=")
+
+
+def test_unknown_case_name_fails(project):
+    fake_bench(project, 'echo "cases = 1"; echo "failures = 0"')
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run(["tclsh", str(SCRIPT), "absent"], cwd=project, env=environment, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 1 and "no case absent" in result.stderr

@@ -27,6 +27,12 @@ module slicer_top;
         if ($value$plusargs("gain_e2=%f", value)) slicers.gain[2] = value;
         if ($value$plusargs("trim_e0=%d", code)) trim_code[5:0] = 6'(code);
         if ($value$plusargs("cal=%d", code)) cal = code != 0;
+        if ($value$plusargs("stream_gain=%f", value)) slicers.stream_gain = value;
+        if ($test$plusargs("dead")) slicers.dead_line = 1'b1;
+        if ($value$plusargs("inject_every=%d", code)) begin
+            slicers.inject_every = code;
+            slicers.inject       = 1'b1;
+        end
         slicers.trim_step_mv = 1.6;
         step = $test$plusargs("step");
         repeat (6) @(posedge clk);
@@ -90,3 +96,17 @@ def test_cal_mutes_the_data(bench):
 def test_codes_act_three_cycles_late(bench):
     words = [word for word, _ in run(bench, "+step")]
     assert words == ["1eb4", "1eb4", "1eb4", "5eb4", "5eb4", "5eb4"]
+
+
+def test_stream_gain_scales_the_line(bench):
+    # a quarter of the stream, -50 -15 15 50, reads as levels 1 1 2 2 2 2 1 1 and never reaches the error slicer
+    assert run(bench, "+stream_gain=0.25")[-1] == ["5ff5", "0"]
+
+
+def test_dead_line_decides_level_0(bench):
+    assert run(bench, "+dead")[-1] == ["0000", "0"]
+
+
+def test_injected_error_sends_the_mirror_level(bench):
+    # every eighth symbol, the first of each word, goes from -200 to +200 mV: level 3 and the error slicer high
+    assert run(bench, "+inject_every=8")[-1] == ["9eb4", "a"]
