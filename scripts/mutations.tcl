@@ -58,6 +58,7 @@ proc read_patch {path} {
     }
     regsub {^Deliberate test bug[^:]*:\s*} [join $header " "] {} change
     regexp {^[^.]*\.} $change change
+    set change [string toupper $change 0 0]
     return [list ok $change $files]
 }
 
@@ -203,7 +204,7 @@ if {[llength $clean_missed]} {
     append section ", with [join $clean_missed {, }] failing (listed misses)"
 }
 append section ".\nA mutation is caught by the cases that fail with it and pass on the clean tree.\n\n"
-append section "| Mutation | Change | Failures | Cases that fail it |\n|---|---|---|---|\n"
+append section "| Mutation | Change | Failed checks | Cases that fail it |\n|---|---|---|---|\n"
 foreach row $rows {
     lassign $row name change outcome caught
     if {[string is integer -strict $outcome]} {

@@ -717,9 +717,10 @@ module logic_bench;
         check_reset_values();
 
         // read and write
-        port.write(DWELL, 16'h1234);
+        // a dwell that trains inside the TRACK time-out, which a clamp must leave alone
+        port.write(DWELL, 16'h0123);
         port.read(DWELL, data);
-        check(data == 16'h1234, $sformatf("DWELL reads 0x%04h after writing 0x1234", data));
+        check(data == 16'h0123, $sformatf("DWELL reads 0x%04h after writing 0x0123", data));
         port.write(DWELL, 16'd256);
         port.write(START_LEVELS, 16'hFFFF);
         port.read(START_LEVELS, data);

@@ -8,8 +8,10 @@ counts cases and failed checks. A case that fails stays in the list and is print
 `make logic_bench` builds build/logic/Vlogic_bench with Verilator from rtl/*.sv, tb/bench_common.sv,
 tb/lane_slicers.sv and tb/logic_bench.sv. `tclsh scripts/logic_bench.tcl` makes every case's stream in its run folder, runs the binary
 once over all cases and prints `cases = N` and `failures = N`. It exits non-zero when the binary is missing
-or fails, or when either line is absent. In sign-off it is the bench `logic`, judged by the rows logic_bench (failures,
-at most 0) and logic_cases (cases, at least 3). A whole run takes about 20 s on one core.
+or fails, or when either line is absent. Case names given after the script (`tclsh scripts/logic_bench.tcl
+dead_line drift_in_run`) run those cases only, which is meant for work on a case, not for sign-off. In sign-off
+it is the bench `logic`, judged by the rows logic_bench (failures, at most 0) and logic_cases (cases, at least
+3). A whole run of the 39 cases took 21 s of wall time (9 s of bench CPU) on the shared machine.
 
 ## Slicer model
 
@@ -21,6 +23,16 @@ and the decisions are packed into word_in and err_in as the lane's encoder and d
 and `cal` reach the decisions 3 clk250 cycles after the logic changes them. While `cal` is high the slicers
 see cal_leak times the stream plus noise.
 
+A case can also change the line while it runs:
+
+- the stream is multiplied by a gain, which a case ramps linearly and can modulate with a sine;
+- an injected error sends the mirror level (3 - k) of every Nth symbol, which always decides another symbol;
+- a dead line puts every slicer, the error slicer too, below its threshold, so every symbol decides level 0;
+- the idle line is 0 mV plus noise.
+
+Each case's stream is loaded on a rising clock edge, so its replay starts at the same point against the
+reset wherever the case stands in the list.
+
 | Setting | Bench value |
 |---|---|
 | Noise | 3 mV rms per symbol, xorshift generator with a fixed seed in the bench |
@@ -30,7 +42,10 @@ see cal_leak times the stream plus noise.
 | Words per case | at most 66,096 from start (CAL time-out plus three TRACK attempts and a margin) |
 
 The model also keeps its own count of symbol errors by comparing each data decision with the symbol that was
-sent, so RUN is judged independently of the PRBS7 checker.
+sent, so RUN is judged independently of the PRBS7 checker. Injected errors are counted separately.
+
+Every expectation (midpoints, eye edges, level medians) is linear in the stream, so the checks scale it by the
+gain in force when they run.
 
 ## Training harness
 
@@ -80,17 +95,33 @@ form, the eye centres at plus and minus two thirds of the outer level and 0 mV.
 | No hang | every case | RUN or FAIL is read in STATUS within the case's word limit |
 | Trim | every calibrated slicer | the trimmed threshold at DAC code 64 lies within one trim step of 0 mV |
 | Trip code | every calibrated slicer | TRIP reads within one code of the code at which the trimmed slicer trips at zero input |
+| Trip code without noise | trip_noise_free | the trimmed slicer's zero-input crossing, interpolated on its DAC curve, lies within half a code of TRIP - 1/2, so TRIP is the first code at which the slicer reads low |
 | CAL_FAILED | every case | equals the slicers the case expects to fail |
 | Pins and STATUS | RUN or FAIL | trained, fail and the STATUS bits agree with the state |
 | SETTLE_WORDS | RUN | within 4 words of the bench's own count from the first INIT or TRACK to RUN |
 | Read-back | RUN or FAIL | DAC0 to DAC6 and TRIM0 to TRIM6 equal the fields of dac_code and trim_code |
 | Thresholds | RUN | each data threshold inside its eye, and within one DAC step of the midpoint where it is known |
 | Levels | RUN | LEVEL0 to LEVEL3 in order, each within two DAC steps of the median of its samples |
-| RUN window | RUN | over 4096 words after clearing the counters: no symbol error in the bench's count, ERRORS reads 0, SYMBOLS reads 16 a word, rx_word is always the two lane words in order at one fixed delay, and rx_valid comes every second cycle |
+| RUN window | RUN | over 4096 words after clearing the counters: the bench's count of symbol errors equals the errors it injected (none unless the case injects), ERRORS reads the bench's count, SYMBOLS reads 16 a word, rx_word is always the two lane words in order at one fixed delay, and rx_valid comes every second cycle |
+| No RUN while drifting | gain ramp or wobble in TRACK | RUN is not read before the gain stops moving, and the RUN checks then hold at the final gain |
+| Idle | idle in RUN | no data code is ever more than one code from its value at the start of the idle, on any cycle from then until 4096 words after the data returns, and no symbol error after the data returns |
+| Drift in RUN | drift_in_run | no symbol error while the gain drifts, and after 4096 words at the final gain the thresholds, levels and RUN window checks hold against the scaled expectations |
+| Dead line | dead_line | over a window of dead line that starts 64 words after the line dies, ERRORS rises by exactly the number of symbols (8 a cycle), and STATUS shows the checker out of lock |
 | Time-out | expected FAIL | STATUS shows the TRACK time-out and 2 retries, the data codes hold still for 1024 words and none sits at code 0 or 127 |
 
 Thresholds and levels are compared in millivolts at the slicer input, through each slicer's own gain, offset
 and trim, so a slicer whose trip code or gain was not measured shows up as a threshold error.
+
+The idle check used to compare the data codes only at the end of the 4096 words after the data returned. An
+idle line drags the inner levels towards 0 mV, because every idle symbol decides level 1 or 2. Without the
+restore to the last good block average, the first windows after the data returns average the dragged levels,
+and the rewrite moves the outer codes by 2 to 4 codes for a few thousand words before it brings them back.
+Those thresholds stay inside the eye, so no symbol error shows, and by the end of the window the codes are
+back. The codes are therefore now watched on every cycle.
+
+The noise-free trip check needs its own case because with noise the two codes around the change give counts
+either side of half the votes and the search keeps the nearer one, which the one-code check cannot tell from
+the farther one. Without noise the counts are all or nothing and TRIP is fixed by the crossing alone.
 
 ## Cases
 
@@ -103,25 +134,41 @@ The cases are listed in tests/cases/logic_cases.txt.
 | offsets_ppp to offsets_nnn | model, tt | the eight sign patterns of +-20, +-5, +-20 mV on e0, e1, e2 (ppp is +20, +5, +20 and pnp is +20, -5, +20), the opposite pattern on the odd phase, +-8 mV on the error slicer | RUN |
 | cal_out_of_range | model, tt | +70 mV on e1, past the trim range | FAIL in CAL with e1 flagged, within the CAL time-out |
 | cal_with_data | model, slow | 4 % of the data through CAL, +12 mV on e0 and -12 mV on o2 | RUN |
+| trip_noise_free | model, tt | no noise, offsets of 7, -3, 11, -9, 4, -13 and 2 mV on e0 to err | trip codes within half a code, RUN |
 | start_end_codes_thd20, start_end_codes_thd15 | model, slow, THD -20 and -15 dB | START_LEVELS outer 64, inner 30 (outer levels at the DAC end codes) | RUN with correct thresholds, or FAIL with a time-out |
 | h1_0p1_normal, h1_0p1_mirror | channel 1, 0.1 | normal and mirror filter | RUN at the closed-form midpoints |
 | h1_0p1_mirror_seed2, _seed3 | channel 1, 0.1 | mirror filter, other noise seeds | RUN at the closed-form midpoints |
 | h1_0p25 | channel 1, 0.25 | | RUN with correct thresholds, or FAIL with a time-out, never a wrong lock |
 | gain_spread | model, slow, THD -20 dB | DAC gains 0.9, 1.1, 0.9 on e0 to e2 and 1.1, 0.9, 1.1 on o0 to o2 | RUN at the median midpoints |
-| idle_in_run | model, tt | 8192 words of idle line in RUN, then data | no symbol error after the data returns, data codes within one code |
+| gain_ramp_in_track | model, tt | line gain 0.53 to 1.14 over 14,000 words from the first INIT (1.4 LSB a 1024-word rotation at the outer thresholds) | no RUN during the ramp, then RUN at the final gain |
+| gain_ramp_slow | model, tt | line gain 0.70 to 1.15 over 16,000 words (0.9 LSB a rotation) | as gain_ramp_in_track |
+| gain_wobble_in_track | model, tt | line gain 1 +- 8 % as a sine of 3,000 words for 20,000 words from the first INIT | no RUN during the wobble, then RUN |
+| drift_in_run | model, tt | after the RUN checks, gain 1.0 to 0.85 over 16,000 words, then held | thresholds and levels follow the drift |
+| idle_in_run | model, tt | 8192 words of idle line in RUN, then data | no symbol error after the data returns, data codes within one code on every cycle |
+| idle_in_run_thd20 | model, slow, THD -20 dB | as idle_in_run | as idle_in_run |
 | live_traffic | channel 1, 0.05, random symbols | CONTROL live traffic set | RUN |
 | live_without_bit | as live_traffic | live traffic clear | FAIL with a time-out |
 | idle_line | idle line | live traffic set | FAIL with a time-out |
 | one_level | channel 1, level 2 only | live traffic set | FAIL with a time-out |
 | reset_in_track | model, tt | reset 1000 words into TRACK, then start again | reset values, then RUN |
-| registers | model, tt | reset values, writes and reads, read-only registers, hand-written trims, then training with calibration skipped | CAL skipped, trims kept, TRIP reads 64, RUN |
+| registers | model, tt | reset values, writes and reads (DWELL with 0x0123, a dwell that trains), read-only registers, hand-written trims, then training with calibration skipped | CAL skipped, trims kept, TRIP reads 64, RUN |
+| errors_in_run | model, tt | the mirror level on every 1001st symbol in the RUN window, from 64 words after the counters are cleared to 64 words before its end | ERRORS equals the bench's count, which equals the injected count |
+| dead_line | model, tt | after the RUN checks the line dies, and ERRORS is read 64 words later and again 1,024 words after that | an error on every symbol, checker out of lock |
+| dwell_largest | model, tt | DWELL written with 0xFFFF, read back and printed | RUN |
+
+A steady ramp of r LSB a rotation gives the exit window a drift of r between its halves and a spread of
+about r plus the loops' dither around its average. The drift band (1 LSB) thus stops a ramp before the
+spread band (2 LSB) does, and only a ramp between the two, such as gain_ramp_in_track at 1.4 LSB, shows a
+missing drift check. A sine wobble gives windows whose halves average nearly the same but whose codes spread
+widely, which only the spread check stops. Both rates were chosen by trial on the RTL of commit e1b09a3 and
+may need new values when the core changes.
 
 ## Results
 
-Run with `signoff sim signoff/fuspam.toml logic --out build/lead-logic -j 1` on the committed RTL with the trim
-step at 2.2 mV. The streams come from the model on the schematic-level corner inputs. The bench printed
-`cases = 30` and `failures = 0`. Words count from the write of CONTROL.start, so they include CAL (about
-1,500 words), and SETTLE_WORDS counts from the first INIT.
+Run with `make logic_bench` and `tclsh scripts/logic_bench.tcl` on commit e1b09a3 (2026-12-20, 23:51 UTC),
+with the trim step at 2.2 mV. The streams come from the model on the schematic-level corner inputs. The bench
+printed `cases = 39` and `failures = 8`, all of them in the three listed misses below. Words count from the
+write of CONTROL.start, so they include CAL (about 1,500 words), and SETTLE_WORDS counts from the first INIT.
 
 | Case | End of training | Result |
 |---|---|---|
@@ -139,22 +186,48 @@ step at 2.2 mV. The streams come from the model on the schematic-level corner in
 | offsets_nnp | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
 | offsets_nnn | RUN after 14,346 words, SETTLE_WORDS 12811 | passed |
 | cal_out_of_range | FAIL after 1,394 words, STATUS 0x0095 | passed |
-| cal_with_data | RUN after 14,507 words, SETTLE_WORDS 12811 | passed |
+| cal_with_data | RUN after 14,345 words, SETTLE_WORDS 12811 | passed |
+| trip_noise_free | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
 | start_end_codes_thd20 | RUN after 31,235 words, SETTLE_WORDS 29741 | passed |
 | start_end_codes_thd15 | RUN after 31,235 words, SETTLE_WORDS 29741 | passed |
 | h1_0p1_normal | RUN after 11,233 words, SETTLE_WORDS 9739 | passed |
-| h1_0p1_mirror | RUN after 13,282 words, SETTLE_WORDS 11788 | passed |
+| h1_0p1_mirror | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
 | h1_0p1_mirror_seed2 | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
-| h1_0p1_mirror_seed3 | RUN after 13,282 words, SETTLE_WORDS 11788 | passed |
+| h1_0p1_mirror_seed3 | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
 | h1_0p25 | RUN after 13,281 words, SETTLE_WORDS 11787 | passed |
 | gain_spread | RUN after 15,329 words, SETTLE_WORDS 13835 | passed |
+| gain_ramp_in_track | RUN after 32,259 words, SETTLE_WORDS 30765 | passed |
+| gain_ramp_slow | RUN after 16,353 words, SETTLE_WORDS 14859 | listed miss: RUN 14,861 words into the ramp, e0 and e2 thresholds 7.9 and 7.4 LSB from their midpoints |
+| gain_wobble_in_track | RUN after 31,235 words, SETTLE_WORDS 29741 | passed |
+| drift_in_run | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
 | idle_in_run | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
+| idle_in_run_thd20 | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
 | live_traffic | RUN after 12,257 words, SETTLE_WORDS 10763 | passed |
 | live_without_bit | FAIL after 61,498 words, STATUS 0x0255 | passed |
 | idle_line | FAIL after 61,498 words, STATUS 0x0255 | passed |
 | one_level | FAIL after 61,498 words, STATUS 0x0255 | passed |
 | reset_in_track | RUN after 14,305 words, SETTLE_WORDS 12811 | passed |
 | registers | RUN after 12,813 words, SETTLE_WORDS 12811 | passed |
+| errors_in_run | RUN after 14,305 words, SETTLE_WORDS 12811 | passed, 63 errors injected and counted |
+| dead_line | RUN after 14,305 words, SETTLE_WORDS 12811 | listed miss: ERRORS rose by 0 over 16,432 symbols of dead line, checker locked |
+| dwell_largest | FAIL after three TRACK time-outs (DWELL reads 65535) | listed miss: no RUN |
+
+The listed misses are faults of the RTL of that commit, not of the bench:
+
+- dead_line: the PRBS7 checker drops lock after four errored cycles on the dead line and then locks again on
+  the all-zero history, which satisfies x^7 + x^6 + 1. ERRORS stops rising and STATUS shows it locked.
+- dwell_largest: DWELL accepts 65535, and four dwells of that length cannot fit the 20,000-word TRACK
+  time-out, so all three attempts time out. A DWELL that clamps to a value that trains is expected to pass.
+- gain_ramp_slow: a drift of 0.9 LSB a rotation at the outer thresholds stays inside the exit window's drift
+  band of 1 LSB, so TRACK leaves the level phase during the ramp. The parks then measure levels that are
+  still moving, and nothing later checks the offsets they leave, so RUN holds the outer thresholds 4 to 8 LSB
+  from their midpoints at the final gain. The faster gain_ramp_in_track (1.4 LSB a rotation) is held in the
+  level phase until the ramp ends and passes.
+
+The cases that were there before these were added ended as they did in the previous record, except that
+cal_with_data reached RUN after 14,345 words instead of 14,507 and h1_0p1_mirror and h1_0p1_mirror_seed3 one
+word earlier. Every stream now starts on a rising edge (doc/notes/logic_bench-case-order.md), which moves
+it against the start write.
 
 Every RUN case holds its thresholds within one DAC step of the expected midpoints, runs 4096 words with no
 symbol error in the bench's own count or in the PRBS7 counters, and returns correct rx words. Every case that is
@@ -175,3 +248,20 @@ failed. All 23 cases that must reach RUN ended in FAIL after three attempts, and
 FAIL is accepted the upper data codes of both phases ran to 127. With the present calibration and core the clean tree
 passes, and the same patch applied by sign-off to a copy gave 33 failed checks (`signoff run` with only the
 faults check, on the tree of 2026-12-20 at 06:53 UTC).
+
+## Mutation run
+
+This section is generated by `make mutations`, which applies each patch in tests/mutations to its own
+copy of the tree in build/mutations, builds the logic bench there and runs every case. It was last run
+on commit e1b09a37fb (2026-12-21 00:07 UTC). The clean tree printed `cases = 39` and
+`failures = 8`, with gain_ramp_slow, dead_line, dwell_largest failing (listed misses).
+A mutation is caught by the cases that fail with it and pass on the clean tree.
+
+| Mutation | Change | Failures | Cases that fail it |
+|---|---|---|---|
+| drift_band | DRIFT_BAND of fuspam_track goes from 1 to 100 LSB, so the exit window accepts any one-way drift between its two halves. | 13 | gain_ramp_in_track |
+| no_restore | after a short dwell outside the level phase (in the confirm window and in RUN) fuspam_track no longer puts the sublevels back to the last good block average. | 18 | idle_in_run, idle_in_run_thd20 |
+| no_rewrite | in RUN fuspam_track never rewrites the references of the data codes from the window averages, so the data codes stay where TRACK left them. | 12 | drift_in_run |
+| settle_band | SETTLE_BAND of fuspam_track goes from 2 to 100 LSB, so the exit window accepts any spread of a threshold code around its average. | 13 | gain_wobble_in_track |
+| stuck_errors | the PRBS7 checker never adds the errors it finds, so ERRORS stays at 0 while SYMBOLS counts on. | 9 | errors_in_run |
+| trip_floor | the trip search of fuspam_cal keeps the lower of the two codes around the change instead of the one whose count lies nearer half the votes. | 15 | trip_noise_free |
