@@ -15,9 +15,19 @@ module fuspam_cal #(
 
     output logic        busy,
     output logic        done,             // one cycle, trims and trip codes final
-    output logic [48:0] dac_code,
-    output logic [41:0] trim_code,
-    output logic [48:0] trip_code,
+
+    // The top holds the lane's codes. Calibration writes the slicer under test, and the top parks
+    // the rest of its phase around it.
+    output logic        code_write,
+    output logic [2:0]  code_slicer,
+    output logic [6:0]  code_value,
+    output logic        trim_write,
+    output logic [2:0]  trim_slicer,
+    output logic [5:0]  trim_value,
+    output logic        trip_write,
+    output logic [2:0]  trip_slicer,
+    output logic [6:0]  trip_value,
+
     output logic [6:0]  failed,
     output logic        timeout,
     output logic [15:0] cal_words
@@ -40,8 +50,7 @@ module fuspam_cal #(
     logic [2:0]  slicer;
     logic [2:0]  step;
     logic [2:0]  bit_index;
-    logic [5:0]  trim [7];
-    logic [6:0]  trip [7];
+    logic [5:0]  trim;                    // of the slicer under test
     logic [6:0]  code;
     logic        direction_up;
     logic [9:0]  previous_count;
@@ -95,7 +104,7 @@ module fuspam_cal #(
     always_comb begin
         failing = 1'b0;
         case (step)
-            TRIM:       failing = bit_index == 0 && high && trim[slicer] == 6'd63;
+            TRIM:       failing = bit_index == 0 && high && trim == 6'd63;
             TRIM_FLOOR: failing = !high;
             TRIP_FIRST: failing = (high && code == 7'd127) || (!high && code == 7'd0);
             TRIM_CHECK, TRIM_WALK: failing = 1'b0;
@@ -104,36 +113,14 @@ module fuspam_cal #(
         next_slicer = failing || (step == TRIP && high != direction_up);
     end
 
-    // PARKED CODES
-    function automatic logic [48:0] park(input logic [2:0] under_test, input logic [6:0] test_code);
-        logic [48:0] codes;
-        codes = {7{7'd64}};
-        for (int s = 0; s < 6; s++) begin
-            if (int'(under_test) < 6 && s / 3 == int'(under_test) / 3) begin
-                if (s < int'(under_test))
-                    codes[7*s +: 7] = 7'd0;
-                else if (s > int'(under_test))
-                    codes[7*s +: 7] = 7'd127;
-            end
-        end
-        codes[7*under_test +: 7] = test_code;
-        return codes;
-    endfunction
-
     // OUTPUTS
-    always_comb
-        for (int s = 0; s < 7; s++) begin
-            trim_code[6*s +: 6] = trim[s];
-            trip_code[7*s +: 7] = trip[s];
-        end
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            dac_code <= {7{7'd64}};
-        else if (busy)
-            dac_code <= park(slicer, code);
-        else
-            dac_code <= {7{7'd64}};
+    assign code_write  = busy;
+    assign code_slicer = slicer;
+    assign code_value  = code;
+    assign trim_write  = busy;
+    assign trim_slicer = slicer;
+    assign trim_value  = trim;
+    assign cal_words   = {3'd0, cycles[13:1]};
 
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
@@ -142,7 +129,10 @@ module fuspam_cal #(
             done           <= 1'b0;
             failed         <= '0;
             timeout        <= 1'b0;
-            cal_words      <= '0;
+            trip_write     <= 1'b0;
+            trip_value     <= 7'd64;
+            trip_slicer    <= '0;
+            trim           <= 6'd32;
             slicer         <= '0;
             step           <= TRIM;
             bit_index      <= '0;
@@ -156,13 +146,11 @@ module fuspam_cal #(
             high_count     <= '0;
             cycles         <= '0;
             expiring       <= 1'b0;
-            for (int s = 0; s < 7; s++) begin
-                trim[s] <= 6'd32;
-                trip[s] <= 7'd64;
-            end
         end else begin
-            done     <= 1'b0;
-            finished <= 1'b0;
+            trip_write  <= 1'b0;
+            trip_slicer <= slicer;
+            done        <= 1'b0;
+            finished    <= 1'b0;
             expiring <= busy && !start && !stop && cycles == 14'(TIMEOUT_CYCLES - 2);
 
             // measurement
@@ -190,10 +178,7 @@ module fuspam_cal #(
                 step      <= TRIM;
                 bit_index <= 3'd5;
                 code      <= 7'd64;
-                for (int s = 0; s < 7; s++) begin
-                    trim[s] <= 6'd32;
-                    trip[s] <= 7'd64;
-                end
+                trim        <= 6'd32;
                 measuring   <= 1'b1;
                 finished    <= 1'b0;
                 blank_count <= 8'(BLANK_CYCLES);
@@ -204,10 +189,9 @@ module fuspam_cal #(
                 measuring <= 1'b0;
                 failed    <= '0;
                 timeout   <= 1'b0;
-                cal_words <= '0;
+                cycles    <= '0;
             end else if (busy) begin
                 cycles    <= cycles + 1'b1;
-                cal_words <= 16'(14'(cycles + 1'b1) >> 1);
 
                 if (expiring) begin
                     // time-out flags the slicer under test and those not reached
@@ -222,13 +206,13 @@ module fuspam_cal #(
                         // successive approximation from the MSB, a trial bit stays while the output is high
                         TRIM: begin
                             if (!high)
-                                trim[slicer][bit_index] <= 1'b0;
+                                trim[bit_index] <= 1'b0;
                             if (bit_index != 0) begin
-                                trim[slicer][bit_index - 1'b1] <= 1'b1;
+                                trim[bit_index - 1'b1] <= 1'b1;
                                 bit_index <= bit_index - 1'b1;
-                            end else if (!high && trim[slicer] == 6'd1) begin
+                            end else if (!high && trim == 6'd1) begin
                                 step <= TRIM_FLOOR;
-                                trim[slicer] <= 6'd0;
+                                trim <= 6'd0;
                             end else if (!failing) begin
                                 step <= TRIM_CHECK;
                             end
@@ -240,29 +224,29 @@ module fuspam_cal #(
                         TRIM_CHECK: begin
                             direction_up   <= high;
                             previous_count <= high_count;
-                            if ((high && trim[slicer] == 6'd63) || (!high && trim[slicer] == 6'd0)) begin
+                            if ((high && trim == 6'd63) || (!high && trim == 6'd0)) begin
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
                             end else begin
                                 step <= TRIM_WALK;
-                                trim[slicer] <= high ? trim[slicer] + 1'b1 : trim[slicer] - 1'b1;
+                                trim <= high ? trim + 1'b1 : trim - 1'b1;
                             end
                         end
 
                         TRIM_WALK: begin
                             if (high != direction_up) begin
                                 if (direction_up)
-                                    trim[slicer] <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim[slicer] : trim[slicer] - 1'b1;
+                                    trim <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim : trim - 1'b1;
                                 else
-                                    trim[slicer] <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim[slicer] + 1'b1 : trim[slicer];
+                                    trim <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim + 1'b1 : trim;
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
-                            end else if ((direction_up && trim[slicer] == 6'd63) || (!direction_up && trim[slicer] == 6'd0)) begin
+                            end else if ((direction_up && trim == 6'd63) || (!direction_up && trim == 6'd0)) begin
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
                             end else begin
                                 previous_count <= high_count;
-                                trim[slicer] <= direction_up ? trim[slicer] + 1'b1 : trim[slicer] - 1'b1;
+                                trim <= direction_up ? trim + 1'b1 : trim - 1'b1;
                             end
                         end
 
@@ -288,11 +272,13 @@ module fuspam_cal #(
                         TRIP: begin
                             if (high != direction_up) begin
                                 if (direction_up)
-                                    trip[slicer] <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code : code - 1'b1;
+                                    trip_value <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code : code - 1'b1;
                                 else
-                                    trip[slicer] <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code + 1'b1 : code;
+                                    trip_value <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code + 1'b1 : code;
+                                trip_write <= 1'b1;
                             end else if (failing) begin
-                                trip[slicer] <= code;
+                                trip_value <= code;
+                                trip_write <= 1'b1;
                             end else begin
                                 previous_count <= high_count;
                                 code <= direction_up ? code + 1'b1 : code - 1'b1;
@@ -314,7 +300,7 @@ module fuspam_cal #(
                             step      <= TRIM;
                             bit_index <= 3'd5;
                             code      <= 7'd64;
-                            trim[slicer + 1'b1] <= 6'd32;
+                            trim      <= 6'd32;
                         end
                         measuring   <= 1'b1;
                         blank_count <= 8'(BLANK_CYCLES);

@@ -72,10 +72,11 @@ module fuspam_ctrl #(
 
     // REGISTERS
     logic         start, clear_counters, mirror_mode, live_traffic, skip_cal;
-    logic [15:0]  dwell_words;
+    logic [11:0]  dwell_words;
     logic [6:0]   outer_init, inner_init;
-    logic [41:0]  trim;
-    logic         trim_load;
+    logic         reg_trim_write;
+    logic [2:0]   reg_trim_slicer;
+    logic [5:0]   reg_trim_value;
     logic [2:0]   state;
     logic [48:0]  trip_code;
     logic [35:0]  levels;
@@ -87,8 +88,10 @@ module fuspam_ctrl #(
     logic [31:0]  errors, symbols;
 
     logic         cal_busy, cal_done, cal_timeout;
-    logic [48:0]  cal_dac_code, cal_trip_code;
-    logic [41:0]  cal_trim_code;
+    logic         cal_code_write, cal_trim_write, cal_trip_write;
+    logic [2:0]   cal_code_slicer, cal_trim_slicer, cal_trip_slicer;
+    logic [6:0]   cal_code_value, cal_trip_value;
+    logic [5:0]   cal_trim_value;
     logic [6:0]   cal_failed;
     logic [15:0]  cal_words;
 
@@ -97,7 +100,7 @@ module fuspam_ctrl #(
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .start, .clear_counters, .mirror_mode, .live_traffic, .skip_cal,
         .dwell_words, .outer_init, .inner_init,
-        .trim, .trim_load, .trim_value(cal_trim_code),
+        .trim_write(reg_trim_write), .trim_slicer(reg_trim_slicer), .trim_value(reg_trim_value), .trim_code,
         .state, .cal_timeout, .track_timeout, .cal_failed, .attempts,
         .checker_locked, .settle_words, .cal_words, .levels,
         .dac_code, .trip_code, .errors, .symbols, .track_status
@@ -113,7 +116,9 @@ module fuspam_ctrl #(
         .start(start && !skip_cal),
         .stop(start && skip_cal),
         .busy(cal_busy), .done(cal_done),
-        .dac_code(cal_dac_code), .trim_code(cal_trim_code), .trip_code(cal_trip_code),
+        .code_write(cal_code_write), .code_slicer(cal_code_slicer), .code_value(cal_code_value),
+        .trim_write(cal_trim_write), .trim_slicer(cal_trim_slicer), .trim_value(cal_trim_value),
+        .trip_write(cal_trip_write), .trip_slicer(cal_trip_slicer), .trip_value(cal_trip_value),
         .failed(cal_failed), .timeout(cal_timeout), .cal_words
     );
 
@@ -127,19 +132,24 @@ module fuspam_ctrl #(
     );
 
     // TRACKING CORE
-    logic        track_start;
-    logic [48:0] track_dac_code;
-    logic [2:0]  track_state;
+    // Every start stops the core, so its time-out and settle count clear even when calibration fails.
+    logic       track_start;
+    logic [2:0] track_state;
+    logic       loop_write, data_write;
+    logic [2:0] loop_slicer, data_slicer;
+    logic [6:0] loop_code, data_code;
 
     fuspam_track track (
         .clk, .rst_n(reset_n),
         .word, .err,
         .start(track_start),
+        .stop(start),
         .mirror_mode, .dwell_words,
         .trip_code,
         .outer_init, .inner_init,
         .checker_ok(checker_clean || live_traffic),
-        .dac_code(track_dac_code),
+        .loop_write, .loop_slicer, .loop_code,
+        .data_write, .data_slicer, .data_code,
         .levels,
         .state(track_state),
         .attempts,
@@ -149,19 +159,15 @@ module fuspam_ctrl #(
     );
 
     // SEQUENCER
-    // The core is started a few cycles after the trip codes change, because it keeps a registered
-    // copy of them and derives its level limits from that copy.
+    // The core is started a few cycles after the trip codes are final.
     logic [1:0] phase;
     logic [2:0] launch;
-
-    assign trim_load = cal_done && phase == PHASE_CAL;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             phase       <= PHASE_IDLE;
             launch      <= '0;
             track_start <= 1'b0;
-            trip_code   <= {7{7'd64}};
         end else begin
             track_start <= 1'b0;
             if (launch != 0) begin
@@ -171,15 +177,13 @@ module fuspam_ctrl #(
 
             if (start) begin
                 if (skip_cal) begin
-                    phase     <= PHASE_CORE;
-                    trip_code <= {7{7'd64}};
-                    launch    <= 3'd4;
+                    phase  <= PHASE_CORE;
+                    launch <= 3'd4;
                 end else begin
                     phase  <= PHASE_CAL;
                     launch <= '0;
                 end
             end else if (phase == PHASE_CAL && cal_done) begin
-                trip_code <= cal_trip_code;
                 if (cal_failed != 0 || cal_timeout) begin
                     phase <= PHASE_CAL_FAIL;
                 end else begin
@@ -205,29 +209,77 @@ module fuspam_ctrl #(
                 endcase
         endcase
 
-    // LANE CODES AND STATUS
+    // LANE CODES
+    // These registers are the only copy of each code. Calibration and the tracking core write them
+    // through their ports, and the register block reads them.
+    logic       calibrating, tracking;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            calibrating <= 1'b0;
+            tracking    <= 1'b0;
+        end else begin
+            calibrating <= (start && !skip_cal) || (calibrating && !start && !cal_done);
+            tracking    <= (start && skip_cal) || (phase == PHASE_CAL && cal_done && cal_failed == 0 && !cal_timeout)
+                        || (tracking && !start);
+        end
+
+    // While a data slicer is calibrated, the data slicers below it in its phase are parked at code 0
+    // and those above it at 127, so the phase's Gray level counts the slicers that are high.
+    function automatic logic [48:0] park(input logic [2:0] under_test, input logic [6:0] test_code);
+        logic [48:0] codes;
+        codes = {7{7'd64}};
+        for (int s = 0; s < 6; s++) begin
+            if (int'(under_test) < 6 && s / 3 == int'(under_test) / 3) begin
+                if (s < int'(under_test))
+                    codes[7*s +: 7] = 7'd0;
+                else if (s > int'(under_test))
+                    codes[7*s +: 7] = 7'd127;
+            end
+        end
+        codes[7*under_test +: 7] = test_code;
+        return codes;
+    endfunction
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             dac_code  <= {7{7'd64}};
             trim_code <= {7{6'd32}};
-            cal       <= 1'b0;
-            trained   <= 1'b0;
-            fail      <= 1'b0;
+            trip_code <= {7{7'd64}};
         end else begin
-            case (phase)
-                PHASE_CAL: begin
-                    dac_code  <= cal_dac_code;
-                    trim_code <= cal_trim_code;
-                end
-                PHASE_CORE: begin
-                    dac_code  <= track_dac_code;
-                    trim_code <= trim;
-                end
-                default: begin
-                    dac_code  <= {7{7'd64}};
-                    trim_code <= trim;
-                end
-            endcase
+            // dac codes
+            if (calibrating && cal_code_write)
+                dac_code <= park(cal_code_slicer, cal_code_value);
+            else if (!tracking)
+                dac_code <= {7{7'd64}};
+            if (tracking && data_write)
+                dac_code[7*data_slicer +: 7] <= data_code;
+            if (tracking && loop_write)
+                dac_code[7*loop_slicer +: 7] <= loop_code;
+            if (start)
+                dac_code <= {7{7'd64}};
+
+            // trims, which calibration owns while it runs
+            if (reg_trim_write && !calibrating)
+                trim_code[6*reg_trim_slicer +: 6] <= reg_trim_value;
+            if (calibrating && cal_trim_write)
+                trim_code[6*cal_trim_slicer +: 6] <= cal_trim_value;
+            if (start && !skip_cal)
+                trim_code <= {7{6'd32}};
+
+            // trip codes
+            if (calibrating && cal_trip_write)
+                trip_code[7*cal_trip_slicer +: 7] <= cal_trip_value;
+            if (start)
+                trip_code <= {7{7'd64}};
+        end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            cal     <= 1'b0;
+            trained <= 1'b0;
+            fail    <= 1'b0;
+        end else begin
             cal     <= cal_busy;
             trained <= state == RUN;
             fail    <= state == FAIL;

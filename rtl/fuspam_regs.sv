@@ -1,5 +1,7 @@
 // Sixteen-bit register block of fuspam_ctrl, read data registered one cycle after the address.
-module fuspam_regs (
+module fuspam_regs #(
+    parameter int DWELL_MAX = 2048        // words; four dwells, the parks and the confirm window fit the time-out
+) (
     input  logic         clk,
     input  logic         rst_n,
 
@@ -14,12 +16,13 @@ module fuspam_regs (
     output logic         mirror_mode,
     output logic         live_traffic,
     output logic         skip_cal,
-    output logic [15:0]  dwell_words,
+    output logic [11:0]  dwell_words,
     output logic [6:0]   outer_init,
     output logic [6:0]   inner_init,
-    output logic [41:0]  trim,
-    input  logic         trim_load,
-    input  logic [41:0]  trim_value,
+    output logic         trim_write,      // TRIM writes go to the top's trim register
+    output logic [2:0]   trim_slicer,
+    output logic [5:0]   trim_value,
+    input  logic [41:0]  trim_code,
 
     // status
     input  logic [2:0]   state,
@@ -62,10 +65,9 @@ module fuspam_regs (
             mirror_mode    <= 1'b0;
             live_traffic   <= 1'b0;
             skip_cal       <= 1'b0;
-            dwell_words    <= 16'd256;
+            dwell_words    <= 12'd256;
             outer_init     <= 7'd15;
             inner_init     <= 7'd6;
-            trim           <= {7{6'd32}};
         end else begin
             start          <= 1'b0;
             clear_counters <= 1'b0;
@@ -78,19 +80,16 @@ module fuspam_regs (
                 clear_counters <= reg_wdata[4];
             end
             if (reg_we && reg_addr == DWELL)
-                dwell_words <= reg_wdata;
+                dwell_words <= reg_wdata > 16'(DWELL_MAX) ? 12'(DWELL_MAX) : reg_wdata[11:0];
             if (reg_we && reg_addr == START_LEVELS) begin
                 outer_init <= reg_wdata[6:0];
                 inner_init <= reg_wdata[14:8];
             end
-
-            // Calibration's results take precedence over a write in the same cycle.
-            for (int s = 0; s < 7; s++)
-                if (reg_we && reg_addr == 6'(8'h18 + s))
-                    trim[6*s +: 6] <= reg_wdata[5:0];
-            if (trim_load)
-                trim <= trim_value;
         end
+
+    assign trim_write  = reg_we && reg_addr >= 6'h18 && reg_addr <= 6'h1E;
+    assign trim_slicer = reg_addr[2:0];
+    assign trim_value  = reg_wdata[5:0];
 
     // READS
     logic [15:0] read_value;
@@ -99,7 +98,7 @@ module fuspam_regs (
         read_value = '0;
         case (reg_addr)
             CONTROL:      read_value = {12'd0, skip_cal, live_traffic, mirror_mode, 1'b0};
-            DWELL:        read_value = dwell_words;
+            DWELL:        read_value = {4'd0, dwell_words};
             START_LEVELS: read_value = {1'b0, inner_init, 1'b0, outer_init};
             STATUS:       read_value = {5'd0, checker_locked, attempts, |cal_failed, track_timeout, cal_timeout,
                                         state == FAIL, state == RUN, state};
@@ -116,7 +115,7 @@ module fuspam_regs (
                 else if (reg_addr >= 6'h10 && reg_addr <= 6'h16)
                     read_value = {9'd0, dac_code[7*reg_addr[2:0] +: 7]};
                 else if (reg_addr >= 6'h18 && reg_addr <= 6'h1E)
-                    read_value = {10'd0, trim[6*reg_addr[2:0] +: 6]};
+                    read_value = {10'd0, trim_code[6*reg_addr[2:0] +: 6]};
                 else if (reg_addr >= 6'h20 && reg_addr <= 6'h26)
                     read_value = {9'd0, trip_code[7*reg_addr[2:0] +: 7]};
                 else if (reg_addr >= 6'h30)

@@ -26,14 +26,21 @@ module fuspam_track #(
     input  logic [3:0]   err,
 
     input  logic         start,
+    input  logic         stop,          // back to IDLE, attempts, time-out and settle count cleared
     input  logic         mirror_mode,
-    input  logic [15:0]  dwell_words,
+    input  logic [11:0]  dwell_words,
     input  logic [48:0]  trip_code,
     input  logic [6:0]   outer_init,    // LSB from the error slicer's trip code
     input  logic [6:0]   inner_init,
     input  logic         checker_ok,
 
-    output logic [48:0]  dac_code,
+    output logic         loop_write,    // error code, or the parked slicer's code in the quantile loops
+    output logic [2:0]   loop_slicer,
+    output logic [6:0]   loop_code,
+    output logic         data_write,    // data codes, one slicer a cycle
+    output logic [2:0]   data_slicer,
+    output logic [6:0]   data_code,
+
     output logic [35:0]  levels,        // L3..L0, codes with two fractional bits
     output logic [2:0]   state,
     output logic [1:0]   attempts,
@@ -42,96 +49,56 @@ module fuspam_track #(
     output logic [255:0] status
 );
 
-    // STATES
-    localparam logic [2:0] IDLE  = 3'd0;
-    localparam logic [2:0] INIT  = 3'd1;
-    localparam logic [2:0] TRACK = 3'd2;
-    localparam logic [2:0] RUN   = 3'd3;
-    localparam logic [2:0] FAIL  = 3'd4;
-
-    // TRACK phases
-    localparam logic [1:0] LEVELS   = 2'd0;
-    localparam logic [1:0] QUANTILE = 2'd1;
-    localparam logic [1:0] CONFIRM  = 2'd2;
-
     localparam int CODE_MAX_Q     = 127 * 4;
     localparam int TIMEOUT_CYCLES = 2 * TIMEOUT_WORDS;
     localparam int STEP_Q         = 4 * STARVE_STEP;
     localparam int BLOCK_CYCLES   = SETTLE_WORDS;            // half of the window
     localparam int BLOCK_SHIFT    = $clog2(BLOCK_CYCLES);
+    localparam int EVAL_CYCLES    = 11;
+    localparam int BLOCK_BITS     = BLOCK_SHIFT + 1;
+    localparam int SUM_BITS       = BLOCK_SHIFT + 10;
     localparam int PARK_CYCLES    = QUANTILE_SETTLE + QUANTILE_AVERAGE;
     localparam int PARK_BITS      = $clog2(PARK_CYCLES);
     localparam int PARKS          = 24;
     localparam int AVERAGE_SHIFT  = $clog2(QUANTILE_AVERAGE);
+    localparam int TOTAL_BITS     = AVERAGE_SHIFT + 12;      // four parks of 10-bit codes
     localparam int FINE_BAND      = 64 * SETTLE_BAND;
     localparam int FINE_DRIFT     = 64 * DRIFT_BAND;
+    localparam int BLANK_BITS     = $clog2(BLANK_CYCLES + 1);
 
-    // Levels and sublevels are in quarter LSB, averages, references and offsets in 1/64 LSB ("fine").
-    typedef logic signed [12:0] wide_t;
-    typedef logic signed [17:0] fine_t;
+    // Sublevels, levels and parked codes are absolute DAC codes in quarter LSB. Midpoints, references
+    // and offsets are in 1/64 LSB ("fine"), the instantaneous midpoints and their extremes in 1/16 LSB.
+    typedef logic        [12:0] fine_t;       // 0 to 127 codes
+    typedef logic signed [15:0] offset_t;     // a slicer's code less its threshold's reference
+    typedef logic signed [16:0] sum_t;
 
-    function automatic logic signed [10:0] clamp_level(input wide_t value, input wide_t low, input wide_t high);
-        if (value < low)  return 11'(low);
-        if (value > high) return 11'(high);
-        return 11'(value);
+    function automatic logic [6:0] fine_code(input sum_t value);   // value already holds the half LSB
+        sum_t code;
+        code = value >>> 6;
+        if (code < 0)   return 7'd0;
+        if (code > 127) return 7'd127;
+        return 7'(code);
     endfunction
 
-    function automatic logic [6:0] clamp_code(input wide_t value);
-        if (value < 0)   return 7'd0;
-        if (value > 127) return 7'd127;
-        return 7'(value);
+    function automatic logic [8:0] clamp_quarter(input logic signed [11:0] value);
+        if (value < 0)                      return 9'd0;
+        if (value > 12'sd508)               return 9'(CODE_MAX_Q);
+        return 9'(value);
     endfunction
 
-    function automatic logic [6:0] fine_code(input fine_t value);
-        fine_t rounded;
-        rounded = (value + 18'sd32) >>> 6;
-        if (rounded < 0)   return 7'd0;
-        if (rounded > 127) return 7'd127;
-        return 7'(rounded);
+    function automatic logic [7:0] quarter_lsb(input logic [13:0] value);
+        if (value > 14'd4095) return 8'd255;
+        return 8'(value >> 4);
     endfunction
 
-    function automatic wide_t code_value(input logic [6:0] code);
-        return wide_t'({6'b0, code});
+    function automatic logic [7:0] saturate_byte(input offset_t value);
+        offset_t quarter;
+        quarter = value >>> 4;
+        if (quarter > 127)  return 8'sd127;
+        if (quarter < -128) return -8'sd128;
+        return 8'(quarter);
     endfunction
 
-    function automatic fine_t magnitude(input fine_t value);
-        return value < 0 ? -value : value;
-    endfunction
-
-    function automatic logic [7:0] quarter_lsb(input fine_t value);
-        if (value < 0)    return 8'd0;
-        if (value > 4095) return 8'd255;
-        return 8'(value >>> 4);
-    endfunction
-
-    function automatic logic [7:0] larger_byte(input logic [7:0] first, input logic [7:0] second);
-        return first > second ? first : second;
-    endfunction
-
-    function automatic logic [7:0] saturate_byte(input fine_t value);
-        if (value > 127)  return 8'sd127;
-        if (value < -128) return -8'sd128;
-        return 8'(value);
-    endfunction
-
-    logic [3:0] level_ok, starved;
-    logic [1:0] dwell_level;
-    logic [1:0] phase;
-    logic       loops_active;
-
-    assign loops_active = (state == TRACK && phase != QUANTILE) || state == RUN;
-
-    // TRIP CODES
-    logic [6:0] trip [7];
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            for (int s = 0; s < 7; s++)
-                trip[s] <= 7'd64;
-        else
-            for (int s = 0; s < 7; s++)
-                trip[s] <= trip_code[7*s +: 7];
-
-    // SYMBOL DECODE
     function automatic logic [1:0] gray_level(input logic [1:0] gray);
         case (gray)
             2'b00:   return 2'd0;
@@ -141,6 +108,25 @@ module fuspam_track #(
         endcase
     endfunction
 
+    // TRIP CODES
+    logic [6:0] trip [7];
+    always_comb
+        for (int s = 0; s < 7; s++)
+            trip[s] = trip_code[7*s +: 7];
+
+    // STATE
+    // The state and the phase are one-hot registers, and the enables derived from them are registered
+    // from the next state, so no decode of the state drives the wide datapaths.
+    logic in_idle, in_init, in_track, in_run, in_fail;
+    logic levels_phase, quantile_phase, confirm_phase;
+    logic loops_active, codes_active, parking;
+
+    assign state = in_init  ? 3'd1 :
+                   in_track ? 3'd2 :
+                   in_run   ? 3'd3 :
+                   in_fail  ? 3'd4 : 3'd0;
+
+    // SYMBOL DECODE
     logic [1:0] symbol [8];
     logic [1:0] last_odd;
     always_comb
@@ -154,6 +140,7 @@ module fuspam_track #(
     logic       half;
     logic       split;
     logic       quantile_done;
+    logic [1:0] dwell_level;
     logic [1:0] wanted_previous;
     logic [2:0] count_up, count_down;
     logic [2:0] count_up_q, count_down_q;
@@ -176,285 +163,145 @@ module fuspam_track #(
             split        <= 1'b0;
             count_up_q   <= '0;
             count_down_q <= '0;
+            last_odd     <= '0;
         end else begin
             split        <= mirror_mode || quantile_done;
             count_up_q   <= count_up;
             count_down_q <= count_down;
+            last_odd     <= symbol[7];
         end
 
     // LEVELS
-    // Each level is the mean of two sublevels, in quarter LSB relative to the error slicer's trip code.
-    // The sublevels move together in normal mode and apart in mirror mode.
-    logic signed [10:0] sublevel [8];      // index 2k + half
-    logic signed [11:0] level_pair [4];    // twice the level
-    logic signed [12:0] midpoint_now [3];  // 1/16 LSB
-    logic signed [12:0] midpoint_q [3];
-    wide_t level_floor, level_ceiling;
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            level_floor   <= -13'sd256;
-            level_ceiling <= 13'sd252;
-        end else begin
-            level_floor   <= -(code_value(trip[6]) <<< 2);
-            level_ceiling <= wide_t'(CODE_MAX_Q) - (code_value(trip[6]) <<< 2);
-        end
+    // Each level is the mean of two sublevels (index 2k + half), which move together in normal mode
+    // and apart in mirror mode.
+    logic [8:0]  sublevel [8];
+    logic [9:0]  level_pair [4];        // twice the level
+    logic [10:0] midpoint_now [3];      // 1/16 LSB
 
-    always_comb
+    always_comb begin
+        for (int k = 0; k < 4; k++) begin
+            level_pair[k]    = {1'b0, sublevel[2*k]} + {1'b0, sublevel[2*k+1]};
+            levels[9*k +: 9] = level_pair[k][9:1];
+        end
         for (int t = 0; t < 3; t++)
-            midpoint_now[t] = 13'(level_pair[t]) + 13'(level_pair[t+1]);
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            for (int k = 0; k < 4; k++)
-                level_pair[k] <= '0;
-            for (int t = 0; t < 3; t++)
-                midpoint_q[t] <= '0;
-        end else begin
-            for (int k = 0; k < 4; k++)
-                level_pair[k] <= 12'(sublevel[2*k]) + 12'(sublevel[2*k+1]);
-            for (int t = 0; t < 3; t++)
-                midpoint_q[t] <= midpoint_now[t];
-        end
+            midpoint_now[t] = {1'b0, level_pair[t]} + {1'b0, level_pair[t+1]};
+    end
 
     // ERROR SLICER CODE
+    logic [8:0] dwell_sublevel;
     logic [6:0] error_code;
-    logic signed [10:0] dwell_sublevel;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            dwell_sublevel <= '0;
+            dwell_sublevel <= 9'd256;
             error_code     <= 7'd64;
         end else begin
             dwell_sublevel <= sublevel[{dwell_level, half}];
-            error_code     <= clamp_code(code_value(trip[6]) + ((wide_t'(dwell_sublevel) + 13'sd2) >>> 2));
+            error_code     <= 7'((10'(dwell_sublevel) + 10'd2) >> 2);
         end
 
     // DWELL TIMING
-    // The dwell length and mode are register settings, so the derived limits are registered
-    // to keep them off the loop paths.
-    logic [15:0] half_cycles, half_length, last_cycle;
-    logic [7:0]  blank_count;
+    logic [11:0] half_cycles, half_length, required;
+    logic [BLANK_BITS-1:0] blank_count;
     logic        half_end;
 
-    assign half_length = (dwell_words > 16'(BLANK_CYCLES + 4)) ? dwell_words : 16'(BLANK_CYCLES + 4);
+    assign half_length = (dwell_words > 12'(BLANK_CYCLES + 4)) ? dwell_words : 12'(BLANK_CYCLES + 4);
 
-    // UPDATE COUNTS
-    logic [15:0] updates, first_half_updates, required;
-    logic [15:0] update_count [4];
-    logic        first_half_short, short;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            last_cycle <= 16'(BLANK_CYCLES + 3);
-            required   <= '0;
-        end else begin
-            last_cycle <= half_length - 1'b1;
-            required   <= split ? (half_length - 16'(BLANK_CYCLES)) >> 4
-                                : (half_length - 16'(BLANK_CYCLES)) >> 2;
-        end
-
-    assign short = (updates < required) || first_half_short;
-
-    // LOOP STEP
-    logic signed [7:0] votes, vote_sum, vote_limit;
-    logic        suspended, step_up, step_down;
-    logic [7:0]  step_mask, dwell_mask;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            vote_limit <= 8'(VOTES);
-        else
-            vote_limit <= split ? 8'(MIRROR_VOTES) : 8'(VOTES);
-
-    assign vote_sum   = votes + $signed({5'b0, count_up_q}) - $signed({5'b0, count_down_q});
-    assign suspended  = (dwell_level == 2'd0 && starved[1]) || (dwell_level == 2'd3 && starved[2]);
-
-    always_comb
-        for (int n = 0; n < 8; n++)
-            dwell_mask[n] = (n / 2 == int'(dwell_level)) && (!split || n % 2 == int'(half));
-
-    // BLOCK AVERAGES
-    // The exit window is two blocks. Each block sums every sublevel and keeps the extremes of each
-    // midpoint. The evaluation after a block end is spread over registered stages, because one
-    // compare chain over all thresholds misses 250 MHz at the slow library by far.
-    fine_t              sublevel_average [8];
-    logic signed [12:0] running_low [3], running_high [3];
-    logic signed [12:0] last_low [3], last_high [3], previous_low [3], previous_high [3];
-    logic signed [12:0] window_low [3], window_high [3];
-    fine_t              block_mid [3], previous_mid [3], window_mid [3];
-    fine_t              drift_step [3], reference_step [3], drift [3], spread [3];
-    fine_t              spread_above [3], spread_below [3];
-    logic [7:0]         drift_q [3], spread_q [3];
-    logic [2:0]         moved;
-    logic               quota_good;
-    logic [BLOCK_SHIFT-1:0] block_count;
-    logic               block_last, block_first;
-    logic [1:0]         blocks_seen;
-    logic [6:0]         evaluate;
-    fine_t              level_average [4];
-    logic signed [10:0] sublevel_q [8];
-    logic               running_short, last_short, previous_short;
-    logic               window_good, block_good;
-    logic signed [10:0] good_sublevel [8];
-    logic [7:0]         rewrites, restores;
-    logic [7:0]         worst_spread, worst_drift;  // quarter LSB
-
-    // CODE REFERENCES
-    // A data code is the reference midpoint plus a base, which is the error slicer's trip code
-    // plus the slicer's own offset, both registered because they change only between phases.
-    fine_t       reference [3];
-    fine_t       offset [6], rebased_offset [6];
-    fine_t       code_base [6];
-    logic        reference_follows;
-    logic [6:0]  data_code [6];
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            for (int s = 0; s < 6; s++)
-                code_base[s] <= 18'sd4096;
-        else
-            for (int s = 0; s < 6; s++)
-                code_base[s] <= (fine_t'(trip[6]) <<< 6) + offset[s];
-
-    always_comb
-        for (int s = 0; s < 6; s++)
-            data_code[s] = fine_code(code_base[s] + reference[s % 3]);
-
-    // BLOCK SUMS
-    // The sums run a cycle behind the loops, on registered copies of the sublevels and of the block
-    // controls, to keep the wide adders away from the state decode. A block holds exactly BLOCK_CYCLES
-    // samples, because the sample of its last cycle opens the next one. Each sum adds the sublevel plus
-    // 512 (always positive) into an 11-bit lower part whose carry is registered and added to the upper
-    // part a cycle later, because a single adder of the whole width missed 3.8 ns.
-    logic                   sum_enable, sum_last, sum_clear, block_done;
-    logic [10:0]            sum_low [8];
-    logic [BLOCK_SHIFT-2:0] sum_high [8];
-    logic [7:0]             sum_carry;
-    logic [9:0]             sum_sample [8];
-    logic [11:0]            sum_next [8];
-    logic [BLOCK_SHIFT+9:0] sum_total [8];
-
-    always_comb
-        for (int n = 0; n < 8; n++) begin
-            sum_sample[n] = 10'(sublevel_q[n] + 11'sd512);
-            sum_next[n]   = {1'b0, sum_low[n]} + {2'b0, sum_sample[n]};
-            sum_total[n]  = {sum_high[n] + (BLOCK_SHIFT-1)'(sum_carry[n]), sum_low[n]};
-        end
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            sum_enable <= 1'b0;
-            sum_last   <= 1'b0;
-            sum_clear  <= 1'b1;
-            block_done <= 1'b0;
-            sum_carry  <= '0;
-            for (int n = 0; n < 8; n++) begin
-                sublevel_q[n]       <= '0;
-                sum_low[n]          <= '0;
-                sum_high[n]         <= '0;
-                sublevel_average[n] <= '0;
-            end
-        end else begin
-            sum_enable <= loops_active;
-            sum_last   <= loops_active && block_last;
-            sum_clear  <= state == INIT || (state == TRACK && phase == QUANTILE);
-            block_done <= 1'b0;
-            for (int n = 0; n < 8; n++)
-                sublevel_q[n] <= sublevel[n];
-
-            // A cleared sum holds one zero sample, as the first block after a clear has one sample less.
-            if (sum_clear) begin
-                sum_carry <= '0;
-                for (int n = 0; n < 8; n++) begin
-                    sum_low[n]  <= 11'd512;
-                    sum_high[n] <= '0;
-                end
-            end else if (sum_last) begin
-                sum_carry <= '0;
-                for (int n = 0; n < 8; n++) begin
-                    sublevel_average[n] <= fine_t'((sum_total[n] + (BLOCK_SHIFT+10)'(BLOCK_CYCLES / 32))
-                                                   >> (BLOCK_SHIFT - 4)) - 18'sd8192;
-                    sum_low[n]          <= 11'(sum_sample[n]);
-                    sum_high[n]         <= '0;
-                end
-                block_done <= 1'b1;
-            end else if (sum_enable) begin
-                for (int n = 0; n < 8; n++) begin
-                    sum_low[n]   <= sum_next[n][10:0];
-                    sum_carry[n] <= sum_next[n][11];
-                    sum_high[n]  <= sum_high[n] + (BLOCK_SHIFT-1)'(sum_carry[n]);
-                end
-            end
-        end
-
-    // WINDOW CHECKS
-    logic window_pass;
+    // The quota never drops to zero, so a short DWELL still needs updates on every level.
     always_comb begin
-        window_pass = quota_good;
-        for (int t = 0; t < 3; t++)
-            if (spread[t] > fine_t'(FINE_BAND) || drift[t] > fine_t'(FINE_DRIFT))
-                window_pass = 1'b0;
+        required = split ? (half_length - 12'(BLANK_CYCLES)) >> 4 : (half_length - 12'(BLANK_CYCLES)) >> 2;
+        if (required == 0)
+            required = 12'd1;
     end
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            quota_good   <= 1'b0;
-            window_good  <= 1'b0;
-            block_good   <= 1'b0;
-            worst_spread <= '0;
-            worst_drift  <= '0;
-            moved        <= '0;
-            for (int k = 0; k < 4; k++)
-                level_average[k] <= '0;
-            for (int t = 0; t < 3; t++) begin
-                window_mid[t]     <= '0;
-                window_high[t]    <= '0;
-                window_low[t]     <= '0;
-                drift_step[t]     <= '0;
-                spread_above[t]   <= '0;
-                spread_below[t]   <= '0;
-                drift[t]          <= '0;
-                reference_step[t] <= '0;
-                rebased_offset[t]   <= '0;
-                rebased_offset[t+3] <= '0;
-                spread[t]         <= '0;
-                spread_q[t]       <= '0;
-                drift_q[t]        <= '0;
-            end
-        end else begin
-            for (int k = 0; k < 4; k++)
-                level_average[k] <= sublevel_average[2*k] + sublevel_average[2*k+1];
+    // UPDATE COUNTS
+    logic [13:0] updates, first_half_updates;
+    logic [10:0] dwell_updates;         // 16 updates
+    logic [7:0]  update_count [4];      // 16 updates
+    logic        first_half_short, short;
+    logic [3:0]  level_ok;
+    logic [1:0]  starved;               // L1, L2 starved in their last dwell
 
-            for (int t = 0; t < 3; t++) begin
-                window_mid[t]     <= (block_mid[t] + previous_mid[t] + 18'sd1) >>> 1;
-                window_high[t]    <= last_high[t] > previous_high[t] ? last_high[t] : previous_high[t];
-                window_low[t]     <= last_low[t] < previous_low[t] ? last_low[t] : previous_low[t];
-                drift_step[t]     <= block_mid[t] - previous_mid[t];
+    assign short         = (updates < 14'(required)) || first_half_short;
+    assign dwell_updates = 11'(({1'b0, first_half_updates} + {1'b0, updates}) >> 4);
 
-                spread_above[t]   <= (fine_t'(window_high[t]) <<< 2) - window_mid[t];
-                spread_below[t]   <= window_mid[t] - (fine_t'(window_low[t]) <<< 2);
-                drift[t]          <= magnitude(drift_step[t]);
-                reference_step[t] <= window_mid[t] - reference[t];
+    // LOOP STEP
+    logic signed [4:0] votes, vote_sum, vote_limit;
+    logic        suspended, step_up, step_down;
+    logic [1:0]  step_mask;             // sublevel 2k, 2k+1 of the level in dwell
 
-                spread[t]         <= spread_above[t] > spread_below[t] ? spread_above[t] : spread_below[t];
-                moved[t]          <= magnitude(reference_step[t]) > fine_t'(REWRITE_BAND);
-                rebased_offset[t]   <= offset[t] - reference_step[t];
-                rebased_offset[t+3] <= offset[t+3] - reference_step[t];
+    assign vote_limit = split ? 5'(MIRROR_VOTES) : 5'(VOTES);
+    assign vote_sum   = votes + $signed({2'b0, count_up_q}) - $signed({2'b0, count_down_q});
+    assign suspended  = (dwell_level == 2'd0 && starved[0]) || (dwell_level == 2'd3 && starved[1]);
 
-                spread_q[t]       <= quarter_lsb(spread[t]);
-                drift_q[t]        <= quarter_lsb(drift[t]);
-            end
-            quota_good <= (blocks_seen == 2'd2) && !last_short && !previous_short && level_ok == 4'b1111;
+    // BLOCKS
+    // The exit window is two blocks. Each block sums every level over BLOCK_CYCLES cycles and keeps the
+    // extremes of each midpoint. The sums then hold for EVAL_CYCLES while one datapath evaluates the
+    // three thresholds in turn, and the extremes run on through that gap into the block they end.
+    logic [BLOCK_BITS-1:0] block_count;
+    logic                  summing;
+    logic [SUM_BITS-1:0]   level_sum [4];
+    logic [10:0]           running_low [3], running_high [3], last_low [3], last_high [3];
+    logic                  extremes_restart;
+    logic [EVAL_CYCLES-1:0] evaluate;
+    logic                  evaluating;
+    logic [1:0]            blocks_seen;
+    logic                  running_short, last_short, previous_short;
+    logic                  block_good, quota_good, window_good, window_pass;
+    logic [8:0]            good_level [4];
+    logic [2:0]            moved;
+    logic [7:0]            rewrites, restores;
+    logic [7:0]            worst_spread, worst_drift;  // quarter LSB
 
-            window_good  <= window_pass;
-            block_good   <= !last_short && level_ok == 4'b1111;
-            worst_spread <= larger_byte(spread_q[0], larger_byte(spread_q[1], spread_q[2]));
-            worst_drift  <= larger_byte(drift_q[0], larger_byte(drift_q[1], drift_q[2]));
-        end
+    logic                  block_end;
+
+    assign evaluating = evaluate != '0;
+    assign block_end  = loops_active && block_count == BLOCK_BITS'(BLOCK_CYCLES - 1);
+
+    // THRESHOLD EVALUATION
+    // Three cycles a threshold: the block midpoint and the window extremes, then the window average and
+    // the drift, then the spread and the move against the reference.
+    fine_t       block_mid, window_mid [3], previous_mid [3], reference [3];
+    logic [10:0] window_high, window_low;
+    logic [1:0]  evaluate_threshold;
+    logic [1:0]  evaluate_level;
+    logic        evaluate_first, evaluate_second, evaluate_third;
+    logic [SUM_BITS:0] mid_sum;
+    fine_t       window_now, drift_now, spread_above, spread_below, spread_wider, move_now;
+    logic [SUM_BITS-1:0] good_sum;
+
+    always_comb begin
+        evaluate_threshold = evaluate[3] || evaluate[4] || evaluate[5] ? 2'd1 :
+                             evaluate[6] || evaluate[7] || evaluate[8] ? 2'd2 : 2'd0;
+        evaluate_first     = evaluate[0] || evaluate[3] || evaluate[6];
+        evaluate_second    = evaluate[1] || evaluate[4] || evaluate[7];
+        evaluate_third     = evaluate[2] || evaluate[5] || evaluate[8];
+        evaluate_level     = evaluate[2] ? 2'd1 : evaluate[3] ? 2'd2 : evaluate[4] ? 2'd3 : 2'd0;
+
+        mid_sum    = {1'b0, level_sum[evaluate_threshold]} + {1'b0, level_sum[evaluate_threshold + 2'd1]}
+                   + (SUM_BITS+1)'(256);
+        window_now = fine_t'(({1'b0, block_mid} + {1'b0, previous_mid[evaluate_threshold]} + 14'd1) >> 1);
+        drift_now  = block_mid > previous_mid[evaluate_threshold] ? block_mid - previous_mid[evaluate_threshold]
+                                                                  : previous_mid[evaluate_threshold] - block_mid;
+        spread_above = {window_high, 2'b0} > window_mid[evaluate_threshold]
+                     ? {window_high, 2'b0} - window_mid[evaluate_threshold] : '0;
+        spread_below = window_mid[evaluate_threshold] > {window_low, 2'b0}
+                     ? window_mid[evaluate_threshold] - {window_low, 2'b0} : '0;
+        spread_wider = spread_above > spread_below ? spread_above : spread_below;
+        move_now     = window_mid[evaluate_threshold] > reference[evaluate_threshold]
+                     ? window_mid[evaluate_threshold] - reference[evaluate_threshold]
+                     : reference[evaluate_threshold] - window_mid[evaluate_threshold];
+        good_sum     = level_sum[evaluate_level] + SUM_BITS'(BLOCK_CYCLES);
+    end
+
+    // CODE REFERENCES
+    // A data code is its threshold's reference plus the slicer's own offset, rounded once.
+    offset_t     offset [6];
+    logic        reference_follows;
 
     // QUANTILE LOOPS
     // Park p holds slicer p/4 on level t+1 (p%4 < 2) or t (p%4 >= 2) and takes only symbols whose
-    // predecessor is k (even p) or 3-k (odd p), in both filter modes. The mean of the two results
+    // predecessor is k (even p) or 3-k (odd p), in both filter modes. The mean of the four results
     // cancels the first post-cursor, where the plain median of four ISI clusters would be ambiguous.
     logic [4:0]           park;
     logic [PARK_BITS-1:0] park_cycles;
@@ -463,35 +310,25 @@ module fuspam_track #(
     logic [9:0]           quantile_step, quantile_code_up, quantile_code_down;
     logic [2:0]           park_slicer;
     logic [1:0]           park_threshold, park_level, park_previous;
-    logic                 park_phase;
+    logic                 park_phase, park_upper;
     logic [9:0]           quantile_code;        // quarter LSB, absolute
-    logic signed [7:0]    quantile_votes, quantile_sum_votes, quantile_limit, quantile_net;
-    logic signed [7:0]    quantile_less_votes, quantile_more_votes;
+    logic signed [7:0]    quantile_votes, quantile_sum_votes;
+    logic signed [5:0]    quantile_net;
     logic                 quantile_up, quantile_down;
     logic [2:0]           quantile_high, quantile_low;
     logic [2:0]           quantile_high_q, quantile_low_q;
-    logic [3:0]           weight_up, weight_down;
-    logic [AVERAGE_SHIFT+9:0] quantile_sum;
+    logic [TOTAL_BITS-1:0] quantile_total;
     logic                 park_averaging;
-    fine_t                quantile_result [4], quantile_average;
-    fine_t                quantile_upper_fine, quantile_lower_fine, quantile_mid, quantile_base;
-    logic [7:0]           quantile_upper [6], quantile_lower [6];  // half LSB
-    logic [3:0]           offset_stage;
-    fine_t                offset_value;
+    logic                 result_pending, offset_pending;
     logic [2:0]           offset_slicer;
-    logic                 result_pending;
-    logic [1:0]           result_index;
-    logic [6:0]           start_trip;
-    logic signed [10:0]   start_sublevel;
     logic [1:0]           offset_threshold;
-
-    assign quantile_limit = 8'(QUANTILE_VOTES);
+    fine_t                quantile_mid;
 
     // The park decode is registered, so it is valid from the second cycle of a park.
     logic [2:0] next_slicer;
     logic [1:0] next_threshold, next_level;
     assign next_slicer    = 3'(park >> 2);
-    assign next_threshold = 2'(next_slicer % 3);
+    assign next_threshold = next_slicer >= 3'd3 ? 2'(next_slicer - 3'd3) : next_slicer[1:0];
     assign next_level     = park[1] ? next_threshold : next_threshold + 2'd1;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -502,8 +339,7 @@ module fuspam_track #(
             park_level     <= 2'd1;
             park_previous  <= 2'd1;
             park_final     <= 1'b0;
-            weight_up      <= 4'd3;
-            weight_down    <= 4'd1;
+            park_upper     <= 1'b1;
         end else begin
             park_slicer    <= next_slicer;
             park_threshold <= next_threshold;
@@ -511,8 +347,7 @@ module fuspam_track #(
             park_level     <= next_level;
             park_previous  <= park[0] ? 2'd3 - next_level : next_level;
             park_final     <= (park == 5'(PARKS - 1));
-            weight_up      <= park[1] ? 4'd1 : 4'd3;
-            weight_down    <= park[1] ? 4'd3 : 4'd1;
+            park_upper     <= !park[1];
         end
 
     // A parked slicer sits between the thresholds of its two neighbours, so the thermometer stays
@@ -534,6 +369,7 @@ module fuspam_track #(
         end
     end
 
+    // A high decision weighs 3 on the upper level and 1 on the lower one, a low decision the reverse.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             quantile_high_q <= '0;
@@ -542,66 +378,127 @@ module fuspam_track #(
         end else begin
             quantile_high_q <= quantile_high;
             quantile_low_q  <= quantile_low;
-            quantile_net    <= $signed({1'b0, quantile_high_q} * {4'b0, weight_up})
-                             - $signed({1'b0, quantile_low_q} * {4'b0, weight_down});
+            quantile_net    <= park_upper ? $signed({3'b0, quantile_high_q} + {2'b0, quantile_high_q, 1'b0})
+                                            - $signed({3'b0, quantile_low_q})
+                                          : $signed({3'b0, quantile_high_q})
+                                            - $signed({3'b0, quantile_low_q} + {2'b0, quantile_low_q, 1'b0});
         end
 
-    assign quantile_sum_votes  = quantile_votes + quantile_net;
+    assign quantile_sum_votes = quantile_votes + 8'(quantile_net);
     assign quantile_step      = quantile_coarse ? 10'd4 : 10'd1;
     assign quantile_code_up   = quantile_code > 10'(CODE_MAX_Q) - quantile_step ? 10'(CODE_MAX_Q)
-                                                                                 : quantile_code + quantile_step;
+                                                                                : quantile_code + quantile_step;
     assign quantile_code_down = quantile_code < quantile_step ? 10'd0 : quantile_code - quantile_step;
 
-    // The DAC takes the quarter code rounded half up, so a code of c LSB covers quarter codes c - 1/2
-    // to c + 1/4. The average is moved up by 1/8 LSB to read in DAC codes.
-    assign quantile_average    = fine_t'((quantile_sum + (AVERAGE_SHIFT+10)'(QUANTILE_AVERAGE / 32)) >> (AVERAGE_SHIFT - 4))
-                               + 18'sd8;
-    assign quantile_less_votes = quantile_votes + quantile_net - quantile_limit;
-    assign quantile_more_votes = quantile_votes + quantile_net + quantile_limit;
-
-    // SEQUENCER AND LOOPS
-    logic [16:0] track_cycles;
+    // SEQUENCER
+    logic [15:0] track_cycles;
     logic        timeout_next;
-    logic        start_seen;
+    logic        start_seen, start_edge;
     logic        dwell_done, done_short;
     logic [1:0]  done_level;
-    wide_t       outer_retry, inner_retry, outer_level, inner_level;
-    logic signed [10:0] outer_start, inner_start, outer_start_low, inner_start_low;
     logic [1:0]  init_count;
+    logic [2:0]  rebase;
+    logic        leave_levels, leave_confirm, leave_quantile;
+    logic        next_idle, next_init, next_track, next_run, next_fail;
+    logic        next_levels, next_quantile, next_confirm;
 
-    // A retry starts wider than the registers ask, but never so wide that the upper threshold starts
-    // above the level-3 samples of a slow, compressed lane, whatever the registers hold.
-    assign outer_retry = code_value(outer_init) + wide_t'(attempts) * wide_t'(RETRY_OUTER);
-    assign inner_retry = code_value(inner_init) + wide_t'(attempts) * wide_t'(RETRY_INNER);
+    assign start_edge     = start && !start_seen;
+    assign leave_levels   = in_track && levels_phase && evaluate[EVAL_CYCLES-1] && window_good && blocks_seen == 2'd2;
+    assign leave_quantile = quantile_phase && park_last && park_final;
+    assign leave_confirm  = in_track && confirm_phase && window_good && blocks_seen == 2'd2 && !evaluating && checker_ok
+                            && rebase == '0;
 
-    // The start levels take two register stages, so INIT lasts three cycles and its last load counts.
+    always_comb begin
+        {next_idle, next_init, next_track, next_run, next_fail} = {in_idle, in_init, in_track, in_run, in_fail};
+        {next_levels, next_quantile, next_confirm} = {levels_phase, quantile_phase, confirm_phase};
+        if (start_edge) begin
+            {next_idle, next_init, next_track, next_run, next_fail} = 5'b01000;
+            {next_levels, next_quantile, next_confirm} = 3'b100;
+        end else if (stop) begin
+            {next_idle, next_init, next_track, next_run, next_fail} = 5'b10000;
+        end else if (in_init) begin
+            {next_levels, next_quantile, next_confirm} = 3'b100;
+            if (init_count == 2'd2)
+                {next_init, next_track} = 2'b01;
+        end else if (in_track) begin
+            if (timeout_next) begin
+                if (attempts == 2'(RETRIES))
+                    {next_track, next_fail} = 2'b01;
+                else
+                    {next_track, next_init} = 2'b01;
+            end else if (leave_levels) begin
+                {next_levels, next_quantile} = 2'b01;
+            end else if (leave_quantile) begin
+                {next_quantile, next_confirm} = 2'b01;
+            end else if (rebase[2]) begin
+                {next_track, next_run} = 2'b01;
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            outer_level     <= '0;
-            inner_level     <= '0;
-            outer_start     <= '0;
-            inner_start     <= '0;
-            outer_start_low <= '0;
-            inner_start_low <= '0;
+            {in_idle, in_init, in_track, in_run, in_fail} <= 5'b10000;
+            {levels_phase, quantile_phase, confirm_phase} <= 3'b100;
+            loops_active <= 1'b0;
+            codes_active <= 1'b0;
+            parking      <= 1'b0;
         end else begin
-            outer_level <= ((attempts == 0 || outer_retry < wide_t'(RETRY_OUTER_MAX)) ? outer_retry
-                                                                                      : wide_t'(RETRY_OUTER_MAX)) <<< 2;
-            inner_level <= ((attempts == 0 || inner_retry < wide_t'(RETRY_INNER_MAX)) ? inner_retry
-                                                                                      : wide_t'(RETRY_INNER_MAX)) <<< 2;
-            outer_start     <= clamp_level( outer_level, level_floor, level_ceiling);
-            inner_start     <= clamp_level( inner_level, level_floor, level_ceiling);
-            outer_start_low <= clamp_level(-outer_level, level_floor, level_ceiling);
-            inner_start_low <= clamp_level(-inner_level, level_floor, level_ceiling);
+            {in_idle, in_init, in_track, in_run, in_fail} <= {next_idle, next_init, next_track, next_run, next_fail};
+            {levels_phase, quantile_phase, confirm_phase} <= {next_levels, next_quantile, next_confirm};
+            loops_active <= (next_track && !next_quantile) || next_run;
+            codes_active <= next_track || next_run || next_fail;
+            parking      <= next_track && next_quantile;
+        end
+
+    // START LEVELS
+    // A retry starts wider than the registers ask, but never so wide that the upper threshold starts
+    // above the level-3 samples of a slow, compressed lane, whatever the registers hold.
+    logic [7:0]  outer_retry, inner_retry;
+    logic [9:0]  outer_level, inner_level;      // quarter LSB
+    logic [10:0] error_base;
+    logic [8:0]  outer_start, inner_start, outer_start_low, inner_start_low;
+
+    assign outer_retry = {1'b0, outer_init} + 8'(attempts) * 8'(RETRY_OUTER);
+    assign inner_retry = {1'b0, inner_init} + 8'(attempts) * 8'(RETRY_INNER);
+    assign error_base  = {2'b0, trip[6], 2'b0};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            outer_level <= '0;
+            inner_level <= '0;
+        end else begin
+            outer_level <= {((attempts == 0 || outer_retry < 8'(RETRY_OUTER_MAX)) ? outer_retry
+                                                                                 : 8'(RETRY_OUTER_MAX)), 2'b0};
+            inner_level <= {((attempts == 0 || inner_retry < 8'(RETRY_INNER_MAX)) ? inner_retry
+                                                                                 : 8'(RETRY_INNER_MAX)), 2'b0};
+        end
+
+    assign outer_start     = clamp_quarter($signed({1'b0, error_base}) + $signed({2'b0, outer_level}));
+    assign inner_start     = clamp_quarter($signed({1'b0, error_base}) + $signed({2'b0, inner_level}));
+    assign outer_start_low = clamp_quarter($signed({1'b0, error_base}) - $signed({2'b0, outer_level}));
+    assign inner_start_low = clamp_quarter($signed({1'b0, error_base}) - $signed({2'b0, inner_level}));
+
+    // LEVEL LOOPS
+    // One step datapath serves the level in dwell. The outward step of a held outer level and the
+    // restore after a short dwell load the sublevels at a dwell end, when no vote is counted.
+    logic [8:0] step_from [2], step_to [2];
+    always_comb
+        for (int h = 0; h < 2; h++) begin
+            step_from[h] = sublevel[{dwell_level, h[0]}];
+            step_to[h]   = step_from[h];
+            if (step_mask[h] && step_up && step_from[h] < 9'(CODE_MAX_Q))
+                step_to[h] = step_from[h] + 1'b1;
+            if (step_mask[h] && step_down && step_from[h] > 9'd0)
+                step_to[h] = step_from[h] - 1'b1;
         end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state              <= IDLE;
-            phase              <= LEVELS;
             attempts           <= '0;
+            track_timeout      <= 1'b0;
             start_seen         <= 1'b0;
             init_count         <= '0;
-            last_odd           <= '0;
             dwell_level        <= '0;
             half               <= 1'b0;
             half_cycles        <= '0;
@@ -621,88 +518,28 @@ module fuspam_track #(
             timeout_next       <= 1'b0;
             level_ok           <= '0;
             starved            <= '0;
-            track_timeout      <= 1'b0;
-            block_count        <= '0;
-            block_last         <= 1'b0;
-            block_first        <= 1'b1;
-            blocks_seen        <= '0;
-            evaluate           <= '0;
             running_short      <= 1'b0;
-            last_short         <= 1'b0;
-            previous_short     <= 1'b0;
-            reference_follows  <= 1'b1;
-            park               <= '0;
-            park_cycles        <= '0;
-            park_last          <= 1'b0;
-            park_averaging     <= 1'b0;
-            quantile_code      <= '0;
-            quantile_votes     <= '0;
-            quantile_coarse    <= 1'b0;
-            quantile_up        <= 1'b0;
-            quantile_down      <= 1'b0;
-            quantile_sum       <= '0;
-            quantile_done      <= 1'b0;
-            quantile_upper_fine <= '0;
-            quantile_lower_fine <= '0;
-            quantile_mid       <= '0;
-            quantile_base      <= '0;
-            offset_stage       <= '0;
-            offset_value       <= '0;
-            offset_slicer      <= '0;
-            result_pending     <= 1'b0;
-            result_index       <= '0;
-            start_trip         <= 7'd64;
-            start_sublevel     <= '0;
-            offset_threshold   <= '0;
-            rewrites           <= '0;
             restores           <= '0;
-            for (int n = 0; n < 8; n++) begin
-                good_sublevel[n]    <= '0;
-                sublevel[n]         <= '0;
-            end
-            for (int k = 0; k < 4; k++) begin
-                update_count[k]    <= '0;
-                quantile_result[k] <= '0;
-            end
-            for (int t = 0; t < 3; t++) begin
-                running_low[t]    <= '0;
-                running_high[t]   <= '0;
-                last_low[t]       <= '0;
-                last_high[t]      <= '0;
-                previous_low[t]   <= '0;
-                previous_high[t]  <= '0;
-                block_mid[t]      <= '0;
-                previous_mid[t]   <= '0;
-                reference[t]      <= '0;
-            end
-            for (int s = 0; s < 6; s++) begin
-                offset[s]         <= '0;
-                quantile_upper[s] <= '0;
-                quantile_lower[s] <= '0;
-            end
-            dac_code <= {7{7'd64}};
+            for (int n = 0; n < 8; n++)
+                sublevel[n] <= 9'd256;
+            for (int k = 0; k < 4; k++)
+                update_count[k] <= '0;
         end else begin
             start_seen <= start;
-            last_odd   <= symbol[7];
-            evaluate     <= {evaluate[5:0], block_done};
-            offset_stage <= {offset_stage[2:0], 1'b0};
-            dwell_done   <= 1'b0;
+            dwell_done <= 1'b0;
 
-            if (state == INIT) begin
+            if (in_init) begin
                 for (int h = 0; h < 2; h++) begin
                     sublevel[6+h] <= outer_start;
                     sublevel[4+h] <= inner_start;
                     sublevel[2+h] <= inner_start_low;
                     sublevel[h]   <= outer_start_low;
                 end
-                for (int s = 0; s < 6; s++)
-                    offset[s] <= (fine_t'(trip[s]) - fine_t'(trip[6])) <<< 6;
-                phase              <= LEVELS;
                 dwell_level        <= '0;
                 half               <= 1'b0;
                 half_cycles        <= '0;
                 half_end           <= 1'b0;
-                blank_count        <= 8'(BLANK_CYCLES);
+                blank_count        <= BLANK_BITS'(BLANK_CYCLES);
                 votes              <= '0;
                 step_up            <= 1'b0;
                 step_down          <= 1'b0;
@@ -713,22 +550,12 @@ module fuspam_track #(
                 timeout_next       <= 1'b0;
                 level_ok           <= '0;
                 starved            <= '0;
-                block_count        <= '0;
-                block_last         <= 1'b0;
-                block_first        <= 1'b1;
-                blocks_seen        <= '0;
-                evaluate           <= '0;
                 running_short      <= 1'b0;
-                reference_follows  <= 1'b1;
-                quantile_done      <= 1'b0;
-                offset_stage       <= '0;
                 for (int k = 0; k < 4; k++)
                     update_count[k] <= '0;
                 init_count <= init_count + 1'b1;
-                if (init_count == 2'd2) begin
+                if (init_count == 2'd2)
                     init_count <= '0;
-                    state      <= TRACK;
-                end
             end
 
             if (loops_active) begin
@@ -740,40 +567,36 @@ module fuspam_track #(
                 if (blank_count != 0) begin
                     blank_count <= blank_count - 1'b1;
                 end else if (!half_end) begin
-                    updates <= updates + 16'(count_up_q) + 16'(count_down_q);
+                    updates <= updates + 14'(count_up_q) + 14'(count_down_q);
                     if (!suspended && (vote_sum >= vote_limit || vote_sum <= -vote_limit)) begin
                         step_up   <= (vote_sum > 0);
                         step_down <= (vote_sum < 0);
-                        step_mask <= dwell_mask;
+                        step_mask <= split ? (half ? 2'b10 : 2'b01) : 2'b11;
                         votes     <= '0;
                     end else if (!suspended) begin
                         votes <= vote_sum;
                     end
                 end
 
-                for (int n = 0; n < 8; n++) begin
-                    if (step_mask[n] && step_up && wide_t'(sublevel[n]) < level_ceiling)
-                        sublevel[n] <= sublevel[n] + 1'b1;
-                    if (step_mask[n] && step_down && wide_t'(sublevel[n]) > level_floor)
-                        sublevel[n] <= sublevel[n] - 1'b1;
-                end
+                for (int h = 0; h < 2; h++)
+                    sublevel[{dwell_level, h[0]}] <= step_to[h];
 
                 // dwell rotation
-                // half_end is half_cycles >= last_cycle, registered a cycle ahead. The comparison is >= so
-                // that a shorter DWELL written in the middle of a dwell ends it at once instead of never.
-                half_end <= !half_end && (half_cycles + 1'b1 >= last_cycle);
+                // half_end is registered a cycle ahead. The comparison is >= so that a shorter DWELL
+                // written in the middle of a dwell ends it at once instead of never.
+                half_end <= !half_end && (half_cycles + 12'd2 >= half_length);
                 if (!half_end) begin
                     half_cycles <= half_cycles + 1'b1;
                 end else if (!half) begin
                     half               <= 1'b1;
                     half_cycles        <= '0;
-                    blank_count        <= 8'(BLANK_CYCLES);
+                    blank_count        <= BLANK_BITS'(BLANK_CYCLES);
                     votes              <= '0;
                     updates            <= '0;
                     first_half_updates <= updates;
-                    first_half_short   <= (updates < required);
+                    first_half_short   <= (updates < 14'(required));
                 end else begin
-                    update_count[dwell_level] <= first_half_updates + updates;
+                    update_count[dwell_level] <= dwell_updates[10:8] != 0 ? 8'd255 : dwell_updates[7:0];
                     level_ok[dwell_level]     <= !short;
                     dwell_done       <= 1'b1;
                     done_level       <= dwell_level;
@@ -781,87 +604,269 @@ module fuspam_track #(
                     dwell_level      <= dwell_level + 1'b1;
                     half             <= 1'b0;
                     half_cycles      <= '0;
-                    blank_count      <= 8'(BLANK_CYCLES);
+                    blank_count      <= BLANK_BITS'(BLANK_CYCLES);
                     votes            <= '0;
                     updates          <= '0;
                     first_half_short <= 1'b0;
                     if (short)
                         running_short <= 1'b1;
-                    if (phase == LEVELS && state == TRACK) begin
-                        if (dwell_level == 2'd1) starved[1] <= short;
-                        if (dwell_level == 2'd2) starved[2] <= short;
+                    if (levels_phase) begin
+                        if (dwell_level == 2'd1) starved[0] <= short;
+                        if (dwell_level == 2'd2) starved[1] <= short;
                     end
                 end
 
                 // An inner level that gets too few symbols has its outer threshold beyond it, so
                 // the outer level is held and stepped outward once a rotation until the inner loop is fed.
-                // Once the quantile loops have run, a short dwell (an idle line, for one) puts every
-                // sublevel back to the last good block average instead of letting it wander.
-                if (dwell_done && done_short) begin
-                    if (phase == LEVELS && state == TRACK) begin
-                        if (done_level == 2'd1)
-                            for (int h = 0; h < 2; h++)
-                                sublevel[h] <= clamp_level(wide_t'(sublevel[h]) - wide_t'(STEP_Q),
-                                                           level_floor, level_ceiling);
-                        if (done_level == 2'd2)
-                            for (int h = 0; h < 2; h++)
-                                sublevel[6+h] <= clamp_level(wide_t'(sublevel[6+h]) + wide_t'(STEP_Q),
-                                                             level_floor, level_ceiling);
-                    end else begin
-                        for (int n = 0; n < 8; n++)
-                            sublevel[n] <= good_sublevel[n];
-                        if (restores != '1)
-                            restores <= restores + 1'b1;
-                    end
+                if (dwell_done && done_short && levels_phase) begin
+                    if (done_level == 2'd1)
+                        for (int h = 0; h < 2; h++)
+                            sublevel[h] <= sublevel[h] > 9'(STEP_Q) ? sublevel[h] - 9'(STEP_Q) : 9'd0;
+                    if (done_level == 2'd2)
+                        for (int h = 0; h < 2; h++)
+                            sublevel[6+h] <= sublevel[6+h] < 9'(CODE_MAX_Q - STEP_Q) ? sublevel[6+h] + 9'(STEP_Q)
+                                                                                    : 9'(CODE_MAX_Q);
                 end
 
-                // block extremes
-                for (int t = 0; t < 3; t++) begin
-                    if (block_first || midpoint_q[t] < running_low[t])
-                        running_low[t] <= midpoint_q[t];
-                    if (block_first || midpoint_q[t] > running_high[t])
-                        running_high[t] <= midpoint_q[t];
+                // idle restore
+                // Once the quantile loops have run, a short dwell (an idle line, for one) puts every
+                // level back to the last good block average instead of letting it wander.
+                if (dwell_done && done_short && !levels_phase) begin
+                    for (int n = 0; n < 8; n++)
+                        sublevel[n] <= good_level[n/2];
+                    if (restores != '1)
+                        restores <= restores + 1'b1;
                 end
-                block_count <= block_count + 1'b1;
-                block_last  <= (block_count == BLOCK_SHIFT'(BLOCK_CYCLES - 2));
-                block_first <= block_last;
-                if (block_last) begin
-                    for (int t = 0; t < 3; t++) begin
-                        last_low[t]      <= running_low[t];
-                        last_high[t]     <= running_high[t];
-                        previous_low[t]  <= last_low[t];
-                        previous_high[t] <= last_high[t];
-                    end
-                    last_short     <= running_short || (half_end && half && short);
-                    previous_short <= last_short;
-                    running_short  <= 1'b0;
+
+                // a dwell that ends short on the block's last cycle is taken into that block directly
+                if (block_end)
+                    running_short <= 1'b0;
+            end
+
+            // the dwell resumes after the parks with fresh votes
+            if (parking) begin
+                blank_count   <= BLANK_BITS'(BLANK_CYCLES);
+                votes         <= '0;
+                running_short <= 1'b0;
+            end
+
+            // time-out
+            if (in_track) begin
+                track_cycles <= track_cycles + 1'b1;
+                timeout_next <= (track_cycles >= 16'(TIMEOUT_CYCLES - 2));
+                if (timeout_next) begin
+                    if (attempts == 2'(RETRIES))
+                        track_timeout <= 1'b1;
+                    else
+                        attempts <= attempts + 1'b1;
                 end
             end
 
-            // BLOCK EVALUATION
-            // Only the block shift is enabled. The stages after it are recomputed every cycle from
-            // registers that change only at a block end, so each is valid a fixed number of cycles later.
-            if (evaluate[1]) begin
+            if (leave_levels)
+                starved <= '0;
+
+            if (start_edge || stop) begin
+                attempts      <= '0;
+                track_timeout <= 1'b0;
+                init_count    <= '0;
+            end
+        end
+    end
+
+    // BLOCK SUMS AND EXTREMES
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            block_count      <= '0;
+            summing          <= 1'b0;
+            extremes_restart <= 1'b1;
+            evaluate         <= '0;
+            blocks_seen      <= '0;
+            last_short       <= 1'b0;
+            previous_short   <= 1'b0;
+            for (int k = 0; k < 4; k++)
+                level_sum[k] <= '0;
+            for (int t = 0; t < 3; t++) begin
+                running_low[t]  <= '0;
+                running_high[t] <= '0;
+                last_low[t]     <= '0;
+                last_high[t]    <= '0;
+            end
+        end else begin
+            evaluate <= {evaluate[EVAL_CYCLES-2:0], 1'b0};
+
+            if (in_init || parking) begin
+                block_count      <= '0;
+                summing          <= 1'b1;
+                extremes_restart <= 1'b1;
+                evaluate         <= '0;
+                blocks_seen      <= '0;
+                for (int k = 0; k < 4; k++)
+                    level_sum[k] <= '0;
+            end else if (loops_active) begin
+                if (summing)
+                    for (int k = 0; k < 4; k++)
+                        level_sum[k] <= level_sum[k] + SUM_BITS'(level_pair[k]);
+
+                extremes_restart <= 1'b0;
                 for (int t = 0; t < 3; t++) begin
-                    previous_mid[t] <= block_mid[t];
-                    block_mid[t]    <= (level_average[t] + level_average[t+1] + 18'sd2) >>> 2;
+                    if (extremes_restart || midpoint_now[t] < running_low[t])
+                        running_low[t] <= midpoint_now[t];
+                    if (extremes_restart || midpoint_now[t] > running_high[t])
+                        running_high[t] <= midpoint_now[t];
                 end
-                if (blocks_seen != 2'd2)
-                    blocks_seen <= blocks_seen + 1'b1;
+
+                block_count <= block_count + 1'b1;
+                if (block_end) begin
+                    summing        <= 1'b0;
+                    evaluate[0]    <= 1'b1;
+                    previous_short <= last_short;
+                    last_short     <= running_short || (half_end && half && short);
+                    if (blocks_seen != 2'd2)
+                        blocks_seen <= blocks_seen + 1'b1;
+                end
+
+                // the next block starts after the evaluation
+                if (evaluate[EVAL_CYCLES-1]) begin
+                    block_count <= '0;
+                    summing     <= 1'b1;
+                    for (int k = 0; k < 4; k++)
+                        level_sum[k] <= '0;
+                    for (int t = 0; t < 3; t++) begin
+                        last_low[t]     <= running_low[t];
+                        last_high[t]    <= running_high[t];
+                        running_low[t]  <= midpoint_now[t];
+                        running_high[t] <= midpoint_now[t];
+                    end
+                end
+            end
+        end
+
+    // WINDOW CHECKS
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            block_mid    <= '0;
+            window_high  <= '0;
+            window_low   <= '0;
+            window_pass  <= 1'b0;
+            window_good  <= 1'b0;
+            quota_good   <= 1'b0;
+            block_good   <= 1'b0;
+            moved        <= '0;
+            worst_spread <= '0;
+            worst_drift  <= '0;
+            for (int k = 0; k < 4; k++)
+                good_level[k] <= 9'd256;
+            for (int t = 0; t < 3; t++) begin
+                window_mid[t]   <= '0;
+                previous_mid[t] <= '0;
+            end
+        end else begin
+            if (evaluate[0]) begin
+                window_pass  <= 1'b1;
+                block_good   <= !last_short && level_ok == 4'b1111;
+                quota_good   <= blocks_seen == 2'd2 && !last_short && !previous_short && level_ok == 4'b1111;
+                worst_spread <= '0;
+                worst_drift  <= '0;
+            end
+
+            if (evaluate_first) begin
+                block_mid   <= fine_t'(mid_sum >> 9);
+                window_high <= last_high[evaluate_threshold] > running_high[evaluate_threshold]
+                             ? last_high[evaluate_threshold] : running_high[evaluate_threshold];
+                window_low  <= last_low[evaluate_threshold] < running_low[evaluate_threshold]
+                             ? last_low[evaluate_threshold] : running_low[evaluate_threshold];
+            end
+
+            if (evaluate_second) begin
+                window_mid[evaluate_threshold]   <= window_now;
+                previous_mid[evaluate_threshold] <= block_mid;
+                if (drift_now > fine_t'(FINE_DRIFT))
+                    window_pass <= 1'b0;
+                if (quarter_lsb({1'b0, drift_now}) > worst_drift)
+                    worst_drift <= quarter_lsb({1'b0, drift_now});
+            end
+
+            if (evaluate_third) begin
+                if (spread_above > fine_t'(FINE_BAND) || spread_below > fine_t'(FINE_BAND))
+                    window_pass <= 1'b0;
+                if (quarter_lsb({1'b0, spread_wider}) > worst_spread)
+                    worst_spread <= quarter_lsb({1'b0, spread_wider});
+                moved[evaluate_threshold] <= move_now > fine_t'(REWRITE_BAND);
+            end
+
+            if (evaluate[9])
+                window_good <= window_pass && quota_good;
+
+            // the restore values come only from blocks without a short dwell
+            if ((evaluate[1] || evaluate[2] || evaluate[3] || evaluate[4]) && block_good)
+                good_level[evaluate_level] <= 9'(good_sum >> (BLOCK_SHIFT + 1));
+
+            if (in_init || parking) begin
+                window_good <= 1'b0;
+                moved       <= '0;
+            end
+        end
+
+    // REFERENCES, OFFSETS AND QUANTILE PARKS
+    logic [6:0] start_trip;
+    logic [8:0] start_sublevel;
+    logic signed [13:0] rebase_step;
+    logic [1:0] rebase_threshold;
+
+    assign rebase_threshold = rebase[1] ? 2'd1 : rebase[2] ? 2'd2 : 2'd0;
+    assign rebase_step      = $signed({1'b0, window_mid[rebase_threshold]}) - $signed({1'b0, reference[rebase_threshold]});
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reference_follows <= 1'b1;
+            rebase            <= '0;
+            rewrites          <= '0;
+            park              <= '0;
+            park_cycles       <= '0;
+            park_last         <= 1'b0;
+            park_averaging    <= 1'b0;
+            quantile_code     <= '0;
+            quantile_votes    <= '0;
+            quantile_coarse   <= 1'b0;
+            quantile_up       <= 1'b0;
+            quantile_down     <= 1'b0;
+            quantile_total    <= '0;
+            quantile_done     <= 1'b0;
+            quantile_mid      <= '0;
+            result_pending    <= 1'b0;
+            offset_pending    <= 1'b0;
+            offset_slicer     <= '0;
+            offset_threshold  <= '0;
+            start_trip        <= 7'd64;
+            start_sublevel    <= 9'd256;
+            for (int t = 0; t < 3; t++)
+                reference[t] <= 13'd4096;
+            for (int s = 0; s < 6; s++)
+                offset[s] <= '0;
+        end else begin
+            rebase         <= {rebase[1:0], 1'b0};
+            result_pending <= 1'b0;
+
+            if (in_init) begin
+                for (int s = 0; s < 6; s++)
+                    offset[s] <= offset_t'({1'b0, trip[s], 6'b0}) - offset_t'({1'b0, trip[6], 6'b0});
+                reference_follows <= 1'b1;
+                quantile_done     <= 1'b0;
+                result_pending    <= 1'b0;
+                offset_pending    <= 1'b0;
+                rebase            <= '0;
+                park              <= '0;
             end
 
             // the midpoints follow the loops until the levels first settle
             if (reference_follows)
                 for (int t = 0; t < 3; t++)
-                    reference[t] <= fine_t'(midpoint_now[t]) <<< 2;
+                    reference[t] <= {midpoint_now[t], 2'b0};
 
             // hysteretic rewrite
             // A code follows the window average of its midpoint, and only from windows in which every
             // dwell met its quota.
-            if (evaluate[6] && block_good)
-                for (int n = 0; n < 8; n++)
-                    good_sublevel[n] <= 11'((sublevel_average[n] + 18'sd8) >>> 4);
-            if (evaluate[6] && quota_good && state == RUN) begin
+            if (evaluate[EVAL_CYCLES-1] && quota_good && in_run) begin
                 for (int t = 0; t < 3; t++)
                     if (moved[t])
                         reference[t] <= window_mid[t];
@@ -869,52 +874,39 @@ module fuspam_track #(
                     rewrites <= rewrites + 1'b1;
             end
 
-            // phase changes
-            if (state == TRACK) begin
-                track_cycles <= track_cycles + 1'b1;
-
-                if (phase == LEVELS && evaluate[6] && window_good && blocks_seen == 2'd2) begin
-                    phase             <= QUANTILE;
-                    reference_follows <= 1'b0;
-                    starved           <= '0;
-                    park              <= '0;
-                    park_cycles       <= '0;
-                    park_last         <= 1'b0;
-                    park_averaging    <= 1'b0;
-                    for (int t = 0; t < 3; t++)
-                        reference[t] <= window_mid[t];
-                end
-
-                // The references move to the confirm window and the offsets take the difference, so the
-                // codes stay at the quantile midpoints. Measuring the offsets against the window before
-                // the parks instead would keep whatever the level loops still had to settle then.
-                if (phase == CONFIRM && window_good && blocks_seen == 2'd2 && evaluate == '0 && checker_ok) begin
-                    state <= RUN;
-                    for (int t = 0; t < 3; t++)
-                        reference[t] <= window_mid[t];
-                    for (int s = 0; s < 6; s++)
-                        offset[s] <= rebased_offset[s];
-                end
-
-                timeout_next <= (track_cycles >= 17'(TIMEOUT_CYCLES - 2));
-                if (timeout_next) begin
-                    if (attempts == 2'(RETRIES)) begin
-                        state             <= FAIL;
-                        track_timeout     <= 1'b1;
-                        reference_follows <= 1'b0;
-                        for (int t = 0; t < 3; t++)
-                            reference[t] <= block_mid[t];
-                    end else begin
-                        attempts <= attempts + 1'b1;
-                        state    <= INIT;
-                    end
-                end
+            if (leave_levels) begin
+                reference_follows <= 1'b0;
+                park              <= '0;
+                park_cycles       <= '0;
+                park_last         <= 1'b0;
+                park_averaging    <= 1'b0;
+                for (int t = 0; t < 3; t++)
+                    reference[t] <= window_mid[t];
             end
 
-            // QUANTILE PARKS
+            // The references move to the confirm window and the offsets take the difference, one
+            // threshold a cycle, so the codes stay at the quantile midpoints.
+            if (leave_confirm)
+                rebase <= 3'b001;
+            if (rebase != '0) begin
+                reference[rebase_threshold]       <= window_mid[rebase_threshold];
+                offset[{1'b0, rebase_threshold}] <= offset[{1'b0, rebase_threshold}] - offset_t'(rebase_step);
+                offset[3'd3 + 3'(rebase_threshold)] <= offset[3'd3 + 3'(rebase_threshold)] - offset_t'(rebase_step);
+            end
+
+            if (in_track && timeout_next && attempts == 2'(RETRIES)) begin
+                reference_follows <= 1'b0;
+                rebase            <= '0;
+                for (int t = 0; t < 3; t++)
+                    reference[t] <= previous_mid[t];
+            end else if (in_track && timeout_next) begin
+                rebase <= '0;
+            end
+
+            // quantile parks
             // The step is taken a cycle after the vote, to keep the vote compare and the code increment
             // in separate cycles.
-            if (state == TRACK && phase == QUANTILE) begin
+            if (parking) begin
                 quantile_up   <= 1'b0;
                 quantile_down <= 1'b0;
                 if (quantile_up)
@@ -929,104 +921,97 @@ module fuspam_track #(
                     start_sublevel <= sublevel[{park_level, park[0]}];
                     quantile_votes <= '0;
                 end else if (park_cycles == 2) begin
-                    quantile_code  <= 10'(clamp_level((code_value(start_trip) <<< 2) + wide_t'(start_sublevel),
-                                                      13'sd0, 13'(CODE_MAX_Q)));
+                    quantile_code  <= 10'(clamp_quarter($signed({3'b0, start_trip, 2'b0}) - $signed({1'b0, error_base})
+                                                        + $signed({3'b0, start_sublevel})));
                     quantile_votes <= '0;
                     quantile_up    <= 1'b0;
                     quantile_down  <= 1'b0;
-                    quantile_sum   <= '0;
+                    if (park[1:0] == 2'd0)
+                        quantile_total <= '0;
                 end else if (park_cycles >= PARK_BITS'(BLANK_CYCLES)) begin
                     // Every vote is kept, including the remainder after a step and the votes still in
                     // flight from the previous code. Dropping any of them biases the average, because
                     // the replayed pattern lines the dropped votes up with the steps.
-                    if (quantile_sum_votes >= quantile_limit) begin
+                    if (quantile_sum_votes >= 8'(QUANTILE_VOTES)) begin
                         quantile_up    <= 1'b1;
-                        quantile_votes <= quantile_less_votes;
-                    end else if (quantile_sum_votes <= -quantile_limit) begin
+                        quantile_votes <= quantile_sum_votes - 8'(QUANTILE_VOTES);
+                    end else if (quantile_sum_votes <= -8'(QUANTILE_VOTES)) begin
                         quantile_down  <= 1'b1;
-                        quantile_votes <= quantile_more_votes;
+                        quantile_votes <= quantile_sum_votes + 8'(QUANTILE_VOTES);
                     end else begin
                         quantile_votes <= quantile_sum_votes;
                     end
                     if (park_averaging)
-                        quantile_sum <= quantile_sum + (AVERAGE_SHIFT+10)'(quantile_code);
+                        quantile_total <= quantile_total + TOTAL_BITS'(quantile_code);
                 end
 
                 park_cycles     <= park_cycles + 1'b1;
                 park_last       <= (park_cycles == PARK_BITS'(PARK_CYCLES - 2));
                 quantile_coarse <= park_cycles < PARK_BITS'(QUANTILE_COARSE - 1) || park_last;
-                park_averaging <= park_averaging || park_cycles == PARK_BITS'(QUANTILE_SETTLE - 1);
+                park_averaging  <= park_averaging || park_cycles == PARK_BITS'(QUANTILE_SETTLE - 1);
                 if (park_last) begin
                     park_cycles      <= '0;
                     park_averaging   <= 1'b0;
-                    result_pending   <= 1'b1;
-                    result_index     <= park[1:0];
+                    result_pending   <= park[1:0] == 2'd3;
                     offset_slicer    <= park_slicer;
                     offset_threshold <= park_threshold;
                     park             <= park + 1'b1;
-                    if (park_final) begin
-                        phase         <= CONFIRM;
+                    if (park_final)
                         quantile_done <= 1'b1;
-                        blank_count   <= 8'(BLANK_CYCLES);
-                        votes         <= '0;
-                        block_count   <= '0;
-                        block_last    <= 1'b0;
-                        block_first   <= 1'b1;
-                        blocks_seen   <= '0;
-                        running_short <= 1'b0;
-                    end
                 end
             end
 
-            // SLICER OFFSETS
-            // Taken in four steps after a slicer's last park, when all four results are in.
-            if (result_pending) begin
-                result_pending <= 1'b0;
-                quantile_result[result_index] <= quantile_average;
-                offset_stage[0] <= (result_index == 2'd3);
-            end
-            if (offset_stage[0]) begin
-                quantile_upper_fine <= (quantile_result[0] + quantile_result[1] + 18'sd1) >>> 1;
-                quantile_lower_fine <= (quantile_result[2] + quantile_result[3] + 18'sd1) >>> 1;
-                quantile_base       <= reference[offset_threshold];
-            end
-            if (offset_stage[1]) begin
-                quantile_base                 <= (fine_t'(trip[6]) <<< 6) + quantile_base;
-                quantile_mid                  <= (quantile_upper_fine + quantile_lower_fine + 18'sd1) >>> 1;
-                quantile_upper[offset_slicer] <= 8'((quantile_upper_fine + 18'sd16) >>> 5);
-                quantile_lower[offset_slicer] <= 8'((quantile_lower_fine + 18'sd16) >>> 5);
-            end
-            if (offset_stage[2])
-                offset_value <= quantile_mid - quantile_base;
-            if (offset_stage[3])
-                offset[offset_slicer] <= offset_value;
-
-            if (start && !start_seen) begin
-                attempts      <= '0;
-                track_timeout <= 1'b0;
-                init_count    <= '0;
-                state         <= INIT;
-            end
-
-            // DAC CODES
-            if (state == TRACK || state == RUN || state == FAIL)
-                for (int s = 0; s < 6; s++)
-                    dac_code[7*s +: 7] <= data_code[s];
-            if (state == TRACK && phase == QUANTILE)
-                dac_code[7*int'(park_slicer) +: 7] <= clamp_code(wide_t'({3'b0, quantile_code} + 13'd2) >>> 2);
-            if (loops_active)
-                dac_code[48:42] <= error_code;
+            // slicer offsets
+            // The DAC takes the quarter code rounded half up, so a code of c LSB covers quarter codes
+            // c - 1/2 to c + 1/4. The mean is moved up by 1/8 LSB to read in DAC codes.
+            offset_pending <= result_pending;
+            if (result_pending)
+                quantile_mid <= fine_t'((quantile_total + TOTAL_BITS'(32)) >> 6) + 13'd8;
+            if (offset_pending)
+                offset[offset_slicer] <= offset_t'({3'b0, quantile_mid}) - offset_t'({3'b0, reference[offset_threshold]});
         end
     end
 
+    // CODE WRITES
+    // The data codes are written one slicer a cycle, from a registered sum, and never the parked slicer.
+    logic [2:0] write_slicer;
+    logic [1:0] write_threshold;
+    sum_t       write_sum;
+    logic       write_valid;
+    logic [2:0] write_index;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            write_slicer    <= '0;
+            write_threshold <= '0;
+            write_sum       <= '0;
+            write_valid     <= 1'b0;
+            write_index     <= '0;
+        end else begin
+            write_slicer    <= write_slicer == 3'd5 ? 3'd0 : write_slicer + 1'b1;
+            write_threshold <= write_threshold == 2'd2 ? 2'd0 : write_threshold + 1'b1;
+            write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[write_slicer]) + 17'sd32;
+            write_valid     <= codes_active;
+            write_index     <= write_slicer;
+        end
+
+    assign data_write  = write_valid && codes_active && !(parking && write_index == park_slicer);
+    assign data_slicer = write_index;
+    assign data_code   = fine_code(write_sum);
+
+    assign loop_write  = loops_active || parking;
+    assign loop_slicer = parking ? park_slicer : 3'd6;
+    assign loop_code   = parking ? 7'((11'(quantile_code) + 11'd2) >> 2) : error_code;
+
     // SETTLE COUNT
+    // It runs from the first INIT across every retry, so a retried training reads its whole time.
     logic [16:0] settle_cycles;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             settle_cycles <= '0;
-        else if (start && !start_seen)
+        else if (start_edge || stop)
             settle_cycles <= '0;
-        else if ((state == INIT || state == TRACK) && settle_cycles != '1)
+        else if ((in_init || in_track) && settle_cycles != '1)
             settle_cycles <= settle_cycles + 1'b1;
 
     assign settle_words = settle_cycles[16:1];
@@ -1034,15 +1019,13 @@ module fuspam_track #(
     // STATUS
     always_comb begin
         status = '0;
-        for (int k = 0; k < 4; k++) begin
-            levels[9*k +: 9]   = 9'((code_value(trip[6]) <<< 2) + (wide_t'(level_pair[k]) >>> 1));
-            status[16*k +: 16] = update_count[k];
-        end
-        status[64 +: 16] = {quantile_done, window_good, phase, 1'b0, half, dwell_level, starved, level_ok};
-        for (int s = 0; s < 6; s++)
-            status[80 + 16*s +: 16] = {quantile_upper[s], quantile_lower[s]};
+        for (int k = 0; k < 4; k++)
+            status[16*k +: 16] = {8'd0, update_count[k]};
+        status[64 +: 16] = {quantile_done, window_good, confirm_phase, quantile_phase, 1'b0, half, dwell_level,
+                            2'b0, starved, level_ok};
+        status[80 +: 16] = {11'd0, park};
         for (int t = 0; t < 3; t++)
-            status[176 + 16*t +: 16] = {saturate_byte(offset[t+3] >>> 4), saturate_byte(offset[t] >>> 4)};
+            status[176 + 16*t +: 16] = {saturate_byte(offset[t+3]), saturate_byte(offset[t])};
         status[224 +: 16] = {restores, rewrites};
         status[240 +: 16] = {worst_drift, worst_spread};
     end

@@ -47,16 +47,31 @@ module track_harness;
         err  <= err_in;
     end
 
+    logic       loop_write, data_write;
+    logic [2:0] loop_slicer, data_slicer;
+    logic [6:0] loop_code, data_code;
+
     fuspam_track dut (
         .clk, .rst_n, .word, .err, .start,
+        .stop(1'b0),
         .mirror_mode(mirror != 0),
-        .dwell_words(16'(dwell)),
+        .dwell_words(12'(dwell)),
         .trip_code,
         .outer_init(7'(outer)),
         .inner_init(7'(inner)),
         .checker_ok(checker_ok),
-        .dac_code, .levels, .state, .attempts, .track_timeout, .settle_words(dut_settle_words), .status
+        .loop_write, .loop_slicer, .loop_code, .data_write, .data_slicer, .data_code,
+        .levels, .state, .attempts, .track_timeout, .settle_words(dut_settle_words), .status
     );
+
+    // The lane's code register, as the top holds it. The loop port wins over the data port.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            dac_code <= {7{7'd64}};
+        end else begin
+            if (data_write) dac_code[7*data_slicer +: 7] <= data_code;
+            if (loop_write) dac_code[7*loop_slicer +: 7] <= loop_code;
+        end
 
     assign settled = (state == 3'd3);
 
@@ -263,7 +278,7 @@ module track_harness;
         if (!$value$plusargs("symbols=%s", symbol_file)) symbol_file = "";
         if (drift_words < 1 || idle_words < 0) $fatal(1, "plusarg out of range");
         noise.reseed(noise.state ^ 32'(seed) * 32'h9e37_79b9);
-        if (words < 1 || latency < 0 || dwell < 1 || dwell > 65535 || outer < 0 || outer > 127 || inner < 0 || inner > 127)
+        if (words < 1 || latency < 0 || dwell < 1 || dwell > 4095 || outer < 0 || outer > 127 || inner < 0 || inner > 127)
             $fatal(1, "plusarg out of range");
 
         read_stream();
