@@ -54,7 +54,7 @@ module fuspam_track #(
     localparam int STEP_Q         = 4 * STARVE_STEP;
     localparam int BLOCK_CYCLES   = SETTLE_WORDS;            // half of the window
     localparam int BLOCK_SHIFT    = $clog2(BLOCK_CYCLES);
-    localparam int EVAL_CYCLES    = 11;
+    localparam int EVAL_CYCLES    = 17;
     localparam int BLOCK_BITS     = BLOCK_SHIFT + 1;
     localparam int SUM_BITS       = BLOCK_SHIFT + 10;
     localparam int PARK_CYCLES    = QUANTILE_SETTLE + QUANTILE_AVERAGE;
@@ -259,39 +259,49 @@ module fuspam_track #(
     assign block_end  = loops_active && block_count == BLOCK_BITS'(BLOCK_CYCLES - 1);
 
     // THRESHOLD EVALUATION
-    // Three cycles a threshold: the block midpoint and the window extremes, then the window average and
-    // the drift, then the spread and the move against the reference.
+    // Five cycles a threshold on one subtractor: the block midpoint and the window extremes, then the
+    // window average and the drift, the spread above and below, and the move against the reference.
     fine_t       block_mid, window_mid [3], previous_mid [3], reference [3];
     logic [10:0] window_high, window_low;
-    logic [1:0]  evaluate_threshold;
-    logic [1:0]  evaluate_level;
-    logic        evaluate_first, evaluate_second, evaluate_third;
+    logic [1:0]  evaluate_threshold, evaluate_level;
+    logic        evaluate_first, evaluate_drift, evaluate_above, evaluate_below, evaluate_move;
     logic [SUM_BITS:0] mid_sum;
-    fine_t       window_now, drift_now, spread_above, spread_below, spread_wider, move_now;
+    fine_t       window_now;
+    fine_t       difference_plus, difference_minus;
+    logic signed [13:0] difference;
+    logic [12:0] distance;
+    fine_t       distance_limit;
     logic [SUM_BITS-1:0] good_sum;
 
     always_comb begin
-        evaluate_threshold = evaluate[3] || evaluate[4] || evaluate[5] ? 2'd1 :
-                             evaluate[6] || evaluate[7] || evaluate[8] ? 2'd2 : 2'd0;
-        evaluate_first     = evaluate[0] || evaluate[3] || evaluate[6];
-        evaluate_second    = evaluate[1] || evaluate[4] || evaluate[7];
-        evaluate_third     = evaluate[2] || evaluate[5] || evaluate[8];
+        evaluate_threshold = |evaluate[9:5] ? 2'd1 : |evaluate[14:10] ? 2'd2 : 2'd0;
+        evaluate_first     = evaluate[0] || evaluate[5] || evaluate[10];
+        evaluate_drift     = evaluate[1] || evaluate[6] || evaluate[11];
+        evaluate_above     = evaluate[2] || evaluate[7] || evaluate[12];
+        evaluate_below     = evaluate[3] || evaluate[8] || evaluate[13];
+        evaluate_move      = evaluate[4] || evaluate[9] || evaluate[14];
         evaluate_level     = evaluate[2] ? 2'd1 : evaluate[3] ? 2'd2 : evaluate[4] ? 2'd3 : 2'd0;
 
         mid_sum    = {1'b0, level_sum[evaluate_threshold]} + {1'b0, level_sum[evaluate_threshold + 2'd1]}
                    + (SUM_BITS+1)'(256);
         window_now = fine_t'(({1'b0, block_mid} + {1'b0, previous_mid[evaluate_threshold]} + 14'd1) >> 1);
-        drift_now  = block_mid > previous_mid[evaluate_threshold] ? block_mid - previous_mid[evaluate_threshold]
-                                                                  : previous_mid[evaluate_threshold] - block_mid;
-        spread_above = {window_high, 2'b0} > window_mid[evaluate_threshold]
-                     ? {window_high, 2'b0} - window_mid[evaluate_threshold] : '0;
-        spread_below = window_mid[evaluate_threshold] > {window_low, 2'b0}
-                     ? window_mid[evaluate_threshold] - {window_low, 2'b0} : '0;
-        spread_wider = spread_above > spread_below ? spread_above : spread_below;
-        move_now     = window_mid[evaluate_threshold] > reference[evaluate_threshold]
-                     ? window_mid[evaluate_threshold] - reference[evaluate_threshold]
-                     : reference[evaluate_threshold] - window_mid[evaluate_threshold];
-        good_sum     = level_sum[evaluate_level] + SUM_BITS'(BLOCK_CYCLES);
+
+        // The spreads count only above or below the average, the drift and the move either way.
+        difference_plus  = evaluate_drift ? block_mid : evaluate_above ? {window_high, 2'b0}
+                                                                       : window_mid[evaluate_threshold];
+        difference_minus = evaluate_drift ? previous_mid[evaluate_threshold] :
+                           evaluate_below ? {window_low, 2'b0} :
+                           evaluate_move  ? reference[evaluate_threshold] : window_mid[evaluate_threshold];
+        difference       = $signed({1'b0, difference_plus}) - $signed({1'b0, difference_minus});
+        if (!difference[13])
+            distance = difference[12:0];
+        else if (evaluate_drift || evaluate_move)
+            distance = 13'(-difference);
+        else
+            distance = '0;
+        distance_limit = evaluate_drift ? fine_t'(FINE_DRIFT) : evaluate_move ? fine_t'(REWRITE_BAND)
+                                                                              : fine_t'(FINE_BAND);
+        good_sum   = level_sum[evaluate_level] + SUM_BITS'(BLOCK_CYCLES);
     end
 
     // CODE REFERENCES
@@ -396,8 +406,8 @@ module fuspam_track #(
     logic        start_seen, start_edge;
     logic        dwell_done, done_short;
     logic [1:0]  done_level;
-    logic [1:0]  init_count;
-    logic [2:0]  rebase;
+    logic [2:0]  init_count;
+    logic [5:0]  rebase;
     logic        leave_levels, leave_confirm, leave_quantile;
     logic        next_idle, next_init, next_track, next_run, next_fail;
     logic        next_levels, next_quantile, next_confirm;
@@ -406,7 +416,7 @@ module fuspam_track #(
     assign leave_levels   = in_track && levels_phase && evaluate[EVAL_CYCLES-1] && window_good && blocks_seen == 2'd2;
     assign leave_quantile = quantile_phase && park_last && park_final;
     assign leave_confirm  = in_track && confirm_phase && window_good && blocks_seen == 2'd2 && !evaluating && checker_ok
-                            && rebase == '0;
+                            && rebase == '0 && block_count < BLOCK_BITS'(BLOCK_CYCLES - 8);
 
     always_comb begin
         {next_idle, next_init, next_track, next_run, next_fail} = {in_idle, in_init, in_track, in_run, in_fail};
@@ -418,7 +428,7 @@ module fuspam_track #(
             {next_idle, next_init, next_track, next_run, next_fail} = 5'b10000;
         end else if (in_init) begin
             {next_levels, next_quantile, next_confirm} = 3'b100;
-            if (init_count == 2'd2)
+            if (init_count == 3'd5)
                 {next_init, next_track} = 2'b01;
         end else if (in_track) begin
             if (timeout_next) begin
@@ -430,7 +440,7 @@ module fuspam_track #(
                 {next_levels, next_quantile} = 2'b01;
             end else if (leave_quantile) begin
                 {next_quantile, next_confirm} = 2'b01;
-            end else if (rebase[2]) begin
+            end else if (rebase[5]) begin
                 {next_track, next_run} = 2'b01;
             end
         end
@@ -457,7 +467,6 @@ module fuspam_track #(
     logic [7:0]  outer_retry, inner_retry;
     logic [9:0]  outer_level, inner_level;      // quarter LSB
     logic [10:0] error_base;
-    logic [8:0]  outer_start, inner_start, outer_start_low, inner_start_low;
 
     assign outer_retry = {1'b0, outer_init} + 8'(attempts) * 8'(RETRY_OUTER);
     assign inner_retry = {1'b0, inner_init} + 8'(attempts) * 8'(RETRY_INNER);
@@ -474,24 +483,39 @@ module fuspam_track #(
                                                                                  : 8'(RETRY_INNER_MAX)), 2'b0};
         end
 
-    assign outer_start     = clamp_quarter($signed({1'b0, error_base}) + $signed({2'b0, outer_level}));
-    assign inner_start     = clamp_quarter($signed({1'b0, error_base}) + $signed({2'b0, inner_level}));
-    assign outer_start_low = clamp_quarter($signed({1'b0, error_base}) - $signed({2'b0, outer_level}));
-    assign inner_start_low = clamp_quarter($signed({1'b0, error_base}) - $signed({2'b0, inner_level}));
+    // LEVEL DATAPATH
+    // One adder pair serves both sublevels of one level: the start levels in INIT, one level a cycle,
+    // the loop steps of the level in dwell, and the outward step of a held outer level at a dwell end,
+    // when no vote is counted.
+    logic        starving;
+    logic [1:0]  lane_level;
+    logic [1:0]  lane_write;
+    logic signed [11:0] lane_amount [2];
+    logic [8:0]  lane_from [2], lane_to [2];
 
-    // LEVEL LOOPS
-    // One step datapath serves the level in dwell. The outward step of a held outer level and the
-    // restore after a short dwell load the sublevels at a dwell end, when no vote is counted.
-    logic [8:0] step_from [2], step_to [2];
-    always_comb
+    assign starving = dwell_done && done_short && levels_phase && (done_level == 2'd1 || done_level == 2'd2);
+
+    always_comb begin
+        lane_level = in_init ? 2'(init_count - 3'd1) : starving ? (done_level == 2'd1 ? 2'd0 : 2'd3) : dwell_level;
         for (int h = 0; h < 2; h++) begin
-            step_from[h] = sublevel[{dwell_level, h[0]}];
-            step_to[h]   = step_from[h];
-            if (step_mask[h] && step_up && step_from[h] < 9'(CODE_MAX_Q))
-                step_to[h] = step_from[h] + 1'b1;
-            if (step_mask[h] && step_down && step_from[h] > 9'd0)
-                step_to[h] = step_from[h] - 1'b1;
+            lane_from[h]   = sublevel[{lane_level, h[0]}];
+            lane_amount[h] = '0;
+            lane_write[h]  = 1'b0;
+            if (in_init) begin
+                lane_from[h]   = error_base[8:0];
+                lane_amount[h] = lane_level[1] ? 12'(lane_level[0] ? outer_level : inner_level)
+                                               : -12'(lane_level[0] ? inner_level : outer_level);
+                lane_write[h]  = init_count != 3'd0 && init_count != 3'd5;
+            end else if (starving) begin
+                lane_amount[h] = done_level == 2'd2 ? 12'(STEP_Q) : -12'(STEP_Q);
+                lane_write[h]  = loops_active;
+            end else begin
+                lane_amount[h] = step_up ? 12'sd1 : -12'sd1;
+                lane_write[h]  = loops_active && step_mask[h] && (step_up || step_down);
+            end
+            lane_to[h] = clamp_quarter($signed({3'b0, lane_from[h]}) + lane_amount[h]);
         end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -528,13 +552,11 @@ module fuspam_track #(
             start_seen <= start;
             dwell_done <= 1'b0;
 
+            for (int h = 0; h < 2; h++)
+                if (lane_write[h])
+                    sublevel[{lane_level, h[0]}] <= lane_to[h];
+
             if (in_init) begin
-                for (int h = 0; h < 2; h++) begin
-                    sublevel[6+h] <= outer_start;
-                    sublevel[4+h] <= inner_start;
-                    sublevel[2+h] <= inner_start_low;
-                    sublevel[h]   <= outer_start_low;
-                end
                 dwell_level        <= '0;
                 half               <= 1'b0;
                 half_cycles        <= '0;
@@ -554,7 +576,7 @@ module fuspam_track #(
                 for (int k = 0; k < 4; k++)
                     update_count[k] <= '0;
                 init_count <= init_count + 1'b1;
-                if (init_count == 2'd2)
+                if (init_count == 3'd5)
                     init_count <= '0;
             end
 
@@ -577,9 +599,6 @@ module fuspam_track #(
                         votes <= vote_sum;
                     end
                 end
-
-                for (int h = 0; h < 2; h++)
-                    sublevel[{dwell_level, h[0]}] <= step_to[h];
 
                 // dwell rotation
                 // half_end is registered a cycle ahead. The comparison is >= so that a shorter DWELL
@@ -617,16 +636,8 @@ module fuspam_track #(
                 end
 
                 // An inner level that gets too few symbols has its outer threshold beyond it, so
-                // the outer level is held and stepped outward once a rotation until the inner loop is fed.
-                if (dwell_done && done_short && levels_phase) begin
-                    if (done_level == 2'd1)
-                        for (int h = 0; h < 2; h++)
-                            sublevel[h] <= sublevel[h] > 9'(STEP_Q) ? sublevel[h] - 9'(STEP_Q) : 9'd0;
-                    if (done_level == 2'd2)
-                        for (int h = 0; h < 2; h++)
-                            sublevel[6+h] <= sublevel[6+h] < 9'(CODE_MAX_Q - STEP_Q) ? sublevel[6+h] + 9'(STEP_Q)
-                                                                                    : 9'(CODE_MAX_Q);
-                end
+                // the outer level is held and stepped outward once a rotation (the level datapath's
+                // starving case) until the inner loop is fed.
 
                 // idle restore
                 // Once the quantile loops have run, a short dwell (an idle line, for one) puts every
@@ -777,24 +788,21 @@ module fuspam_track #(
                              ? last_low[evaluate_threshold] : running_low[evaluate_threshold];
             end
 
-            if (evaluate_second) begin
+            if (evaluate_drift) begin
                 window_mid[evaluate_threshold]   <= window_now;
                 previous_mid[evaluate_threshold] <= block_mid;
-                if (drift_now > fine_t'(FINE_DRIFT))
-                    window_pass <= 1'b0;
-                if (quarter_lsb({1'b0, drift_now}) > worst_drift)
-                    worst_drift <= quarter_lsb({1'b0, drift_now});
             end
 
-            if (evaluate_third) begin
-                if (spread_above > fine_t'(FINE_BAND) || spread_below > fine_t'(FINE_BAND))
-                    window_pass <= 1'b0;
-                if (quarter_lsb({1'b0, spread_wider}) > worst_spread)
-                    worst_spread <= quarter_lsb({1'b0, spread_wider});
-                moved[evaluate_threshold] <= move_now > fine_t'(REWRITE_BAND);
-            end
+            if ((evaluate_drift || evaluate_above || evaluate_below) && distance > distance_limit)
+                window_pass <= 1'b0;
+            if (evaluate_drift && quarter_lsb({1'b0, distance}) > worst_drift)
+                worst_drift <= quarter_lsb({1'b0, distance});
+            if ((evaluate_above || evaluate_below) && quarter_lsb({1'b0, distance}) > worst_spread)
+                worst_spread <= quarter_lsb({1'b0, distance});
+            if (evaluate_move)
+                moved[evaluate_threshold] <= distance > distance_limit;
 
-            if (evaluate[9])
+            if (evaluate[15])
                 window_good <= window_pass && quota_good;
 
             // the restore values come only from blocks without a short dwell
@@ -810,11 +818,42 @@ module fuspam_track #(
     // REFERENCES, OFFSETS AND QUANTILE PARKS
     logic [6:0] start_trip;
     logic [8:0] start_sublevel;
-    logic signed [13:0] rebase_step;
-    logic [1:0] rebase_threshold;
 
-    assign rebase_threshold = rebase[1] ? 2'd1 : rebase[2] ? 2'd2 : 2'd0;
-    assign rebase_step      = $signed({1'b0, window_mid[rebase_threshold]}) - $signed({1'b0, reference[rebase_threshold]});
+    // OFFSET DATAPATH
+    // One adder writes one offset a cycle: the trip code differences in INIT, a slicer's quantile
+    // midpoint against its reference after its last park, and the rebase on leaving TRACK, which adds
+    // the move of the reference that follows in the same step.
+    logic [2:0] offset_index, rebase_slicer;
+    logic [1:0] offset_reference;
+    logic       offset_write;
+    offset_t    offset_base, offset_next;
+    fine_t      offset_plus, offset_minus;
+
+    assign rebase_slicer = rebase[1] ? 3'd3 : rebase[2] ? 3'd1 : rebase[3] ? 3'd4 : rebase[4] ? 3'd2 :
+                           rebase[5] ? 3'd5 : 3'd0;
+
+    always_comb begin
+        offset_index     = offset_slicer;
+        offset_reference = offset_threshold;
+        offset_base      = offset_t'({3'b0, quantile_mid});
+        offset_plus      = '0;
+        offset_minus     = reference[offset_threshold];
+        offset_write     = offset_pending;
+        if (in_init) begin
+            offset_index     = init_count;
+            offset_base      = offset_t'({3'b0, trip[init_count], 6'b0});
+            offset_minus     = {trip[6], 6'b0};
+            offset_write     = 1'b1;
+        end else if (rebase != '0) begin
+            offset_index     = rebase_slicer;
+            offset_reference = rebase_slicer >= 3'd3 ? 2'(rebase_slicer - 3'd3) : rebase_slicer[1:0];
+            offset_base      = offset[rebase_slicer];
+            offset_plus      = reference[offset_reference];
+            offset_minus     = window_mid[offset_reference];
+            offset_write     = 1'b1;
+        end
+        offset_next = offset_base + offset_t'({3'b0, offset_plus}) - offset_t'({3'b0, offset_minus});
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -844,12 +883,13 @@ module fuspam_track #(
             for (int s = 0; s < 6; s++)
                 offset[s] <= '0;
         end else begin
-            rebase         <= {rebase[1:0], 1'b0};
+            rebase         <= {rebase[4:0], 1'b0};
             result_pending <= 1'b0;
 
+            if (offset_write)
+                offset[offset_index] <= offset_next;
+
             if (in_init) begin
-                for (int s = 0; s < 6; s++)
-                    offset[s] <= offset_t'({1'b0, trip[s], 6'b0}) - offset_t'({1'b0, trip[6], 6'b0});
                 reference_follows <= 1'b1;
                 quantile_done     <= 1'b0;
                 result_pending    <= 1'b0;
@@ -884,15 +924,16 @@ module fuspam_track #(
                     reference[t] <= window_mid[t];
             end
 
-            // The references move to the confirm window and the offsets take the difference, one
-            // threshold a cycle, so the codes stay at the quantile midpoints.
+            // The references move to the confirm window and the offsets take the difference, so the
+            // codes stay at the quantile midpoints. A threshold's reference moves after both its slicers.
             if (leave_confirm)
-                rebase <= 3'b001;
-            if (rebase != '0) begin
-                reference[rebase_threshold]       <= window_mid[rebase_threshold];
-                offset[{1'b0, rebase_threshold}] <= offset[{1'b0, rebase_threshold}] - offset_t'(rebase_step);
-                offset[3'd3 + 3'(rebase_threshold)] <= offset[3'd3 + 3'(rebase_threshold)] - offset_t'(rebase_step);
-            end
+                rebase <= 6'b000001;
+            if (rebase[1])
+                reference[0] <= window_mid[0];
+            if (rebase[3])
+                reference[1] <= window_mid[1];
+            if (rebase[5])
+                reference[2] <= window_mid[2];
 
             if (in_track && timeout_next && attempts == 2'(RETRIES)) begin
                 reference_follows <= 1'b0;
@@ -967,8 +1008,6 @@ module fuspam_track #(
             offset_pending <= result_pending;
             if (result_pending)
                 quantile_mid <= fine_t'((quantile_total + TOTAL_BITS'(32)) >> 6) + 13'd8;
-            if (offset_pending)
-                offset[offset_slicer] <= offset_t'({3'b0, quantile_mid}) - offset_t'({3'b0, reference[offset_threshold]});
         end
     end
 
