@@ -56,7 +56,7 @@ module fuspam_track #(
     localparam int BLOCK_SHIFT    = $clog2(BLOCK_CYCLES);
     localparam int EVAL_CYCLES    = 17;
     localparam int BLOCK_BITS     = BLOCK_SHIFT + 1;
-    localparam int SUM_BITS       = BLOCK_SHIFT + 10;
+    localparam int SUM_BITS       = BLOCK_SHIFT + 8;         // a level every fourth cycle
     localparam int PARK_CYCLES    = QUANTILE_SETTLE + QUANTILE_AVERAGE;
     localparam int PARK_BITS      = $clog2(PARK_CYCLES);
     localparam int PARKS          = 24;
@@ -215,15 +215,13 @@ module fuspam_track #(
     end
 
     // UPDATE COUNTS
-    logic [13:0] updates, first_half_updates;
-    logic [10:0] dwell_updates;         // 16 updates
-    logic [7:0]  update_count [4];      // 16 updates
+    logic [13:0] updates;
+    logic [7:0]  update_count [4];      // fours, second half of the dwell
     logic        first_half_short, short;
     logic [3:0]  level_ok;
     logic [1:0]  starved;               // L1, L2 starved in their last dwell
 
     assign short         = (updates < 14'(required)) || first_half_short;
-    assign dwell_updates = 11'(({1'b0, first_half_updates} + {1'b0, updates}) >> 4);
 
     // LOOP STEP
     logic signed [4:0] votes, vote_sum, vote_limit;
@@ -236,11 +234,15 @@ module fuspam_track #(
 
     // BLOCKS
     // The exit window is two blocks. Each block sums every level over BLOCK_CYCLES cycles and keeps the
-    // extremes of each midpoint. The sums then hold for EVAL_CYCLES while one datapath evaluates the
-    // three thresholds in turn, and the extremes run on through that gap into the block they end.
+    // extremes of each midpoint. The four sums rotate through one adder, so each takes its level every
+    // fourth cycle, and level_sum[0] always holds level ring_level. The sums then hold while one
+    // datapath evaluates the three thresholds in turn, and the extremes run on through that gap into
+    // the block they end.
     logic [BLOCK_BITS-1:0] block_count;
-    logic                  summing;
+    logic                  summing, waiting;
     logic [SUM_BITS-1:0]   level_sum [4];
+    logic [1:0]            ring_level;
+    logic [9:0]            ring_pair;
     logic [10:0]           running_low [3], running_high [3], last_low [3], last_high [3];
     logic                  extremes_restart;
     logic [EVAL_CYCLES-1:0] evaluate;
@@ -255,7 +257,7 @@ module fuspam_track #(
 
     logic                  block_end;
 
-    assign evaluating = evaluate != '0;
+    assign evaluating = evaluate != '0 || waiting;
     assign block_end  = loops_active && block_count == BLOCK_BITS'(BLOCK_CYCLES - 1);
 
     // THRESHOLD EVALUATION
@@ -263,7 +265,7 @@ module fuspam_track #(
     // window average and the drift, the spread above and below, and the move against the reference.
     fine_t       block_mid, window_mid [3], previous_mid [3], reference [3];
     logic [10:0] window_high, window_low;
-    logic [1:0]  evaluate_threshold, evaluate_level;
+    logic [1:0]  evaluate_threshold;
     logic        evaluate_first, evaluate_drift, evaluate_above, evaluate_below, evaluate_move;
     logic [SUM_BITS:0] mid_sum;
     fine_t       window_now;
@@ -280,10 +282,10 @@ module fuspam_track #(
         evaluate_above     = evaluate[2] || evaluate[7] || evaluate[12];
         evaluate_below     = evaluate[3] || evaluate[8] || evaluate[13];
         evaluate_move      = evaluate[4] || evaluate[9] || evaluate[14];
-        evaluate_level     = evaluate[2] ? 2'd1 : evaluate[3] ? 2'd2 : evaluate[4] ? 2'd3 : 2'd0;
 
-        mid_sum    = {1'b0, level_sum[evaluate_threshold]} + {1'b0, level_sum[evaluate_threshold + 2'd1]}
-                   + (SUM_BITS+1)'(256);
+        // The evaluation starts with level 0 at the head of the ring, so threshold t finds its two levels
+        // at the head five cycles a threshold later.
+        mid_sum    = {1'b0, level_sum[0]} + {1'b0, level_sum[1]} + (SUM_BITS+1)'(BLOCK_CYCLES / 32);
         window_now = fine_t'(({1'b0, block_mid} + {1'b0, previous_mid[evaluate_threshold]} + 14'd1) >> 1);
 
         // The spreads count only above or below the average, the drift and the move either way.
@@ -301,7 +303,7 @@ module fuspam_track #(
             distance = '0;
         distance_limit = evaluate_drift ? fine_t'(FINE_DRIFT) : evaluate_move ? fine_t'(REWRITE_BAND)
                                                                               : fine_t'(FINE_BAND);
-        good_sum   = level_sum[evaluate_level] + SUM_BITS'(BLOCK_CYCLES);
+        good_sum   = level_sum[0] + SUM_BITS'(BLOCK_CYCLES / 4);
     end
 
     // CODE REFERENCES
@@ -533,7 +535,6 @@ module fuspam_track #(
             step_down          <= 1'b0;
             step_mask          <= '0;
             updates            <= '0;
-            first_half_updates <= '0;
             first_half_short   <= 1'b0;
             dwell_done         <= 1'b0;
             done_short         <= 1'b0;
@@ -566,7 +567,6 @@ module fuspam_track #(
                 step_up            <= 1'b0;
                 step_down          <= 1'b0;
                 updates            <= '0;
-                first_half_updates <= '0;
                 first_half_short   <= 1'b0;
                 track_cycles       <= '0;
                 timeout_next       <= 1'b0;
@@ -612,10 +612,9 @@ module fuspam_track #(
                     blank_count        <= BLANK_BITS'(BLANK_CYCLES);
                     votes              <= '0;
                     updates            <= '0;
-                    first_half_updates <= updates;
                     first_half_short   <= (updates < 14'(required));
                 end else begin
-                    update_count[dwell_level] <= dwell_updates[10:8] != 0 ? 8'd255 : dwell_updates[7:0];
+                    update_count[dwell_level] <= updates[13:10] != 0 ? 8'd255 : updates[9:2];
                     level_ok[dwell_level]     <= !short;
                     dwell_done       <= 1'b1;
                     done_level       <= dwell_level;
@@ -689,6 +688,9 @@ module fuspam_track #(
         if (!rst_n) begin
             block_count      <= '0;
             summing          <= 1'b0;
+            waiting          <= 1'b0;
+            ring_level       <= '0;
+            ring_pair        <= '0;
             extremes_restart <= 1'b1;
             evaluate         <= '0;
             blocks_seen      <= '0;
@@ -703,20 +705,27 @@ module fuspam_track #(
                 last_high[t]    <= '0;
             end
         end else begin
-            evaluate <= {evaluate[EVAL_CYCLES-2:0], 1'b0};
+            evaluate   <= {evaluate[EVAL_CYCLES-2:0], waiting && ring_level == 2'd3};
+            if (ring_level == 2'd3)
+                waiting <= 1'b0;
+
+            // sum ring
+            ring_level <= ring_level + 1'b1;
+            ring_pair  <= level_pair[ring_level + 2'd1];
+            for (int k = 0; k < 3; k++)
+                level_sum[k] <= level_sum[k+1];
+            level_sum[3] <= level_sum[0] + SUM_BITS'(summing && loops_active ? ring_pair : 10'd0);
 
             if (in_init || parking) begin
                 block_count      <= '0;
                 summing          <= 1'b1;
+                waiting          <= 1'b0;
                 extremes_restart <= 1'b1;
                 evaluate         <= '0;
                 blocks_seen      <= '0;
                 for (int k = 0; k < 4; k++)
                     level_sum[k] <= '0;
             end else if (loops_active) begin
-                if (summing)
-                    for (int k = 0; k < 4; k++)
-                        level_sum[k] <= level_sum[k] + SUM_BITS'(level_pair[k]);
 
                 extremes_restart <= 1'b0;
                 for (int t = 0; t < 3; t++) begin
@@ -729,7 +738,7 @@ module fuspam_track #(
                 block_count <= block_count + 1'b1;
                 if (block_end) begin
                     summing        <= 1'b0;
-                    evaluate[0]    <= 1'b1;
+                    waiting        <= 1'b1;
                     previous_short <= last_short;
                     last_short     <= running_short || (half_end && half && short);
                     if (blocks_seen != 2'd2)
@@ -772,16 +781,18 @@ module fuspam_track #(
                 previous_mid[t] <= '0;
             end
         end else begin
+            if (block_end)
+                block_good <= !running_short && !(half_end && half && short) && level_ok == 4'b1111;
+
             if (evaluate[0]) begin
                 window_pass  <= 1'b1;
-                block_good   <= !last_short && level_ok == 4'b1111;
                 quota_good   <= blocks_seen == 2'd2 && !last_short && !previous_short && level_ok == 4'b1111;
                 worst_spread <= '0;
                 worst_drift  <= '0;
             end
 
             if (evaluate_first) begin
-                block_mid   <= fine_t'(mid_sum >> 9);
+                block_mid   <= fine_t'(mid_sum >> (BLOCK_SHIFT - 4));
                 window_high <= last_high[evaluate_threshold] > running_high[evaluate_threshold]
                              ? last_high[evaluate_threshold] : running_high[evaluate_threshold];
                 window_low  <= last_low[evaluate_threshold] < running_low[evaluate_threshold]
@@ -806,8 +817,9 @@ module fuspam_track #(
                 window_good <= window_pass && quota_good;
 
             // the restore values come only from blocks without a short dwell
-            if ((evaluate[1] || evaluate[2] || evaluate[3] || evaluate[4]) && block_good)
-                good_level[evaluate_level] <= 9'(good_sum >> (BLOCK_SHIFT + 1));
+            for (int k = 0; k < 4; k++)
+                if (evaluate[k] && block_good)
+                    good_level[k] <= 9'(good_sum >> (BLOCK_SHIFT - 1));
 
             if (in_init || parking) begin
                 window_good <= 1'b0;
@@ -819,40 +831,38 @@ module fuspam_track #(
     logic [6:0] start_trip;
     logic [8:0] start_sublevel;
 
-    // OFFSET DATAPATH
-    // One adder writes one offset a cycle: the trip code differences in INIT, a slicer's quantile
-    // midpoint against its reference after its last park, and the rebase on leaving TRACK, which adds
-    // the move of the reference that follows in the same step.
-    logic [2:0] offset_index, rebase_slicer;
-    logic [1:0] offset_reference;
-    logic       offset_write;
-    offset_t    offset_base, offset_next;
-    fine_t      offset_plus, offset_minus;
+    logic [2:0] write_slicer, write_index;
+    logic [1:0] write_threshold, write_reference;
+    sum_t       write_sum;
+    logic       write_valid;
 
-    assign rebase_slicer = rebase[1] ? 3'd3 : rebase[2] ? 3'd1 : rebase[3] ? 3'd4 : rebase[4] ? 3'd2 :
-                           rebase[5] ? 3'd5 : 3'd0;
+    // OFFSET DATAPATH
+    // One subtractor writes one offset a cycle: the trip code differences in INIT, a slicer's quantile
+    // midpoint against its reference after its last park, and the rebase on leaving TRACK. The rebase
+    // takes each slicer's code sum from the code writes as they pass, so it needs no adder of its own.
+    logic [2:0] offset_index;
+    logic       offset_write;
+    sum_t       offset_plus;
+    offset_t    offset_next;
+    fine_t      offset_minus;
 
     always_comb begin
-        offset_index     = offset_slicer;
-        offset_reference = offset_threshold;
-        offset_base      = offset_t'({3'b0, quantile_mid});
-        offset_plus      = '0;
-        offset_minus     = reference[offset_threshold];
-        offset_write     = offset_pending;
+        offset_index = offset_slicer;
+        offset_plus  = sum_t'({4'b0, quantile_mid});
+        offset_minus = reference[offset_threshold];
+        offset_write = offset_pending;
         if (in_init) begin
-            offset_index     = init_count;
-            offset_base      = offset_t'({3'b0, trip[init_count], 6'b0});
-            offset_minus     = {trip[6], 6'b0};
-            offset_write     = 1'b1;
+            offset_index = init_count;
+            offset_plus  = sum_t'({4'b0, trip[init_count], 6'b0});
+            offset_minus = {trip[6], 6'b0};
+            offset_write = 1'b1;
         end else if (rebase != '0) begin
-            offset_index     = rebase_slicer;
-            offset_reference = rebase_slicer >= 3'd3 ? 2'(rebase_slicer - 3'd3) : rebase_slicer[1:0];
-            offset_base      = offset[rebase_slicer];
-            offset_plus      = reference[offset_reference];
-            offset_minus     = window_mid[offset_reference];
-            offset_write     = 1'b1;
+            offset_index = write_index;
+            offset_plus  = write_sum - 17'sd32;
+            offset_minus = window_mid[write_reference];
+            offset_write = 1'b1;
         end
-        offset_next = offset_base + offset_t'({3'b0, offset_plus}) - offset_t'({3'b0, offset_minus});
+        offset_next = offset_t'(offset_plus - sum_t'({4'b0, offset_minus}));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -925,15 +935,12 @@ module fuspam_track #(
             end
 
             // The references move to the confirm window and the offsets take the difference, so the
-            // codes stay at the quantile midpoints. A threshold's reference moves after both its slicers.
+            // codes stay at the quantile midpoints. The references move once every offset has.
             if (leave_confirm)
                 rebase <= 6'b000001;
-            if (rebase[1])
-                reference[0] <= window_mid[0];
-            if (rebase[3])
-                reference[1] <= window_mid[1];
             if (rebase[5])
-                reference[2] <= window_mid[2];
+                for (int t = 0; t < 3; t++)
+                    reference[t] <= window_mid[t];
 
             if (in_track && timeout_next && attempts == 2'(RETRIES)) begin
                 reference_follows <= 1'b0;
@@ -1013,11 +1020,6 @@ module fuspam_track #(
 
     // CODE WRITES
     // The data codes are written one slicer a cycle, from a registered sum, and never the parked slicer.
-    logic [2:0] write_slicer;
-    logic [1:0] write_threshold;
-    sum_t       write_sum;
-    logic       write_valid;
-    logic [2:0] write_index;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -1026,12 +1028,14 @@ module fuspam_track #(
             write_sum       <= '0;
             write_valid     <= 1'b0;
             write_index     <= '0;
+            write_reference <= '0;
         end else begin
             write_slicer    <= write_slicer == 3'd5 ? 3'd0 : write_slicer + 1'b1;
             write_threshold <= write_threshold == 2'd2 ? 2'd0 : write_threshold + 1'b1;
             write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[write_slicer]) + 17'sd32;
             write_valid     <= codes_active;
             write_index     <= write_slicer;
+            write_reference <= write_threshold;
         end
 
     assign data_write  = write_valid && codes_active && !(parking && write_index == park_slicer);
