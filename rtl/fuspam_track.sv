@@ -69,7 +69,7 @@ module fuspam_track #(
     // Sublevels, levels and parked codes are absolute DAC codes in quarter LSB. Midpoints, references
     // and offsets are in 1/64 LSB ("fine"), the instantaneous midpoints and their extremes in 1/16 LSB.
     typedef logic        [12:0] fine_t;       // 0 to 127 codes
-    typedef logic signed [15:0] offset_t;     // a slicer's code less its threshold's reference
+    typedef logic signed [13:0] offset_t;     // a slicer's code less its threshold's reference
     typedef logic signed [16:0] sum_t;
 
     function automatic logic [6:0] fine_code(input sum_t value);   // value already holds the half LSB
@@ -89,14 +89,6 @@ module fuspam_track #(
     function automatic logic [7:0] quarter_lsb(input logic [13:0] value);
         if (value > 14'd4095) return 8'd255;
         return 8'(value >> 4);
-    endfunction
-
-    function automatic logic [7:0] saturate_byte(input offset_t value);
-        offset_t quarter;
-        quarter = value >>> 4;
-        if (quarter > 127)  return 8'sd127;
-        if (quarter < -128) return -8'sd128;
-        return 8'(quarter);
     endfunction
 
     function automatic logic [1:0] gray_level(input logic [1:0] gray);
@@ -243,6 +235,7 @@ module fuspam_track #(
     logic [SUM_BITS-1:0]   level_sum [4];
     logic [1:0]            ring_level;
     logic [9:0]            ring_pair;
+    logic [SUM_BITS:0]     ring_total;      // a level's sum and its pair, or two sums in the evaluation
     logic [10:0]           running_low [3], running_high [3], last_low [3], last_high [3];
     logic                  extremes_restart;
     logic [EVAL_CYCLES-1:0] evaluate;
@@ -267,7 +260,6 @@ module fuspam_track #(
     logic [10:0] window_high, window_low;
     logic [1:0]  evaluate_threshold;
     logic        evaluate_first, evaluate_drift, evaluate_above, evaluate_below, evaluate_move;
-    logic [SUM_BITS:0] mid_sum;
     fine_t       window_now;
     fine_t       difference_plus, difference_minus;
     logic signed [13:0] difference;
@@ -285,7 +277,7 @@ module fuspam_track #(
 
         // The evaluation starts with level 0 at the head of the ring, so threshold t finds its two levels
         // at the head five cycles a threshold later.
-        mid_sum    = {1'b0, level_sum[0]} + {1'b0, level_sum[1]} + (SUM_BITS+1)'(BLOCK_CYCLES / 32);
+        ring_total = {1'b0, level_sum[0]} + (evaluate_first ? {1'b0, level_sum[1]} : (SUM_BITS+1)'(ring_pair));
         window_now = fine_t'(({1'b0, block_mid} + {1'b0, previous_mid[evaluate_threshold]} + 14'd1) >> 1);
 
         // The spreads count only above or below the average, the drift and the move either way.
@@ -334,7 +326,11 @@ module fuspam_track #(
     logic                 result_pending, offset_pending;
     logic [2:0]           offset_slicer;
     logic [1:0]           offset_threshold;
-    fine_t                quantile_mid;
+    logic [TOTAL_BITS-7:0] quantile_average;
+
+    // The DAC takes the quarter code rounded half up, so a code of c LSB covers quarter codes c - 1/2
+    // to c + 1/4. The mean of the four parks is read 1/8 LSB higher to be in DAC codes.
+    assign quantile_average = (TOTAL_BITS-6)'((quantile_total + TOTAL_BITS'(32 + 8 * 64)) >> 6);
 
     // The park decode is registered, so it is valid from the second cycle of a park.
     logic [2:0] next_slicer;
@@ -486,37 +482,36 @@ module fuspam_track #(
         end
 
     // LEVEL DATAPATH
-    // One adder pair serves both sublevels of one level: the start levels in INIT, one level a cycle,
-    // the loop steps of the level in dwell, and the outward step of a held outer level at a dwell end,
-    // when no vote is counted.
-    logic        starving;
+    // One adder serves every sublevel: the start levels in INIT, one level a cycle, the loop steps of
+    // the level in dwell, and the outward step of a held outer level, one half a cycle after a dwell
+    // end, when no vote is counted. While the dwell is not split the two halves of a level are equal,
+    // so a step computed on the first half is written to both.
+    logic        starving, starve_second;
     logic [1:0]  lane_level;
+    logic        lane_half;
     logic [1:0]  lane_write;
-    logic signed [11:0] lane_amount [2];
-    logic [8:0]  lane_from [2], lane_to [2];
+    logic signed [11:0] lane_amount;
+    logic [8:0]  lane_from, lane_to;
 
-    assign starving = dwell_done && done_short && levels_phase && (done_level == 2'd1 || done_level == 2'd2);
+    assign starving = done_short && levels_phase && (done_level == 2'd1 || done_level == 2'd2)
+                      && (dwell_done || starve_second);
 
     always_comb begin
-        lane_level = in_init ? 2'(init_count - 3'd1) : starving ? (done_level == 2'd1 ? 2'd0 : 2'd3) : dwell_level;
-        for (int h = 0; h < 2; h++) begin
-            lane_from[h]   = sublevel[{lane_level, h[0]}];
-            lane_amount[h] = '0;
-            lane_write[h]  = 1'b0;
-            if (in_init) begin
-                lane_from[h]   = error_base[8:0];
-                lane_amount[h] = lane_level[1] ? 12'(lane_level[0] ? outer_level : inner_level)
-                                               : -12'(lane_level[0] ? inner_level : outer_level);
-                lane_write[h]  = init_count != 3'd0 && init_count != 3'd5;
-            end else if (starving) begin
-                lane_amount[h] = done_level == 2'd2 ? 12'(STEP_Q) : -12'(STEP_Q);
-                lane_write[h]  = loops_active;
-            end else begin
-                lane_amount[h] = step_up ? 12'sd1 : -12'sd1;
-                lane_write[h]  = loops_active && step_mask[h] && (step_up || step_down);
-            end
-            lane_to[h] = clamp_quarter($signed({3'b0, lane_from[h]}) + lane_amount[h]);
+        lane_level  = in_init ? 2'(init_count - 3'd1) : starving ? (done_level == 2'd1 ? 2'd0 : 2'd3) : dwell_level;
+        lane_half   = starving ? starve_second : split && half;
+        lane_from   = sublevel[{lane_level, lane_half}];
+        lane_amount = step_up ? 12'sd1 : -12'sd1;
+        lane_write  = {2{loops_active && (step_up || step_down)}} & step_mask;
+        if (in_init) begin
+            lane_from   = error_base[8:0];
+            lane_amount = lane_level[1] ? 12'(lane_level[0] ? outer_level : inner_level)
+                                        : -12'(lane_level[0] ? inner_level : outer_level);
+            lane_write  = {2{init_count != 3'd0 && init_count != 3'd5}};
+        end else if (starving) begin
+            lane_amount = done_level == 2'd2 ? 12'(STEP_Q) : -12'(STEP_Q);
+            lane_write  = {loops_active && starve_second, loops_active && !starve_second};
         end
+        lane_to = clamp_quarter($signed({3'b0, lane_from}) + lane_amount);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -537,6 +532,7 @@ module fuspam_track #(
             updates            <= '0;
             first_half_short   <= 1'b0;
             dwell_done         <= 1'b0;
+            starve_second      <= 1'b0;
             done_short         <= 1'b0;
             done_level         <= '0;
             track_cycles       <= '0;
@@ -550,12 +546,13 @@ module fuspam_track #(
             for (int k = 0; k < 4; k++)
                 update_count[k] <= '0;
         end else begin
-            start_seen <= start;
-            dwell_done <= 1'b0;
+            start_seen    <= start;
+            dwell_done    <= 1'b0;
+            starve_second <= dwell_done;
 
             for (int h = 0; h < 2; h++)
                 if (lane_write[h])
-                    sublevel[{lane_level, h[0]}] <= lane_to[h];
+                    sublevel[{lane_level, h[0]}] <= lane_to;
 
             if (in_init) begin
                 dwell_level        <= '0;
@@ -714,7 +711,7 @@ module fuspam_track #(
             ring_pair  <= level_pair[ring_level + 2'd1];
             for (int k = 0; k < 3; k++)
                 level_sum[k] <= level_sum[k+1];
-            level_sum[3] <= level_sum[0] + SUM_BITS'(summing && loops_active ? ring_pair : 10'd0);
+            level_sum[3] <= summing && loops_active ? ring_total[SUM_BITS-1:0] : level_sum[0];
 
             if (in_init || parking) begin
                 block_count      <= '0;
@@ -792,7 +789,7 @@ module fuspam_track #(
             end
 
             if (evaluate_first) begin
-                block_mid   <= fine_t'(mid_sum >> (BLOCK_SHIFT - 4));
+                block_mid   <= fine_t'(ring_total >> (BLOCK_SHIFT - 4)) + fine_t'(ring_total[BLOCK_SHIFT - 5]);
                 window_high <= last_high[evaluate_threshold] > running_high[evaluate_threshold]
                              ? last_high[evaluate_threshold] : running_high[evaluate_threshold];
                 window_low  <= last_low[evaluate_threshold] < running_low[evaluate_threshold]
@@ -848,7 +845,7 @@ module fuspam_track #(
 
     always_comb begin
         offset_index = offset_slicer;
-        offset_plus  = sum_t'({4'b0, quantile_mid});
+        offset_plus  = sum_t'(quantile_average);
         offset_minus = reference[offset_threshold];
         offset_write = offset_pending;
         if (in_init) begin
@@ -881,7 +878,6 @@ module fuspam_track #(
             quantile_down     <= 1'b0;
             quantile_total    <= '0;
             quantile_done     <= 1'b0;
-            quantile_mid      <= '0;
             result_pending    <= 1'b0;
             offset_pending    <= 1'b0;
             offset_slicer     <= '0;
@@ -1009,12 +1005,8 @@ module fuspam_track #(
                 end
             end
 
-            // slicer offsets
-            // The DAC takes the quarter code rounded half up, so a code of c LSB covers quarter codes
-            // c - 1/2 to c + 1/4. The mean is moved up by 1/8 LSB to read in DAC codes.
+            // the slicer's offset is written a cycle after its last park
             offset_pending <= result_pending;
-            if (result_pending)
-                quantile_mid <= fine_t'((quantile_total + TOTAL_BITS'(32)) >> 6) + 13'd8;
         end
     end
 
@@ -1067,8 +1059,6 @@ module fuspam_track #(
         status[64 +: 16] = {quantile_done, window_good, confirm_phase, quantile_phase, 1'b0, half, dwell_level,
                             2'b0, starved, level_ok};
         status[80 +: 16] = {11'd0, park};
-        for (int t = 0; t < 3; t++)
-            status[176 + 16*t +: 16] = {saturate_byte(offset[t+3]), saturate_byte(offset[t])};
         status[224 +: 16] = {restores, rewrites};
         status[240 +: 16] = {worst_drift, worst_spread};
     end
