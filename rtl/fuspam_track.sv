@@ -208,7 +208,8 @@ module fuspam_track #(
 
     // UPDATE COUNTS
     logic [13:0] updates;
-    logic [7:0]  update_count [4];      // fours, second half of the dwell
+    logic [11:0] update_count;          // fours, second half of the last dwell
+    logic [1:0]  update_level;
     logic        first_half_short, short;
     logic [3:0]  level_ok;
     logic [1:0]  starved;               // L1, L2 starved in their last dwell
@@ -311,7 +312,7 @@ module fuspam_track #(
     logic [PARK_BITS-1:0] park_cycles;
     logic                 park_last, park_final;
     logic                 quantile_coarse;      // 1 LSB steps early in a park
-    logic [9:0]           quantile_step, quantile_code_up, quantile_code_down;
+    logic [9:0]           quantile_step, quantile_code_next;
     logic [2:0]           park_slicer;
     logic [1:0]           park_threshold, park_level, park_previous;
     logic                 park_phase, park_upper;
@@ -394,9 +395,8 @@ module fuspam_track #(
 
     assign quantile_sum_votes = quantile_votes + 8'(quantile_net);
     assign quantile_step      = quantile_coarse ? 10'd4 : 10'd1;
-    assign quantile_code_up   = quantile_code > 10'(CODE_MAX_Q) - quantile_step ? 10'(CODE_MAX_Q)
-                                                                                : quantile_code + quantile_step;
-    assign quantile_code_down = quantile_code < quantile_step ? 10'd0 : quantile_code - quantile_step;
+    assign quantile_code_next = 10'(clamp_quarter($signed({2'b0, quantile_code}) + (quantile_up ? $signed({2'b0, quantile_step})
+                                                                                              : -$signed({2'b0, quantile_step}))));
 
     // SEQUENCER
     logic [15:0] track_cycles;
@@ -492,13 +492,17 @@ module fuspam_track #(
     logic [1:0]  lane_write;
     logic signed [11:0] lane_amount;
     logic [8:0]  lane_from, lane_to;
+    logic [6:0]  park_trip;
+
+    assign park_trip = trip[park_slicer];
 
     assign starving = done_short && levels_phase && (done_level == 2'd1 || done_level == 2'd2)
                       && (dwell_done || starve_second);
 
     always_comb begin
-        lane_level  = in_init ? 2'(init_count - 3'd1) : starving ? (done_level == 2'd1 ? 2'd0 : 2'd3) : dwell_level;
-        lane_half   = starving ? starve_second : split && half;
+        lane_level  = in_init ? 2'(init_count - 3'd1) : starving ? (done_level == 2'd1 ? 2'd0 : 2'd3) :
+                      parking ? park_level : dwell_level;
+        lane_half   = starving ? starve_second : parking ? park[0] : split && half;
         lane_from   = sublevel[{lane_level, lane_half}];
         lane_amount = step_up ? 12'sd1 : -12'sd1;
         lane_write  = {2{loops_active && (step_up || step_down)}} & step_mask;
@@ -510,6 +514,10 @@ module fuspam_track #(
         end else if (starving) begin
             lane_amount = done_level == 2'd2 ? 12'(STEP_Q) : -12'(STEP_Q);
             lane_write  = {loops_active && starve_second, loops_active && !starve_second};
+        end else if (parking) begin
+            // a parked code starts at the level in the parked slicer's own code
+            lane_amount = $signed({3'b0, park_trip, 2'b0}) - $signed({1'b0, error_base});
+            lane_write  = '0;
         end
         lane_to = clamp_quarter($signed({3'b0, lane_from}) + lane_amount);
     end
@@ -543,8 +551,8 @@ module fuspam_track #(
             restores           <= '0;
             for (int n = 0; n < 8; n++)
                 sublevel[n] <= 9'd256;
-            for (int k = 0; k < 4; k++)
-                update_count[k] <= '0;
+            update_count <= '0;
+            update_level <= '0;
         end else begin
             start_seen    <= start;
             dwell_done    <= 1'b0;
@@ -570,8 +578,7 @@ module fuspam_track #(
                 level_ok           <= '0;
                 starved            <= '0;
                 running_short      <= 1'b0;
-                for (int k = 0; k < 4; k++)
-                    update_count[k] <= '0;
+                update_count <= '0;
                 init_count <= init_count + 1'b1;
                 if (init_count == 3'd5)
                     init_count <= '0;
@@ -611,7 +618,8 @@ module fuspam_track #(
                     updates            <= '0;
                     first_half_short   <= (updates < 14'(required));
                 end else begin
-                    update_count[dwell_level] <= updates[13:10] != 0 ? 8'd255 : updates[9:2];
+                    update_count <= updates[13:2];
+                    update_level <= dwell_level;
                     level_ok[dwell_level]     <= !short;
                     dwell_done       <= 1'b1;
                     done_level       <= dwell_level;
@@ -825,8 +833,6 @@ module fuspam_track #(
         end
 
     // REFERENCES, OFFSETS AND QUANTILE PARKS
-    logic [6:0] start_trip;
-    logic [8:0] start_sublevel;
 
     logic [2:0] write_slicer, write_index;
     logic [1:0] write_threshold, write_reference;
@@ -882,8 +888,6 @@ module fuspam_track #(
             offset_pending    <= 1'b0;
             offset_slicer     <= '0;
             offset_threshold  <= '0;
-            start_trip        <= 7'd64;
-            start_sublevel    <= 9'd256;
             for (int t = 0; t < 3; t++)
                 reference[t] <= 13'd4096;
             for (int s = 0; s < 6; s++)
@@ -953,20 +957,15 @@ module fuspam_track #(
             if (parking) begin
                 quantile_up   <= 1'b0;
                 quantile_down <= 1'b0;
-                if (quantile_up)
-                    quantile_code <= quantile_code_up;
-                if (quantile_down)
-                    quantile_code <= quantile_code_down;
+                if (quantile_up || quantile_down)
+                    quantile_code <= quantile_code_next;
 
                 if (park_cycles == 0) begin
                     quantile_votes <= '0;
                 end else if (park_cycles == 1) begin
-                    start_trip     <= trip[park_slicer];
-                    start_sublevel <= sublevel[{park_level, park[0]}];
                     quantile_votes <= '0;
                 end else if (park_cycles == 2) begin
-                    quantile_code  <= 10'(clamp_quarter($signed({3'b0, start_trip, 2'b0}) - $signed({1'b0, error_base})
-                                                        + $signed({3'b0, start_sublevel})));
+                    quantile_code  <= {1'b0, lane_to};
                     quantile_votes <= '0;
                     quantile_up    <= 1'b0;
                     quantile_down  <= 1'b0;
@@ -1054,8 +1053,7 @@ module fuspam_track #(
     // STATUS
     always_comb begin
         status = '0;
-        for (int k = 0; k < 4; k++)
-            status[16*k +: 16] = {8'd0, update_count[k]};
+        status[0 +: 16] = {2'd0, update_level, update_count};
         status[64 +: 16] = {quantile_done, window_good, confirm_phase, quantile_phase, 1'b0, half, dwell_level,
                             2'b0, starved, level_ok};
         status[80 +: 16] = {11'd0, park};
