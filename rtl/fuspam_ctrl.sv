@@ -264,7 +264,9 @@ module fuspam_ctrl #(
                 trim_code[6*reg_trim_slicer +: 6] <= reg_trim_value;
             if (calibrating && cal_trim_write)
                 trim_code[6*cal_trim_slicer +: 6] <= cal_trim_value;
-            if (start && !skip_cal)
+            // A start presets the trims for calibration, and a restart without calibration drops the trims
+            // of one it abandons.
+            if ((start && !skip_cal) || (start && calibrating))
                 trim_code <= {7{6'd32}};
 
             // trip codes

@@ -1,6 +1,7 @@
 // Sixteen-bit register block of fuspam_ctrl, read data registered one cycle after the address.
 module fuspam_regs #(
-    parameter int DWELL_MAX = 2048        // words; four dwells, the parks and the confirm window fit the time-out
+    parameter int DWELL_MIN = 64,         // words, the shortest dwell whose quota a split dwell still meets
+    parameter int DWELL_MAX = 512         // words, the longest that trains inside the TRACK time-out
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -79,8 +80,10 @@ module fuspam_regs #(
                 skip_cal       <= reg_wdata[3];
                 clear_counters <= reg_wdata[4];
             end
+            // A DWELL outside the range that trains is clamped, and reads back clamped.
             if (reg_we && reg_addr == DWELL)
-                dwell_words <= reg_wdata > 16'(DWELL_MAX) ? 12'(DWELL_MAX) : reg_wdata[11:0];
+                dwell_words <= reg_wdata > 16'(DWELL_MAX) ? 12'(DWELL_MAX) :
+                               reg_wdata < 16'(DWELL_MIN) ? 12'(DWELL_MIN) : reg_wdata[11:0];
             if (reg_we && reg_addr == START_LEVELS) begin
                 outer_init <= reg_wdata[6:0];
                 inner_init <= reg_wdata[14:8];

@@ -406,6 +406,7 @@ module fuspam_track #(
     logic [1:0]  done_level;
     logic [2:0]  init_count;
     logic [5:0]  rebase;
+    logic        rebase_done;
     logic        leave_levels, leave_confirm, leave_quantile;
     logic        next_idle, next_init, next_track, next_run, next_fail;
     logic        next_levels, next_quantile, next_confirm;
@@ -438,7 +439,7 @@ module fuspam_track #(
                 {next_levels, next_quantile} = 2'b01;
             end else if (leave_quantile) begin
                 {next_quantile, next_confirm} = 2'b01;
-            end else if (rebase[5]) begin
+            end else if (leave_confirm) begin
                 {next_track, next_run} = 2'b01;
             end
         end
@@ -872,6 +873,7 @@ module fuspam_track #(
         if (!rst_n) begin
             reference_follows <= 1'b1;
             rebase            <= '0;
+            rebase_done       <= 1'b0;
             rewrites          <= '0;
             park              <= '0;
             park_cycles       <= '0;
@@ -894,6 +896,7 @@ module fuspam_track #(
                 offset[s] <= '0;
         end else begin
             rebase         <= {rebase[4:0], 1'b0};
+            rebase_done    <= rebase[5];
             result_pending <= 1'b0;
 
             if (offset_write)
@@ -1029,7 +1032,10 @@ module fuspam_track #(
             write_reference <= write_threshold;
         end
 
-    assign data_write  = write_valid && codes_active && !(parking && write_index == park_slicer);
+    // The codes hold while the offsets are rebased on entering RUN, and for the write after it, whose
+    // sum was taken before the references moved.
+    assign data_write  = write_valid && codes_active && !(parking && write_index == park_slicer)
+                         && rebase == '0 && !rebase_done;
     assign data_slicer = write_index;
     assign data_code   = fine_code(write_sum);
 

@@ -200,6 +200,21 @@ module track_harness;
         end
     endtask
 
+    // QUANTILE MIDPOINTS
+    // On entering RUN each data code is its slicer's quantile midpoint, held inside the core as the
+    // threshold's reference plus the slicer's offset, in 1/64 LSB. They are read once, there.
+    real quantile_midpoint [6], quantile_offset [6];
+    bit  quantile_seen;
+
+    always @(posedge clk)
+        if (settled && !quantile_seen) begin
+            quantile_seen <= 1'b1;
+            for (int s = 0; s < 6; s++) begin
+                quantile_offset[s]   <= real'(dut.offset[s]) / 64.0;
+                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[s])) / 64.0;
+            end
+        end
+
     // TRACE AND RESULTS
     int trace_fd = 0;
 
@@ -246,6 +261,10 @@ module track_harness;
         $fwrite(fd, "settle_words %0d\n", settle_words);
         for (int s = 0; s < 7; s++) $fwrite(fd, "trip_%s %0d\n", slicer_name(s), trip_code[7*s +: 7]);
         for (int w = 0; w < 16; w++) $fwrite(fd, "status%0d %0d\n", w, status[16*w +: 16]);
+        if (quantile_seen)
+            for (int s = 0; s < 6; s++)
+                $fwrite(fd, "quantile_%s %.4f\noffset_%s %.4f\n", slicer_name(s), quantile_midpoint[s],
+                        slicer_name(s), quantile_offset[s]);
         $fclose(fd);
     endtask
 

@@ -188,31 +188,29 @@ def test_gain_spread_drops_out_on_both_phases(harness, tmp_path):
             error = printed[f"{prefix}{t}_mv"] - expected[t]
             assert abs(error) <= gain * LSB_MV, f"{prefix}{t}_mv off by {error:.2f} mV"
 
-    # each data slicer's quantile codes bracket its threshold code, and its offset shows its gain
-    for s in range(6):
-        upper, lower = status_word(codes, 5 + s) >> 8, status_word(codes, 5 + s) & 0xFF
-        assert lower / 2 < codes[f"dac_{'eo'[s // 3]}{s % 3}"] < upper / 2
-    offset_e2 = signed_byte(status_word(codes, 13) & 0xFF) / 4
-    offset_o2 = signed_byte(status_word(codes, 13) >> 8) / 4
-    assert offset_e2 < -1.0 and offset_o2 > 1.0
+    # each data code is its slicer's quantile midpoint rounded, and the offsets show the gains
+    for name in ["e0", "e1", "e2", "o0", "o1", "o2"]:
+        assert abs(codes[f"quantile_{name}"] - codes[f"dac_{name}"]) <= 0.5
+    assert codes["offset_e2"] < -1.0 and codes["offset_o2"] > 1.0
 
 
-def test_quantile_codes_on_ideal_slicers(harness, tmp_path):
-    # Noiseless levels at -240, -80, 80 and 240 mV lie between codes, so each quantile code must sit
-    # on the boundary between the two codes around its level.
+def test_quantile_midpoints_on_ideal_slicers(harness, tmp_path):
+    # Noiseless levels at -240, -80, 80 and 240 mV lie between codes, so each quantile code sits on the
+    # boundary between the two codes around its level, and each data code is the nearest code to the
+    # midpoint of its two boundaries.
     stream = write_stream(tmp_path / "stream.txt", levels_for(240.0)[random_symbols()])
     dac = write_dac(tmp_path / "dac.txt")
-    _, codes, _ = run(harness, tmp_path, stream, dac)
+    printed, codes, _ = run(harness, tmp_path, stream, dac)
 
+    assert printed["state"] == "RUN"
     boundaries = [19.5, 49.5, 78.5, 108.5]
     for s in range(6):
         t = s % 3
-        word = status_word(codes, 5 + s)
-        assert (word >> 8) / 2 == pytest.approx(boundaries[t + 1], abs=0.5)
-        assert (word & 0xFF) / 2 == pytest.approx(boundaries[t], abs=0.5)
-    for t in range(3):
-        for byte in (status_word(codes, 11 + t) & 0xFF, status_word(codes, 11 + t) >> 8):
-            assert abs(signed_byte(byte)) <= 2
+        name = f"{'eo'[s // 3]}{t}"
+        midpoint = (boundaries[t] + boundaries[t + 1]) / 2
+        assert codes[f"quantile_{name}"] == pytest.approx(midpoint, abs=0.5)
+        assert abs(codes[f"dac_{name}"] - midpoint) <= 0.5
+        assert abs(codes[f"offset_{name}"]) <= 0.5
 
 
 @pytest.mark.parametrize("seed", [1, 2])
@@ -232,8 +230,7 @@ def test_large_postcursor_on_prbs7(harness, tmp_path, seed):
     assert printed["run_symbols"] > 0 and printed["run_symbol_errors"] == 0
     expected = [-440.0 / 3, 0.0, 440.0 / 3]
     for s in range(6):
-        word = status_word(codes, 5 + s)
-        midpoint = ((word >> 8) + (word & 0xFF)) / 4
+        midpoint = codes[f"quantile_{'eo'[s // 3]}{s % 3}"]
         assert abs(midpoint - code_of(expected[s % 3])) <= 0.5, f"slicer {s} quantile midpoint {midpoint}"
     assert_thresholds(codes, expected)
     for k, level in enumerate(levels_for(220.0)):
