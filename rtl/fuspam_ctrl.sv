@@ -247,16 +247,14 @@ module fuspam_ctrl #(
             trim_code <= {7{6'd32}};
             trip_code <= {7{7'd64}};
         end else begin
-            // dac codes
+            // dac codes, at mid code outside calibration and tracking
             if (calibrating && cal_code_write)
                 dac_code <= park(cal_code_slicer, cal_code_value);
-            else if (!tracking)
-                dac_code <= {7{7'd64}};
             if (tracking && data_write)
                 dac_code[7*data_slicer +: 7] <= data_code;
             if (tracking && loop_write)
                 dac_code[7*loop_slicer +: 7] <= loop_code;
-            if (start)
+            if (start || cal_done)
                 dac_code <= {7{7'd64}};
 
             // trims, which calibration owns while it runs
