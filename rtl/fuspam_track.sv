@@ -259,8 +259,11 @@ module fuspam_track #(
     // window average and the drift, the spread above and below, and the move against the reference.
     fine_t       block_mid, window_mid [3], previous_mid [3], reference [3];
     logic [10:0] window_high, window_low;
-    logic [1:0]  evaluate_threshold;
+    logic [1:0]  evaluate_threshold, check_threshold;
     logic        evaluate_first, evaluate_drift, evaluate_above, evaluate_below, evaluate_move;
+    logic        check_drift, check_spread, check_move;
+    logic [EVAL_CYCLES-1:0] evaluate_next;
+    logic [12:0] distance_q;
     fine_t       window_now;
     fine_t       difference_plus, difference_minus;
     logic signed [13:0] difference;
@@ -268,13 +271,42 @@ module fuspam_track #(
     fine_t       distance_limit;
     logic [SUM_BITS-1:0] good_sum;
 
+    // The stage enables are registered from the next evaluation step, and every result is compared in
+    // the cycle after its subtraction.
     always_comb begin
-        evaluate_threshold = |evaluate[9:5] ? 2'd1 : |evaluate[14:10] ? 2'd2 : 2'd0;
-        evaluate_first     = evaluate[0] || evaluate[5] || evaluate[10];
-        evaluate_drift     = evaluate[1] || evaluate[6] || evaluate[11];
-        evaluate_above     = evaluate[2] || evaluate[7] || evaluate[12];
-        evaluate_below     = evaluate[3] || evaluate[8] || evaluate[13];
-        evaluate_move      = evaluate[4] || evaluate[9] || evaluate[14];
+        evaluate_next = {evaluate[EVAL_CYCLES-2:0], waiting && ring_level == 2'd3};
+        if (in_init || parking)
+            evaluate_next = '0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            evaluate_threshold <= '0;
+            evaluate_first     <= 1'b0;
+            evaluate_drift     <= 1'b0;
+            evaluate_above     <= 1'b0;
+            evaluate_below     <= 1'b0;
+            evaluate_move      <= 1'b0;
+            check_threshold    <= '0;
+            check_drift        <= 1'b0;
+            check_spread       <= 1'b0;
+            check_move         <= 1'b0;
+            distance_q         <= '0;
+        end else begin
+            evaluate_threshold <= |evaluate_next[9:5] ? 2'd1 : |evaluate_next[14:10] ? 2'd2 : 2'd0;
+            evaluate_first     <= evaluate_next[0] || evaluate_next[5] || evaluate_next[10];
+            evaluate_drift     <= evaluate_next[1] || evaluate_next[6] || evaluate_next[11];
+            evaluate_above     <= evaluate_next[2] || evaluate_next[7] || evaluate_next[12];
+            evaluate_below     <= evaluate_next[3] || evaluate_next[8] || evaluate_next[13];
+            evaluate_move      <= evaluate_next[4] || evaluate_next[9] || evaluate_next[14];
+            check_threshold    <= evaluate_threshold;
+            check_drift        <= evaluate_drift;
+            check_spread       <= evaluate_above || evaluate_below;
+            check_move         <= evaluate_move;
+            distance_q         <= distance;
+        end
+
+    always_comb begin
 
         // The evaluation starts with level 0 at the head of the ring, so threshold t finds its two levels
         // at the head five cycles a threshold later.
@@ -294,8 +326,7 @@ module fuspam_track #(
             distance = 13'(-difference);
         else
             distance = '0;
-        distance_limit = evaluate_drift ? fine_t'(FINE_DRIFT) : evaluate_move ? fine_t'(REWRITE_BAND)
-                                                                              : fine_t'(FINE_BAND);
+        distance_limit = check_drift ? fine_t'(FINE_DRIFT) : check_move ? fine_t'(REWRITE_BAND) : fine_t'(FINE_BAND);
         good_sum   = level_sum[0] + SUM_BITS'(BLOCK_CYCLES / 4);
     end
 
@@ -711,7 +742,7 @@ module fuspam_track #(
                 last_high[t]    <= '0;
             end
         end else begin
-            evaluate   <= {evaluate[EVAL_CYCLES-2:0], waiting && ring_level == 2'd3};
+            evaluate   <= evaluate_next;
             if (ring_level == 2'd3)
                 waiting <= 1'b0;
 
@@ -810,14 +841,14 @@ module fuspam_track #(
                 previous_mid[evaluate_threshold] <= block_mid;
             end
 
-            if ((evaluate_drift || evaluate_above || evaluate_below) && distance > distance_limit)
+            if ((check_drift || check_spread) && distance_q > distance_limit)
                 window_pass <= 1'b0;
-            if (evaluate_drift && quarter_lsb({1'b0, distance}) > worst_drift)
-                worst_drift <= quarter_lsb({1'b0, distance});
-            if ((evaluate_above || evaluate_below) && quarter_lsb({1'b0, distance}) > worst_spread)
-                worst_spread <= quarter_lsb({1'b0, distance});
-            if (evaluate_move)
-                moved[evaluate_threshold] <= distance > distance_limit;
+            if (check_drift && quarter_lsb({1'b0, distance_q}) > worst_drift)
+                worst_drift <= quarter_lsb({1'b0, distance_q});
+            if (check_spread && quarter_lsb({1'b0, distance_q}) > worst_spread)
+                worst_spread <= quarter_lsb({1'b0, distance_q});
+            if (check_move)
+                moved[check_threshold] <= distance_q > distance_limit;
 
             if (evaluate[15])
                 window_good <= window_pass && quota_good;
