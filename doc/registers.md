@@ -7,9 +7,14 @@ offsets, trains and tracks the thresholds, checks PRBS7 and hands 32-bit words t
 word_in and err_in are captured once on the rising edge of clk250 (the lane launches them on the falling edge), and
 every sub-block works on the captured copy. dac_code, trim_code, cal, trained and fail come straight from registers.
 
+Each lane code is held once, in the top's register that drives the pin: the seven DAC codes, the seven trims and
+the seven trip codes. Calibration and the tracking core hold no copy. They write these registers through narrow
+ports (a write enable, a slicer field and a value), and the register block reads them. During calibration the top
+parks the other data slicers of the phase around the slicer that calibration writes.
+
 | File | Block |
 |---|---|
-| rtl/fuspam_ctrl.sv | top: reset synchroniser, capture, sequencer, code multiplexers |
+| rtl/fuspam_ctrl.sv | top: reset synchroniser, capture, sequencer, the lane's code registers |
 | rtl/fuspam_cal.sv | offset calibration and trip-code search |
 | rtl/fuspam_track.sv | threshold tracking core (INIT, TRACK, RUN) |
 | rtl/fuspam_prbs7_check.sv | PRBS7 checker and its counters |
@@ -59,7 +64,7 @@ Sixteen bits each. Unused bits and unused addresses read 0.
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0x00 | CONTROL | rw | 0 start (write 1 to start training from CAL, reads 0), 1 mirror filter mode, 2 live traffic (the PRBS7 checker is not required to leave TRACK), 3 skip calibration (training starts at INIT with the TRIM registers and trip codes at mid code), 4 clear the PRBS7 counters (reads 0) |
-| 0x01 | DWELL | rw | dwell length in words, default 256 |
+| 0x01 | DWELL | rw | dwell length in words, default 256; a write below 64 or above 512 is clamped to that limit and reads back clamped |
 | 0x02 | START_LEVELS | rw | 6:0 outer start level, 14:8 inner start level, in LSB from the error slicer's trip code; default 15 and 6 |
 | 0x03 | STATUS | ro | 2:0 state (0 IDLE, 1 CAL, 2 INIT, 3 TRACK, 4 RUN, 5 FAIL), 3 trained, 4 fail, 5 CAL time-out, 6 TRACK time-out, 7 a slicer failed calibration, 9:8 INIT retries, 10 PRBS7 checker locked |
 | 0x04 | CAL_FAILED | ro | 6:0 slicers that failed calibration, bit s for field s |
@@ -67,8 +72,8 @@ Sixteen bits each. Unused bits and unused addresses read 0.
 | 0x06 | CAL_WORDS | ro | words spent in the last calibration |
 | 0x08 to 0x0B | LEVEL0 to LEVEL3 | ro | 8:0 tracked level as a DAC code with two fractional bits |
 | 0x10 to 0x16 | DAC0 to DAC6 | ro | 6:0 DAC code of field s, as driven on dac_code |
-| 0x18 to 0x1E | TRIM0 to TRIM6 | rw | 5:0 trim code of field s, default 32; calibration overwrites them when it ends |
-| 0x20 to 0x26 | TRIP0 to TRIP6 | ro | 6:0 trip code of field s, the DAC code at which the trimmed slicer trips at zero input |
+| 0x18 to 0x1E | TRIM0 to TRIM6 | rw | 5:0 trim code of field s, as driven on trim_code, default 32; calibration sets them slicer by slicer, and writes during CAL are ignored |
+| 0x20 to 0x26 | TRIP0 to TRIP6 | ro | 6:0 trip code of field s, the DAC code at which the trimmed slicer trips at zero input; 64 from a start until calibration finds it |
 | 0x28, 0x29 | ERRORS | ro | PRBS7 symbol errors, low and high halves, saturating |
 | 0x2A, 0x2B | SYMBOLS | ro | PRBS7 symbols checked, low and high halves, saturating |
 | 0x30 to 0x3F | TRACK_STATUS0 to 15 | ro | the tracking core's status words, word n at 0x30 + n |
@@ -77,12 +82,13 @@ The tracking core's status words at 0x30 to 0x3F:
 
 | Address | Bits |
 |---|---|
-| 0x30 to 0x33 | updates that level k (L0 to L3) received in its last dwell |
-| 0x34 | 3:0 level received enough updates, 7:4 inner loop starved, 9:8 level in dwell, 10 half of the dwell, 13:12 TRACK phase (0 levels, 1 quantile loops, 2 confirm), 14 settle window good, 15 quantile loops done |
-| 0x35 to 0x3A | data slicer of field 0 to 5, 7:0 its quantile code on the lower level, 15:8 on the upper level, in half LSB |
-| 0x3B to 0x3D | threshold t (lower, middle, upper), 7:0 measured offset of the even slicer, 15:8 of the odd slicer, signed quarter LSB, saturating |
-| 0x3E | 7:0 data code rewrites in RUN, 15:8 level restores in RUN, saturating |
-| 0x3F | 7:0 worst spread of a threshold over the settle window, 15:8 worst one-way drift, quarter LSB |
+| 0x30 | 11:0 updates in the second half of the last finished dwell, in fours, 13:12 the level of that dwell |
+| 0x31 to 0x33 | read 0 |
+| 0x34 | 3:0 level k received enough updates in its last dwell, 5:4 inner loop starved (bit 4 L1, bit 5 L2), 9:8 level in dwell, 10 half of the dwell, 13:12 TRACK phase (0 levels, 1 quantile loops, 2 confirm, kept in RUN), 14 last window passed, 15 quantile loops done |
+| 0x35 | 4:0 quantile park in progress or next (0 to 23, 24 once all are done) |
+| 0x36 to 0x3D | read 0 |
+| 0x3E | 7:0 data code rewrites in RUN, 15:8 level restores after a short dwell, saturating |
+| 0x3F | 7:0 largest distance of a midpoint from its window average in the last window, 15:8 largest difference of its two block averages, quarter LSB, saturating |
 
 A write to CONTROL sets bits 1 to 3 and, with bit 0 set, starts training in the same write. A 32-bit read of ERRORS
 or SYMBOLS takes two reads, so the counters should be read while they are still (for example after clearing them in
@@ -97,17 +103,19 @@ RUN and waiting a known number of words, or in FAIL).
 | INIT, TRACK, RUN | calibration passed, or CONTROL.start with skip calibration set | run by the tracking core (20,000-word time-out, two retries, then FAIL with the TRACK time-out bit) |
 | FAIL | calibration or tracking failed | CONTROL.start |
 
-CONTROL.start restarts from any state. It also clears the PRBS7 counters. With skip calibration the trip codes are
-all 64 and the trims are whatever the TRIM registers hold. The tracking core is started five cycles after the trip
-codes are loaded, and STATUS shows INIT from the start until the core reports its own state.
+CONTROL.start restarts from any state. It also clears the PRBS7 counters, stops the tracking core, which clears
+the TRACK time-out bit, the INIT retries and SETTLE_WORDS even when the calibration that follows fails, and sets
+every trip code to 64. With skip calibration the trims are whatever the TRIM registers hold. A start with skip
+calibration during CAL abandons the calibration and leaves every trim at 32. The tracking core is started five
+cycles after the trip codes are final, and STATUS shows INIT from the start until the core reports its own state.
 
 The lane codes follow the state:
 
 | State | dac_code | trim_code |
 |---|---|---|
 | IDLE, FAIL after calibration | 64 in every field | TRIM registers |
-| CAL | calibration's codes | calibration's trims |
-| INIT, TRACK, RUN, FAIL after tracking | tracking core's codes | TRIM registers |
+| CAL | the slicer under test at calibration's code, the rest of its phase parked | TRIM registers, set to 32 at the start and written by calibration |
+| INIT, TRACK, RUN, FAIL after tracking | 64 in every field until the tracking core writes its codes | TRIM registers |
 
 ## Offset calibration
 
@@ -132,8 +140,8 @@ the slicer under test (four a cycle). The output counts as high when more than 3
 A slicer is flagged in CAL_FAILED when the trim search ends at 63 with its output high, or at 0 with its output low,
 or when the trip-code search reaches code 0 or 127 without a change. The trims of a flagged slicer stay at the end
 of the range, and its trip code stays 64. On the time-out the slicer under test and every slicer after it are
-flagged. When calibration ends the trims are written to the TRIM registers and the trip codes to TRIP, and any flag
-or the time-out sends the state to FAIL.
+flagged. Calibration writes each trim to its TRIM register while it searches and each trip code to TRIP when it is
+found, so the registers hold the results when calibration ends. Any flag or the time-out sends the state to FAIL.
 
 Data that leaks through the mute moves the trims, because a symmetric PRBS7 pattern leaves the count near 32 over a
 band of trims as wide as the inner level's leak. We ran tests/rtl/ctrl_tb.sv in Icarus with an inner level of 60 mV,
@@ -186,3 +194,26 @@ Two command benches in signoff/fuspam.toml judge the RTL without corners:
 The reset test (tb/reset_test.sv, Icarus) drives every input except rst_n to X, asserts rst_n for five cycles,
 releases it with the clock running and checks every output bit at both clock edges for 64 cycles. Synthesis maps
 fuspam_ctrl flat onto the kit's typical library and fails on any latch.
+
+## Size and timing
+
+We mapped fuspam_ctrl with Yosys and ABC onto the slow library (sg13g2_stdcell_slow_1p08V_125C, `abc -D 4000`), once
+with the hierarchy kept and once flat, and ran OpenSTA on the flat netlist at 4 ns with a 5 % derate, 2.4 ns input
+delay on word_in and err_in, 1.0 ns on the register port and on the outputs, and rst_n false. The figures below are
+from the RTL of this revision.
+
+| Block | Flops | Cells |
+|---|---|---|
+| fuspam_track | 946 | 5,949 |
+| fuspam_cal | 100 | 781 |
+| fuspam_regs | 45 | 535 |
+| fuspam_ctrl (top) | 174 | 989 |
+| fuspam_prbs7_check | 104 | 576 |
+| fuspam_gearbox | 50 | 101 |
+| fuspam_ctrl, flat | 1,418 | 8,781 |
+
+The flops are inside the 1,500 allowed, and the cells are about 800 above the 8,000 allowed. The unbuffered netlist
+missed 4 ns by 5.8 ns. Its worst paths start at registers with fanouts of 50 to 80 (the level in dwell and the
+evaluation stage, about 2.5 ns before any buffering) and then run through the level adder and its clamp, or the
+window subtractor, in one cycle.
+

@@ -2,7 +2,7 @@
 
 The tracking core (rtl/fuspam_track.sv) sets the six data thresholds and the error slicer's threshold from the received data. Four sign-sign LMS loops track the levels L0 < L1 < L2 < L3 through the shared error slicer, following the 32 Gb/s PAM-4 transceiver paper (A 32 Gb/s PAM-4 Optical Transceiver With Active Back Termination in 40 nm CMOS Technology, Section III-D, equations (16) to (18)). Once the levels settle, each data slicer is parked on its two neighbouring levels as a quantile loop, which measures that slicer's own offset and DAC gain. Each data threshold is then the midpoint of that slicer's two quantile codes, and in RUN it follows the averaged level midpoints with hysteresis.
 
-The core sits inside fuspam_ctrl, which captures the lane's word and error bits on the rising edge of clk250 and hands them over as `word` and `err`. One clk250 cycle carries 8 symbols and 4 error decisions, and a 32-bit word is two cycles.
+The core sits inside fuspam_ctrl, which captures the lane's word and error bits on the rising edge of clk250 and hands them over as `word` and `err`. One clk250 cycle carries 8 symbols and 4 error decisions, and a 32-bit word is two cycles. The core holds no copy of the lane's codes. It reads the trip codes from the top's register and writes the DAC codes into the top's register through two ports: the loop port carries the error slicer's code while the level loops run and the parked slicer's code in the quantile loops, and the data port writes the six data codes one slicer a cycle.
 
 ## Level loops
 
@@ -14,13 +14,14 @@ Every even symbol is Gray-decoded to a level. When it equals the level in dwell,
 - In mirror mode the first half of a dwell takes only symbols whose predecessor was k and the second half only those whose predecessor was 3 − k (VOTES is then 1). The level is the mean of the two sublevels, so the first post-cursor cancels.
 - Normal mode switches to this split dwell when the quantile loops are done and keeps it in RUN. Without it a large first post-cursor leaves the median of a level anywhere in the gap between its two middle clusters (see the large post-cursor note).
 - Votes are ignored for 16 cycles after every move of the error DAC, while it settles and the pipeline empties.
-- A level counts as fed when it received at least a quarter of its expected updates in each half of its dwell. The expected count is one update a cycle while the dwell is not split and a quarter of that while it is, over the cycles that are not blanked.
+- A level counts as fed when it received at least a quarter of its expected updates in each half of its dwell. The expected count is one update a cycle while the dwell is not split and a quarter of that while it is, over the cycles that are not blanked, and never less than one update.
+- One adder serves all eight sublevels: the start levels in INIT (one level a cycle), the steps of the level in dwell, and the outward step of a held outer level (one half a cycle after the dwell ends). While the dwell is not split the two halves of a level are equal, and a step is written to both.
 
 Tracking starts from ±`outer_init` and ±`inner_init` codes around the error slicer's trip code (15 and 6 by default, about ±81 and ±32 mV at 5.4 mV/LSB). The inner levels usually lie above the first thresholds, so the inner loops starve at first. While an inner level is not fed, the adjacent outer loop is held and the outer level is stepped outward by 4 LSB once a rotation (see the inner starvation note).
 
 ## Averaged thresholds and the exit window
 
-Each sublevel is summed over blocks of 1024 words, and the block averages are kept in 1/64 LSB. A midpoint is the mean of its two level averages, and a data code is rounded once from that midpoint plus the slicer's offset. Two consecutive blocks form the 2048-word window that every exit test uses. A window passes when all of the following hold:
+Each level (the sum of its two sublevels) is summed over blocks of 2048 cycles (1024 words). The four sums rotate through one adder, so each takes its level every fourth cycle, 512 samples a block. After a block the sums hold while one subtractor evaluates the three thresholds in turn, five cycles each, which with the wait for the sums' rotation takes 18 to 21 cycles. The instantaneous midpoints are compared with the block's extremes every cycle, including the cycles of the evaluation, which count towards the block they end. The block averages are kept in 1/64 LSB. A midpoint is the mean of its two level averages, and a data code is rounded once from that midpoint plus the slicer's offset. Two consecutive blocks form the window that every exit test uses. A window passes when all of the following hold:
 
 - every instantaneous midpoint stayed within ±2 LSB of the window average,
 - the two block averages of each midpoint are within 1 LSB of each other, so there is no one-way drift,
@@ -42,11 +43,11 @@ The parked slicer sits between the thresholds of its two neighbours, so the thre
 
 Slicer t is therefore high exactly when the decoded level is above t, and only symbols decoded t or t + 1 depend on it. The loop counts just those. With equally likely levels, a code at the median of level t + 1 has a quarter of these decisions above it, and a code at the median of level t has three quarters above it. This is the same condition as 1/8, 3/8, 5/8 and 7/8 of all decisions above the code at L3 to L0. The loop weights a high decision by 3 and a low one by 1 on the upper level (1 and 3 on the lower level) and steps once per 2 net weighted votes. The remainder is kept after a step. The step is 1 LSB for the first 64 cycles of a park and a quarter LSB after that, because in normal mode the start can lie 10 LSB from the population's median.
 
-Each level is measured twice, once on the symbols whose predecessor was k and once on those whose predecessor was 3 − k, in both filter modes. The predecessor comes from the other phase, which is not parked. The two results are averaged, so the first post-cursor cancels and each result comes from a single cluster. A park lasts 384 cycles. The code settles for 128 of them and is averaged over the last 256. Every vote counts, including those made with the previous code while a step is still in the pipeline. The limit cycle is then a few quarter steps wide, but the average has no bias, whereas dropping the votes after each step shifted it by up to 2 LSB on the replayed PRBS7 streams (see the quantile hold note). The DAC takes the quarter code rounded half up, so the average is read 1/8 LSB above the mean quarter code. The 24 parks take 4608 words.
+Each level is measured twice, once on the symbols whose predecessor was k and once on those whose predecessor was 3 − k, in both filter modes. The predecessor comes from the other phase, which is not parked. The codes of a slicer's four parks are summed in one total, so the first post-cursor cancels, each park comes from a single cluster, and the slicer's midpoint is rounded once from the total. A park lasts 384 cycles. The code settles for 128 of them and is averaged over the last 256. Every vote counts, including those made with the previous code while a step is still in the pipeline. The limit cycle is then a few quarter steps wide, but the average has no bias, whereas dropping the votes after each step shifted it by up to 2 LSB on the replayed PRBS7 streams (see the quantile hold note). The DAC takes the quarter code rounded half up, so the average is read 1/8 LSB above the mean quarter code. A parked code starts through the level adder, from the error slicer's sublevel plus the difference of the two trip codes. The 24 parks take 4608 words.
 
 While a slicer is parked, data on its phase is lost, and the level loops are paused for the whole phase, because an even park corrupts their decisions and an odd park corrupts the mirror filter's predecessors. The slicer's threshold is the midpoint of its two quantile codes, so the offset and gain of its DAC path drop out. Its offset against the error slicer's midpoint is kept for RUN.
 
-TRACK phase 2 resumes the level loops and waits for a passing window and `checker_ok` (the PRBS7 checker locked with no error over the last 2048 words, or live traffic set). On leaving, the references move to this window's averages and the offsets take the difference, so the data codes stay exactly at the quantile midpoints.
+TRACK phase 2 resumes the level loops and waits for a passing window and `checker_ok` (the PRBS7 checker locked with no error over the last 2048 words, or live traffic set), outside the last 8 cycles of a block and its evaluation. The core then enters RUN. In its first six cycles the offsets take the difference between each reference and this window's average, one slicer a cycle from the data port's sums, and the references then move to the window. The data port is held meanwhile, so the codes stay exactly at the quantile midpoints.
 
 ## RUN
 
@@ -61,12 +62,12 @@ If the core has not reached RUN 20,000 words after INIT, it runs INIT again, twi
 | State | Code | Entered | Left |
 |---|---|---|---|
 | IDLE | 0 | reset | `start` |
-| INIT | 1 | `start`, or a time-out with retries left | after 3 cycles |
+| INIT | 1 | `start`, or a time-out with retries left | after 6 cycles |
 | TRACK | 2 | INIT | exit window passed in phase 2 (RUN), or 20,000 words (INIT or FAIL) |
 | RUN | 3 | TRACK | `start` |
 | FAIL | 4 | third time-out | `start` |
 
-A rising edge of `start` restarts INIT from any state and clears `attempts` and `track_timeout`.
+A rising edge of `start` restarts INIT from any state and clears `attempts`, `track_timeout` and the settle count. `stop` returns the core to IDLE and clears the same three. The settle count runs from the first INIT across every retry.
 
 ## Ports
 
@@ -75,28 +76,30 @@ A rising edge of `start` restarts INIT from any state and clears `attempts` and 
 | clk, rst_n | in | 1 | clk250, asynchronous reset, active low, released synchronously by the top |
 | word, err | in | 16, 4 | captured lane word and error bits, in the lane's format |
 | start | in | 1 | one-cycle pulse, INIT from the current trip codes |
+| stop | in | 1 | back to IDLE (the top stops the core on every CONTROL.start) |
 | mirror_mode | in | 1 | CONTROL bit 1, the mirror pattern filter while the levels first converge (the dwell is split in both modes after the quantile loops) |
-| dwell_words | in | 16 | DWELL, in words. Values below 20 are treated as 20 |
-| trip_code | in | 49 | each slicer's trip code at zero input, in dac_code field order |
+| dwell_words | in | 12 | DWELL, in words. Values below 20 are treated as 20 |
+| trip_code | in | 49 | each slicer's trip code at zero input, in dac_code field order, from the top's register |
 | outer_init, inner_init | in | 7, 7 | START_LEVELS, in LSB. outer_init must be above twice inner_init |
 | checker_ok | in | 1 | PRBS7 checker locked and error free over 2048 words, or live traffic |
-| dac_code | out | 49 | all seven codes (even t0 to t2, odd t0 to t2, error) |
+| loop_write, loop_slicer, loop_code | out | 1, 3, 7 | the error slicer's code (field 6) while the level loops run, the parked slicer's code in the quantile loops; it wins over the data port |
+| data_write, data_slicer, data_code | out | 1, 3, 7 | one data code a cycle (fields 0 to 5) in TRACK, RUN and FAIL, never the parked slicer |
 | levels | out | 36 | L0 in [8:0] up to L3 in [35:27], absolute codes with two fractional bits |
 | state, attempts | out | 3, 2 | state code as in the table, INIT retries so far |
 | track_timeout | out | 1 | the third attempt timed out |
 | settle_words | out | 16 | words from `start` to RUN, saturating |
 | status | out | 256 | sixteen status words, word n in [16n+15:16n] |
 
-Every output comes from registers and is defined from reset. After reset dac_code holds 64 in every field.
+Every output is defined from reset, and no write port is enabled before the first `start`.
 
 | Status word | Bits |
 |---|---|
-| 0 to 3 | updates that level k received in its last dwell |
-| 4 | 3:0 level fed in its last dwell, 6:5 inner loop starved, 9:8 level in dwell, 10 dwell half, 13:12 TRACK phase, 14 last window passed, 15 quantile loops done |
-| 5 to 10 | data slicer of field 0 to 5, 15:8 its quantile code on the upper level and 7:0 on the lower one, in half LSB |
-| 11 to 13 | threshold t, 7:0 offset of the even slicer and 15:8 of the odd one against the error slicer's midpoint, signed quarter LSB, saturating |
+| 0 | 11:0 updates in the second half of the last finished dwell, in fours, 13:12 its level |
+| 4 | 3:0 level fed in its last dwell, 5:4 inner loop starved (bit 4 L1, bit 5 L2), 9:8 level in dwell, 10 dwell half, 13:12 TRACK phase, 14 last window passed, 15 quantile loops done |
+| 5 | 4:0 quantile park in progress or next |
 | 14 | 7:0 code rewrites in RUN, 15:8 level restores after a short dwell, saturating |
-| 15 | 7:0 largest distance of a midpoint from its window average, 15:8 largest difference of the window halves, quarter LSB, saturating |
+| 15 | 7:0 largest distance of a midpoint from its window average, 15:8 largest difference of the window halves, quarter LSB, saturating, both from the last window |
+| 1 to 3, 6 to 13 | 0 |
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -112,11 +115,11 @@ Every output comes from registers and is defined from reset. After reset dac_cod
 | QUANTILE_VOTES, QUANTILE_COARSE | 2, 64 | weighted votes per step, cycles of a park with 1 LSB steps |
 | REWRITE_BAND | 48 | move of an averaged midpoint that rewrites a code in RUN, 1/64 LSB |
 
-A change of `word` can step a level 4 cycles later, and the step reaches dac_code 3 cycles after that. A parked code reacts to its own decisions about 9 cycles after it changes, with 3 of those in the harness's model of the lane. A longer lane latency widens the quantile loop's limit cycle but does not bias its average.
+A change of `word` can step a level 4 cycles later, and the step reaches the top's dac_code 3 cycles after that. A parked code reacts to its own decisions about 9 cycles after it changes, with 3 of those in the harness's model of the lane. A longer lane latency widens the quantile loop's limit cycle but does not bias its average. A data code reaches dac_code 2 to 8 cycles after its reference or offset changes, as the data port visits each slicer once every six cycles.
 
 ## Track harness
 
-tb/track_harness.sv wraps the core for its unit tests, and `make track-harness` builds build/track-harness/Vtrack_harness with Verilator. It captures the word on the rising edge, as the top does, and holds `checker_ok` high unless told otherwise. It replays a stream of slicer-input voltages cyclically, the first symbol being even. Slicer s decides high when the sample is above gain_s × curve(code) + offset_s, and the decisions are encoded into word and error bits as the lane's encoder and deserializer do. The trip code of each slicer is the code whose threshold is nearest 0 mV. The codes reach the decisions `latency` cycles after the core changes them.
+tb/track_harness.sv wraps the core for its unit tests, and `make track-harness` builds build/track-harness/Vtrack_harness with Verilator. It captures the word on the rising edge and holds the lane's code register, both as the top does, and holds `checker_ok` high unless told otherwise. It replays a stream of slicer-input voltages cyclically, the first symbol being even. Slicer s decides high when the sample is above gain_s × curve(code) + offset_s, and the decisions are encoded into word and error bits as the lane's encoder and deserializer do. The trip code of each slicer is the code whose threshold is nearest 0 mV. The codes reach the decisions `latency` cycles after the core changes them.
 
 | Plusarg | Default | Meaning |
 |---|---|---|
@@ -127,13 +130,13 @@ tb/track_harness.sv wraps the core for its unit tests, and `make track-harness` 
 | +noise_mv=X, +seed=N | 0, 0 | Gaussian noise per sample and its seed |
 | +mirror=0/1 | 0 | mirror_mode |
 | +latency=N | 3 | cycles from a code change to the decisions it affects |
-| +dwell=N, +outer=N, +inner=N | 256, 15, 6 | register settings |
+| +dwell=N, +outer=N, +inner=N | 256, 15, 6 | register settings, N up to 4095 for the dwell |
 | +offset_e0=X ... +offset_err=X | 0 | slicer offsets in mV |
 | +gain_e0=X ... +gain_err=X | 1 | slicer DAC path gains |
 | +checker_from=N | 0 | words before checker_ok rises |
 | +idle_from=N, +idle_words=N | none | words of 0 mV (plus noise) in place of the stream |
 | +drift_from=N, +drift_words=N, +drift_scale=X | none | stream scaled from 1 to X over N words |
-| +out=FILE | none | dac_e0 ... dac_err, level0 to level3, settle_words, trip codes, status0 to status15 |
+| +out=FILE | none | dac_e0 ... dac_err, level0 to level3, settle_words, trip codes, status0 to status15, and once RUN is reached each data slicer's quantile midpoint and offset (quantile_e0, offset_e0 ...) in LSB, read inside the core on entering RUN |
 | +trace=FILE | none | every 64 words, word, L0 to L3 and the three even thresholds in mV |
 
 It prints settle_words (−1 when RUN was never reached), the thresholds of both banks and the levels in mV, attempts, track_timeout, the state name, the core's own settle count, and the symbols compared and symbol errors in RUN. Symbols are compared once the codes written on entering RUN have reached the slicers, and idle words are skipped. A missing or garbled stream, DAC or symbol file stops it with exit code 1.
@@ -142,42 +145,33 @@ It prints settle_words (−1 when RUN was never reached), the thresholds of both
 
 ### Track harness
 
-These figures come from the RTL in the track harness (Verilator) on synthetic streams, the cases of tests/test_tracking.py: an ideal DAC of 5.4 mV/LSB with trip code 64, 4096 random symbols, the harness defaults and no noise unless stated. The error is the largest distance of the six data codes from the ideal code of the correct threshold. No symbol error was counted in RUN in any case.
+The cases of tests/test_tracking.py run the RTL in the track harness on synthetic streams: an ideal DAC of 5.4 mV/LSB with trip code 64, 4096 random symbols, the harness defaults and no noise unless stated. With the RTL of this revision all 31 cases pass (`.venv/bin/python -m pytest -q tests/test_tracking.py tests/test_rtl_cal.py`, 48 tests). They cover clean and noisy four-level streams, h1/h0 = 0.1 in both modes over three seeds, h1/h0 = 0.25 on replayed PRBS7 (each quantile midpoint within half a code of the ideal), THD −20 and −15 dB, the start at the DAC end codes (one retry), the starved inner loops of the fast corner, slicer gains of 0.9 to 1.1 (each data code within half a code of its quantile midpoint, the upper slicers' offsets showing their gains), drift of the stream to 0.85 and 1.15 in RUN, an idle line in RUN in both modes, the exit waiting for `checker_ok`, a one-level stream that ends in FAIL with its codes held, and missing or garbled inputs.
 
-| Case | Mode | Settle words | Even thresholds (mV) | Odd thresholds (mV) | Error (LSB) |
-|---|---|---|---|---|---|
-| ±240 and ±80 mV | normal | 12812 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
-| same, 3 mV noise | normal | 12812 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
-| h1/h0 = 0.1 | normal | 11788 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
-| h1/h0 = 0.1 | mirror | 13836 | −162.0, 0.0, 162.0 | −162.0, 0.0, 162.0 | 0.37 |
-| h1/h0 = 0.25, outer 220 mV, 254 PRBS7 symbols, 3 mV noise, seed 1 | normal | 11788 | −151.2, 0.0, 145.8 | −145.8, 0.0, 145.8 | 0.84 |
-| same, seed 2 | normal | 11788 | −145.8, 0.0, 145.8 | −145.8, 0.0, 145.8 | 0.16 |
-| THD −20 dB, outer 240 mV, 3 mV noise | normal | 12812 | −118.8, 0.0, 124.2 | −118.8, 0.0, 124.2 | 0.54 |
-| THD −20 dB, outer 220 mV, 3 mV noise | normal | 12812 | −113.4, 0.0, 113.4 | −108.0, 0.0, 113.4 | 0.66 |
-| THD −15 dB, outer 220 mV, 3 mV noise | normal | 10764 | −91.8, 0.0, 91.8 | −91.8, 0.0, 91.8 | 0.36 |
-| THD −20 dB, outer 220 mV, start at the DAC end codes | normal | 29741 (one retry) | −113.4, 0.0, 113.4 | −113.4, 0.0, 113.4 | 0.34 |
-| THD −15 dB, outer 220 mV, start at the DAC end codes | normal | 29741 (one retry) | −91.8, 0.0, 91.8 | −91.8, 0.0, 91.8 | 0.36 |
-| ±310 and ±103 mV, ±10 mV distortion | normal | 13836 | −205.2, 0.0, 205.2 | −205.2, 0.0, 205.2 | 0.24 |
-| same | mirror | 15884 | −205.2, 0.0, 205.2 | −205.2, 0.0, 205.2 | 0.24 |
-| gains 0.9 to 1.1 on the data slicers, 1.05 on the error slicer, two 5 to 6 mV offsets, 3 mV noise | normal | 13836 | −160.4, 0.0, 159.4 | −160.4, −1.1, 160.4 | within 0.23 |
-
-In the gain case the error is counted in each slicer's own code, whose step is its gain times 5.4 mV. Without the quantile loops the 1.1 gain alone puts the upper even threshold 12 mV high.
-
-In RUN, with 3 mV noise on the ±240 and ±80 mV stream, scaling the stream to 0.85 over 10,000 words moved the codes 5 times and left the thresholds at −135.0 and 140.4 mV (ideal ±136), and scaling it to 1.15 moved them 7 times and left them at ±183.6 mV (ideal ±184). An idle line of 4000 words in RUN on the THD −20 dB stream at 220 mV gave 8 level restores and no code rewrite in both modes. The thresholds held at −113.4 and 113.4 mV on the even phase and −108.0 and 113.4 mV on the odd one, with no symbol error in the 370,912 symbols compared afterwards. The tests also cover three noise seeds in both modes on the h1/h0 = 0.1 channel, the exit waiting for `checker_ok`, a one-level stream that ends in FAIL with its codes held, per-slicer offsets of ±12 mV on a 6.0 mV/LSB curve, a repeat run giving identical results, and a missing or garbled input.
+On the clean ±240 and ±80 mV stream the core reached RUN after 12,884 words. The quantile midpoints read 34.63, 63.94 and 93.56 (even) and 34.47, 63.92 and 93.61 (odd) against the ideal 34.5, 64 and 93.5.
 
 The start at the DAC end codes fails its first attempt, as both outer thresholds lie beyond every outer sample. The first retry starts at the capped 27 and 10 LSB and converges.
 
+### Lane training harness
+
+tb/harness.sv trains the whole fuspam_ctrl on the model's streams as the lane script does (66,000 words, 3 mV noise). We ran it on the logic bench's streams with the RTL before and after the codes were reduced to one copy. Every data code landed within one code of the earlier RTL:
+
+| Stream | Earlier RTL, e0 e1 e2 / o0 o1 o2 | This revision | Settle words, earlier and now |
+|---|---|---|---|
+| model tt | 33 64 95 / 33 64 95 | 33 64 95 / 33 64 95 | 12,811, 12,883 |
+| model slow | 28 64 100 / 28 64 100 | 28 63 100 / 28 64 100 | 12,811, 12,883 |
+| model fast | 36 64 92 / 36 64 92 | 36 64 92 / 36 64 92 | 11,787, 12,882 |
+| model slow, THD −20 dB | 36 64 92 / 36 64 91 | 36 64 91 / 36 64 92 | 12,811, 12,883 |
+| model slow, THD −15 dB | 40 64 87 / 40 64 87 | 40 64 87 / 40 64 87 | 12,811, 12,883 |
+| h1/h0 = 0.25 | 39 64 88 / 39 64 89 | 40 64 89 / 39 64 89 | 11,787, 11,849 |
+
 ### Logic bench
 
-The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench`, then `signoff sim signoff/fuspam.toml logic`). With this RTL all 30 cases pass and no check fails. The settle count from the first INIT is 12,811 words for the typical and slow model streams, 11,787 for the fast one, and 13,835 for the gain spread case. The two starts at the DAC end codes need one retry and settle in 29,740 and 29,741 words. The h1/h0 = 0.25 case enters RUN after 11,787 words with every threshold and level inside its check and no symbol error.
-
-We also ran nominal_tt, nominal_slow, nominal_fast, thd20_slow, thd15_slow, h1_0p25, h1_0p1_normal and gain_spread with the bench's noise seeds 2 to 5, from a case list kept outside the project. All 32 runs passed every check, with settle counts of 9,739 to 13,835 words.
-
-The lane training harness (tb/harness.sv) was last run with the core before the quantile and split-dwell changes, on 254 PRBS7 symbols with 3 mV noise. RUN was reached in 11,787 to 13,835 words with every threshold within 1 LSB of its ideal code. It has not been run again with this RTL.
+The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench && tclsh scripts/logic_bench.tcl`). With the RTL of this revision 29 of the 30 cases pass. The registers case fails because it reads DWELL back as written after writing 0x1234, which the register now clamps to 512 (it reads 0x0200). The settle count from the first INIT is 12,882 words for the typical and slow model streams, 11,848 for the fast one, and 13,916 for the gain spread case. The two starts at the DAC end codes need one retry and settle in 29,784 words. The h1/h0 = 0.25 case enters RUN after 11,848 words. Each block now lasts the evaluation longer than before, which adds about 35 words to the settle count.
 
 ## Limits
 
 - The core has been run on the model's streams only through the logic bench's behavioural slicers, not on the lane's transistor-level decisions.
 - Training takes 10,800 to 15,900 words in the cases above that need no retry, of which the quantile parks take 4608. A lane that needs more than 20,000 words will retry and may end in FAIL.
 - The quantile fractions assume that each level is equally likely after a given predecessor, as PRBS7 gives. Live traffic must be scrambled. On a replayed 254-symbol random pattern with h1/h0 = 0.25 the populations are unequal, and one run in the track harness left a lower threshold 3 LSB off with symbol errors in RUN.
-- Timing was estimated only before placement (see the averaging timing note), and the core's area grew about fourfold with the block sums and the quantile loops.
+- The size and the unplaced slow-corner timing of this revision are in the ports and registers document (section Size and timing). fuspam_ctrl is inside its flop limit and above its cell limit, and the unbuffered netlist misses 4 ns.
+- The DWELL register accepts 64 to 512 words. Shorter dwells leave a split dwell too few counted symbols to meet its quota in every dwell of a window, and longer ones need more rotations than the time-out allows (see the short dwell note).
