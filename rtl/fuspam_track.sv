@@ -69,7 +69,7 @@ module fuspam_track #(
     // Sublevels, levels and parked codes are absolute DAC codes in quarter LSB. Midpoints, references
     // and offsets are in 1/64 LSB ("fine"), the instantaneous midpoints and their extremes in 1/16 LSB.
     typedef logic        [12:0] fine_t;       // 0 to 127 codes
-    typedef logic signed [13:0] offset_t;     // a slicer's code less its threshold's reference
+    typedef logic signed [13:0] offset_t;     // a slicer's code less its threshold's reference, plus 1/2 LSB
     typedef logic signed [16:0] sum_t;
 
     function automatic logic [6:0] fine_code(input sum_t value);   // value already holds the half LSB
@@ -331,7 +331,8 @@ module fuspam_track #(
     end
 
     // CODE REFERENCES
-    // A data code is its threshold's reference plus the slicer's own offset, rounded once.
+    // A data code is its threshold's reference plus the slicer's own offset, rounded once. Every offset
+    // holds the half LSB of that rounding.
     offset_t     offset [6];
     logic        reference_follows;
 
@@ -361,8 +362,9 @@ module fuspam_track #(
     logic [TOTAL_BITS-7:0] quantile_average;
 
     // The DAC takes the quarter code rounded half up, so a code of c LSB covers quarter codes c - 1/2
-    // to c + 1/4. The mean of the four parks is read 1/8 LSB higher to be in DAC codes.
-    assign quantile_average = (TOTAL_BITS-6)'((quantile_total + TOTAL_BITS'(32 + 8 * 64)) >> 6);
+    // to c + 1/4. The mean of the four parks is read 1/8 LSB higher to be in DAC codes. The total starts
+    // at that 1/8 LSB, the rounding of the mean and the offsets' half LSB, so it needs no adder.
+    assign quantile_average = (TOTAL_BITS-6)'(quantile_total >> 6);
 
     // The park decode is registered, so it is valid from the second cycle of a park.
     logic [2:0] next_slicer;
@@ -519,6 +521,7 @@ module fuspam_track #(
     // end, when no vote is counted. While the dwell is not split the two halves of a level are equal,
     // so a step computed on the first half is written to both.
     logic        starving, starve_second;
+    logic [3:0]  restoring;             // one level a cycle
     logic [1:0]  lane_level;
     logic        lane_half;
     logic [1:0]  lane_write;
@@ -533,7 +536,8 @@ module fuspam_track #(
 
     always_comb begin
         lane_level  = in_init ? 2'(init_count - 3'd1) : starving ? (done_level == 2'd1 ? 2'd0 : 2'd3) :
-                      parking ? park_level : dwell_level;
+                      parking ? park_level : restoring[1] ? 2'd1 : restoring[2] ? 2'd2 : restoring[3] ? 2'd3 :
+                      restoring[0] ? 2'd0 : dwell_level;
         lane_half   = starving ? starve_second : parking ? park[0] : split && half;
         lane_from   = sublevel[{lane_level, lane_half}];
         lane_amount = step_up ? 12'sd1 : -12'sd1;
@@ -546,6 +550,10 @@ module fuspam_track #(
         end else if (starving) begin
             lane_amount = done_level == 2'd2 ? 12'(STEP_Q) : -12'(STEP_Q);
             lane_write  = {loops_active && starve_second, loops_active && !starve_second};
+        end else if (restoring != '0) begin
+            lane_from   = good_level[lane_level];
+            lane_amount = '0;
+            lane_write  = {2{loops_active}};
         end else if (parking) begin
             // a parked code starts at the level in the parked slicer's own code
             lane_amount = $signed({3'b0, park_trip, 2'b0}) - $signed({1'b0, error_base});
@@ -573,6 +581,7 @@ module fuspam_track #(
             first_half_short   <= 1'b0;
             dwell_done         <= 1'b0;
             starve_second      <= 1'b0;
+            restoring          <= '0;
             done_short         <= 1'b0;
             done_level         <= '0;
             track_cycles       <= '0;
@@ -589,6 +598,7 @@ module fuspam_track #(
             start_seen    <= start;
             dwell_done    <= 1'b0;
             starve_second <= dwell_done;
+            restoring     <= {restoring[2:0], 1'b0};
 
             for (int h = 0; h < 2; h++)
                 if (lane_write[h])
@@ -679,8 +689,7 @@ module fuspam_track #(
                 // Once the quantile loops have run, a short dwell (an idle line, for one) puts every
                 // level back to the last good block average instead of letting it wander.
                 if (dwell_done && done_short && !levels_phase) begin
-                    for (int n = 0; n < 8; n++)
-                        sublevel[n] <= good_level[n/2];
+                    restoring <= 4'b0001;
                     if (restores != '1)
                         restores <= restores + 1'b1;
                 end
@@ -888,12 +897,12 @@ module fuspam_track #(
         offset_write = offset_pending;
         if (in_init) begin
             offset_index = init_count;
-            offset_plus  = sum_t'({4'b0, trip[init_count], 6'b0});
+            offset_plus  = sum_t'({4'b0, trip[init_count], 6'b100000});
             offset_minus = {trip[6], 6'b0};
             offset_write = 1'b1;
         end else if (rebase != '0) begin
             offset_index = write_index;
-            offset_plus  = write_sum - 17'sd32;
+            offset_plus  = write_sum;
             offset_minus = window_mid[write_reference];
             offset_write = 1'b1;
         end
@@ -1004,7 +1013,7 @@ module fuspam_track #(
                     quantile_up    <= 1'b0;
                     quantile_down  <= 1'b0;
                     if (park[1:0] == 2'd0)
-                        quantile_total <= '0;
+                        quantile_total <= TOTAL_BITS'(32 + 8 * 64 + 32 * 64);
                 end else if (park_cycles >= PARK_BITS'(BLANK_CYCLES)) begin
                     // Every vote is kept, including the remainder after a step and the votes still in
                     // flight from the previous code. Dropping any of them biases the average, because
@@ -1057,7 +1066,7 @@ module fuspam_track #(
         end else begin
             write_slicer    <= write_slicer == 3'd5 ? 3'd0 : write_slicer + 1'b1;
             write_threshold <= write_threshold == 2'd2 ? 2'd0 : write_threshold + 1'b1;
-            write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[write_slicer]) + 17'sd32;
+            write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[write_slicer]);
             write_valid     <= codes_active;
             write_index     <= write_slicer;
             write_reference <= write_threshold;

@@ -202,7 +202,8 @@ module track_harness;
 
     // QUANTILE MIDPOINTS
     // On entering RUN each data code is its slicer's quantile midpoint, held inside the core as the
-    // threshold's reference plus the slicer's offset, in 1/64 LSB. They are read once, there.
+    // threshold's reference plus the slicer's offset, in 1/64 LSB, the offset with the half LSB of the
+    // code's rounding. They are read once, there.
     real quantile_midpoint [6], quantile_offset [6];
     bit  quantile_seen;
 
@@ -210,8 +211,8 @@ module track_harness;
         if (settled && !quantile_seen) begin
             quantile_seen <= 1'b1;
             for (int s = 0; s < 6; s++) begin
-                quantile_offset[s]   <= real'(dut.offset[s]) / 64.0;
-                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[s])) / 64.0;
+                quantile_offset[s]   <= real'(dut.offset[s] - 14'sd32) / 64.0;
+                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[s] - 14'sd32)) / 64.0;
             end
         end
 
