@@ -881,30 +881,27 @@ module fuspam_track #(
     logic       write_valid;
 
     // OFFSET DATAPATH
-    // One subtractor writes one offset a cycle: the trip code differences in INIT, a slicer's quantile
-    // midpoint against its reference after its last park, and the rebase on leaving TRACK. The rebase
-    // takes each slicer's code sum from the code writes as they pass, so it needs no adder of its own.
-    logic [2:0] offset_index;
+    // The six offsets rotate as a ring in step with the code writes, so offset[0] always belongs to
+    // slicer write_slicer and no offset is selected by a multiplexer. One subtractor writes the offset
+    // at the head of the ring: the trip code differences in INIT, and a slicer's quantile midpoint
+    // against its reference once the slicer comes round after its last park. The rebase on entering RUN
+    // takes each slicer's code sum from the code writes, a cycle after the slicer left the head.
     logic       offset_write;
     sum_t       offset_plus;
     offset_t    offset_next;
     fine_t      offset_minus;
 
     always_comb begin
-        offset_index = offset_slicer;
         offset_plus  = sum_t'(quantile_average);
         offset_minus = reference[offset_threshold];
-        offset_write = offset_pending;
+        offset_write = offset_pending && offset_slicer == write_slicer;
         if (in_init) begin
-            offset_index = init_count;
-            offset_plus  = sum_t'({4'b0, trip[init_count], 6'b100000});
+            offset_plus  = sum_t'({4'b0, trip[write_slicer], 6'b100000});
             offset_minus = {trip[6], 6'b0};
             offset_write = 1'b1;
         end else if (rebase != '0) begin
-            offset_index = write_index;
             offset_plus  = write_sum;
             offset_minus = window_mid[write_reference];
-            offset_write = 1'b1;
         end
         offset_next = offset_t'(offset_plus - sum_t'({4'b0, offset_minus}));
     end
@@ -939,8 +936,14 @@ module fuspam_track #(
             rebase_done    <= rebase[5];
             result_pending <= 1'b0;
 
-            if (offset_write)
-                offset[offset_index] <= offset_next;
+            // offset ring
+            for (int s = 0; s < 5; s++)
+                offset[s] <= offset[s+1];
+            offset[5] <= offset_write ? offset_next : offset[0];
+            if (rebase != '0)
+                offset[4] <= offset_next;
+            if (offset_write && !in_init)
+                offset_pending <= 1'b0;
 
             if (in_init) begin
                 reference_follows <= 1'b1;
@@ -1012,6 +1015,8 @@ module fuspam_track #(
                     quantile_votes <= '0;
                     quantile_up    <= 1'b0;
                     quantile_down  <= 1'b0;
+                end else if (park_cycles == PARK_BITS'(BLANK_CYCLES - 1)) begin
+                    // the last slicer's offset waits at most six cycles for its place in the ring
                     if (park[1:0] == 2'd0)
                         quantile_total <= TOTAL_BITS'(32 + 8 * 64 + 32 * 64);
                 end else if (park_cycles >= PARK_BITS'(BLANK_CYCLES)) begin
@@ -1048,7 +1053,8 @@ module fuspam_track #(
             end
 
             // the slicer's offset is written a cycle after its last park
-            offset_pending <= result_pending;
+            if (result_pending)
+                offset_pending <= 1'b1;
         end
     end
 
@@ -1066,7 +1072,7 @@ module fuspam_track #(
         end else begin
             write_slicer    <= write_slicer == 3'd5 ? 3'd0 : write_slicer + 1'b1;
             write_threshold <= write_threshold == 2'd2 ? 2'd0 : write_threshold + 1'b1;
-            write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[write_slicer]);
+            write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[0]);
             write_valid     <= codes_active;
             write_index     <= write_slicer;
             write_reference <= write_threshold;

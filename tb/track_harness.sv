@@ -203,7 +203,8 @@ module track_harness;
     // QUANTILE MIDPOINTS
     // On entering RUN each data code is its slicer's quantile midpoint, held inside the core as the
     // threshold's reference plus the slicer's offset, in 1/64 LSB, the offset with the half LSB of the
-    // code's rounding. They are read once, there.
+    // code's rounding. The offsets rotate in a ring whose head belongs to write_slicer. They are read
+    // once, there.
     real quantile_midpoint [6], quantile_offset [6];
     bit  quantile_seen;
 
@@ -211,8 +212,10 @@ module track_harness;
         if (settled && !quantile_seen) begin
             quantile_seen <= 1'b1;
             for (int s = 0; s < 6; s++) begin
-                quantile_offset[s]   <= real'(dut.offset[s] - 14'sd32) / 64.0;
-                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[s] - 14'sd32)) / 64.0;
+                int place;
+                place = (s - int'(dut.write_slicer) + 6) % 6;
+                quantile_offset[s]   <= real'(dut.offset[place] - 14'sd32) / 64.0;
+                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[place] - 14'sd32)) / 64.0;
             end
         end
 
