@@ -56,7 +56,7 @@ module fuspam_cal #(
     logic [9:0]  previous_count;
 
     logic        measuring, finished;
-    logic [7:0]  blank_count;
+    logic [$clog2(BLANK_CYCLES+1)-1:0] blank_count;
     logic [9:0]  vote_count, high_count;
     logic        fine;                    // the trim walk counts FINE_VOTES decisions
     logic [13:0] cycles;
@@ -181,7 +181,7 @@ module fuspam_cal #(
                 trim        <= 6'd32;
                 measuring   <= 1'b1;
                 finished    <= 1'b0;
-                blank_count <= 8'(BLANK_CYCLES);
+                blank_count <= $bits(blank_count)'(BLANK_CYCLES);
                 vote_count  <= '0;
                 high_count  <= '0;
             end else if (stop) begin
@@ -303,7 +303,7 @@ module fuspam_cal #(
                             trim      <= 6'd32;
                         end
                         measuring   <= 1'b1;
-                        blank_count <= 8'(BLANK_CYCLES);
+                        blank_count <= $bits(blank_count)'(BLANK_CYCLES);
                         vote_count  <= '0;
                         high_count  <= '0;
                     end

@@ -241,6 +241,12 @@ module fuspam_ctrl #(
         return codes;
     endfunction
 
+    logic [2:0] trim_slicer;
+    logic [5:0] trim_value;
+
+    assign trim_slicer = calibrating ? cal_trim_slicer : reg_trim_slicer;
+    assign trim_value  = calibrating ? cal_trim_value : reg_trim_value;
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             dac_code  <= {7{7'd64}};
@@ -258,10 +264,8 @@ module fuspam_ctrl #(
                 dac_code <= {7{7'd64}};
 
             // trims, which calibration owns while it runs
-            if (reg_trim_write && !calibrating)
-                trim_code[6*reg_trim_slicer +: 6] <= reg_trim_value;
-            if (calibrating && cal_trim_write)
-                trim_code[6*cal_trim_slicer +: 6] <= cal_trim_value;
+            if (calibrating ? cal_trim_write : reg_trim_write)
+                trim_code[6*trim_slicer +: 6] <= trim_value;
             // A start presets the trims for calibration, and a restart without calibration drops the trims
             // of one it abandons.
             if ((start && !skip_cal) || (start && calibrating))
