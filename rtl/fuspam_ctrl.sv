@@ -256,24 +256,28 @@ module fuspam_ctrl #(
             // dac codes, at mid code outside calibration and tracking
             if (calibrating && cal_code_write)
                 dac_code <= park(cal_code_slicer, cal_code_value);
-            if (tracking && data_write)
-                dac_code[7*data_slicer +: 7] <= data_code;
-            if (tracking && loop_write)
-                dac_code[7*loop_slicer +: 7] <= loop_code;
+            for (int s = 0; s < 7; s++) begin
+                if (tracking && data_write && data_slicer == 3'(s))
+                    dac_code[7*s +: 7] <= data_code;
+                if (tracking && loop_write && loop_slicer == 3'(s))
+                    dac_code[7*s +: 7] <= loop_code;
+            end
             if (start || cal_done)
                 dac_code <= {7{7'd64}};
 
             // trims, which calibration owns while it runs
-            if (calibrating ? cal_trim_write : reg_trim_write)
-                trim_code[6*trim_slicer +: 6] <= trim_value;
+            for (int s = 0; s < 7; s++)
+                if ((calibrating ? cal_trim_write : reg_trim_write) && trim_slicer == 3'(s))
+                    trim_code[6*s +: 6] <= trim_value;
             // A start presets the trims for calibration, and a restart without calibration drops the trims
             // of one it abandons.
             if ((start && !skip_cal) || (start && calibrating))
                 trim_code <= {7{6'd32}};
 
             // trip codes
-            if (calibrating && cal_trip_write)
-                trip_code[7*cal_trip_slicer +: 7] <= cal_trip_value;
+            for (int s = 0; s < 7; s++)
+                if (calibrating && cal_trip_write && cal_trip_slicer == 3'(s))
+                    trip_code[7*s +: 7] <= cal_trip_value;
             if (start)
                 trip_code <= {7{7'd64}};
         end

@@ -600,9 +600,9 @@ module fuspam_track #(
             starve_second <= dwell_done;
             restoring     <= {restoring[2:0], 1'b0};
 
-            for (int h = 0; h < 2; h++)
-                if (lane_write[h])
-                    sublevel[{lane_level, h[0]}] <= lane_to;
+            for (int n = 0; n < 8; n++)
+                if (lane_write[n % 2] && lane_level == 2'(n / 2))
+                    sublevel[n] <= lane_to;
 
             if (in_init) begin
                 dwell_level        <= '0;
@@ -846,8 +846,11 @@ module fuspam_track #(
             end
 
             if (evaluate_drift) begin
-                window_mid[evaluate_threshold]   <= window_now;
-                previous_mid[evaluate_threshold] <= block_mid;
+                for (int t = 0; t < 3; t++)
+                    if (evaluate_threshold == 2'(t)) begin
+                        window_mid[t]   <= window_now;
+                        previous_mid[t] <= block_mid;
+                    end
             end
 
             if ((check_drift || check_spread) && distance_q > distance_limit)
@@ -857,7 +860,9 @@ module fuspam_track #(
             if (check_spread && quarter_lsb({1'b0, distance_q}) > worst_spread)
                 worst_spread <= quarter_lsb({1'b0, distance_q});
             if (check_move)
-                moved[check_threshold] <= distance_q > distance_limit;
+                for (int t = 0; t < 3; t++)
+                    if (check_threshold == 2'(t))
+                        moved[t] <= distance_q > distance_limit;
 
             if (evaluate[15])
                 window_good <= window_pass && quota_good;
