@@ -199,21 +199,22 @@ fuspam_ctrl flat onto the kit's typical library and fails on any latch.
 
 We mapped fuspam_ctrl with Yosys and ABC onto the slow library (sg13g2_stdcell_slow_1p08V_125C, `abc -D 4000`), once
 with the hierarchy kept and once flat, and ran OpenSTA on the flat netlist at 4 ns with a 5 % derate, 2.4 ns input
-delay on word_in and err_in, 1.0 ns on the register port and on the outputs, and rst_n false. The figures below are
+delay on word_in and err_in, 1.0 ns on the register port and on the outputs, and the paths from rst_n set false. The figures below are
 from the RTL of this revision.
 
 | Block | Flops | Cells |
 |---|---|---|
-| fuspam_track | 946 | 5,949 |
-| fuspam_cal | 100 | 781 |
+| fuspam_track | 949 | 5,538 |
+| fuspam_cal | 97 | 757 |
 | fuspam_regs | 45 | 535 |
-| fuspam_ctrl (top) | 174 | 989 |
-| fuspam_prbs7_check | 104 | 576 |
+| fuspam_ctrl (top) | 174 | 853 |
+| fuspam_prbs7_check | 104 | 554 |
 | fuspam_gearbox | 50 | 101 |
-| fuspam_ctrl, flat | 1,418 | 8,781 |
+| fuspam_ctrl, flat | 1,418 | 8,308 |
 
-The flops are inside the 1,500 allowed, and the cells are about 800 above the 8,000 allowed. The unbuffered netlist
-missed 4 ns by 5.8 ns. Its worst paths start at registers with fanouts of 50 to 80 (the level in dwell and the
-evaluation stage, about 2.5 ns before any buffering) and then run through the level adder and its clamp, or the
-window subtractor, in one cycle.
-
+The flops are inside the 1,500 allowed, and the cells are about 300 above the 8,000 allowed. The unbuffered netlist
+missed 4 ns by 4.3 ns on its worst register-to-register path, and its synchronised reset (fanout 1,418) misses
+recovery by far, as an unbuffered net of that size must. The worst paths start at registers with fanouts of 30 to
+80 (the level in dwell, the level datapath's selection and the evaluation stage), which cost about 2.5 ns before
+any buffering, and then run through the level adder and its clamp, or the window subtractor, in one cycle, about
+4.4 ns of logic.

@@ -2,7 +2,7 @@
 
 The tracking core (rtl/fuspam_track.sv) sets the six data thresholds and the error slicer's threshold from the received data. Four sign-sign LMS loops track the levels L0 < L1 < L2 < L3 through the shared error slicer, following the 32 Gb/s PAM-4 transceiver paper (A 32 Gb/s PAM-4 Optical Transceiver With Active Back Termination in 40 nm CMOS Technology, Section III-D, equations (16) to (18)). Once the levels settle, each data slicer is parked on its two neighbouring levels as a quantile loop, which measures that slicer's own offset and DAC gain. Each data threshold is then the midpoint of that slicer's two quantile codes, and in RUN it follows the averaged level midpoints with hysteresis.
 
-The core sits inside fuspam_ctrl, which captures the lane's word and error bits on the rising edge of clk250 and hands them over as `word` and `err`. One clk250 cycle carries 8 symbols and 4 error decisions, and a 32-bit word is two cycles. The core holds no copy of the lane's codes. It reads the trip codes from the top's register and writes the DAC codes into the top's register through two ports: the loop port carries the error slicer's code while the level loops run and the parked slicer's code in the quantile loops, and the data port writes the six data codes one slicer a cycle.
+The core sits inside fuspam_ctrl, which captures the lane's word and error bits on the rising edge of clk250 and hands them over as `word` and `err`. One clk250 cycle carries 8 symbols and 4 error decisions, and a 32-bit word is two cycles. The core holds no copy of the lane's codes. It reads the trip codes from the top's register and writes the DAC codes into the top's register through two ports: the loop port carries the error slicer's code while the level loops run and the parked slicer's code in the quantile loops, and the data port writes the six data codes one slicer a cycle. The six slicer offsets rotate as a ring in step with the data port, so the data code sum never selects an offset by a multiplexer.
 
 ## Level loops
 
