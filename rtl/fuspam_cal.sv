@@ -98,6 +98,13 @@ module fuspam_cal #(
     assign fine = step == TRIM_CHECK || step == TRIM_WALK;
     assign high = high_count > (fine ? FINE_MAJORITY : MAJORITY);
 
+    // Of the two codes or trims around the change, the one whose count lies nearer half the votes is
+    // kept. A tie keeps the lower code in the trip search and the lower trim in the trim walk.
+    logic [10:0] count_pair;
+    logic        nearer_high;
+    assign count_pair  = 11'(high_count) + 11'(previous_count);
+    assign nearer_high = fine ? count_pair > 11'(FINE_VOTES) : count_pair >= 11'(VOTES);
+
     // END OF A SLICER
     logic failing, next_slicer;
 
@@ -236,9 +243,9 @@ module fuspam_cal #(
                         TRIM_WALK: begin
                             if (high != direction_up) begin
                                 if (direction_up)
-                                    trim <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim : trim - 1'b1;
+                                    trim <= nearer_high ? trim : trim - 1'b1;
                                 else
-                                    trim <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim + 1'b1 : trim;
+                                    trim <= nearer_high ? trim + 1'b1 : trim;
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
                             end else if ((direction_up && trim == 6'd63) || (!direction_up && trim == 6'd0)) begin
@@ -272,9 +279,9 @@ module fuspam_cal #(
                         TRIP: begin
                             if (high != direction_up) begin
                                 if (direction_up)
-                                    trip_value <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code : code - 1'b1;
+                                    trip_value <= nearer_high ? code : code - 1'b1;
                                 else
-                                    trip_value <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code + 1'b1 : code;
+                                    trip_value <= nearer_high ? code + 1'b1 : code;
                                 trip_write <= 1'b1;
                             end else if (failing) begin
                                 trip_value <= code;

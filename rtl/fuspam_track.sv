@@ -180,7 +180,10 @@ module fuspam_track #(
     end
 
     // ERROR SLICER CODE
+    // The sublevel in use comes from the level datapath's input, which holds it except in the blanked
+    // cycles after a dwell end, when that datapath serves another level.
     logic [8:0] dwell_sublevel;
+    logic [8:0] lane_from;
     logic [6:0] error_code;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -188,7 +191,7 @@ module fuspam_track #(
             dwell_sublevel <= 9'd256;
             error_code     <= 7'd64;
         end else begin
-            dwell_sublevel <= sublevel[{dwell_level, half}];
+            dwell_sublevel <= lane_from;
             error_code     <= 7'((10'(dwell_sublevel) + 10'd2) >> 2);
         end
 
@@ -526,7 +529,7 @@ module fuspam_track #(
     logic        lane_half;
     logic [1:0]  lane_write;
     logic signed [11:0] lane_amount;
-    logic [8:0]  lane_from, lane_to;
+    logic [8:0]  lane_to;
     logic [6:0]  park_trip;
 
     assign park_trip = trip[park_slicer];

@@ -204,16 +204,16 @@ from the RTL of this revision.
 
 | Block | Flops | Cells |
 |---|---|---|
-| fuspam_track | 949 | 5,538 |
-| fuspam_cal | 97 | 757 |
+| fuspam_track | 949 | 5,479 |
+| fuspam_cal | 97 | 763 |
 | fuspam_regs | 45 | 535 |
-| fuspam_ctrl (top) | 174 | 853 |
+| fuspam_ctrl (top) | 174 | 848 |
 | fuspam_prbs7_check | 104 | 554 |
 | fuspam_gearbox | 50 | 101 |
-| fuspam_ctrl, flat | 1,418 | 8,308 |
+| fuspam_ctrl, flat | 1,418 | 8,258 |
 
-The flops are inside the 1,500 allowed, and the cells are about 300 above the 8,000 allowed. The unbuffered netlist
-missed 4 ns by 4.3 ns on its worst register-to-register path, and its synchronised reset (fanout 1,418) misses
+The flops are inside the 1,500 allowed, and the cells are about 260 above the 8,000 allowed. The unbuffered netlist
+missed 4 ns by 4.6 ns on its worst register-to-register path, and its synchronised reset (fanout 1,418) misses
 recovery by far, as an unbuffered net of that size must. The worst paths start at registers with fanouts of 30 to
 80 (the level in dwell, the level datapath's selection and the evaluation stage), which cost about 2.5 ns before
 any buffering, and then run through the level adder and its clamp, or the window subtractor, in one cycle, about
