@@ -15,9 +15,19 @@ module fuspam_cal #(
 
     output logic        busy,
     output logic        done,             // one cycle, trims and trip codes final
-    output logic [48:0] dac_code,
-    output logic [41:0] trim_code,
-    output logic [48:0] trip_code,
+
+    // The top holds the lane's codes. Calibration writes the slicer under test, and the top parks
+    // the rest of its phase around it.
+    output logic        code_write,
+    output logic [2:0]  code_slicer,
+    output logic [6:0]  code_value,
+    output logic        trim_write,
+    output logic [2:0]  trim_slicer,
+    output logic [5:0]  trim_value,
+    output logic        trip_write,
+    output logic [2:0]  trip_slicer,
+    output logic [6:0]  trip_value,
+
     output logic [6:0]  failed,
     output logic        timeout,
     output logic [15:0] cal_words
@@ -40,14 +50,13 @@ module fuspam_cal #(
     logic [2:0]  slicer;
     logic [2:0]  step;
     logic [2:0]  bit_index;
-    logic [5:0]  trim [7];
-    logic [6:0]  trip [7];
+    logic [5:0]  trim;                    // of the slicer under test
     logic [6:0]  code;
     logic        direction_up;
     logic [9:0]  previous_count;
 
     logic        measuring, finished;
-    logic [7:0]  blank_count;
+    logic [$clog2(BLANK_CYCLES+1)-1:0] blank_count;
     logic [9:0]  vote_count, high_count;
     logic        fine;                    // the trim walk counts FINE_VOTES decisions
     logic [13:0] cycles;
@@ -89,13 +98,20 @@ module fuspam_cal #(
     assign fine = step == TRIM_CHECK || step == TRIM_WALK;
     assign high = high_count > (fine ? FINE_MAJORITY : MAJORITY);
 
+    // Of the two codes or trims around the change, the one whose count lies nearer half the votes is
+    // kept. A tie keeps the lower code in the trip search and the lower trim in the trim walk.
+    logic [10:0] count_pair;
+    logic        nearer_high;
+    assign count_pair  = 11'(high_count) + 11'(previous_count);
+    assign nearer_high = fine ? count_pair > 11'(FINE_VOTES) : count_pair >= 11'(VOTES);
+
     // END OF A SLICER
     logic failing, next_slicer;
 
     always_comb begin
         failing = 1'b0;
         case (step)
-            TRIM:       failing = bit_index == 0 && high && trim[slicer] == 6'd63;
+            TRIM:       failing = bit_index == 0 && high && trim == 6'd63;
             TRIM_FLOOR: failing = !high;
             TRIP_FIRST: failing = (high && code == 7'd127) || (!high && code == 7'd0);
             TRIM_CHECK, TRIM_WALK: failing = 1'b0;
@@ -104,36 +120,14 @@ module fuspam_cal #(
         next_slicer = failing || (step == TRIP && high != direction_up);
     end
 
-    // PARKED CODES
-    function automatic logic [48:0] park(input logic [2:0] under_test, input logic [6:0] test_code);
-        logic [48:0] codes;
-        codes = {7{7'd64}};
-        for (int s = 0; s < 6; s++) begin
-            if (int'(under_test) < 6 && s / 3 == int'(under_test) / 3) begin
-                if (s < int'(under_test))
-                    codes[7*s +: 7] = 7'd0;
-                else if (s > int'(under_test))
-                    codes[7*s +: 7] = 7'd127;
-            end
-        end
-        codes[7*under_test +: 7] = test_code;
-        return codes;
-    endfunction
-
     // OUTPUTS
-    always_comb
-        for (int s = 0; s < 7; s++) begin
-            trim_code[6*s +: 6] = trim[s];
-            trip_code[7*s +: 7] = trip[s];
-        end
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            dac_code <= {7{7'd64}};
-        else if (busy)
-            dac_code <= park(slicer, code);
-        else
-            dac_code <= {7{7'd64}};
+    assign code_write  = busy;
+    assign code_slicer = slicer;
+    assign code_value  = code;
+    assign trim_write  = busy;
+    assign trim_slicer = slicer;
+    assign trim_value  = trim;
+    assign cal_words   = {3'd0, cycles[13:1]};
 
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
@@ -142,7 +136,10 @@ module fuspam_cal #(
             done           <= 1'b0;
             failed         <= '0;
             timeout        <= 1'b0;
-            cal_words      <= '0;
+            trip_write     <= 1'b0;
+            trip_value     <= 7'd64;
+            trip_slicer    <= '0;
+            trim           <= 6'd32;
             slicer         <= '0;
             step           <= TRIM;
             bit_index      <= '0;
@@ -156,13 +153,11 @@ module fuspam_cal #(
             high_count     <= '0;
             cycles         <= '0;
             expiring       <= 1'b0;
-            for (int s = 0; s < 7; s++) begin
-                trim[s] <= 6'd32;
-                trip[s] <= 7'd64;
-            end
         end else begin
-            done     <= 1'b0;
-            finished <= 1'b0;
+            trip_write  <= 1'b0;
+            trip_slicer <= slicer;
+            done        <= 1'b0;
+            finished    <= 1'b0;
             expiring <= busy && !start && !stop && cycles == 14'(TIMEOUT_CYCLES - 2);
 
             // measurement
@@ -190,13 +185,10 @@ module fuspam_cal #(
                 step      <= TRIM;
                 bit_index <= 3'd5;
                 code      <= 7'd64;
-                for (int s = 0; s < 7; s++) begin
-                    trim[s] <= 6'd32;
-                    trip[s] <= 7'd64;
-                end
+                trim        <= 6'd32;
                 measuring   <= 1'b1;
                 finished    <= 1'b0;
-                blank_count <= 8'(BLANK_CYCLES);
+                blank_count <= $bits(blank_count)'(BLANK_CYCLES);
                 vote_count  <= '0;
                 high_count  <= '0;
             end else if (stop) begin
@@ -204,10 +196,9 @@ module fuspam_cal #(
                 measuring <= 1'b0;
                 failed    <= '0;
                 timeout   <= 1'b0;
-                cal_words <= '0;
+                cycles    <= '0;
             end else if (busy) begin
                 cycles    <= cycles + 1'b1;
-                cal_words <= 16'(14'(cycles + 1'b1) >> 1);
 
                 if (expiring) begin
                     // time-out flags the slicer under test and those not reached
@@ -222,13 +213,13 @@ module fuspam_cal #(
                         // successive approximation from the MSB, a trial bit stays while the output is high
                         TRIM: begin
                             if (!high)
-                                trim[slicer][bit_index] <= 1'b0;
+                                trim[bit_index] <= 1'b0;
                             if (bit_index != 0) begin
-                                trim[slicer][bit_index - 1'b1] <= 1'b1;
+                                trim[bit_index - 1'b1] <= 1'b1;
                                 bit_index <= bit_index - 1'b1;
-                            end else if (!high && trim[slicer] == 6'd1) begin
+                            end else if (!high && trim == 6'd1) begin
                                 step <= TRIM_FLOOR;
-                                trim[slicer] <= 6'd0;
+                                trim <= 6'd0;
                             end else if (!failing) begin
                                 step <= TRIM_CHECK;
                             end
@@ -240,29 +231,29 @@ module fuspam_cal #(
                         TRIM_CHECK: begin
                             direction_up   <= high;
                             previous_count <= high_count;
-                            if ((high && trim[slicer] == 6'd63) || (!high && trim[slicer] == 6'd0)) begin
+                            if ((high && trim == 6'd63) || (!high && trim == 6'd0)) begin
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
                             end else begin
                                 step <= TRIM_WALK;
-                                trim[slicer] <= high ? trim[slicer] + 1'b1 : trim[slicer] - 1'b1;
+                                trim <= high ? trim + 1'b1 : trim - 1'b1;
                             end
                         end
 
                         TRIM_WALK: begin
                             if (high != direction_up) begin
                                 if (direction_up)
-                                    trim[slicer] <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim[slicer] : trim[slicer] - 1'b1;
+                                    trim <= nearer_high ? trim : trim - 1'b1;
                                 else
-                                    trim[slicer] <= (11'(high_count) + 11'(previous_count) > 11'(FINE_VOTES)) ? trim[slicer] + 1'b1 : trim[slicer];
+                                    trim <= nearer_high ? trim + 1'b1 : trim;
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
-                            end else if ((direction_up && trim[slicer] == 6'd63) || (!direction_up && trim[slicer] == 6'd0)) begin
+                            end else if ((direction_up && trim == 6'd63) || (!direction_up && trim == 6'd0)) begin
                                 step <= TRIP_FIRST;
                                 code <= 7'd64;
                             end else begin
                                 previous_count <= high_count;
-                                trim[slicer] <= direction_up ? trim[slicer] + 1'b1 : trim[slicer] - 1'b1;
+                                trim <= direction_up ? trim + 1'b1 : trim - 1'b1;
                             end
                         end
 
@@ -288,11 +279,13 @@ module fuspam_cal #(
                         TRIP: begin
                             if (high != direction_up) begin
                                 if (direction_up)
-                                    trip[slicer] <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code : code - 1'b1;
+                                    trip_value <= nearer_high ? code : code - 1'b1;
                                 else
-                                    trip[slicer] <= (11'(high_count) + 11'(previous_count) >= 11'(VOTES)) ? code + 1'b1 : code;
+                                    trip_value <= nearer_high ? code + 1'b1 : code;
+                                trip_write <= 1'b1;
                             end else if (failing) begin
-                                trip[slicer] <= code;
+                                trip_value <= code;
+                                trip_write <= 1'b1;
                             end else begin
                                 previous_count <= high_count;
                                 code <= direction_up ? code + 1'b1 : code - 1'b1;
@@ -314,10 +307,10 @@ module fuspam_cal #(
                             step      <= TRIM;
                             bit_index <= 3'd5;
                             code      <= 7'd64;
-                            trim[slicer + 1'b1] <= 6'd32;
+                            trim      <= 6'd32;
                         end
                         measuring   <= 1'b1;
-                        blank_count <= 8'(BLANK_CYCLES);
+                        blank_count <= $bits(blank_count)'(BLANK_CYCLES);
                         vote_count  <= '0;
                         high_count  <= '0;
                     end

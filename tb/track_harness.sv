@@ -47,16 +47,31 @@ module track_harness;
         err  <= err_in;
     end
 
+    logic       loop_write, data_write;
+    logic [2:0] loop_slicer, data_slicer;
+    logic [6:0] loop_code, data_code;
+
     fuspam_track dut (
         .clk, .rst_n, .word, .err, .start,
+        .stop(1'b0),
         .mirror_mode(mirror != 0),
-        .dwell_words(16'(dwell)),
+        .dwell_words(12'(dwell)),
         .trip_code,
         .outer_init(7'(outer)),
         .inner_init(7'(inner)),
         .checker_ok(checker_ok),
-        .dac_code, .levels, .state, .attempts, .track_timeout, .settle_words(dut_settle_words), .status
+        .loop_write, .loop_slicer, .loop_code, .data_write, .data_slicer, .data_code,
+        .levels, .state, .attempts, .track_timeout, .settle_words(dut_settle_words), .status
     );
+
+    // The lane's code register, as the top holds it. The loop port wins over the data port.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            dac_code <= {7{7'd64}};
+        end else begin
+            if (data_write) dac_code[7*data_slicer +: 7] <= data_code;
+            if (loop_write) dac_code[7*loop_slicer +: 7] <= loop_code;
+        end
 
     assign settled = (state == 3'd3);
 
@@ -185,6 +200,25 @@ module track_harness;
         end
     endtask
 
+    // QUANTILE MIDPOINTS
+    // On entering RUN each data code is its slicer's quantile midpoint, held inside the core as the
+    // threshold's reference plus the slicer's offset, in 1/64 LSB, the offset with the half LSB of the
+    // code's rounding. The offsets rotate in a ring whose head belongs to write_slicer. They are read
+    // once, there.
+    real quantile_midpoint [6], quantile_offset [6];
+    bit  quantile_seen;
+
+    always @(posedge clk)
+        if (settled && !quantile_seen) begin
+            quantile_seen <= 1'b1;
+            for (int s = 0; s < 6; s++) begin
+                int place;
+                place = (s - int'(dut.write_slicer) + 6) % 6;
+                quantile_offset[s]   <= real'(dut.offset[place] - 14'sd32) / 64.0;
+                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[place] - 14'sd32)) / 64.0;
+            end
+        end
+
     // TRACE AND RESULTS
     int trace_fd = 0;
 
@@ -231,6 +265,10 @@ module track_harness;
         $fwrite(fd, "settle_words %0d\n", settle_words);
         for (int s = 0; s < 7; s++) $fwrite(fd, "trip_%s %0d\n", slicer_name(s), trip_code[7*s +: 7]);
         for (int w = 0; w < 16; w++) $fwrite(fd, "status%0d %0d\n", w, status[16*w +: 16]);
+        if (quantile_seen)
+            for (int s = 0; s < 6; s++)
+                $fwrite(fd, "quantile_%s %.4f\noffset_%s %.4f\n", slicer_name(s), quantile_midpoint[s],
+                        slicer_name(s), quantile_offset[s]);
         $fclose(fd);
     endtask
 
@@ -263,7 +301,7 @@ module track_harness;
         if (!$value$plusargs("symbols=%s", symbol_file)) symbol_file = "";
         if (drift_words < 1 || idle_words < 0) $fatal(1, "plusarg out of range");
         noise.reseed(noise.state ^ 32'(seed) * 32'h9e37_79b9);
-        if (words < 1 || latency < 0 || dwell < 1 || dwell > 65535 || outer < 0 || outer > 127 || inner < 0 || inner > 127)
+        if (words < 1 || latency < 0 || dwell < 1 || dwell > 4095 || outer < 0 || outer > 127 || inner < 0 || inner > 127)
             $fatal(1, "plusarg out of range");
 
         read_stream();
