@@ -74,11 +74,16 @@ module harness;
 
     // THRESHOLD SETTLE
     // Words from the first INIT to the end of the last cycle in which a data code was more than one code from
-    // the code it had when RUN was read. A park, in which the logic moves one data slicer onto its neighbouring
-    // levels and back, is left out. It begins with a jump of more than one code while the other bank's code of
-    // the same threshold moves by one code at most, because the level loops move both banks together. It ends
-    // with the next jump that lands within one code of where it left, and a stretch that holds a retry is no park.
-    longint retries [$];                // earliest cycle of each retry
+    // the code it had when RUN was read. The quantile parks, in which the logic moves data slicers onto their
+    // neighbouring levels on purpose, are left out: a cycle counts as a park only when the TRACK phase read
+    // before it and the one read after it both show the quantile loops, so polling can only lengthen the figure.
+    // The logic writes the data codes back one slicer a cycle after the phase ends, so a park keeps the
+    // following WRITE_BACK cycles.
+    localparam logic [5:0] TRACK_FLAGS    = 6'h34;
+    localparam int         QUANTILE_PHASE = 1;
+    localparam int         WRITE_BACK     = 16;
+
+    longint park_first [$], park_last [$];
 
     function automatic int data_code(input longint cycle, input int s);
         return int'(driven_codes[cycle][7*s +: 7]);
@@ -88,47 +93,20 @@ module harness;
         return first - second > 1 || second - first > 1;
     endfunction
 
-    function automatic bit jumps(input longint cycle, input int s);
-        return apart(data_code(cycle, s), data_code(cycle - 1, s));
-    endfunction
-
-    // End of the park that starts at cycle, or -1 when none does
-    function automatic longint park_end(input longint cycle, input int s, input longint run_cycle);
-        int     rest;
-        longint back;
-
-        if (!jumps(cycle, s) || jumps(cycle, (s + 3) % 6)) return -1;
-        rest = data_code(cycle - 1, s);
-        back = cycle + 1;
-        while (back <= run_cycle && !(jumps(back, s) && !apart(data_code(back, s), rest))) back++;
-        if (back > run_cycle) return -1;
-        foreach (retries[r])
-            if (retries[r] >= cycle && retries[r] <= back) return -1;
-        return back;
+    function automatic bit in_park(input longint cycle);
+        foreach (park_first[p])
+            if (cycle >= park_first[p] && cycle <= park_last[p] + longint'(WRITE_BACK)) return 1'b1;
+        return 1'b0;
     endfunction
 
     function automatic int threshold_settle(input longint first_init, input longint run_cycle);
-        longint last_off, k, back;
-        int     final_code;
-        bit     returned;
+        longint last_off;
 
         last_off = first_init - 1;
-        for (int s = 0; s < 6; s++) begin
-            final_code = data_code(run_cycle, s);
-            returned   = 1'b0;
-            k          = first_init;
-            while (k <= run_cycle) begin
-                // the jump that ends a park starts none
-                back     = returned ? -1 : park_end(k, s, run_cycle);
-                returned = back > 0;
-                if (returned) begin
-                    k = back;
-                    continue;
-                end
-                if (k > last_off && apart(data_code(k, s), final_code))
-                    last_off = k;
-                k++;
-            end
+        for (longint k = first_init; k <= run_cycle; k++) begin
+            if (in_park(k)) continue;
+            for (int s = 0; s < 6; s++)
+                if (apart(data_code(k, s), data_code(run_cycle, s))) last_off = k;
         end
 
         return int'((last_off - first_init + 2) / 2);
@@ -193,9 +171,9 @@ module harness;
 
     // RUN
     initial begin
-        logic [15:0] status;
-        logic [1:0]  attempts;
-        longint      first, next_trace, last_read, first_init, run_cycle;
+        logic [15:0] status, flags;
+        bit          quantile, was_quantile;
+        longint      first, next_trace, last_read, flags_read, first_init, run_cycle;
 
         if (!$value$plusargs("stream=%s", stream_file)) input_error("+stream=FILE is required");
         if (!$value$plusargs("dac=%s", dac_file)) input_error("+dac=FILE is required");
@@ -237,7 +215,8 @@ module harness;
         last_read  = longint'(driven_codes.size()) - 1;
         first_init = -1;
         run_cycle  = -1;
-        attempts   = '0;
+        flags_read   = -1;
+        was_quantile = 1'b0;
         while (slicers.cycle - first < 2 * longint'(words)) begin
             if (slicers.cycle - first >= next_trace) begin
                 write_trace(int'((slicers.cycle - first) / 2));
@@ -246,11 +225,23 @@ module harness;
             port.read(STATUS, status);
             if (first_init < 0 && int'(status[2:0]) >= INIT && int'(status[2:0]) <= RUN)
                 first_init = last_read + 1;
-            if (status[9:8] != attempts) retries.push_back(last_read + 1);
-            attempts = status[9:8];
             last_read = longint'(driven_codes.size()) - 1;
             if (int'(status[2:0]) == RUN) run_cycle = last_read;
             if (int'(status[2:0]) == RUN || int'(status[2:0]) == FAIL) break;
+
+            // park bookkeeping
+            port.read(TRACK_FLAGS, flags);
+            quantile = int'(status[2:0]) == TRACK && int'(flags[13:12]) == QUANTILE_PHASE;
+            if (quantile && was_quantile) begin
+                if (park_last.size() != 0 && park_last[park_last.size() - 1] == flags_read) begin
+                    park_last[park_last.size() - 1] = longint'(driven_codes.size()) - 1;
+                end else begin
+                    park_first.push_back(flags_read + 1);
+                    park_last.push_back(longint'(driven_codes.size()) - 1);
+                end
+            end
+            was_quantile = quantile;
+            flags_read   = longint'(driven_codes.size()) - 1;
         end
 
         write_results(status, first_init, run_cycle);

@@ -89,11 +89,7 @@ Three counts describe how long training took, all in 32-bit words (two cycles of
 
 The settle row holds settle_words, the stricter of the two settle counts. It follows the sequencer's schedule (the level blocks, the parks and the 2,048-word confirm window), so it moves only in whole level blocks and reads the same at every corner where the levels take the same number of blocks. threshold_settle_words shows when the six data thresholds reached the codes they hold in RUN, and it moves with the stream. The error slicer's code is not counted, because it keeps tracking in RUN.
 
-The harness counts threshold_settle_words from the codes the logic drives and from STATUS, with no view of the logic's internal state. INIT is taken to begin in the cycle after the last STATUS read that did not show it, so a late read can only lengthen the count. The codes at RUN are those driven in the cycle of the first read that shows RUN. A park, in which one data slicer is moved onto its neighbouring levels to measure its own midpoint, is left out:
-
-- It starts with a jump of more than one code while the other bank's code of the same threshold moves by one code at most. The level loops move both banks together and in single steps, with an occasional two-code jump on both.
-- It ends with the next jump of that code that lands within one code of where it left. A park that never comes back, or comes back elsewhere, is counted.
-- A stretch that holds a retry (a change of the attempt count in STATUS) is never a park.
+The harness counts threshold_settle_words from the codes the logic drives, from STATUS and from the TRACK phase in TRACK_STATUS4 (0x34), which it reads in turn with STATUS. INIT is taken to begin in the cycle after the last STATUS read that did not show it, so a late read can only lengthen the count. The codes at RUN are those driven in the cycle of the first read that shows RUN. The quantile parks, in which the data slicers are moved onto their neighbouring levels one at a time to measure their own midpoints, are left out. A cycle counts as parked only when the phase reads before and after it both show the quantile loops, and a park keeps the 16 cycles after it, in which the logic writes the six data codes back one a cycle.
 
 When training ends without RUN, the harness prints and writes all three figures as -1, and the lane script stops the bench for the intrinsic, THD -20 dB and mismatch cases.
 
