@@ -17,7 +17,7 @@ module fuspam_track #(
     parameter int QUANTILE_AVERAGE      = 256,    // cycles, a power of two
     parameter int QUANTILE_VOTES        = 2,      // weighted votes per step
     parameter int QUANTILE_COARSE       = 64,     // cycles of a park with 1 LSB steps
-    parameter int REWRITE_BAND          = 48      // 1/64 LSB
+    parameter int REWRITE_BAND          = 24      // 1/32 LSB
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -62,19 +62,22 @@ module fuspam_track #(
     localparam int PARKS          = 24;
     localparam int AVERAGE_SHIFT  = $clog2(QUANTILE_AVERAGE);
     localparam int TOTAL_BITS     = AVERAGE_SHIFT + 12;      // four parks of 10-bit codes
-    localparam int FINE_BAND      = 64 * SETTLE_BAND;
-    localparam int FINE_DRIFT     = 64 * DRIFT_BAND;
+    localparam int SAMPLE_MISS    = 4;                       // 1/32 LSB, see the extremes ring
+    localparam int FINE_BAND      = 32 * SETTLE_BAND - SAMPLE_MISS;
+    localparam int FINE_DRIFT     = 32 * DRIFT_BAND;
     localparam int BLANK_BITS     = $clog2(BLANK_CYCLES + 1);
+    localparam int SUM_START      = 2 ** (BLOCK_SHIFT - 5);  // half the rounding of a block midpoint
 
     // Sublevels, levels and parked codes are absolute DAC codes in quarter LSB. Midpoints, references
-    // and offsets are in 1/64 LSB ("fine"), the instantaneous midpoints and their extremes in 1/16 LSB.
-    typedef logic        [12:0] fine_t;       // 0 to 127 codes
-    typedef logic signed [13:0] offset_t;     // a slicer's code less its threshold's reference, plus 1/2 LSB
-    typedef logic signed [16:0] sum_t;
+    // and offsets are in 1/32 LSB ("fine"), the instantaneous midpoints in 1/16 LSB and their extremes
+    // in quarter LSB.
+    typedef logic        [11:0] fine_t;       // 0 to 127 codes
+    typedef logic signed [12:0] offset_t;     // a slicer's code less its threshold's reference, plus 1/2 LSB
+    typedef logic signed [15:0] sum_t;
 
     function automatic logic [6:0] fine_code(input sum_t value);   // value already holds the half LSB
         sum_t code;
-        code = value >>> 6;
+        code = value >>> 5;
         if (code < 0)   return 7'd0;
         if (code > 127) return 7'd127;
         return 7'(code);
@@ -86,9 +89,9 @@ module fuspam_track #(
         return 9'(value);
     endfunction
 
-    function automatic logic [7:0] quarter_lsb(input logic [13:0] value);
-        if (value > 14'd4095) return 8'd255;
-        return 8'(value >> 4);
+    function automatic logic [7:0] quarter_lsb(input logic [12:0] value);
+        if (value > 13'd2047) return 8'd255;
+        return 8'(value >> 3);
     endfunction
 
     function automatic logic [1:0] gray_level(input logic [1:0] gray);
@@ -168,15 +171,13 @@ module fuspam_track #(
     // and apart in mirror mode.
     logic [8:0]  sublevel [8];
     logic [9:0]  level_pair [4];        // twice the level
-    logic [10:0] midpoint_now [3];      // 1/16 LSB
+    logic [10:0] head_midpoint;         // 1/16 LSB, threshold extreme_threshold
 
     always_comb begin
         for (int k = 0; k < 4; k++) begin
             level_pair[k]    = {1'b0, sublevel[2*k]} + {1'b0, sublevel[2*k+1]};
             levels[9*k +: 9] = level_pair[k][9:1];
         end
-        for (int t = 0; t < 3; t++)
-            midpoint_now[t] = {1'b0, level_pair[t]} + {1'b0, level_pair[t+1]};
     end
 
     // ERROR SLICER CODE
@@ -240,8 +241,11 @@ module fuspam_track #(
     logic [1:0]            ring_level;
     logic [9:0]            ring_pair;
     logic [SUM_BITS:0]     ring_total;      // a level's sum and its pair, or two sums in the evaluation
-    logic [10:0]           running_low [3], running_high [3], last_low [3], last_high [3];
-    logic                  extremes_restart;
+    logic [8:0]            running_low [3], running_high [3], last_low [3], last_high [3];  // quarter LSB
+    logic [1:0]            extremes_restart;    // heads of the ring still to restart
+    logic [1:0]            extreme_threshold;   // threshold at the head of the extremes ring
+    logic [8:0]            extreme_low, extreme_high;
+    logic [8:0]            window_last_high, window_last_low, window_running_high, window_running_low;
     logic [EVAL_CYCLES-1:0] evaluate;
     logic                  evaluating;
     logic [1:0]            blocks_seen;
@@ -261,18 +265,27 @@ module fuspam_track #(
     // Five cycles a threshold on one subtractor: the block midpoint and the window extremes, then the
     // window average and the drift, the spread above and below, and the move against the reference.
     fine_t       block_mid, window_mid [3], previous_mid [3], reference [3];
-    logic [10:0] window_high, window_low;
+    logic [8:0]  window_high, window_low;
     logic [1:0]  evaluate_threshold, check_threshold;
     logic        evaluate_first, evaluate_drift, evaluate_above, evaluate_below, evaluate_move;
     logic        check_drift, check_spread, check_move;
     logic [EVAL_CYCLES-1:0] evaluate_next;
-    logic [12:0] distance_q;
+    logic [11:0] distance_q, distance_checked;
+    logic        negative_q;
     fine_t       window_now;
     fine_t       difference_plus, difference_minus;
-    logic signed [13:0] difference;
-    logic [12:0] distance;
+    logic signed [12:0] difference;
+    logic [11:0] distance;
     fine_t       distance_limit;
     logic [SUM_BITS-1:0] good_sum;
+    logic [7:0]  distance_quarter;
+    logic        worse;
+
+    // one comparator serves both worst figures, as a drift and a spread are never checked together
+    // A negative difference is inverted in the subtractor's cycle and its one added in the compare's.
+    assign distance_checked = distance_q + 12'(negative_q);
+    assign distance_quarter = quarter_lsb({1'b0, distance_checked});
+    assign worse            = distance_quarter > (check_drift ? worst_drift : worst_spread);
 
     // The stage enables are registered from the next evaluation step, and every result is compared in
     // the cycle after its subtraction.
@@ -295,6 +308,7 @@ module fuspam_track #(
             check_spread       <= 1'b0;
             check_move         <= 1'b0;
             distance_q         <= '0;
+            negative_q         <= 1'b0;
         end else begin
             evaluate_threshold <= |evaluate_next[9:5] ? 2'd1 : |evaluate_next[14:10] ? 2'd2 : 2'd0;
             evaluate_first     <= evaluate_next[0] || evaluate_next[5] || evaluate_next[10];
@@ -307,6 +321,7 @@ module fuspam_track #(
             check_spread       <= evaluate_above || evaluate_below;
             check_move         <= evaluate_move;
             distance_q         <= distance;
+            negative_q         <= difference[12] && (evaluate_drift || evaluate_move);
         end
 
     always_comb begin
@@ -314,23 +329,34 @@ module fuspam_track #(
         // The evaluation starts with level 0 at the head of the ring, so threshold t finds its two levels
         // at the head five cycles a threshold later.
         ring_total = {1'b0, level_sum[0]} + (evaluate_first ? {1'b0, level_sum[1]} : (SUM_BITS+1)'(ring_pair));
-        window_now = fine_t'(({1'b0, block_mid} + {1'b0, previous_mid[evaluate_threshold]} + 14'd1) >> 1);
+        window_now = fine_t'(({1'b0, block_mid} + {1'b0, previous_mid[evaluate_threshold]} + 13'd1) >> 1);
 
         // The spreads count only above or below the average, the drift and the move either way.
-        difference_plus  = evaluate_drift ? block_mid : evaluate_above ? {window_high, 2'b0}
+        difference_plus  = evaluate_drift ? block_mid : evaluate_above ? {window_high, 3'b0}
                                                                        : window_mid[evaluate_threshold];
         difference_minus = evaluate_drift ? previous_mid[evaluate_threshold] :
-                           evaluate_below ? {window_low, 2'b0} :
+                           evaluate_below ? {window_low, 3'b0} :
                            evaluate_move  ? reference[evaluate_threshold] : window_mid[evaluate_threshold];
         difference       = $signed({1'b0, difference_plus}) - $signed({1'b0, difference_minus});
-        if (!difference[13])
-            distance = difference[12:0];
+        if (!difference[12])
+            distance = difference[11:0];
         else if (evaluate_drift || evaluate_move)
-            distance = 13'(-difference);
+            distance = ~difference[11:0];
         else
             distance = '0;
         distance_limit = check_drift ? fine_t'(FINE_DRIFT) : check_move ? fine_t'(REWRITE_BAND) : fine_t'(FINE_BAND);
-        good_sum   = level_sum[0] + SUM_BITS'(BLOCK_CYCLES / 4);
+        good_sum   = level_sum[0] + SUM_BITS'(BLOCK_CYCLES / 4 - SUM_START);
+    end
+
+    // threshold t sits (t - head) mod 3 places down the extremes ring
+    always_comb begin
+        logic [1:0] place;
+        place = evaluate_threshold >= extreme_threshold ? evaluate_threshold - extreme_threshold
+                                                        : evaluate_threshold + 2'd3 - extreme_threshold;
+        window_last_high    = last_high[place];
+        window_last_low     = last_low[place];
+        window_running_high = running_high[place];
+        window_running_low  = running_low[place];
     end
 
     // CODE REFERENCES
@@ -361,13 +387,12 @@ module fuspam_track #(
     logic                 park_averaging;
     logic                 result_pending, offset_pending;
     logic [2:0]           offset_slicer;
-    logic [1:0]           offset_threshold;
-    logic [TOTAL_BITS-7:0] quantile_average;
+    logic [TOTAL_BITS-8:0] quantile_average;
 
     // The DAC takes the quarter code rounded half up, so a code of c LSB covers quarter codes c - 1/2
     // to c + 1/4. The mean of the four parks is read 1/8 LSB higher to be in DAC codes. The total starts
     // at that 1/8 LSB, the rounding of the mean and the offsets' half LSB, so it needs no adder.
-    assign quantile_average = (TOTAL_BITS-6)'(quantile_total >> 6);
+    assign quantile_average = (TOTAL_BITS-7)'(quantile_total >> 7);
 
     // The park decode is registered, so it is valid from the second cycle of a park.
     logic [2:0] next_slicer;
@@ -740,19 +765,12 @@ module fuspam_track #(
             waiting          <= 1'b0;
             ring_level       <= '0;
             ring_pair        <= '0;
-            extremes_restart <= 1'b1;
             evaluate         <= '0;
             blocks_seen      <= '0;
             last_short       <= 1'b0;
             previous_short   <= 1'b0;
             for (int k = 0; k < 4; k++)
-                level_sum[k] <= '0;
-            for (int t = 0; t < 3; t++) begin
-                running_low[t]  <= '0;
-                running_high[t] <= '0;
-                last_low[t]     <= '0;
-                last_high[t]    <= '0;
-            end
+                level_sum[k] <= SUM_BITS'(SUM_START);
         end else begin
             evaluate   <= evaluate_next;
             if (ring_level == 2'd3)
@@ -769,21 +787,11 @@ module fuspam_track #(
                 block_count      <= '0;
                 summing          <= 1'b1;
                 waiting          <= 1'b0;
-                extremes_restart <= 1'b1;
                 evaluate         <= '0;
                 blocks_seen      <= '0;
                 for (int k = 0; k < 4; k++)
-                    level_sum[k] <= '0;
+                    level_sum[k] <= SUM_BITS'(SUM_START);
             end else if (loops_active) begin
-
-                extremes_restart <= 1'b0;
-                for (int t = 0; t < 3; t++) begin
-                    if (extremes_restart || midpoint_now[t] < running_low[t])
-                        running_low[t] <= midpoint_now[t];
-                    if (extremes_restart || midpoint_now[t] > running_high[t])
-                        running_high[t] <= midpoint_now[t];
-                end
-
                 block_count <= block_count + 1'b1;
                 if (block_end) begin
                     summing        <= 1'b0;
@@ -799,14 +807,78 @@ module fuspam_track #(
                     block_count <= '0;
                     summing     <= 1'b1;
                     for (int k = 0; k < 4; k++)
-                        level_sum[k] <= '0;
-                    for (int t = 0; t < 3; t++) begin
-                        last_low[t]     <= running_low[t];
-                        last_high[t]    <= running_high[t];
-                        running_low[t]  <= midpoint_now[t];
-                        running_high[t] <= midpoint_now[t];
-                    end
+                        level_sum[k] <= SUM_BITS'(SUM_START);
                 end
+            end
+        end
+
+    // EXTREMES RING
+    // The block extremes of the three midpoints rotate as a ring through one pair of comparators, so
+    // each midpoint is sampled every third cycle. A midpoint moves at most 1/8 LSB a cycle in the level
+    // loops, so a sample misses a peak by at most that much (SAMPLE_MISS), and the spread band is
+    // narrowed by it to keep the check as strict as one that sees every cycle. A block restart passes
+    // round the ring in three cycles, each head moving its running extremes to the last block's.
+    // One adder gives the midpoint at the head of the ring, which the references also follow until the
+    // levels first settle. It works a cycle ahead, on the threshold that comes to the head next.
+    logic [1:0] following_threshold;
+    assign following_threshold = extreme_threshold == 2'd2 ? 2'd0 : extreme_threshold + 1'b1;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            head_midpoint <= '0;
+        else
+            head_midpoint <= {1'b0, level_pair[following_threshold]} + {1'b0, level_pair[following_threshold + 2'd1]};
+
+    // The extremes are kept in quarter LSB, the high one rounded up and the low one down.
+    always_comb begin
+        logic [10:0] sample;
+        sample       = head_midpoint;
+        extreme_low  = sample[10:2];
+        extreme_high = 9'((10'(sample[10:2]) + 10'(|sample[1:0])));
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            extreme_threshold <= '0;
+            extremes_restart  <= 2'd3;
+            for (int t = 0; t < 3; t++) begin
+                running_low[t]  <= '0;
+                running_high[t] <= '0;
+                last_low[t]     <= '0;
+                last_high[t]    <= '0;
+            end
+        end else begin
+            extreme_threshold <= following_threshold;
+            for (int t = 0; t < 2; t++) begin
+                running_low[t]  <= running_low[t+1];
+                running_high[t] <= running_high[t+1];
+                last_low[t]     <= last_low[t+1];
+                last_high[t]    <= last_high[t+1];
+            end
+            running_low[2]  <= running_low[0];
+            running_high[2] <= running_high[0];
+            last_low[2]     <= last_low[0];
+            last_high[2]    <= last_high[0];
+
+            if (in_init || parking) begin
+                extremes_restart <= 2'd3;
+            end else if (loops_active) begin
+                if (extremes_restart != 0) begin
+                    extremes_restart <= extremes_restart - 1'b1;
+                    last_low[2]      <= running_low[0];
+                    last_high[2]     <= running_high[0];
+                    running_low[2]   <= extreme_low;
+                    running_high[2]  <= extreme_high;
+                end else begin
+                    if (extreme_low < running_low[0])
+                        running_low[2] <= extreme_low;
+                    if (extreme_high > running_high[0])
+                        running_high[2] <= extreme_high;
+                end
+
+                // the next block starts after the evaluation
+                if (evaluate[EVAL_CYCLES-1])
+                    extremes_restart <= 2'd3;
             end
         end
 
@@ -841,11 +913,9 @@ module fuspam_track #(
             end
 
             if (evaluate_first) begin
-                block_mid   <= fine_t'(ring_total >> (BLOCK_SHIFT - 4)) + fine_t'(ring_total[BLOCK_SHIFT - 5]);
-                window_high <= last_high[evaluate_threshold] > running_high[evaluate_threshold]
-                             ? last_high[evaluate_threshold] : running_high[evaluate_threshold];
-                window_low  <= last_low[evaluate_threshold] < running_low[evaluate_threshold]
-                             ? last_low[evaluate_threshold] : running_low[evaluate_threshold];
+                block_mid   <= fine_t'(ring_total >> (BLOCK_SHIFT - 3));
+                window_high <= window_last_high > window_running_high ? window_last_high : window_running_high;
+                window_low  <= window_last_low < window_running_low ? window_last_low : window_running_low;
             end
 
             if (evaluate_drift) begin
@@ -856,16 +926,16 @@ module fuspam_track #(
                     end
             end
 
-            if ((check_drift || check_spread) && distance_q > distance_limit)
+            if ((check_drift || check_spread) && distance_checked > distance_limit)
                 window_pass <= 1'b0;
-            if (check_drift && quarter_lsb({1'b0, distance_q}) > worst_drift)
-                worst_drift <= quarter_lsb({1'b0, distance_q});
-            if (check_spread && quarter_lsb({1'b0, distance_q}) > worst_spread)
-                worst_spread <= quarter_lsb({1'b0, distance_q});
+            if (check_drift && worse)
+                worst_drift <= distance_quarter;
+            if (check_spread && worse)
+                worst_spread <= distance_quarter;
             if (check_move)
                 for (int t = 0; t < 3; t++)
                     if (check_threshold == 2'(t))
-                        moved[t] <= distance_q > distance_limit;
+                        moved[t] <= distance_checked > distance_limit;
 
             if (evaluate[15])
                 window_good <= window_pass && quota_good;
@@ -895,17 +965,20 @@ module fuspam_track #(
     // against its reference once the slicer comes round after its last park. The rebase on entering RUN
     // takes each slicer's code sum from the code writes, a cycle after the slicer left the head.
     logic       offset_write;
+    fine_t      reference_now;
     sum_t       offset_plus;
     offset_t    offset_next;
     fine_t      offset_minus;
 
+    assign reference_now = reference[write_threshold];
+
     always_comb begin
         offset_plus  = sum_t'(quantile_average);
-        offset_minus = reference[offset_threshold];
+        offset_minus = reference_now;   // the offset's slicer is write_slicer, so its threshold is write_threshold
         offset_write = offset_pending && offset_slicer == write_slicer;
         if (in_init) begin
-            offset_plus  = sum_t'({4'b0, trip[write_slicer], 6'b100000});
-            offset_minus = {trip[6], 6'b0};
+            offset_plus  = sum_t'({4'b0, trip[write_slicer], 5'b10000});
+            offset_minus = {trip[6], 5'b0};
             offset_write = 1'b1;
         end else if (rebase != '0) begin
             offset_plus  = write_sum;
@@ -934,9 +1007,8 @@ module fuspam_track #(
             result_pending    <= 1'b0;
             offset_pending    <= 1'b0;
             offset_slicer     <= '0;
-            offset_threshold  <= '0;
             for (int t = 0; t < 3; t++)
-                reference[t] <= 13'd4096;
+                reference[t] <= 12'd2048;
             for (int s = 0; s < 6; s++)
                 offset[s] <= '0;
         end else begin
@@ -965,7 +1037,8 @@ module fuspam_track #(
             // the midpoints follow the loops until the levels first settle
             if (reference_follows)
                 for (int t = 0; t < 3; t++)
-                    reference[t] <= {midpoint_now[t], 2'b0};
+                    if (extreme_threshold == 2'(t))
+                        reference[t] <= {head_midpoint, 1'b0};
 
             // hysteretic rewrite
             // A code follows the window average of its midpoint, and only from windows in which every
@@ -1026,7 +1099,7 @@ module fuspam_track #(
                 end else if (park_cycles == PARK_BITS'(BLANK_CYCLES - 1)) begin
                     // the last slicer's offset waits at most six cycles for its place in the ring
                     if (park[1:0] == 2'd0)
-                        quantile_total <= TOTAL_BITS'(32 + 8 * 64 + 32 * 64);
+                        quantile_total <= TOTAL_BITS'(64 + 4 * 128 + 16 * 128);
                 end else if (park_cycles >= PARK_BITS'(BLANK_CYCLES)) begin
                     // Every vote is kept, including the remainder after a step and the votes still in
                     // flight from the previous code. Dropping any of them biases the average, because
@@ -1053,7 +1126,6 @@ module fuspam_track #(
                     park_averaging   <= 1'b0;
                     result_pending   <= park[1:0] == 2'd3;
                     offset_slicer    <= park_slicer;
-                    offset_threshold <= park_threshold;
                     park             <= park + 1'b1;
                     if (park_final)
                         quantile_done <= 1'b1;
@@ -1080,7 +1152,7 @@ module fuspam_track #(
         end else begin
             write_slicer    <= write_slicer == 3'd5 ? 3'd0 : write_slicer + 1'b1;
             write_threshold <= write_threshold == 2'd2 ? 2'd0 : write_threshold + 1'b1;
-            write_sum       <= sum_t'({1'b0, reference[write_threshold]}) + sum_t'(offset[0]);
+            write_sum       <= sum_t'({1'b0, reference_now}) + sum_t'(offset[0]);
             write_valid     <= codes_active;
             write_index     <= write_slicer;
             write_reference <= write_threshold;
@@ -1098,14 +1170,20 @@ module fuspam_track #(
     assign loop_code   = parking ? 7'((11'(quantile_code) + 11'd2) >> 2) : error_code;
 
     // SETTLE COUNT
-    // It runs from the first INIT across every retry, so a retried training reads its whole time.
+    // It runs from the first INIT across every retry, so a retried training reads its whole time. Every
+    // attempt ends at the time-out, so the count never reaches its top and needs no saturation.
     logic [16:0] settle_cycles;
+
+    if ((RETRIES + 1) * (TIMEOUT_CYCLES + 8) >= 2 ** 17) begin : settle_range
+        $error("settle_cycles is too narrow for RETRIES and TIMEOUT_WORDS");
+    end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             settle_cycles <= '0;
         else if (start_edge || stop)
             settle_cycles <= '0;
-        else if ((in_init || in_track) && settle_cycles != '1)
+        else if (in_init || in_track)
             settle_cycles <= settle_cycles + 1'b1;
 
     assign settle_words = settle_cycles[16:1];

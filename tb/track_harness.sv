@@ -202,7 +202,7 @@ module track_harness;
 
     // QUANTILE MIDPOINTS
     // On entering RUN each data code is its slicer's quantile midpoint, held inside the core as the
-    // threshold's reference plus the slicer's offset, in 1/64 LSB, the offset with the half LSB of the
+    // threshold's reference plus the slicer's offset, in 1/32 LSB, the offset with the half LSB of the
     // code's rounding. The offsets rotate in a ring whose head belongs to write_slicer. They are read
     // once, there.
     real quantile_midpoint [6], quantile_offset [6];
@@ -214,8 +214,8 @@ module track_harness;
             for (int s = 0; s < 6; s++) begin
                 int place;
                 place = (s - int'(dut.write_slicer) + 6) % 6;
-                quantile_offset[s]   <= real'(dut.offset[place] - 14'sd32) / 64.0;
-                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 13'(dut.offset[place] - 14'sd32)) / 64.0;
+                quantile_offset[s]   <= real'(dut.offset[place] - 13'sd16) / 32.0;
+                quantile_midpoint[s] <= real'(dut.reference[s % 3] + 12'(dut.offset[place] - 13'sd16)) / 32.0;
             end
         end
 
