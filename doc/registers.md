@@ -197,24 +197,25 @@ fuspam_ctrl flat onto the kit's typical library and fails on any latch.
 
 ## Size and timing
 
-We mapped fuspam_ctrl with Yosys and ABC onto the slow library (sg13g2_stdcell_slow_1p08V_125C, `abc -D 4000`), once
-with the hierarchy kept and once flat, and ran OpenSTA on the flat netlist at 4 ns with a 5 % derate, 2.4 ns input
-delay on word_in and err_in, 1.0 ns on the register port and on the outputs, and the paths from rst_n set false. The figures below are
-from the RTL of this revision.
+The synthesis bench (`tclsh scripts/synth.tcl`) maps fuspam_ctrl flat with Yosys and ABC onto the slow library
+(sg13g2_stdcell_slow_1p08V_125C, `abc -D 4000`, every net driven by a buf_4 and loaded with 6 fF, so that ABC
+buffers), counts the flops and cells, and runs OpenSTA on the netlist at 4 ns with a 5 % derate, no wire load, an
+ideal clock and the synchronised reset net left out. Power is taken at the typical library. With the RTL of this
+revision it printed:
 
-| Block | Flops | Cells |
-|---|---|---|
-| fuspam_track | 949 | 5,479 |
-| fuspam_cal | 97 | 763 |
-| fuspam_regs | 45 | 535 |
-| fuspam_ctrl (top) | 174 | 848 |
-| fuspam_prbs7_check | 104 | 554 |
-| fuspam_gearbox | 50 | 101 |
-| fuspam_ctrl, flat | 1,418 | 8,258 |
+| Figure | Value |
+|---|---|
+| flops | 1,385 |
+| cells | 7,936 |
+| area_um2 | 132,345 |
+| setup_slack_slow_ns | −1.554 |
+| power_mw | 21.06 |
 
-The flops are inside the 1,500 allowed, and the cells are about 260 above the 8,000 allowed. The unbuffered netlist
-missed 4 ns by 4.6 ns on its worst register-to-register path, and its synchronised reset (fanout 1,418) misses
-recovery by far, as an unbuffered net of that size must. The worst paths start at registers with fanouts of 30 to
-80 (the level in dwell, the level datapath's selection and the evaluation stage), which cost about 2.5 ns before
-any buffering, and then run through the level adder and its clamp, or the window subtractor, in one cycle, about
-4.4 ns of logic.
+The flops are inside the 1,500 allowed and the cells inside the 8,000 allowed. Against the previous revision (1,418
+flops and 8,583 cells on the same bench) the tracking core keeps the extremes of the three midpoints in one ring in
+quarter LSB, its references and offsets in 1/32 LSB, one adder for the midpoint at the head of that ring, and one
+comparator for both worst-window figures. The worst slack moved from −1.638 to −1.554 ns, mostly through the registered sign of the window distance and the registered midpoint sample of the extremes ring. Registering the starving case that heads the level datapath's selection brought the slack to −1.19 ns on the same bench, but the netlist grew to 8,014 cells, so it is not in this revision.
+
+The setup slack is an estimate before placement. The worst paths run from the dwell-end registers through the level
+datapath's selection, the level adder and its clamp into the sublevels and the parked code, and from the level sums
+through the sum adder. The flow must close them with its own repair and timing.

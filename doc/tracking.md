@@ -21,9 +21,9 @@ Tracking starts from ±`outer_init` and ±`inner_init` codes around the error sl
 
 ## Averaged thresholds and the exit window
 
-Each level (the sum of its two sublevels) is summed over blocks of 2048 cycles (1024 words). The four sums rotate through one adder, so each takes its level every fourth cycle, 512 samples a block. After a block the sums hold while one subtractor evaluates the three thresholds in turn, five cycles each, which with the wait for the sums' rotation takes 18 to 21 cycles. The instantaneous midpoints are compared with the block's extremes every cycle, including the cycles of the evaluation, which count towards the block they end. The block averages are kept in 1/64 LSB. A midpoint is the mean of its two level averages, and a data code is rounded once from that midpoint plus the slicer's offset. Two consecutive blocks form the window that every exit test uses. A window passes when all of the following hold:
+Each level (the sum of its two sublevels) is summed over blocks of 2048 cycles (1024 words). The four sums rotate through one adder, so each takes its level every fourth cycle, 512 samples a block. After a block the sums hold while one subtractor evaluates the three thresholds in turn, five cycles each, which with the wait for the sums' rotation takes 18 to 21 cycles. The extremes of the three instantaneous midpoints rotate as a ring through one pair of comparators, so each midpoint is sampled every third cycle, including the cycles of the evaluation, which count towards the block they end. A midpoint moves at most 1/8 LSB a cycle, so a sample can miss a peak by that much, and the spread band is narrowed by 1/8 LSB to keep the check as strict as one that sees every cycle. The extremes are kept in quarter LSB, the high one rounded up and the low one down. The block averages, references and offsets are kept in 1/32 LSB. A midpoint is the mean of its two level averages, and a data code is rounded once from that midpoint plus the slicer's offset. Two consecutive blocks form the window that every exit test uses. A window passes when all of the following hold:
 
-- every instantaneous midpoint stayed within ±2 LSB of the window average,
+- every sampled midpoint stayed within ±2 LSB of the window average, less the 1/8 LSB of sampling,
 - the two block averages of each midpoint are within 1 LSB of each other, so there is no one-way drift,
 - no dwell in the window was short, and every level was fed in its last dwell.
 
@@ -113,7 +113,7 @@ Every output is defined from reset, and no write port is enabled before the firs
 | STARVE_STEP | 4 | outward step of a held outer level per rotation, LSB |
 | QUANTILE_SETTLE, QUANTILE_AVERAGE | 128, 256 | cycles of a park before and during its average |
 | QUANTILE_VOTES, QUANTILE_COARSE | 2, 64 | weighted votes per step, cycles of a park with 1 LSB steps |
-| REWRITE_BAND | 48 | move of an averaged midpoint that rewrites a code in RUN, 1/64 LSB |
+| REWRITE_BAND | 24 | move of an averaged midpoint that rewrites a code in RUN, 1/32 LSB |
 
 A change of `word` can step a level 4 cycles later, and the step reaches the top's dac_code 3 cycles after that. A parked code reacts to its own decisions about 9 cycles after it changes, with 3 of those in the harness's model of the lane. A longer lane latency widens the quantile loop's limit cycle but does not bias its average. A data code reaches dac_code 2 to 8 cycles after its reference or offset changes, as the data port visits each slicer once every six cycles.
 
@@ -145,9 +145,9 @@ It prints settle_words (−1 when RUN was never reached), the thresholds of both
 
 ### Track harness
 
-The cases of tests/test_tracking.py run the RTL in the track harness on synthetic streams: an ideal DAC of 5.4 mV/LSB with trip code 64, 4096 random symbols, the harness defaults and no noise unless stated. With the RTL of this revision all 31 cases pass (`.venv/bin/python -m pytest -q tests/test_tracking.py tests/test_rtl_cal.py`, 48 tests). They cover clean and noisy four-level streams, h1/h0 = 0.1 in both modes over three seeds, h1/h0 = 0.25 on replayed PRBS7 (each quantile midpoint within half a code of the ideal), THD −20 and −15 dB, the start at the DAC end codes (one retry), the starved inner loops of the fast corner, slicer gains of 0.9 to 1.1 (each data code within half a code of its quantile midpoint, the upper slicers' offsets showing their gains), drift of the stream to 0.85 and 1.15 in RUN, an idle line in RUN in both modes, the exit waiting for `checker_ok`, a one-level stream that ends in FAIL with its codes held, and missing or garbled inputs.
+The cases of tests/test_tracking.py run the RTL in the track harness on synthetic streams: an ideal DAC of 5.4 mV/LSB with trip code 64, 4096 random symbols, the harness defaults and no noise unless stated. With the RTL of this revision all 31 cases pass (`.venv/bin/python -m pytest -q tests/test_tracking.py tests/test_rtl_cal.py`, 48 tests, all passed). They cover clean and noisy four-level streams, h1/h0 = 0.1 in both modes over three seeds, h1/h0 = 0.25 on replayed PRBS7 (each quantile midpoint within half a code of the ideal), THD −20 and −15 dB, the start at the DAC end codes (one retry), the starved inner loops of the fast corner, slicer gains of 0.9 to 1.1 (each data code within half a code of its quantile midpoint, the upper slicers' offsets showing their gains), drift of the stream to 0.85 and 1.15 in RUN, an idle line in RUN in both modes, the exit waiting for `checker_ok`, a one-level stream that ends in FAIL with its codes held, and missing or garbled inputs.
 
-On the clean ±240 and ±80 mV stream the core reached RUN after 12,884 words. The quantile midpoints read 34.63, 63.94 and 93.56 (even) and 34.47, 63.92 and 93.61 (odd) against the ideal 34.5, 64 and 93.5.
+On the clean ±240 and ±80 mV stream the core reached RUN after 12,884 words. The quantile midpoints read 34.63, 63.94 and 93.56 (even) and 34.47, 63.91 and 93.63 (odd) against the ideal 34.5, 64 and 93.5.
 
 The start at the DAC end codes fails its first attempt, as both outer thresholds lie beyond every outer sample. The first retry starts at the capped 27 and 10 LSB and converges.
 
@@ -166,12 +166,14 @@ tb/harness.sv trains the whole fuspam_ctrl on the model's streams as the lane sc
 
 ### Logic bench
 
-The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench && tclsh scripts/logic_bench.tcl`). With the RTL of this revision 29 of the 30 cases pass. The registers case fails because it reads DWELL back as written after writing 0x1234, which the register now clamps to 512 (it reads 0x0200). The settle count from the first INIT is 12,882 words for the typical and slow model streams, 11,848 for the fast one, and 13,916 for the gain spread case. The two starts at the DAC end codes need one retry and settle in 29,784 words. The h1/h0 = 0.25 case enters RUN after 11,848 words. Each block now lasts the evaluation longer than before, which adds about 35 words to the settle count.
+The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench && tclsh scripts/logic_bench.tcl`). With the RTL of this revision 38 of the 39 cases pass, and every pass and every printed settle count is the same as with the previous revision. The nominal cases enter RUN after 14,376 words (typical and slow) and 13,342 words (fast). The lane training harness, run on the typical, slow and fast model streams, gave the same data codes as the previous revision.
+
+gain_ramp_slow is a listed miss. The drift of about 0.9 LSB a rotation stays inside DRIFT_BAND, so the parks run while the levels keep moving, and RUN is entered 12,885 words into the ramp with e0, e2, o0 and o2 4.7 to 8.2 LSB from their midpoints. A check that sent training back to the level loops when the confirm window's midpoints had moved across the parks fixed this case but also fired on the pattern filter's switch with a large first post-cursor (see the stale parks note), so it was withdrawn.
 
 ## Limits
 
 - The core has been run on the model's streams only through the logic bench's behavioural slicers, not on the lane's transistor-level decisions.
 - Training takes 10,800 to 15,900 words in the cases above that need no retry, of which the quantile parks take 4608. A lane that needs more than 20,000 words will retry and may end in FAIL.
 - The quantile fractions assume that each level is equally likely after a given predecessor, as PRBS7 gives. Live traffic must be scrambled. On a replayed 254-symbol random pattern with h1/h0 = 0.25 the populations are unequal, and one run in the track harness left a lower threshold 3 LSB off with symbol errors in RUN.
-- The size and the unplaced slow-corner timing of this revision are in the ports and registers document (section Size and timing). fuspam_ctrl is inside its flop limit and above its cell limit, and the unbuffered netlist misses 4 ns.
+- The size and the unplaced slow-corner timing of this revision are in the ports and registers document (section Size and timing). fuspam_ctrl is inside its flop and cell limits, and the unplaced netlist misses 4 ns by about 1.6 ns at the slow corner.
 - The DWELL register accepts 64 to 512 words. Shorter dwells leave a split dwell too few counted symbols to meet its quota in every dwell of a window, and longer ones need more rotations than the time-out allows (see the short dwell note).
