@@ -105,6 +105,7 @@ file mkdir $dir
 file delete -force $dir/streams
 set lines {}
 set names {}
+set listings {}
 foreach line [split [slurp $case_file] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} {
@@ -112,6 +113,20 @@ foreach line [split [slurp $case_file] \n] {
     }
     if {[catch {llength $line}] || [llength $line] < 2} {
         fail "garbled case line: $line"
+    }
+
+    # listed misses
+    # A line `listed NAME {REASON}` lists a case that fails as a known miss with its reason in one sentence.
+    if {[lindex $line 0] eq "listed"} {
+        if {[llength $line] != 3 || [string trim [lindex $line 2]] eq ""} {
+            fail "garbled listing, expected 'listed NAME {REASON}': $line"
+        }
+        set name [lindex $line 1]
+        if {[dict exists $listings $name]} {
+            fail "case $name is listed as a miss twice"
+        }
+        dict set listings $name [string trim [lindex $line 2]]
+        continue
     }
     set name [lindex $line 0]
     if {$name in $names} {
@@ -133,12 +148,20 @@ foreach name $argv {
         fail "no case $name in $case_file"
     }
 }
+foreach name [dict keys $listings] {
+    if {$name ni $names} {
+        fail "listed miss $name is no case in $case_file"
+    }
+}
 if {[llength $lines] == 0} {
     fail "no cases in $case_file"
 }
 spit $dir/cases.txt "[join $lines \n]\n"
 
 # RUN
+# Every failed check is counted by case from the bench's FAIL lines, and their sum must equal the bench's own
+# total. A listed case that failed moves its checks from failures to the listed misses, unless one of them
+# says the case could not run.
 
 set status [catch {exec $bench +cases=$dir/cases.txt > $dir/logic_bench.log 2>@1} message]
 set log [slurp $dir/logic_bench.log]
@@ -159,5 +182,46 @@ foreach name {cases failures} {
 if {$found(cases) != [llength $lines]} {
     fail "the bench ran $found(cases) of [llength $lines] cases"
 }
+
+set counted 0
+set checks {}
+set not_run {}
+set outcomes {}
+foreach line [split $log \n] {
+    if {[regexp {^  FAIL (\S+): (.*)$} $line -> name what]} {
+        dict incr checks $name
+        incr counted
+        if {[string match "could not run: *" $what]} {
+            dict set not_run $name 1
+        }
+    } elseif {[regexp {^case (\S+) (passed|FAILED)\s*$} $line -> name outcome]} {
+        dict set outcomes $name $outcome
+    }
+}
+if {$counted != $found(failures)} {
+    fail "the bench printed $counted FAIL lines but 'failures = $found(failures)'"
+}
+
+set failures $found(failures)
+set listed_misses 0
+dict for {name reason} $listings {
+    if {![dict exists $outcomes $name]} {
+        if {[llength $argv] == 0 || $name in $argv} {
+            fail "listed case $name printed no outcome"
+        }
+        continue
+    }
+    if {[dict get $outcomes $name] eq "passed"} {
+        puts "listed case $name passed, so its listing can be removed"
+    } elseif {[dict exists $not_run $name]} {
+        puts "listed case $name could not run, so its failed checks count as failures"
+    } else {
+        set count [expr {[dict exists $checks $name] ? [dict get $checks $name] : 0}]
+        puts "listed miss $name, $count failed [expr {$count == 1 ? "check" : "checks"}]: $reason"
+        incr failures -$count
+        incr listed_misses
+    }
+}
 puts "cases = $found(cases)"
-puts "failures = $found(failures)"
+puts "failures = $failures"
+puts "listed_misses = $listed_misses"

@@ -57,6 +57,12 @@ module logic_bench;
         $display("  FAIL %s: %s", case_name, what);
     endfunction
 
+    // A case that hangs or cannot read its inputs did not run, which a listing as a known miss never excuses.
+    // The script finds these checks by the words "could not run".
+    function automatic void check_runs(input bit ok, input string what);
+        check(ok, {"could not run: ", what});
+    endfunction
+
     // GAIN RAMP
     // The stream is scaled from ramp_from to ramp_to over ramp_words words once the ramp is started.
     bit     ramp_running = 1'b0;
@@ -570,7 +576,7 @@ module logic_bench;
     task automatic scenario_train();
         configure();
         train(1'b0);
-        check(end_cycle >= 0, $sformatf("neither RUN nor FAIL within %0d words", words_limit));
+        check_runs(end_cycle >= 0, $sformatf("neither RUN nor FAIL within %0d words", words_limit));
         if (end_cycle < 0) return;
         check(saw_cal, "CAL never read in STATUS");
         check(saw_mute, "cal never high during CAL");
@@ -704,7 +710,7 @@ module logic_bench;
         port.write(DWELL, 16'd300);
         port.write(CONTROL, mode_bits() | 16'h1);
         wait_state(TRACK, CAL_TIMEOUT_WORDS + 1000, reached);
-        check(reached, "TRACK never read in STATUS");
+        check_runs(reached, "TRACK never read in STATUS");
         wait_words(reset_words);
         apply_reset();
         check_reset_values();
@@ -750,7 +756,7 @@ module logic_bench;
         trims = trim_code;
         configure();
         train(1'b1);
-        check(end_cycle >= 0, $sformatf("neither RUN nor FAIL within %0d words", words_limit));
+        check_runs(end_cycle >= 0, $sformatf("neither RUN nor FAIL within %0d words", words_limit));
         if (end_cycle < 0) return;
         check(!saw_cal, "CAL read in STATUS with calibration skipped");
         check(trim_code == trims, "trims changed with calibration skipped");
@@ -791,7 +797,7 @@ module logic_bench;
         if (ok && symbol_file != "") ok = slicers.load_symbols(symbol_file);
         if (ok) ok = slicers.load_dac(dac_file);
         if (ok) ok = load_expectations(expect_file);
-        check(ok, "inputs could not be read");
+        check_runs(ok, "inputs could not be read");
         slicers.noise.reseed(32'h2545_f491 + 32'(seed));
 
         if (ok) begin
@@ -804,7 +810,7 @@ module logic_bench;
                 "dead_line":   scenario_dead_line();
                 "reset_track": scenario_reset_track();
                 "registers":   scenario_registers();
-                default:       check(1'b0, $sformatf("unknown scenario '%s'", scenario));
+                default:       check_runs(1'b0, $sformatf("unknown scenario '%s'", scenario));
             endcase
         end
         if (case_failures != 0) missed.push_back(case_name);

@@ -18,6 +18,7 @@ if {[string match *planted* [read [open rtl/block.sv]]]} {
 }
 puts "case other passed"
 puts "cases = 2"
+puts "listed_misses = 0"
 """
 
 GOOD = """\

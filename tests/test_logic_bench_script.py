@@ -36,10 +36,11 @@ def run(project):
 
 
 def test_counts_are_passed_on(project):
-    fake_bench(project, 'echo "case synthetic passed"; echo "cases = 1"; echo "failures = 3"')
+    fake_bench(project, 'echo "case synthetic FAILED"; echo "  FAIL synthetic: one"; echo "  FAIL synthetic: two"; '
+                        'echo "  FAIL synthetic: three"; echo "cases = 1"; echo "failures = 3"')
     result = run(project)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[-2:] == ["cases = 1", "failures = 3"]
+    assert result.stdout.splitlines()[-3:] == ["cases = 1", "failures = 3", "listed_misses = 0"]
     assert result.stdout.count("failures = ") == 1
     cases = (project / "build" / "logic_bench-run" / "cases.txt").read_text()
     assert cases.startswith("synthetic stream=") and cases.rstrip().endswith("mirror=1")
@@ -55,6 +56,7 @@ def test_missing_binary_fails(project):
     ('echo "cases = 1"', "no 'failures = N'"),
     ('echo "failures = 0"', "no 'cases = N'"),
     ('echo "cases = 2"; echo "failures = 0"', "ran 2 of 1 cases"),
+    ('echo "cases = 1"; echo "failures = 1"', "0 FAIL lines"),
     ('echo "cases = 1"; echo "failures = 0"; exit 2', "binary failed"),
     ('kill -SEGV $$', "binary failed"),
 ])
@@ -87,3 +89,70 @@ def test_unknown_case_name_fails(project):
     result = subprocess.run(["tclsh", str(SCRIPT), "absent"], cwd=project, env=environment, capture_output=True,
                             text=True, timeout=120)
     assert result.returncode == 1 and "no case absent" in result.stderr
+
+
+# LISTED MISSES
+
+TWO_CASES = CASE + "idle {idle} live=1\n"
+LISTING = "listed idle {The idle case is a known miss for this test.}\n"
+
+
+def two_case_bench(project, idle_lines, idle_outcome):
+    body = ['echo "case synthetic (train)"', 'echo "  FAIL synthetic: a threshold"', 'echo "case synthetic FAILED"',
+            'echo "case idle (train)"']
+    body += [f'echo "  FAIL idle: {what}"' for what in idle_lines]
+    body += [f'echo "case idle {idle_outcome}"', 'echo "cases = 2"', f'echo "failures = {1 + len(idle_lines)}"']
+    fake_bench(project, "; ".join(body))
+
+
+def test_listed_miss_does_not_count_in_failures(project):
+    two_case_bench(project, ["a level", "the RUN window"], "FAILED")
+    (project / "tests" / "cases" / "logic_cases.txt").write_text(TWO_CASES + LISTING)
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert "  FAIL idle: a level" in result.stdout and "  FAIL idle: the RUN window" in result.stdout
+    assert "listed miss idle, 2 failed checks: The idle case is a known miss for this test." in result.stdout
+    assert result.stdout.splitlines()[-3:] == ["cases = 2", "failures = 1", "listed_misses = 1"]
+    cases = (project / "build" / "logic_bench-run" / "cases.txt").read_text().splitlines()
+    assert [line.split()[0] for line in cases] == ["synthetic", "idle"]
+
+
+def test_listed_case_that_passes_stays_listed(project):
+    two_case_bench(project, [], "passed")
+    (project / "tests" / "cases" / "logic_cases.txt").write_text(TWO_CASES + LISTING)
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert "case idle passed" in result.stdout and "listed case idle passed" in result.stdout
+    assert result.stdout.splitlines()[-3:] == ["cases = 2", "failures = 1", "listed_misses = 0"]
+
+
+def test_listed_case_that_could_not_run_is_a_failure(project):
+    two_case_bench(project, ["could not run: neither RUN nor FAIL within 66096 words", "a level"], "FAILED")
+    (project / "tests" / "cases" / "logic_cases.txt").write_text(TWO_CASES + LISTING)
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert "listed case idle could not run" in result.stdout
+    assert result.stdout.splitlines()[-3:] == ["cases = 2", "failures = 3", "listed_misses = 0"]
+
+
+def test_listed_case_without_outcome_fails(project):
+    fake_bench(project, 'echo "case synthetic passed"; echo "case idle (train)"; echo "cases = 2"; '
+                        'echo "failures = 0"')
+    (project / "tests" / "cases" / "logic_cases.txt").write_text(TWO_CASES + LISTING)
+    result = run(project)
+    assert result.returncode == 1 and "printed no outcome" in result.stderr
+
+
+@pytest.mark.parametrize("listing, message", [
+    ("listed idle\n", "garbled listing"),
+    ("listed idle {}\n", "garbled listing"),
+    ("listed idle {first} {second}\n", "garbled listing"),
+    ("listed absent {No such case.}\n", "is no case"),
+    (LISTING + LISTING, "listed as a miss twice"),
+    ("listed idle {open\n", "garbled case line"),
+])
+def test_garbled_listing_fails(project, listing, message):
+    two_case_bench(project, [], "passed")
+    (project / "tests" / "cases" / "logic_cases.txt").write_text(TWO_CASES + listing)
+    result = run(project)
+    assert result.returncode == 1 and message in result.stderr
