@@ -555,6 +555,8 @@ module logic_bench;
             port.write(DWELL, 16'(dwell));
             port.read(DWELL, data);
             $display("  %s: DWELL reads %0d after writing %0d", case_name, data, dwell);
+            check(int'(data) == (dwell < 64 ? 64 : dwell > 512 ? 512 : dwell),
+                  $sformatf("DWELL reads %0d after writing %0d, outside the clamp of 64 to 512 words", data, dwell));
         end
         if (outer >= 0 || inner >= 0) begin
             logic [15:0] data;
