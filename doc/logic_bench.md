@@ -75,16 +75,18 @@ both banks, the levels, attempts, track_timeout and cal_failed.
 
 | Figure | Meaning |
 |---|---|
-| settle_words | SETTLE_WORDS, words from the first INIT or TRACK to RUN |
+| settle_words | SETTLE_WORDS, words from the first INIT to RUN |
 | threshold_settle_words | words from the first INIT to the last cycle in which a data code was more than one code from its value at RUN, with the quantile parks left out |
-| cal_words | CAL_WORDS, words spent in CAL |
+| cal_words | CAL_WORDS, words spent in the last calibration |
 
 The quantile parks move data slicers onto their neighbouring levels on purpose, so they are left out of
 threshold_settle_words. The harness reads the TRACK phase in TRACK_STATUS4 (0x34) between its STATUS reads,
 and a cycle counts as a park only when the phase read before it and the one read after it both show the
 quantile loops. Polling can therefore only lengthen the figure. The logic writes the data codes back one
-slicer a cycle after a park, so each park also keeps the 16 cycles that follow it. It exits with 0 when RUN was reached, 3 when training ended in FAIL or did not
-reach RUN within the word limit (the out file is still written), and 1 on an unreadable or garbled input.
+slicer a cycle after a park, so each park also keeps the 16 cycles that follow it.
+
+The harness exits with 0 when RUN was reached, 3 when training ended in FAIL or did not reach RUN within the
+word limit (the out file is still written), and 1 on an unreadable or garbled input.
 
 ## Streams
 
