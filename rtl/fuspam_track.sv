@@ -1041,9 +1041,10 @@ module fuspam_track #(
                         reference[t] <= {head_midpoint, 1'b0};
 
             // hysteretic rewrite
-            // A code follows the window average of its midpoint, and only from windows in which every
-            // dwell met its quota.
-            if (evaluate[EVAL_CYCLES-1] && quota_good && in_run) begin
+            // A code follows the window average of its midpoint, and only from windows that pass the settle
+            // and drift bands with every dwell's quota met, so a short idle that drags the inner levels is
+            // never written.
+            if (evaluate[EVAL_CYCLES-1] && window_good && in_run) begin
                 for (int t = 0; t < 3; t++)
                     if (moved[t])
                         reference[t] <= window_mid[t];
