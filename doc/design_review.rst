@@ -245,3 +245,54 @@ once more (M1 to M5). No limit was eased.
        hold and the levels return to the last good average.
      - Logic bench case idle_in_run (no symbol error after resume); tracking unit test with a 4000-word
        idle line.
+   * - N9
+     - settle_words is the sequencer's schedule (level blocks, 24 parks, the 2,048-word confirm window) and
+       read 12,811 at every corner, while the thresholds reached their RUN codes within 3,300 to 5,000 words.
+     - medium
+     - The settle row stays on SETTLE_WORDS, counted from the first INIT across retries, so a retried run
+       cannot pass it. The model bench prints beside it threshold_settle_words (the last word at which a data
+       code was more than one code from its RUN code, quantile parks left out) and cal_words.
+     - Model bench rows model_settle, model_threshold_settle and model_cal_words at every corner.
+       tests/test_settle_figures.py: clean PRBS7 streams at 160 and 240 mV give 3,109 and 6,211 words. The
+       logic bench checks SETTLE_WORDS against its own count from the first INIT.
+   * - N10
+     - Mutations made one at a time survived every test: SETTLE_BAND and DRIFT_BAND widened, the idle restore
+       removed, a half-code bias in the trip search, the PRBS7 error counter stuck at 0, RUN never rewriting.
+     - high
+     - Cases with a gain ramp and a gain wobble in TRACK, a drift in RUN, injected errors counted against the
+       bench's own count, noise-free trip codes checked within half a code, short and long idles in RUN with
+       the data codes watched on every cycle. A case that fails stays in the case file as a listed miss with
+       its reason.
+     - ``make mutations`` (outside CI) applies each patch in tests/mutations/ to a copy and records in
+       doc/logic_bench.md the cases that failed it; MUTATION_RESULT
+   * - N11
+     - The PRBS7 checker locked on an all-zero stream, so a lane deciding level 0 on every symbol read as
+       locked and clean.
+     - medium
+     - Lock is refused while the history is all zero and dropped on a word of zeros, which no PRBS7 word holds.
+       Counting starts at the first lock after reset or clear and never stops, and a symbol that cannot be
+       checked counts as an error.
+     - Logic bench case dead_line (ERRORS rises by 8 a cycle, the checker out of lock); tests/test_rtl_prbs7.py.
+   * - N12
+     - fuspam_ctrl mapped to 19,654 cells and 3,377 flops with every code in three registered copies; a trial
+       of the stock flow missed setup by -1.07 ns at slow and took about an hour.
+     - high
+     - One registered copy of each lane code in the top, written by calibration and tracking through narrow
+       ports; one-hot states and registered enables; the three thresholds' window checks, the level sums and
+       the code writes share one datapath each and run one after another; references and offsets in 1/32 LSB.
+     - Synth bench rows synth_flops (at most 1,500) and synth_cells (at most 8,000) on the slow library at
+       4 ns: SYNTH_FIGURES. The unplaced setup slack at slow with the 5 % derate and the power at typical are
+       printed; the routed slack waits for the flow.
+   * - N13
+     - A dwell of 3,337 words or more could never train inside the 20,000-word time-out.
+     - medium
+     - The DWELL register clamps to 64 to 512 words and reads back the clamped value. A dwell under 32 words
+       kept a quota of zero before; the quota is now never zero.
+     - Logic bench cases dwell_largest (0xFFFF, reads 512 words, trains) and dwell_smallest (1, reads 64).
+
+Lesser points of the review of the logic: the reset test now releases rst_n between clock edges and fails
+unless the internal reset rises on the second rising edge after it (own rows reset_release and reset_assert;
+tests/test_rtl_reset.py runs a copy with rst_n wired straight to the internal reset and sees the failure).
+track_timeout and the retry count clear on every start, also one whose calibration then fails. doc/registers.md
+and doc/tracking.md give the same bits for TRACK_STATUS4 (0x34). doc/model.md's results table comes from the
+clean-clone run that the README names.
