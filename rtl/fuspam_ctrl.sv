@@ -237,7 +237,9 @@ module fuspam_ctrl #(
                     codes[7*s +: 7] = 7'd127;
             end
         end
-        codes[7*under_test +: 7] = test_code;
+        for (int s = 0; s < 7; s++)
+            if (under_test == 3'(s))
+                codes[7*s +: 7] = test_code;
         return codes;
     endfunction
 

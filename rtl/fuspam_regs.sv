@@ -96,6 +96,10 @@ module fuspam_regs #(
 
     // READS
     logic [15:0] read_value;
+    logic [8:0]  level_read;
+    logic [6:0]  dac_read, trip_read;
+    logic [5:0]  trim_read;
+    logic [15:0] status_read;
 
     always_comb begin
         read_value = '0;
@@ -114,17 +118,39 @@ module fuspam_regs #(
             SYMBOLS_HIGH: read_value = symbols[31:16];
             default: begin
                 if (reg_addr >= 6'h08 && reg_addr <= 6'h0B)
-                    read_value = {7'd0, levels[9*reg_addr[1:0] +: 9]};
+                    read_value = {7'd0, level_read};
                 else if (reg_addr >= 6'h10 && reg_addr <= 6'h16)
-                    read_value = {9'd0, dac_code[7*reg_addr[2:0] +: 7]};
+                    read_value = {9'd0, dac_read};
                 else if (reg_addr >= 6'h18 && reg_addr <= 6'h1E)
-                    read_value = {10'd0, trim_code[6*reg_addr[2:0] +: 6]};
+                    read_value = {10'd0, trim_read};
                 else if (reg_addr >= 6'h20 && reg_addr <= 6'h26)
-                    read_value = {9'd0, trip_code[7*reg_addr[2:0] +: 7]};
+                    read_value = {9'd0, trip_read};
                 else if (reg_addr >= 6'h30)
-                    read_value = track_status[16*reg_addr[3:0] +: 16];
+                    read_value = status_read;
             end
         endcase
+    end
+
+    // The field reads select by constant indices, as a shift by a multiple of the field width maps to
+    // a barrel shifter.
+    always_comb begin
+        level_read  = '0;
+        dac_read    = '0;
+        trim_read   = '0;
+        trip_read   = '0;
+        status_read = '0;
+        for (int k = 0; k < 4; k++)
+            if (reg_addr[1:0] == 2'(k))
+                level_read = levels[9*k +: 9];
+        for (int s = 0; s < 7; s++)
+            if (reg_addr[2:0] == 3'(s)) begin
+                dac_read  = dac_code[7*s +: 7];
+                trim_read = trim_code[6*s +: 6];
+                trip_read = trip_code[7*s +: 7];
+            end
+        for (int w = 0; w < 16; w++)
+            if (reg_addr[3:0] == 4'(w))
+                status_read = track_status[16*w +: 16];
     end
 
     always_ff @(posedge clk or negedge rst_n)
