@@ -206,15 +206,17 @@ revision it printed:
 | Figure | Value |
 |---|---|
 | flops | 1,385 |
-| cells | 7,936 |
-| area_um2 | 132,345 |
-| setup_slack_slow_ns | −1.554 |
-| power_mw | 21.06 |
+| cells | 7,900 |
+| area_um2 | 131,905 |
+| setup_slack_slow_ns | −1.488 |
+| power_mw | 21.15 |
 
 The flops are inside the 1,500 allowed and the cells inside the 8,000 allowed. Against the previous revision (1,418
 flops and 8,583 cells on the same bench) the tracking core keeps the extremes of the three midpoints in one ring in
 quarter LSB, its references and offsets in 1/32 LSB, one adder for the midpoint at the head of that ring, and one
 comparator for both worst-window figures. The worst slack moved from −1.638 to −1.554 ns, mostly through the registered sign of the window distance and the registered midpoint sample of the extremes ring. Registering the starving case that heads the level datapath's selection brought the slack to −1.19 ns on the same bench, but the netlist grew to 8,014 cells, so it is not in this revision.
+
+The register reads and the calibration's park pattern select a field by comparing the address or slicer with each constant index, instead of a part-select at a multiple of the field width. That took the merged RTL from 7,966 to 7,900 cells with the logic bench's per-case lines unchanged. ABC's result moves by about 60 cells either way under rewrites that leave the logic the same. Keeping the extremes ring as running extremes and window extremes (instead of running and last-block extremes), and rotating the window averages so that the threshold under evaluation is always at one place, each gave 7,971 to 7,987 cells on this bench, so neither is in this revision.
 
 The setup slack is an estimate before placement. The worst paths run from the dwell-end registers through the level
 datapath's selection, the level adder and its clamp into the sublevels and the parked code, and from the level sums

@@ -166,9 +166,11 @@ tb/harness.sv trains the whole fuspam_ctrl on the model's streams as the lane sc
 
 ### Logic bench
 
-The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench && tclsh scripts/logic_bench.tcl`). With the RTL of this revision 38 of the 39 cases pass, and every pass and every printed settle count is the same as with the previous revision. The nominal cases enter RUN after 14,376 words (typical and slow) and 13,342 words (fast). The lane training harness, run on the typical, slow and fast model streams, gave the same data codes as the previous revision.
+The logic bench runs the core inside fuspam_ctrl on the model's streams of every corner and on the synthetic channels (`make logic_bench && tclsh scripts/logic_bench.tcl`). With the RTL of this revision 42 of the 44 cases pass and the other two are listed misses (cases 44, failures 0, listed_misses 2). The nominal cases enter RUN after 14,376 words (typical and slow) and 13,342 words (fast). The lane training harness, run on the typical, slow and fast model streams, gave the same data codes as the previous revision.
 
 gain_ramp_slow is a listed miss. The drift of about 0.9 LSB a rotation stays inside DRIFT_BAND, so the parks run while the levels keep moving, and RUN is entered 12,885 words into the ramp with e0, e2, o0 and o2 4.7 to 8.2 LSB from their midpoints. A check that sent training back to the level loops when the confirm window's midpoints had moved across the parks fixed this case but also fired on the pattern filter's switch with a large first post-cursor (see the stale parks note), so it was withdrawn.
+
+gain_wobble_slow is the other listed miss. Its exit window from the level phase is centred on a crest of a 5,000-word gain wobble, where the midpoints move less than the spread and drift bands, so the parks run on a wobbling line and RUN is entered after 20,580 words with e0 and e2 1.3 and 1.8 LSB from their midpoints (see the wobble crest note). The RTL before the restructured core passed the case only because its windows, summed without an evaluation gap, fell at another phase of the wobble.
 
 ## Limits
 
