@@ -174,7 +174,7 @@ The cases are listed in tests/cases/logic_cases.txt.
 | drift_in_run | model, tt | after the RUN checks, gain 1.0 to 0.85 over 16,000 words, then held | thresholds and levels follow the drift |
 | idle_in_run | model, tt | 8192 words of idle line in RUN, then data | no symbol error after the data returns, data codes within one code on every cycle |
 | idle_in_run_thd20 | model, slow, THD -20 dB | as idle_in_run | as idle_in_run |
-| idle_short_in_run, idle_short_in_run_thd20 | model, tt, and slow at THD -20 dB | 700 words of idle line in RUN, then data | as idle_in_run (listed misses) |
+| idle_short_in_run, idle_short_in_run_thd20 | model, tt, and slow at THD -20 dB | 700 words of idle line in RUN, then data | as idle_in_run |
 | dwell_smallest | model, tt | DWELL written with 1, which the logic clamps to 64 words | DWELL reads 64, RUN |
 | live_traffic | channel 1, 0.05, random symbols | CONTROL live traffic set | RUN |
 | live_without_bit | as live_traffic | live traffic clear | FAIL with a time-out |
@@ -214,9 +214,7 @@ it.
 | Case | Reason |
 |---|---|
 | gain_ramp_slow | The quantile parks measure levels that are still moving when the drift per window is under the drift band, so RUN comes inside the ramp with the outer thresholds off their midpoints. |
-| idle_short_in_run | An idle line of 700 words in RUN moves the outer data codes 2 codes away for a while, a fault of the tracking core whose cause has not been traced. |
-| idle_short_in_run_thd20 | An idle line of 700 words in RUN moves the middle and upper data codes 3 codes away for a while, a fault of the tracking core whose cause has not been traced. |
-| gain_wobble_slow | A gain wobble of 8 % with a 5,000-word period that ends 16,000 words into TRACK lets RUN come with the outer thresholds 1.3 to 1.8 LSB from their midpoints, a fault of the tracking core whose cause has not been traced. |
+| gain_wobble_slow | A gain wobble of 8 % with a 5,000-word period that ends 16,000 words into TRACK lets an exit window on a crest of the wobble pass, so the parks measure moving levels and RUN comes with the outer thresholds 1.3 to 1.8 LSB from their midpoints (the note on the wobble crest window). |
 
 In gain_ramp_slow a drift of 0.9 LSB a rotation at the outer thresholds stays inside the exit window's drift
 band of 1 LSB, so TRACK leaves the level phase during the ramp. The parks then measure levels that are still
@@ -225,17 +223,18 @@ their midpoints at the final gain. The faster gain_ramp_in_track (1.4 LSB a rota
 phase until the ramp ends and passes.
 
 The short idle cases were added while looking for a case that sees the idle restore (see Mutation run). On the
-clean tree an idle line of 700 or 2,500 words in RUN moves e0, e2, o0 and o2 by 2 codes on tt, and e1, e2, o1
-and o2 by 3 codes on slow at THD -20 dB (700 words). The codes are back within one code 4096 words after the
-data returns, and no symbol error is counted after it. Idle lines of 300, 1,500 and 8,192 words stayed within
-one code. These runs of other lengths were made once on a scratch copy and are not cases.
+logic before the rewrite in RUN took the window check, an idle line of 700 words in RUN moved e0, e2, o0 and o2 by
+2 codes on tt, and e1, e2, o1 and o2 by 3 codes on slow at THD -20 dB: the inner levels follow the idle samples
+towards 0 mV while every dwell still meets its quota, and that window was written. The rewrite now also needs the
+window's spread and drift inside their bands, and both cases pass.
 
 ## Results
 
-Run with `make logic_bench` and `tclsh scripts/logic_bench.tcl` on commit 8f7c00a (2026-12-21, 01:18 UTC),
-with the trim step at 2.2 mV. The streams come from the model on the schematic-level corner inputs. The script
-printed `cases = 44`, `failures = 0` and `listed_misses = 4`. The 15 failed checks of gain_ramp_slow,
-gain_wobble_slow and the two short idle cases are those of the listed misses. Words count from the write of CONTROL.start, so they include CAL (about 1,500
+Run with `make logic_bench` and `tclsh scripts/logic_bench.tcl` on commit 9e82f51 with the case file's last
+listing change (2026-12-21, 02:05 UTC), with the trim step at 2.2 mV. The streams come from the model on the
+schematic-level corner inputs. The script printed `cases = 44`, `failures = 0` and `listed_misses = 2`. The 7
+failed checks of gain_ramp_slow and gain_wobble_slow are those of the listed misses. Words count from the write of
+CONTROL.start, so they include CAL (about 1,500
 words), and SETTLE_WORDS counts from the first INIT.
 
 | Case | End of training | Result |
@@ -272,8 +271,8 @@ words), and SETTLE_WORDS counts from the first INIT.
 | drift_in_run | RUN after 14,376 words, SETTLE_WORDS 12882 | passed |
 | idle_in_run | RUN after 14,376 words, SETTLE_WORDS 12882 | passed |
 | idle_in_run_thd20 | RUN after 14,376 words, SETTLE_WORDS 12882 | passed |
-| idle_short_in_run | RUN after 14,376 words, SETTLE_WORDS 12882 | listed miss: e0, e2, o0 and o2 went 2 codes away over the idle line |
-| idle_short_in_run_thd20 | RUN after 14,376 words, SETTLE_WORDS 12882 | listed miss: e1, e2, o1 and o2 went 3 codes away over the idle line |
+| idle_short_in_run | RUN after 14,376 words, SETTLE_WORDS 12882 | passed |
+| idle_short_in_run_thd20 | RUN after 14,376 words, SETTLE_WORDS 12882 | passed |
 | live_traffic | RUN after 12,308 words, SETTLE_WORDS 10814 | passed |
 | live_without_bit | FAIL after 61,503 words, STATUS 0x0255 | passed |
 | idle_line | FAIL after 61,503 words, STATUS 0x0255 | passed |
@@ -315,7 +314,7 @@ faults check, on the tree of 2026-12-20 at 06:53 UTC).
 
 This section is generated by `make mutations`, which applies each patch in tests/mutations to its own
 copy of the tree in build/mutations, builds the logic bench there and runs every case. It was last run
-on commit c1a2ea2e13 (2026-12-21 01:49 UTC). The clean tree printed `cases = 44`,
+on commit 9e82f51bc8 with uncommitted changes (2026-12-21 02:08 UTC). The clean tree printed `cases = 44`,
 `failures = 0` and `listed_misses = 2`, with gain_ramp_slow, gain_wobble_slow failing.
 A mutation is caught by the cases that fail with it and pass on the clean tree. Failed checks
 are those of the unlisted cases, as in `failures`.
@@ -332,13 +331,14 @@ are those of the unlisted cases, as in `failures`.
 ## Surviving mutations
 
 no_restore survives. The likely reason, which we have not traced in the waveforms, is that the rewrite in RUN
-takes only windows in which every dwell met its quota, so no window of an idle line is used, and that after the
-data returns each level loop settles within its own first dwell. We ran idle lines in RUN once each on a scratch copy with the mutation applied:
-700 and 40,000 words on tt, 8,192 words on fast and on slow at THD -15 dB, and 8,192 words on the 1, 0.1
-channel with the normal and the mirror filter. Every one ended as on the clean tree, where the 700-word line
-fails too (idle_short_in_run). An idle line in TRACK's confirm window, where the restore also acts, was not
-tried, because the bench has no scenario that places a line state in a given TRACK phase. The survivor stays
-in the record.
+takes only windows that pass the settle and drift bands with every dwell's quota met, so no window of an idle
+line is written, and that after the data returns each level loop settles within its own first dwell. On the
+logic before the rewrite took the window check we ran idle lines in RUN once each on a scratch copy with the
+mutation applied: 700 and 40,000 words on tt, 8,192 words on fast and on slow at THD -15 dB, and 8,192 words on
+the 1, 0.1 channel with the normal and the mirror filter. Every one ended as on the clean tree. These runs were
+not repeated on the present logic, where idle_short_in_run and idle_short_in_run_thd20 pass with and without the
+mutation. An idle line in TRACK's confirm window, where the restore also acts, was not tried, because the bench
+has no scenario that places a line state in a given TRACK phase. The survivor stays in the record.
 
 settle_band also survived the first run on the restructured core, because gain_wobble_in_track lasts as long
 as the TRACK time-out. gain_wobble_short now catches it (see the note "Logic bench: the wobble case stopped

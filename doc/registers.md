@@ -74,8 +74,8 @@ Sixteen bits each. Unused bits and unused addresses read 0.
 | 0x10 to 0x16 | DAC0 to DAC6 | ro | 6:0 DAC code of field s, as driven on dac_code |
 | 0x18 to 0x1E | TRIM0 to TRIM6 | rw | 5:0 trim code of field s, as driven on trim_code, default 32; calibration sets them slicer by slicer, and writes during CAL are ignored |
 | 0x20 to 0x26 | TRIP0 to TRIP6 | ro | 6:0 trip code of field s, the DAC code at which the trimmed slicer trips at zero input; 64 from a start until calibration finds it |
-| 0x28, 0x29 | ERRORS | ro | PRBS7 symbol errors, low and high halves, saturating |
-| 0x2A, 0x2B | SYMBOLS | ro | PRBS7 symbols checked, low and high halves, saturating |
+| 0x28, 0x29 | ERRORS | ro | PRBS7 symbol errors since the first lock, unchecked symbols included, low and high halves, saturating |
+| 0x2A, 0x2B | SYMBOLS | ro | PRBS7 symbols since the first lock, low and high halves, saturating |
 | 0x30 to 0x3F | TRACK_STATUS0 to 15 | ro | the tracking core's status words, word n at 0x30 + n |
 
 The tracking core's status words at 0x30 to 0x3F:
@@ -159,12 +159,16 @@ The Gray pair of a symbol is two PRBS7 bits, MSB first, so word bit 15 is the ol
 Both phases' symbols are checked.
 
 - Search. Each received bit is compared with the XOR of the bits six and seven before it. After 64 bits in a row that
-  agree the checker locks and loads its generator from the last seven received bits.
+  agree the checker locks and loads its generator from the last seven received bits. Lock is refused while those
+  seven bits are all zero, because an all-zero line also satisfies the recurrence.
 - Locked. The generator runs on its own and each symbol is compared with it. A symbol is wrong when either of its
   bits differs, so a single wrong symbol counts once. Four cycles in a row with a wrong symbol drop the lock and the
-  checker searches again.
-- The SYMBOLS counter adds the eight symbols of every locked cycle and ERRORS adds the wrong ones. Both saturate at
-  2^32 - 1 and are cleared by CONTROL bit 4 and by CONTROL.start.
+  checker searches again. A word of sixteen zero bits drops the lock at once, because PRBS7 never holds more than
+  six zeros in a row, so such a word means a dead line.
+- Counting starts at the first lock after reset or a clear and then never stops. SYMBOLS adds eight symbols every
+  cycle and ERRORS adds the wrong ones, and every symbol that cannot be compared (in a dead word or out of lock)
+  counts as wrong, so ERRORS keeps rising on a dead line. Both saturate at 2^32 - 1 and are cleared by CONTROL bit 4
+  and by CONTROL.start.
 - The tracking core's checker condition is met when the checker has been locked with no wrong symbol for the last
   2048 words (4096 cycles), or when CONTROL.live traffic is set.
 
