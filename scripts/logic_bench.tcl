@@ -21,18 +21,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] text_files.tcl]
 
 proc run_python {args} {
     global python

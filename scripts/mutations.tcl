@@ -13,18 +13,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] text_files.tcl]
 
 # PATCHES
 # A patch opens with a paragraph that says it is a deliberate test bug and what it changes, then holds

@@ -28,12 +28,7 @@ if {[file exists signoff/pending]} {
     puts "(no pending list)"
 }
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] text_files.tcl]
 
 # CPU TIME PER RUN FOLDER
 # Every few seconds each process is charged to the run folder it works in (its SIGNOFF_DIR, or its

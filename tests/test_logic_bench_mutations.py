@@ -42,6 +42,7 @@ def project(tmp_path):
     (tmp_path / "tb").mkdir()
     (tmp_path / "scripts").mkdir()
     shutil.copy(SCRIPT, tmp_path / "scripts" / "mutations.tcl")
+    shutil.copy(SCRIPT.parent / "text_files.tcl", tmp_path / "scripts" / "text_files.tcl")
     (tmp_path / "scripts" / "logic_bench.tcl").write_text(FAKE_BENCH)
     (tmp_path / "Makefile").write_text("logic_bench:\n\t@true\n")
     (tmp_path / "tests" / "cases").mkdir(parents=True)
