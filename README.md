@@ -21,7 +21,9 @@ its two neighbouring levels, so the three eyes stay open when the front end comp
 The leaf cells are xschem schematics in cells/. The levels above them (frontend, banks, deserializer, lane) are
 hand-written SPICE in spice/. The logic is fuspam_ctrl in rtl/: the training sequencer (CAL, INIT, TRACK, RUN,
 FAIL), the slicers' offset calibration, the tracking core (rtl/fuspam_track.sv), the PRBS7 checker, the register
-block and the 2:1 gearbox. Its ports and registers are in doc/registers.md. The model in model/ takes the block
+block and the 2:1 gearbox. Its ports and registers are in doc/registers.md. The top holds the only registered copy
+of each lane code, which calibration and the tracking core write through narrow ports, and the tracking core
+evaluates its thresholds one after another through shared adders (doc/tracking.md). The model in model/ takes the block
 simulations of each corner, and a Verilator harness in tb/ runs the whole fuspam_ctrl around it. The transistor
 lane then runs with the DAC and trim codes that the logic found on the model.
 
@@ -40,9 +42,9 @@ that loss. No compliance with a standard is claimed.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` (commit 8a78703, 8 cores, `make test`, whose
-sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). An earlier run of commit d95ed05 printed
-the same values.csv. Everything is simulated on the
+Every figure below comes from one clean-clone run of `bash .ci/run` (commit 609662f, 8 cores, `make test`, whose
+sign-off tables are build/signoff/fuspam/spec/table.md and values.csv). The transistor lane ran with the codes
+that the restructured logic found on the model. Everything is simulated on the
 schematics, since no layout exists yet; the model's figures are from the model on those schematic block runs.
 Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates
 with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
@@ -51,14 +53,15 @@ with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low e
 |---|---|---|---|---|---|---|
 | prbs_typical, prbs_corners | PRBS7 symbol errors, captured by the logic's input flops | 0 | 0 | 0 | 0 | lane bench, transistor lane |
 | prbs_symbols | symbols compared, two windows of 128 from PRBS7 positions 0 and 128 | at least 254 | 256 | 256 | 256 | lane bench, transistor lane |
-| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 167.8 | 173.9 | 151.7 | lane bench, transistor lane (bank not drawn yet) |
+| eye_height | worst of the three eyes at the slicer inputs, height (mV) | at least 50 at slow | 167.8 | 173.9 | 151.6 | lane bench, transistor lane (bank not drawn yet) |
 | eye_width | the same eye, width (UI) | at least 0.30 at slow | 0.686 | 0.734 | 0.708 | lane bench, transistor lane (bank not drawn yet) |
-| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 2.99 | 2.52 | 3.55 | lane bench, transistor lane |
-| model_agreement | model against transistors, worst eye height (%) | at most 20 | 2.02 | 0.59 | 2.03 | lane bench, model and transistor lane |
+| energy, energy_stretch | energy per bit, all lane supplies and the bias (pJ/bit) | at most 7 at tt (stretch 5) | 2.99 | 2.55 | 3.56 | lane bench, transistor lane |
+| model_agreement | model against transistors, worst eye height (%) | at most 20 | 2.02 | 0.59 | 2.01 | lane bench, model and transistor lane |
 | | delay from clock pin to effective sampling instant, even / odd (ps) | | 114.1 / 118.1 | 165.2 / 165.4 | 83.5 / 87.5 | lane bench, one transient |
-| model_settle | words to settle at THD -20 dB (CAL not counted) | at most 20,000 | 12811 | 12811 | 12811 | model bench, fuspam_ctrl on the model |
+| model_settle | words from the first INIT to RUN at THD -20 dB, retries included (CAL not counted) | at most 20,000 | 12883 | 12883 | 12883 | model bench, fuspam_ctrl on the model |
+| model_threshold_settle, model_cal_words (own) | last word at which a data code was more than one code from its RUN code, parks left out; CAL words | printed | 6211; 1612 | 6211; 1612 | 6211; 1612 | model bench |
 | model_ser | estimated SER at THD -20 dB, log10, worse of PRBS7 and every ISI pattern | at most -6 | -25.3 | -40.8 | -18.0 | model bench |
-| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -13.6 | -13.8 | -4.9 (missed) | model bench |
+| model_ser_thd15 | estimated SER at THD -15 dB, log10 (stretch) | at most -6 | -13.6 | -18.7 | -4.9 (missed) | model bench |
 | model_thd, model_noise, model_jitter | THD, noise and jitter that the estimate used | -20 dB, 3 mV, 10 ps | -20, 3, 10 | -20, 3, 10 | -20, 3, 10 | model bench |
 | | estimated SER at THD -20 dB, 6 mV on every data slicer in its harmful direction, log10 | | -19.7 | -30.8 | -12.1 | model bench |
 | | estimated SER at THD -20 dB, seven mismatch samples' offsets and DAC curves, log10 | | -25.6 | -37.9 | -18.1 | model bench |
@@ -79,14 +82,27 @@ with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low e
 | cal_residual (own) | residual at the sampling instants, cal set, PRBS7 running (mV) | at most 1 | 0.10 | 0.78 | 0.07 | frontend bench |
 | deserializer_words (own) | wrong word bits over every code on both phases | 0 | 0 | 0 | 0 | deserializer bench |
 | word_launch_min, word_launch_max (own) | word change after the falling edge of clk250 (ps) | 0 to 1000 | 199 to 214 | 282 to 304 | 147 to 154 | deserializer bench |
-| logic_bench, logic_cases | failed checks and cases of the logic bench | 0 and at least 3 | 0 of 30 | | | logic bench, RTL |
+| logic_bench, logic_cases | failed checks and cases of the logic bench | 0 and at least 3 | 0 of 44 | | | logic bench, RTL |
+| logic_listed_misses (own) | listed cases that failed (gain_ramp_slow and gain_wobble_slow, doc/logic_bench.md) | printed | 2 | | | logic bench, RTL |
 | reset_unknown | outputs unknown after reset with X on every input | 0 | 0 | | | reset test, RTL in Icarus |
-| synth_latches (own) | latches after synthesis onto the kit's cells (19,654 cells) | 0 | 0 | | | synth bench |
+| reset_release, reset_assert (own) | rising edges from the release of rst_n to the internal release; assert before any clock | at least 2; 1 | 2; 1 | | | reset test, RTL in Icarus |
+| synth_flops, synth_cells (own) | flops and cells of fuspam_ctrl mapped for the slow library at 4 ns | at most 1,500 and 8,000 | 1385, 7900 | | | synth bench |
+| synth_latches (own) | latches after synthesis | 0 | 0 | | | synth bench |
+| synth_area, synth_setup_slack_slow (own) | cell area (um2); setup slack at slow with a 5 % derate, unplaced, ideal clock (ns) | printed | 131905; -1.49 | | | synth bench, OpenSTA |
+| synth_power, synth_energy (own) | logic power at 250 MHz at typical (mW), and per bit at 4 Gb/s (pJ/bit) | printed | 21.2; 5.29 | | | synth bench, OpenSTA |
+
+The lane's energy row covers the lane's supplies and bias, not the logic. OpenSTA puts fuspam_ctrl at 21.2 mW at
+typical (5.3 pJ/bit at 4 Gb/s), from the synthesized netlist with PRBS7 activity on the lane inputs and an idle
+register port, an estimate before placement and without a clock tree. The restructuring took it from 48.6 mW
+(12.1 pJ/bit, `tclsh scripts/synth.tcl` on the logic of commit 3469c8b), and most of what is left is the flops' own clock power, which
+runs in RUN as in training. Lane and logic together are about 8.3 pJ/bit at typical, above the 7 pJ/bit that the
+lane alone meets. The unplaced setup slack at slow is -1.49 ns; the flow, which is not built yet, signs the routed
+slack.
 
 The rows still open are listed in signoff/pending, which CI prints: the IBIS, AMI and flow rows, the parts not
 built yet, what failed at the crossed corners and CI's time. Further notes are in doc/ (model, tracking, logic
 bench, registers, lane cost, deserializer, threshold DAC, crossed corners) and doc/notes/ (design failures met,
-with cause and fix). doc/design_review.rst holds the review of the plan and of the first lane.
+with cause and fix). doc/design_review.rst holds the review of the plan, of the first lane and of the logic.
 
 ## Running
 
@@ -98,20 +114,19 @@ pytest, the xschem netlists, the channel, and the Verilator builds of the traini
 | `make lane` | the transistor lane at the typical corner, trained by the logic on the model, and its eye in doc/plots/eye_tt.png |
 | `make test` | the pending list, then `signoff run` on every configuration in signoff/ with the measurement tests side by side, each bench's CPU and wall time, the tests' result and the verdicts |
 
-A whole `bash .ci/run` on a clean clone (commit 8a78703, with an empty HOME, nothing else running) took 58 minutes
-(3,484 s) on 8 cores: 63 s outside the sign-off run (set-up and builds), 40 minutes of sign-off rows and 17 minutes
-of planted faults, with the measurement tests (6 minutes) beside the sign-off. The benches took 295 CPU minutes
-without the faults (lane 166, slicer 43, DAC 29, model 20, frontend 19, deserializer 17), so the rows kept about
-seven of the eight cores busy. The lane bench set the rows' time, 36 to 40 minutes of wall time and 50 to 60 CPU
-minutes at each corner, its three corners side by side. The faults' 993 s match the DAC fault rerunning its 30
-samples two at a time, as it was seen running. Commit d95ed05, whose lane decks held the same operating-point line
-written in the fixture instead of by the script, took 3,764 s with the same figures, so CI's time varies by several
-minutes between runs. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
+A whole `bash .ci/run` on a clean clone (commit 609662f, with an empty HOME, nothing else running) took 63 minutes
+(3,752 s) on 8 cores: 76 s outside the sign-off run (set-up and builds), 45 minutes of sign-off rows and 16 minutes
+of planted faults, with the measurement tests (7 minutes) beside the sign-off. The benches took 315 CPU minutes
+without the faults (lane 180, slicer 49, DAC 30, deserializer 19, frontend 19, model 18), so the rows kept about
+seven of the eight cores busy. The lane bench set the rows' time, its longest corner 45 minutes of wall time, its
+three corners side by side. The logic, reset and synthesis benches took under a minute each. The previous check,
+of commit 8a78703 on the earlier logic, took 3,484 s, and one of commit d95ed05 took 3,764 s, so CI's time varies
+by several minutes between runs. The 30-minute aim is not met; doc/lane_cost.md records what was tried.
 
 `signoff` is a tool this project needs; it is installed on the machine and is not part of the tree. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list. The tools used where they are installed: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys with
-read_slang, the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages it needs, builds everything
+read_slang, OpenSTA, the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Debian packages it needs, builds everything
 with `make -j all` and calls `make test`.
 
 Other targets:
@@ -121,6 +136,7 @@ Other targets:
 | `make rtl-check` | Verilator lint, Icarus and Yosys on fuspam_ctrl |
 | `make reset-test`, `make synth` | the reset test in Icarus and the synthesis that counts latches, as the sign-off benches run them |
 | `make logic_bench` | builds the logic bench (doc/logic_bench.md) |
+| `make mutations` | applies each deliberate test bug in tests/mutations/ to a copy, runs the logic bench on it and records the cases that failed it in doc/logic_bench.md |
 | `make crossed` | each block's shortest bench at six crossed corners, recorded in doc/crossed_corners.md |
 | `make dac100` | 100 DAC mismatch samples at the fast corner, recorded in doc/dac_fast_100.md |
 | `make bathtub` | the slow-corner lane with its clock phase swept in 25 ps steps |

@@ -101,37 +101,27 @@ Each deck sweeps the 128 codes at DC, then bisects the slicer's trip point at co
 
 ## Results
 
-All figures below are from the model, on block results from the schematic, printed by one run of the model bench at the slow corner: `signoff sim signoff/fuspam.toml model --corner slow --out build/model-x -j 1`. The model bench at six crossed corners is recorded in the note "Crossed corners: model bench".
+All figures below are from the model, on block results from the schematic, printed by the model bench of the clean-clone run of commit 609662f that the README names (`signoff run signoff/fuspam.toml` inside `bash .ci/run`, model bench at each corner).
 
-| Figure | Slow |
-|---|---|
-| settle_words (THD -20 dB) | 11274 |
-| settle_words_intrinsic, settle_words_thd15, settle_words_mismatch | 11274, 10249, 11273 |
-| ser_log10 (THD -20 dB), over PRBS7 and over every pattern | -38.4, -49.2 and -38.4 |
-| ser_thd15_log10 | -17.6 |
-| ser_offset6_log10 | -28.9 |
-| ser_mismatch_log10 | -40.4 |
-| jitter_sigmas, isi_cursors, isi_residual_mv | 16, 6, 8.4 mV |
-| model_eye_height_mv, model_eye_width_ui, pd_eye_height_mv | 174.9, 0.736, 158.4 |
-| outer_level_mv, residual_isi_pct, thd_intrinsic_db | 283.5, 5.0 %, -52.5 dB |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| settle_words (THD -20 dB), threshold_settle_words, cal_words | 12883, 6211, 1612 | 12883, 6211, 1612 | 12883, 6211, 1612 |
+| settle_words_intrinsic, settle_words_thd15, settle_words_mismatch | 12883, 11849, 11848 | 12883, 11849, 12884 | 12883, 10815, 11849 |
+| ser_log10 (THD -20 dB), over PRBS7 and over every pattern | -25.3, -29.7 and -25.3 | -40.8, -50.3 and -40.8 | -18.0, -32.2 and -18.0 |
+| ser_thd15_log10 | -13.6 | -18.7 | -4.9 |
+| ser_offset6_log10 | -19.7 | -30.8 | -12.1 |
+| ser_mismatch_log10 | -25.6 | -37.9 | -18.1 |
+| jitter_sigmas, isi_cursors, isi_residual_mv | 13, 6, 8.8 mV | 17, 6, 8.4 mV | 13, 6, 11.5 mV |
+| model_eye_height_mv, model_eye_width_ui, pd_eye_height_mv | 164.4, 0.76, 145.4 | 174.9, 0.736, 158.4 | 148.6, 0.762, 121.6 |
+| outer_level_mv, residual_isi_pct, thd_intrinsic_db | 274.5, 6.4 %, -50.8 dB | 283.5, 5.0 %, -52.5 dB | 250.3, 8.7 %, -51.6 dB |
+| voltage left at THD -20 dB, worst side | 16.6 mV | 20.9 mV | 7.0 mV |
+| timing left at THD -20 dB | 210.9 ps | 213.9 ps | 207.9 ps |
 
-The budget at the same run, upper eye, with the worse of its two sides:
+threshold_settle_words reads 6,211 at all three corners. The quantile parks move the data codes by more than one code, so the last word outside the parks at which a code was that far from its RUN value is the end of the level phase, and the level phase took the same number of 2,048-cycle blocks at every corner. On synthetic streams the figure moves with the outer level (tests/test_settle_figures.py).
 
-| Term | Intrinsic CTLE | THD -20 dB |
-|---|---|---|
-| Level 3 and level 2 after compression | 280.9, 94.4 mV | 194.4, 86.8 mV |
-| Eye height, peak distortion | 158.4 mV | 92.1 mV |
-| Threshold to the nearer edge | 79.1 mV | 41.1 mV |
-| Residual offset after trim | -6 mV | -6 mV |
-| Noise at 1e-6 | -14.3 mV | -14.3 mV |
-| Left over | 58.8 mV | 20.9 mV |
-| Eye width, peak distortion | 363 ps | 364 ps |
-| Jitter at 1e-6, aperture, placement | -95.1, -25, -30 ps | -95.1, -25, -30 ps |
-| Timing left over | 212.9 ps | 213.9 ps |
+At the slow corner the seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV.
 
-The seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV. Note that in this run the calibration left every slicer 3.5 to 5 mV below zero after trim (trims 29 or 30 on the cases without offsets), and every estimate above includes that offset. The calibration's trim search was changed after this run (it now walks the trim to its change with 256 decisions a count), and the model figures of the later clean-clone check are in the README.
-
-The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the same run with `model/plot_training.py build/model-x/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png`. Calibration parks the data thresholds at the DAC ends for the first 400 words, the levels start low and step out to the received levels by about 4000 words, and each data slicer is then parked in turn on its two neighbouring levels before RUN.
+The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the slow corner of the same run with `model/plot_training.py build/signoff/fuspam/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png --title TEXT`. Calibration runs for the first 1,600 words, with the data thresholds parked at the DAC ends while their neighbours are trimmed. The levels start low and step out to the received levels by about 4,600 words, each data slicer is then parked in turn on its two neighbouring levels, and RUN follows the confirm window at about 14,400 words from the start.
 
 ## Command line
 
