@@ -254,7 +254,7 @@ of the logic bench and a trial of the stock flow; N9 to N13 are its rows on the 
        cannot pass it. The model bench prints beside it threshold_settle_words (the last word at which a data
        code was more than one code from its RUN code, quantile parks left out) and cal_words.
      - Model bench rows model_settle, model_threshold_settle and model_cal_words at every corner.
-       tests/test_settle_figures.py: clean PRBS7 streams at 160 and 240 mV give 3,109 and 6,211 words. The
+       tests/test_settle_figures.py: clean PRBS7 streams at 160 and 240 mV (3,109 and 6,211 words in the harness runs made by hand on those streams). The
        logic bench checks SETTLE_WORDS against its own count from the first INIT.
    * - N10
      - Mutations made one at a time survived every test: SETTLE_BAND and DRIFT_BAND widened, the idle restore

@@ -192,8 +192,8 @@ Two command benches in signoff/fuspam.toml judge the RTL without corners:
 
 | Bench | Script | Figures | Row |
 |---|---|---|---|
-| reset | scripts/reset_test.tcl | unknown_outputs | reset_unknown, at most 0 |
-| synth | scripts/synth.tcl | latches, flops, cells | synth_latches, at most 0 (synth_cells is printed) |
+| reset | scripts/reset_test.tcl | unknown_outputs, release_edges, assert_without_clock | reset_unknown at most 0, reset_release at least 2, reset_assert at least 1 |
+| synth | scripts/synth.tcl | latches, flops, cells, area_um2, setup_slack_slow_ns, power_mw, energy_pj_per_bit | synth_latches at most 0, synth_flops at most 1,500, synth_cells at most 8,000; area, slack, power and energy printed |
 
 The reset test (tb/reset_test.sv, Icarus) drives every input except rst_n to X, asserts rst_n for five cycles,
 releases it with the clock running and checks every output bit at both clock edges for 64 cycles. Synthesis maps

@@ -51,7 +51,7 @@ TRACK phase 2 resumes the level loops and waits for a passing window and `checke
 
 ## RUN
 
-The level loops keep tracking. At every block end the window of the last two blocks is examined, and a threshold's reference is moved to its window average when the two differ by more than 3/4 LSB. This happens only when no dwell in the window was short and every level was fed. Every data code is the rounded sum of its reference and its slicer's offset.
+The level loops keep tracking. At every block end the window of the last two blocks is examined, and a threshold's reference is moved to its window average when the two differ by more than 3/4 LSB. This happens only when no dwell in the window was short, every level was fed, and the window passes the same settle and drift bands as the exit from TRACK. A short idle feeds the inner loops with samples near 0 mV while every quota is still met, so the quota alone would let the dragged midpoints be written (the logic bench cases idle_short_in_run and idle_short_in_run_thd20). Every data code is the rounded sum of its reference and its slicer's offset.
 
 A short dwell after the quantile loops (an idle line, for one) puts every sublevel back to the average of the last block that had no short dwell. The codes hold, so a line that idles in RUN does not drag the thresholds toward zero, and data resumes without errors.
 
@@ -87,7 +87,7 @@ A rising edge of `start` restarts INIT from any state and clears `attempts`, `tr
 | levels | out | 36 | L0 in [8:0] up to L3 in [35:27], absolute codes with two fractional bits |
 | state, attempts | out | 3, 2 | state code as in the table, INIT retries so far |
 | track_timeout | out | 1 | the third attempt timed out |
-| settle_words | out | 16 | words from `start` to RUN, saturating |
+| settle_words | out | 16 | words from `start` (the first INIT) to RUN, retries included; wide enough for every retry and time-out, so it never saturates |
 | status | out | 256 | sixteen status words, word n in [16n+15:16n] |
 
 Every output is defined from reset, and no write port is enabled before the first `start`.
