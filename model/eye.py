@@ -36,6 +36,29 @@ class Eye:
     def center_ps(self):
         return float(self.phases_ps[np.argmax(self.heights_mv.min(axis=1))])
 
+    @property
+    def half_height_center_ps(self):
+        """Midpoint of the worst eye's width at half its height.
+
+        A narrow dip on the eye top, such as the slicers' own kickback at their sampling phase, moves
+        the best phase but not this midpoint."""
+        heights = self.heights_mv[:, self.worst_eye]
+        peak = int(np.argmax(heights))
+        half = heights[peak] / 2
+        if half <= 0:
+            raise ValueError("the worst eye is closed, so it has no half-height width")
+        below = np.flatnonzero(heights < half)
+        left = below[below < peak]
+        right = below[below > peak]
+        if not len(left) or not len(right):
+            raise ValueError("the worst eye does not close to half its height inside the phase sweep")
+
+        def crossing(inside, outside):
+            fraction = (heights[inside] - half) / (heights[inside] - heights[outside])
+            return self.phases_ps[inside] + fraction * (self.phases_ps[outside] - self.phases_ps[inside])
+
+        return float((crossing(left[-1] + 1, left[-1]) + crossing(right[0] - 1, right[0])) / 2)
+
 
 # EYE FROM SAMPLES
 

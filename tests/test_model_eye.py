@@ -155,3 +155,36 @@ def test_waveform_and_model_agree_on_one_pulse(pulse):
     assert measured.height_mv == pytest.approx(model.height_mv, abs=0.01)
     assert measured.width_ui == pytest.approx(model.width_ui, abs=0.005)
     assert measured.center_ps == pytest.approx(model.center_ps, abs=1.0)
+
+
+# HALF-HEIGHT CENTRE
+
+def flat_topped_eye(dip_fraction, dip_ps):
+    """Trapezoidal eye, 160 mV flat over 300 to 500 ps, with a 50 ps wide dip at dip_ps."""
+    phases = np.arange(200.0, 700.0, 1.0)
+    heights = np.interp(phases, [200.0, 300.0, 500.0, 600.0], [-100.0, 160.0, 160.0, -100.0])
+    dip = dip_fraction * 160.0 * np.clip(1 - np.abs(phases - dip_ps) / 25.0, 0.0, None)
+    column = heights - dip
+    return Eye(phases, np.column_stack([column + 20.0, column, column + 10.0]), 500.0)
+
+
+def test_half_height_centre_ignores_a_dip_at_the_sampling_phase():
+    placed = 400.0
+    eye = flat_topped_eye(0.06, placed)
+    assert eye.half_height_center_ps - placed == pytest.approx(0.0, abs=0.01)
+    assert eye.center_ps != placed
+
+
+def test_half_height_centre_follows_an_asymmetric_eye():
+    phases = np.arange(0.0, 500.0, 1.0)
+    heights = np.interp(phases, [0.0, 100.0, 300.0, 400.0], [-50.0, 100.0, 100.0, -50.0])
+    eye = Eye(phases, np.column_stack([heights, heights, heights]), 500.0)
+    # half height is 50 mV: crossings at 66.7 and 333.3 ps
+    assert eye.half_height_center_ps == pytest.approx(200.0, abs=0.01)
+
+
+def test_half_height_centre_needs_an_open_eye():
+    phases = np.arange(0.0, 500.0, 1.0)
+    closed = np.full((len(phases), 3), -5.0)
+    with pytest.raises(ValueError):
+        Eye(phases, closed, 500.0).half_height_center_ps
