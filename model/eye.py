@@ -123,11 +123,20 @@ def symbol_voltages(pulse, symbols, phases_ps, alpha, periodic=True):
     return compress(superpose(pulse, levels, phases_ps, periodic), alpha)
 
 
-def model_eye(pulse, symbols, alpha, step_ps=STEP_PS):
-    """Eye of a periodic symbol sequence through the pulse response and the cubic."""
+def swept_eye(pulse, symbols, alpha, step_ps=STEP_PS):
+    """Eye over the whole two-UI sweep about the pulse peak.
+
+    Its half-height centre is the placement. The one-UI window of model_eye is centred on the best
+    phase, and a dip near one edge of a wide eye top can push a half-height crossing out of it."""
     phases = sweep_phases(pulse.peak_ps(), pulse.ui_ps, step_ps)
     samples = symbol_voltages(pulse, symbols, phases, alpha)
-    return centred_eye(phases, eye_heights(samples, symbols), pulse.ui_ps)
+    return Eye(phases, eye_heights(samples, symbols), pulse.ui_ps)
+
+
+def model_eye(pulse, symbols, alpha, step_ps=STEP_PS):
+    """Eye of a periodic symbol sequence through the pulse response and the cubic."""
+    swept = swept_eye(pulse, symbols, alpha, step_ps)
+    return centred_eye(swept.phases_ps, swept.heights_mv, pulse.ui_ps)
 
 
 # PEAK DISTORTION

@@ -89,12 +89,13 @@ cd $dir
 
 # MODEL CASES
 # Each case writes two PRBS7 periods of slicer-input voltages, so the harness replays the pattern with no seam.
-proc start_model {name thd_db} {
+# A THD case samples at the intrinsic case's placement, since the lane places its clocks once.
+proc start_model {name thd_db {place_ps ""}} {
     global root dir delay_arguments
     set arguments [list $root/model/lane_model.py --pulse $dir/pulse.txt --ctle $dir/ctle_dc.txt \
         --dac $dir/dac_curve.txt {*}$delay_arguments --symbols 254 --out $dir/$name]
     if {$thd_db ne ""} {
-        lappend arguments --thd-db $thd_db
+        lappend arguments --thd-db $thd_db --place-ps $place_ps
     }
     python_job model_$name {*}$arguments
 }
@@ -163,19 +164,24 @@ if {$nominal_offsets ne ""} {
 }
 
 # Eyes of the intrinsic front end and the specification's two THD cases
-foreach {name thd_db} {intrinsic "" thd20 -20 thd15 -15} {
-    start_model $name $thd_db
-}
-foreach name {intrinsic thd20 thd15} {
-    set model($name) [finish_python model_$name]
-}
+start_model intrinsic ""
+set model(intrinsic) [finish_python model_intrinsic]
 set intrinsic $model(intrinsic)
-need $intrinsic {model_eye_height_mv model_eye_width_ui eye_center_ps residual_isi_pct} "the model"
+need $intrinsic {model_eye_height_mv model_eye_height_placed_mv model_eye_width_ui eye_center_ps best_phase_ps
+    residual_isi_pct} "the model"
 if {$delay_arguments ne ""} {
     need $intrinsic {phase_even_ps phase_odd_ps} "the model"
 }
-
-foreach name {intrinsic thd20 thd15} {
+start_training intrinsic intrinsic $dir/dac_curve.txt $nominal_offsets
+foreach {name thd_db} {thd20 -20 thd15 -15} {
+    start_model $name $thd_db [dict get $intrinsic eye_center_ps]
+}
+foreach name {thd20 thd15} {
+    set model($name) [finish_python model_$name]
+    need $model($name) {eye_center_ps} "the model at $name"
+    if {[dict get $model($name) eye_center_ps] != [dict get $intrinsic eye_center_ps]} {
+        fail "the model at $name sampled at [dict get $model($name) eye_center_ps] ps, not at the placement"
+    }
     start_training $name $name $dir/dac_curve.txt $nominal_offsets
 }
 foreach name {intrinsic thd20 thd15} {
@@ -187,6 +193,7 @@ require_training intrinsic $trained(intrinsic)
 require_training thd20 $trained(thd20)
 start_estimate thd20 thd20 $dir/thd20/codes.txt {*}$nominal_offset_arguments
 start_estimate offset6 thd20 $dir/thd20/codes.txt {*}$nominal_offset_arguments --offset-mv 6
+start_estimate even thd20 $dir/thd20/codes.txt {*}$nominal_offset_arguments --even-thresholds
 if {[dict exists $trained(thd15) dac_e0]} {
     start_estimate thd15 thd15 $dir/thd15/codes.txt {*}$nominal_offset_arguments
 }
@@ -207,8 +214,11 @@ start_estimate mismatch thd20 $dir/mismatch/codes.txt --dac $dir/mismatch/curves
 set estimate20 [finish_python estimate_thd20]
 set estimate_offset [finish_python estimate_offset6]
 set estimate_mismatch [finish_python estimate_mismatch]
-need $estimate20 {ser_log10 ser_prbs_log10 ser_patterns_log10 thd_db noise_mv jitter_ps} "the estimate at THD -20 dB"
+set estimate_even [finish_python estimate_even]
+need $estimate20 {ser_log10 ser_prbs_log10 ser_patterns_log10 ser_early_log10 ser_late_log10 thd_db
+    sampled_outer_level_mv placement_ps noise_mv jitter_ps} "the estimate at THD -20 dB"
 need $estimate_offset {ser_log10} "the estimate with offsets"
+need $estimate_even {ser_log10} "the estimate with evenly spaced thresholds"
 need $estimate_mismatch {ser_log10} "the estimate of the mismatch case"
 
 # Stretch case: a training that failed is estimated on the codes it was left with. Where it left
@@ -243,15 +253,17 @@ puts "ser_patterns_log10 = [dict get $estimate20 ser_patterns_log10]"
 puts "ser_thd15_log10 = $ser15"
 puts "ser_offset6_log10 = [dict get $estimate_offset ser_log10]"
 puts "ser_mismatch_log10 = [dict get $estimate_mismatch ser_log10]"
-foreach name {thd_db noise_mv jitter_ps jitter_sigmas isi_cursors isi_residual_mv} {
+puts "ser_even_log10 = [dict get $estimate_even ser_log10]"
+foreach name {ser_early_log10 ser_late_log10 placement_ps thd_db sampled_outer_level_mv noise_mv jitter_ps
+        jitter_sigmas isi_cursors isi_residual_mv} {
     puts "$name = [dict get $estimate20 $name]"
 }
 dict for {name value} $mismatch {
     puts "$name = $value"
 }
 
-foreach name {model_eye_height_mv model_eye_width_ui pd_eye_height_mv main_cursor_mv outer_level_mv
-        eye_center_ps residual_isi_pct} {
+foreach name {model_eye_height_mv model_eye_height_placed_mv model_eye_width_ui pd_eye_height_mv main_cursor_mv
+        outer_level_mv eye_center_ps best_phase_ps residual_isi_pct} {
     puts "$name = [dict get $intrinsic $name]"
 }
 puts "thd_intrinsic_db = [dict get $intrinsic thd_db]"

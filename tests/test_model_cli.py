@@ -166,15 +166,15 @@ def write_offsets(path, even, odd):
     return path
 
 
-def jittered_noise_rate(voltages, symbols, limits, noise_mv, jitter_ps):
-    """As noise_rate with one set of thresholds, each sample scaled by the triangle 1 - |t|/200 ps."""
+def jittered_noise_rate(voltages, symbols, limits, noise_mv, jitter_ps, shift_ps=0.0):
+    """As noise_rate with one set of thresholds, each sample scaled by the triangle 1 - |t + shift|/200 ps."""
     pairs, counts = np.unique(np.round(np.stack([symbols, voltages], axis=1), 6), axis=0, return_counts=True)
     rate = 0.0
     for (level, value), count in zip(pairs, counts):
         level = int(level)
 
         def wrong(t):
-            sample = value * (1 - abs(t) / 200.0)
+            sample = value * (1 - abs(t + shift_ps) / 200.0)
             chance = 0.0
             if level < 3:
                 chance += norm.sf((limits[level] - sample) / noise_mv)
@@ -182,13 +182,16 @@ def jittered_noise_rate(voltages, symbols, limits, noise_mv, jitter_ps):
                 chance += norm.sf((sample - limits[level - 1]) / noise_mv)
             return norm.pdf(t, scale=jitter_ps) * chance
 
-        rate += count * sum(quad(wrong, a, b, epsabs=0, epsrel=1e-9)[0] for a, b in ((-200, 0), (0, 200)))
+        edges = (-200 - shift_ps, -shift_ps, 200 - shift_ps)
+        rate += count * sum(quad(wrong, a, b, epsabs=0, epsrel=1e-9)[0] for a, b in zip(edges, edges[1:]))
     return rate / len(symbols)
 
 
 def test_estimate_known_answer(inputs, tmp_path):
     # Thresholds -160, 0, 160 mV. Within 200 ps of the peak every sample of the two-tap pulse
     # shrinks as 1 - |t|/200 ps, so each symbol's jitter integral has a closed form to compare.
+    # The estimate samples 15 ps either side of the placement at 700 ps, and the pulse is even
+    # about it, so both sides give the same rate.
     (tmp_path / "codes.txt").write_text(CODES)
     code, _, error = run(*common(inputs), "--symbols", 254, "--out", tmp_path / "eye")
     assert code == 0, error
@@ -200,53 +203,67 @@ def test_estimate_known_answer(inputs, tmp_path):
     levels = DRIVER_LEVELS_MV[symbols]
     voltages = 0.6 * levels + 0.15 * np.roll(levels, 1)
     thresholds = np.tile([-160.0, 0.0, 160.0], (127, 1))
-    expected = jittered_noise_rate(voltages, symbols, thresholds[0], 6.0, 10.0)
+    expected = jittered_noise_rate(voltages, symbols, thresholds[0], 6.0, 10.0, 15.0)
     assert figures["ser_prbs_log10"] == pytest.approx(np.log10(expected), abs=0.01)
-    assert abs(np.log10(noise_rate(voltages, symbols, thresholds, 6.0)) - np.log10(expected)) > 0.05
+    assert figures["ser_early_log10"] == pytest.approx(figures["ser_late_log10"], abs=0.01)
+    assert abs(np.log10(noise_rate(0.925 * voltages, symbols, thresholds, 6.0)) - np.log10(expected)) > 0.05
+    centred = jittered_noise_rate(voltages, symbols, thresholds[0], 6.0, 10.0)
+    assert abs(np.log10(centred) - np.log10(expected)) > 0.3
+    assert figures["placement_ps"] == pytest.approx(700.0) and figures["placement_allowance_ps"] == 15.0
     assert (figures["noise_mv"], figures["jitter_ps"], figures["offset_mv"]) == (6.0, 10.0, 0.0)
 
     # every pair of a symbol and its predecessor, equally likely
     pairs = np.array([(a, b) for a in range(4) for b in range(4)])
     pair_voltages = 0.6 * DRIVER_LEVELS_MV[pairs[:, 0]] + 0.15 * DRIVER_LEVELS_MV[pairs[:, 1]]
-    expected = jittered_noise_rate(pair_voltages, pairs[:, 0], [-160.0, 0.0, 160.0], 6.0, 10.0)
+    expected = jittered_noise_rate(pair_voltages, pairs[:, 0], [-160.0, 0.0, 160.0], 6.0, 10.0, 15.0)
     assert figures["isi_cursors"] == 2 and figures["isi_residual_mv"] == 0.0
     assert figures["ser_patterns_log10"] == pytest.approx(np.log10(expected), abs=0.01)
     assert figures["ser_log10"] == max(figures["ser_prbs_log10"], figures["ser_patterns_log10"])
 
-    code, worse, error = run("estimate", *common(inputs), "--codes", tmp_path / "codes.txt",
-                             "--noise-mv", 6.0, "--offset-mv", 6.0)
+    # thresholds at +-150 mV, nearer the middle of the outer eyes at 0.925 of the peak
+    centred = tmp_path / "centred.txt"
+    centred.write_text(CODES.replace(" 32\n", " 34\n").replace(" 96\n", " 94\n"))
+    code, base, error = run("estimate", *common(inputs), "--codes", centred, "--noise-mv", 3.0)
     assert code == 0, error
-    assert worse["ser_log10"] > figures["ser_log10"] + 0.3
+    code, worse, error = run("estimate", *common(inputs), "--codes", centred, "--noise-mv", 3.0, "--offset-mv", 6.0)
+    assert code == 0, error
+    assert worse["ser_log10"] > base["ser_log10"] + 0.3
 
 
-@pytest.mark.parametrize("even, odd", [((0.0, 12.0, 0.0), (0.0, -4.0, 0.0)),
+@pytest.mark.parametrize("even, odd", [((0.0, 4.0, 0.0), (0.0, -12.0, 0.0)),
                                        ((0.0, -4.0, 0.0), (0.0, 12.0, 0.0))])
 def test_odd_bank_offsets(inputs, tmp_path, even, odd):
-    # With ckn the complement of ckp and a 60 ps longer odd clock path, the odd bank samples 60 ps
-    # late at 0.7 of the peak, so swapped or ignored odd offsets give another rate.
-    (tmp_path / "codes.txt").write_text(CODES.replace("dac_o0 32", "dac_o0 42").replace("dac_o2 96", "dac_o2 86"))
-    code, _, error = run(*common(inputs, 150.0, 210.0), "--symbols", 254, "--out", tmp_path / "eye",
+    # With ckn the complement of ckp and a 10 ps longer odd clock path, the odd bank samples 10 ps
+    # late, so swapped or ignored odd offsets give another rate. The estimate takes the worse of
+    # both clocks 15 ps early (0.925 and 0.975 of the peak) and 15 ps late (0.925 and 0.875).
+    codes = CODES.replace("dac_e0 32", "dac_e0 34").replace("dac_e2 96", "dac_e2 94")
+    (tmp_path / "codes.txt").write_text(codes.replace("dac_o0 32", "dac_o0 35").replace("dac_o2 96", "dac_o2 93"))
+    code, _, error = run(*common(inputs, 150.0, 160.0), "--symbols", 254, "--out", tmp_path / "eye",
                          "--clock-ps", 550.0)
     assert code == 0, error
     offsets = write_offsets(tmp_path / "offsets.txt", even, odd)
     code, figures, error = run("estimate", "--out", tmp_path / "eye", "--codes", tmp_path / "codes.txt",
-                               "--noise-mv", 6.0, "--jitter-ps", 0.0, "--offsets", offsets)
+                               "--noise-mv", 3.0, "--jitter-ps", 0.0, "--offsets", offsets)
     assert code == 0, error
 
     symbols = np.array(prbs7_symbols(254))
     levels = DRIVER_LEVELS_MV[symbols]
     is_even = (np.arange(254) % 2 == 0)[:, None]
-    voltages = np.where(is_even[:, 0], 1.0, 0.7) * (0.6 * levels + 0.15 * np.roll(levels, 1))
-    even_base = np.array([-160.0, 0.0, 160.0])
-    odd_base = np.array([-110.0, 0.0, 110.0])
+    linear = 0.6 * levels + 0.15 * np.roll(levels, 1)
+
+    def rate(thresholds):
+        return max(np.log10(noise_rate(np.where(is_even[:, 0], 0.925, odd_scale) * linear, symbols, thresholds, 3.0))
+                   for odd_scale in (0.975, 0.875))
+
+    even_base = np.array([-150.0, 0.0, 150.0])
+    odd_base = np.array([-145.0, 0.0, 145.0])
     thresholds = np.where(is_even, even_base + even, odd_base + odd)
-    assert figures["ser_prbs_log10"] == pytest.approx(np.log10(noise_rate(voltages, symbols, thresholds, 6.0)),
-                                                      abs=1e-3)
+    assert figures["ser_prbs_log10"] == pytest.approx(rate(thresholds), abs=1e-3)
 
     ignored = np.where(is_even, even_base + even, odd_base)
     swapped = np.where(is_even, even_base + odd, odd_base + even)
     for wrong in (ignored, swapped):
-        assert abs(np.log10(noise_rate(voltages, symbols, wrong, 6.0)) - figures["ser_prbs_log10"]) > 0.03
+        assert abs(rate(wrong) - figures["ser_prbs_log10"]) > 0.03
 
 
 def test_per_slicer_curves_and_trims(inputs, tmp_path):
@@ -265,10 +282,11 @@ def test_per_slicer_curves_and_trims(inputs, tmp_path):
                                "--noise-mv", 6.0, "--jitter-ps", 0.0)
     assert code == 0, error
 
-    # e1: -6 mV and 4 trim steps up; o1: +3 mV and 2 steps down; e2 at 0.9 of the shared curve
+    # e1: -6 mV and 4 trim steps up; o1: +3 mV and 2 steps down; e2 at 0.9 of the shared curve.
+    # Both sides of the placement sample at 0.925 of the peak.
     symbols = np.array(prbs7_symbols(254))
     levels = DRIVER_LEVELS_MV[symbols]
-    voltages = 0.6 * levels + 0.15 * np.roll(levels, 1)
+    voltages = 0.925 * (0.6 * levels + 0.15 * np.roll(levels, 1))
     even = np.array([-160.0, 0.0, 0.9 * 160.0])
     odd = np.array([-160.0, 0.0, 160.0])
     thresholds = np.where((np.arange(254) % 2 == 0)[:, None], even, odd)

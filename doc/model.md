@@ -22,21 +22,33 @@ The baseline is the median of the samples before t0. It is removed before h is d
 
 The eye is taken on one period of PRBS7 (127 symbols) in steady state, swept in 1 ps steps. For each phase the height of eye i is the lowest sample of level i+1 less the highest sample of level i.
 
-- The eye centre is the phase where the smallest of the three heights is largest.
+- The best phase is where the smallest of the three heights is largest.
 - The worst eye is the one whose best height over phase is smallest, and its height is that best height.
-- The width is the fraction of the one-UI window around the centre where the worst eye's height is positive.
+- The width is the fraction of the one-UI window around the best phase where the worst eye's height is positive.
 
 The transistor waveform is measured the same way. The latency is found first by cross-correlating the waveform with the sent symbols held for one UI each (searched from 0 to 20 ns), and the phase sweep is then centred on it.
 
-Each bank's clock leads the eye centre by its own measured clock-pin-to-sampling delay, so both banks sample at the centre. Without the delays (the model bench leaves out the delay deck) both banks sample at the centre and no clock phase is printed. With `--clock-ps` the model instead assumes that ckn is the complement of ckp, and the odd bank then samples at the ckp phase plus the odd delay.
+## Placement
 
-Alpha comes from a least-squares fit of c0 + c1 Vin + c2 Vin^2 + c3 Vin^3 to the static transfer within the input range that reaches the outer level, referred to the output as -c3/c1^3. With `--thd-db` it is set from the THD instead. The outer level is 400 mV times h at the linear eye centre. The THD that a run prints is computed back from the alpha it used and the outer level, so an alpha set on another amplitude shows in the figure.
+The sampling phase is placed once, on the intrinsic front end, at the midpoint of the worst eye's width at half its height, taken to 0.1 ps. It is found on the eye over the whole sweep of two UI about the pulse peak, since a half-height crossing can lie outside the one UI about the best phase. The best phase is not used, because a narrow dip on the eye top moves it by tens of ps while the half-height crossings stay where they are. The lane judges its placement on the same centre of the transistor eye. A run on the same inputs returns the same phase.
+
+The THD cases do not place themselves. The lane script passes them the intrinsic placement (`--place-ps`), since the lane places its clocks once and the front end's compression does not move them. A THD case run without it finds the intrinsic placement itself, from the eye with the CTLE's own cubic. Every figure of a case, its stream for the training harness, its budget and its estimates are taken at the placement.
+
+Each bank's clock leads the placement by its own measured clock-pin-to-sampling delay, so both banks sample there. Without the delays (the model bench leaves out the delay deck) both banks sample at the placement and no clock phase is printed. With `--clock-ps` the model instead assumes that ckn is the complement of ckp, and the odd bank then samples at the ckp phase plus the odd delay.
+
+## Compression and THD
+
+For the intrinsic case alpha comes from a least-squares fit of c0 + c1 Vin + c2 Vin^2 + c3 Vin^3 to the static transfer, within the input range that reaches the outer level at the linear eye's best phase, referred to the output as -c3/c1^3. With `--thd-db` it is set instead so that a 1 GHz sine whose peak is the outer level has that THD, alpha A^2 = 4T/(1 + 3T) for a THD ratio T (0.3077 at -20 dB). A is the mean level-3 sample ahead of the cubic at the sampling phases, over two PRBS7 periods in both banks.
+
+The printed `thd_db` is computed on its own from the cubic, at the mean level-3 sample of the estimate's own PRBS7 sample set with the cubic left out, at the placement. It does not reuse the amplitude that alpha was set on, so an alpha set on another amplitude or at another phase shows in the figure. `outer_level_mv` stays 400 mV times the main cursor at the placement, which is the figure of the outer-level row.
 
 ## Error rate estimate
 
 The estimate is statistical and is always called an estimate. Noise is Gaussian (3 mV rms in the lane script) and is added to the sample. Jitter is Gaussian in time (10 ps rms) and is integrated numerically over the model's own waveform: each symbol's voltage is evaluated at every point of a grid around its sampling instant, in steps of a tenth of a sigma, and the chance of crossing its threshold is averaged over the grid with Gaussian weights. The grid starts at +-8 sigma and is widened until the two tails it leaves out lie two decades below the estimate (20 sigma at most), so a rate of 1e-30 is taken out to about 12 sigma where the waveform curves. The slope at the centre is never used.
 
-Two sets of symbols are estimated and the printed `ser_log10` is the worse of the two:
+The estimate is made with both clocks 15 ps early and 15 ps late, the placement error that the budget allows after the measured clock-path delay, and the worse side is printed. Every case samples about the intrinsic placement, including the THD, offset and mismatch cases.
+
+On each side two sets of symbols are estimated, and `ser_log10` is the worst of the four:
 
 - PRBS7: every symbol of two PRBS7 periods, each sampled by its own bank, so every pattern falls in both banks.
 - Every ISI pattern: all 4^6 combinations of the main cursor and the five largest other cursors of the pulse's span (pre- and post-cursors alike, those under 0.2 % of the main cursor left out), equally likely, in both banks. The cursors that are not enumerated are added at their worst, toward the threshold in question, after the cubic.
@@ -48,9 +60,13 @@ Each slicer's threshold is the one the harness applied: gain times its DAC curve
 - `--offset-mv 6` moves every data slicer by 6 mV in whichever direction raises the rate more, each slicer tried alone. This is the harmful-offset case of the review (R4), printed as `ser_offset6_log10`.
 - `--offsets` with an eight-column `--dac` gives each slicer its own offset and curve. This is the mismatch case below.
 
+`--even-thresholds` replaces the six data codes by those that bring each slicer nearest to 0 and +-2/3 of the outer level that the tracking settled on (level3 in the harness's codes file), with the trained trims and offsets kept. These are the thresholds of a receiver that spaces them evenly for levels at +-L and +-L/3. The lane script prints this estimate at THD -20 dB as `ser_even_log10` beside the tracked `ser_log10`, which shows what tracking buys at the corner.
+
+Thresholds on DAC codes move in steps of about 6 mV, so an estimate on trained codes need not fall monotonically with THD even though the model's eye does. The tests sweep THD from -25 to -12 dB with the thresholds unrounded midway between the tracked levels, where it does.
+
 ## Budget
 
-The budget is counted at the eye centre, per eye and per side, for the intrinsic front end and for THD -20 dB. Each level after compression is the main cursor alone through the cubic. At peak distortion a level reaches as far as the sum of all other cursors at 400 mV allows, and each threshold sits midway between the levels that the tracking settles on (the median of the even bank's samples). The side of an eye is the distance from its threshold to the nearer edge of the level above (upper) or below (lower).
+The budget is counted at the placement, per eye and per side, for the intrinsic front end and for THD -20 dB. Each level after compression is the main cursor alone through the cubic. At peak distortion a level reaches as far as the sum of all other cursors at 400 mV allows, and each threshold sits midway between the levels that the tracking settles on (the median of the even bank's samples). The side of an eye is the distance from its threshold to the nearer edge of the level above (upper) or below (lower).
 
 | Term | Printed as | Source |
 |---|---|---|
@@ -75,7 +91,9 @@ The lane script runs three model cases and closes the real logic around each of 
 - The THD -15 dB case is a stretch row and never stops the bench. It prints `trained_thd15` and, when training failed, the estimate on the codes the logic was left with. If the harness left no codes, or codes that give no estimate, the figure is printed as 0 (a rate of one).
 - The codes and trims of the intrinsic case go to the transistor lane.
 
-Printed figures: `settle_words`, `threshold_settle_words` and `cal_words` (THD -20 dB), `settle_words_intrinsic`, `settle_words_mismatch`, `ser_log10` with `ser_prbs_log10` and `ser_patterns_log10`, `ser_thd15_log10`, `ser_offset6_log10`, `ser_mismatch_log10`, and `thd_db`, `noise_mv`, `jitter_ps`, `jitter_sigmas`, `isi_cursors` and `isi_residual_mv` as the THD -20 dB estimate used them.
+The intrinsic eye runs first, and the THD cases start when its placement is known. The intrinsic training starts at the same time.
+
+Printed figures: `settle_words`, `threshold_settle_words` and `cal_words` (THD -20 dB), `settle_words_intrinsic`, `settle_words_mismatch`, `ser_log10` with `ser_prbs_log10`, `ser_patterns_log10`, `ser_early_log10` and `ser_late_log10`, `ser_thd15_log10`, `ser_offset6_log10`, `ser_mismatch_log10`, `ser_even_log10`, and `placement_ps`, `thd_db`, `sampled_outer_level_mv`, `noise_mv`, `jitter_ps`, `jitter_sigmas`, `isi_cursors` and `isi_residual_mv` as the THD -20 dB estimate used them. From the intrinsic eye it prints `eye_center_ps` (the placement), `best_phase_ps`, `model_eye_height_mv` and `model_eye_height_placed_mv`.
 
 ## Settle figures
 
@@ -126,30 +144,35 @@ The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, draw
 ## Command line
 
     lane_model.py [eye] --pulse F --ctle F --dac F [--delay-even PS --delay-odd PS] --symbols N --out DIR
-                        [--thd-db X] [--clock-ps PS] [--noise-mv 3] [--jitter-ps 10]
+                        [--thd-db X] [--place-ps PS] [--clock-ps PS] [--noise-mv 3] [--jitter-ps 10]
     lane_model.py estimate --out DIR --codes F [--dac F] [--offsets F] [--trim-step-mv 1.5]
-                        [--offset-mv X] [--thd-db X] [--noise-mv 3] [--jitter-ps 10]
+                        [--offset-mv X] [--even-thresholds] [--thd-db X] [--noise-mv 3] [--jitter-ps 10]
     mismatch.py decks --header F --netlist F --out DIR
     mismatch.py combine --dir DIR
     plot_training.py TRACE PNG --title TEXT
 
-The eye run writes DIR/stream.txt (one `v_mV` a line, first symbol even) and DIR/model_inputs.txt, from which the estimate takes any input it is not given. Every command exits non-zero with a message on a missing or garbled input and prints no figure.
+The eye run writes DIR/stream.txt (one `v_mV` a line, first symbol even) and DIR/model_inputs.txt, from which the estimate takes any input it is not given, the placement included. Every command exits non-zero with a message on a missing or garbled input and prints no figure.
 
 | Figure | Meaning |
 |---|---|
-| model_eye_height_mv, model_eye_width_ui, model_worst_eye | worst eye on PRBS7 with the cubic (eye 0 lowest) |
-| eye_center_ps | sampling instant after the symbol starts at the driver, channel latency included |
-| phase_even_ps, phase_odd_ps | clock phase of each bank, the eye centre less that bank's delay (only with the delays) |
+| model_eye_height_mv, model_eye_width_ui, model_worst_eye | worst eye on PRBS7 with the cubic at its best phase (eye 0 lowest) |
+| model_eye_height_placed_mv | smallest of the three eyes at the sampling phases |
+| eye_center_ps | placement, after the even symbol starts at the driver, channel latency included |
+| best_phase_ps | phase where the smallest of the three eyes is largest |
+| phase_even_ps, phase_odd_ps | clock phase of each bank, the placement less that bank's delay (only with the delays) |
 | sample_phase_even_ps, sample_phase_odd_ps | phases used for the stream |
 | pd_eye_height_mv | worst-case eye from the sum of absolute cursors |
-| main_cursor_mv, outer_level_mv | pulse amplitude and 400 mV times h at the eye centre |
-| alpha, thd_db | cubic referred to the slicer input (1/mV^2) and its THD at the outer level |
-| ideal_ser_log10 | estimate with thresholds midway between each bank's median levels, rounded to the DAC |
+| main_cursor_mv, outer_level_mv | pulse amplitude and 400 mV times h at the placement |
+| sampled_outer_level_mv | mean level-3 sample ahead of the cubic at the sampling phases |
+| alpha, thd_db | cubic referred to the slicer input (1/mV^2) and its THD at sampled_outer_level_mv |
+| ideal_ser_log10 | estimate with thresholds midway between each bank's median levels, rounded to the DAC, worse side |
 | margin_mv | smallest distance from those unrounded thresholds to the nearer eye edge on PRBS7 |
 | residual_isi_pct, budget_* | budget, see above |
 | eye_mid_{e,o}{0,1,2}_mv, _code | middle of each eye opening per bank, and the nearest DAC code |
-| ser_log10, ser_prbs_log10, ser_patterns_log10 (estimate) | estimated log10 symbol error rate, the worse of the two sets, and each set |
-| jitter_sigmas, isi_cursors, isi_residual_mv (estimate) | jitter cut-off used, cursors enumerated (main included), worst sum of those left out |
+| ser_log10, ser_prbs_log10, ser_patterns_log10 (estimate) | estimated log10 symbol error rate, worst of both sets and both sides, and each set on its worse side |
+| ser_early_log10, ser_late_log10 (estimate) | each side, clocks 15 ps early and late |
+| placement_ps, placement_allowance_ps (estimate) | phase estimated about and the shift to each side |
+| jitter_sigmas, isi_cursors, isi_residual_mv (estimate) | jitter cut-off used, cursors enumerated (main included) and worst sum of those left out on the worse side |
 
 ## Measurements on the transistor lane
 
