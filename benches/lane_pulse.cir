@@ -1,8 +1,10 @@
 * fuspam lane: pulse response at the slicer input
 * One symbol at level 2 on a background of level 1 from the bench driver, through the channel, with
-* both banks clocked and every DAC at mid code, so the CTLE sees its real load and kickback.
+* every DAC at mid code and both banks' clocks held low. The slicers stay in precharge, so the CTLE sees
+* their load but the pulse carries no sampling dip. The clocks are placed from this pulse, and a dip
+* in it would pull the placement toward the instants at which the slicers fired here.
 
-.param tckp=220p tckn=720p
+.param tckp=1 tckn=1
 .include $DRIVER
 .include $ROOT/build/channel/channel.spice
 xdriver drivep drivern pam4_driver

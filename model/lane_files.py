@@ -43,8 +43,8 @@ def ctle_dc(path):
 def pulse(path, amplitude_mv, start_ps, background=None, tail_limit=None):
     """The slicer-input response to one symbol, with the header that model/pulse.py reads.
 
-    The run with the background alone is subtracted, so the slicers' clock kickback, which is the same in
-    both runs, does not enter the pulse response. With tail_limit, a record whose last two UIs still hold more
+    The run with the background alone is subtracted, which takes out what the two runs share, such as the
+    common mode's settling. With tail_limit, a record whose last two UIs still hold more
     than that fraction of the peak is refused, because the model would lose the rest of the tail."""
     if not amplitude_mv > 0:
         raise ValueError(f"pulse amplitude must be positive, not {amplitude_mv}")
@@ -68,10 +68,7 @@ def pulse(path, amplitude_mv, start_ps, background=None, tail_limit=None):
 
 
 def tail_fraction(time_ps, volts, start_ps):
-    """Mean excursion from the pre-pulse level over the last two UIs, as a fraction of the peak.
-
-    Two UIs hold one sample of each bank, whose kickback differs a little between the pulse run and the
-    background run, so the mean keeps that alternation out of the tail."""
+    """Mean excursion from the pre-pulse level over the last two UIs, as a fraction of the peak."""
     before = volts[time_ps < start_ps]
     if len(before) < 3:
         raise ValueError("fewer than 3 samples before the pulse, so no baseline")
@@ -145,6 +142,77 @@ def read_delay_tests(path):
     return tests
 
 
+SLICERS = ("e0", "e1", "e2", "o0", "o1", "o2", "err")
+TRIM_CODES = (0, 32, 63)
+MID_CODE = 64
+
+
+def trip_point(tests, tolerance_mv=np.inf):
+    """Trip point from (level_mv, high) pairs: midway between the highest level decided low and the
+    lowest decided high. Returns (trip, bracket width), the width negative where the two overlap by up to
+    tolerance_mv."""
+    high = [level for level, decided in tests if decided]
+    low = [level for level, decided in tests if not decided]
+    if not high or not low:
+        raise ValueError("the levels do not bracket the trip point")
+    below, above = max(low), min(high)
+    if below > above + tolerance_mv:
+        raise ValueError(f"a level of {below:.2f} mV was decided low and one of {above:.2f} mV high")
+    return (below + above) / 2, above - below
+
+
+def read_trim_tests(path):
+    """code slicer level_mv high lines, as a dict of (level_mv, high) lists per (slicer, code)."""
+    tests = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                code, slicer, level, decided = int(fields[0]), fields[1], float(fields[2]), int(fields[3])
+            except (IndexError, ValueError):
+                raise ValueError(f"{path}:{number}: not a trim test: {line.strip()!r}") from None
+            if len(fields) != 4 or slicer not in SLICERS or code not in TRIM_CODES or decided not in (0, 1) \
+                    or not np.isfinite(level):
+                raise ValueError(f"{path}:{number}: not a trim test: {line.strip()!r}")
+            tests.setdefault((slicer, code), []).append((level, bool(decided)))
+    missing = [f"{slicer} at {code}" for slicer in SLICERS for code in TRIM_CODES if (slicer, code) not in tests]
+    if missing:
+        raise ValueError(f"{path}: no tests of {', '.join(missing)}")
+    return tests
+
+
+def slicer_trim(tests, curve_mv):
+    """Lines for the training harness: the trim step, the mean over the slicers of the trip point's
+    change from code 0 to 63 a code, and each slicer's trip point at trim 32 less the DAC curve at mid code.
+
+    A higher trim code raises the trip point, as the harness assumes, and a step that does not fails. The
+    lane's slicer input still carries some of the step to each test's level when the slicer samples, so
+    decisions may overlap, a level decided low above one decided high. Half a trim step is the finest
+    offset that the calibration can use, so an overlap beyond that fails."""
+    steps, offsets, trips = {}, {}, {}
+    overlap = (0.0, "")
+    for slicer in SLICERS:
+        for code in TRIM_CODES:
+            trips[(slicer, code)], bracket = trip_point(tests[(slicer, code)])
+            overlap = max(overlap, (-bracket, f"{slicer} at trim {code}"))
+        steps[slicer] = (trips[(slicer, 63)] - trips[(slicer, 0)]) / 63
+        if not steps[slicer] > 0:
+            raise ValueError(f"trim code 63 leaves slicer {slicer}'s trip point {steps[slicer] * 63:.2f} mV "
+                             "from code 0, not above it")
+        offsets[slicer] = trips[(slicer, 32)] - curve_mv[MID_CODE]
+    step = float(np.mean(list(steps.values())))
+    if overlap[0] > step / 2:
+        raise ValueError(f"the decisions of slicer {overlap[1]} overlap by {overlap[0]:.2f} mV, over half the "
+                         f"trim step of {step:.2f} mV")
+    lines = [f"trim_step_mv {step:.4f}"]
+    lines += [f"offset_{slicer} {offsets[slicer]:.3f}" for slicer in SLICERS]
+    lines += [f"step_{slicer} {steps[slicer]:.4f}" for slicer in SLICERS]
+    lines.append(f"trip_overlap_mv {max(overlap[0], 0.0):.3f}")
+    return "\n".join(lines) + "\n"
+
+
 def prbs7_seed(position):
     """Register state from which prbs.py's PRBS7 starts at symbol position."""
     from prbs import SEED, prbs7
@@ -175,6 +243,9 @@ def main(argv=None):
     span.add_argument("--fraction", type=float, required=True)
     delay = commands.add_parser("delay")
     delay.add_argument("tests")
+    trim = commands.add_parser("trim")
+    trim.add_argument("tests")
+    trim.add_argument("--dac", required=True, help="DAC curve referred to the slicer input, code and mV a line")
     seed = commands.add_parser("seed")
     seed.add_argument("position", type=int)
     args = parser.parse_args(argv)
@@ -192,11 +263,14 @@ def main(argv=None):
                 delay, bracket = sampling_delay(tests)
                 print(f"delay_{phase}_ps = {delay:.1f}")
                 print(f"delay_{phase}_bracket_ps = {bracket:.1f}")
+        elif args.command == "trim":
+            from mismatch import read_curve
+            sys.stdout.write(slicer_trim(read_trim_tests(args.tests), read_curve(args.dac)))
         else:
             if args.position < 0:
                 raise ValueError("the PRBS7 position must not be negative")
             print(f"0x{prbs7_seed(args.position):02X}")
-    except ValueError as error:
+    except (OSError, ValueError) as error:
         print(f"lane_files: {error}", file=sys.stderr)
         return 1
     return 0

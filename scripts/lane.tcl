@@ -146,6 +146,7 @@ proc finish_decks {names} {
                 lappend still $name
                 continue
             }
+            set ::deck_cpu($name) $cpu($name)
             set channel [open $dir/deck_times.txt a]
             puts $channel [format "%-12s %8.1f CPU s %8.0f s wall%s" $name $cpu($name) \
                 [expr {[file mtime $dir/$name.log] - $::deck_started($name) / 1000.0}] $retried($name)]
@@ -246,7 +247,11 @@ proc report_time {} {
     set fields [lrange [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "] 11 14]
     set seconds [expr {double([tcl::mathop::+ {*}$fields]) / $::clock_ticks}]
     set wall [expr {([clock milliseconds] - $started_ms) / 1000.0}]
-    spit $dir/bench_time.txt [format "cpu_s %.1f\nwall_s %.1f\n" $seconds $wall]
+    set text [format "cpu_s %.1f\nwall_s %.1f\n" $seconds $wall]
+    if {[info exists ::window_cpu_per_ns]} {
+        append text [format "window_cpu_s_per_ns %.2f\n" $::window_cpu_per_ns]
+    }
+    spit $dir/bench_time.txt $text
     puts stderr [format "lane.tcl: %.0f CPU s, %.0f s wall" $seconds $wall]
 }
 

@@ -11,7 +11,7 @@ start_deck dac_curve [deck_body benches/dac_curve.sp]
 # Static transfer, pads to slicer input
 start_lane_deck ctle_dc benches/lane_ctle_dc.cir pins_slicers.spice
 
-# Pulse response: one symbol at level 2 on level 1, and the background alone
+# Pulse response: one symbol at level 2 on level 1, and the background alone, with the clocks held
 # The channel delays the main cursor by about 4.5 ns and the CTLE's tail decays by about 8 % a UI, so
 # the record runs 34 UI after the pulse starts, and a tail that still holds 0.15 % of the peak over the
 # last two UIs fails the bench.
@@ -111,14 +111,119 @@ if {$mode eq "lane"} {
     start_lane_deck delay benches/lane_delay.cir pins_mid.spice {} [delay_deck]
 }
 
+# Slicer trip points at trim codes 32, 0 and 63
+# One deck a bank and a code. Each clock edge of the bank tests one of its slicers, so a bisection step
+# takes four clock periods on the even bank and three on the odd one. Both banks are clocked, so the CTLE
+# sees the lane's kickback. Windows are in the pad source's differential volts, about 2.7 times the slicer
+# input, and wide enough for the whole trim range at every corner. The trim step is taken over the whole
+# range, since the calibration may leave a slicer at any code.
+set trim_slicers {even {e0 qe0 e1 qe1 e2 qe2 err qe3} odd {o0 qo0 o1 qo1 o2 qo2}}
+set trim_codes {32 {7 0.06} 0 {8 0.44} 63 {8 0.44}}
+set trim_first_ps 3000.0
+set trim_decks {}
+dict for {code settings} $trim_codes {
+    foreach bank {even odd} {
+        dict set trim_decks trim${code}_$bank [list $code $bank {*}$settings]
+    }
+}
+
+# The CTLE's step response overshoots by more than half the step and settles over several hundred ps, so
+# each level is set 700 ps before the clock edge at the pin, 300 ps after the bank's edge before, and the
+# slicer input is read over the 100 ps before the edge, which the bank's own kickback has not reached.
+# Levels set 250 ps before the edge left decisions that overlapped by up to 1.9 mV at tt.
+proc trim_deck {bank steps window} {
+    global trim_slicers trim_first_ps vdd
+    set pairs [dict get $trim_slicers $bank]
+    set count [expr {[llength $pairs]/2}]
+    set tests [expr {$count*$steps}]
+    set offset [expr {$bank eq "even" ? 0.0 : 500.0}]
+    set lines {}
+
+    # Level sources, in series on the deck's base
+    set node level0
+    for {set test 0} {$test < $tests} {incr test} {
+        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        set points [format "0 0 %.1fe-12 0 %.1fe-12 LEVEL" [expr {$edge - 740}] [expr {$edge - 660}]]
+        if {$test + 1 < $tests} {
+            append points [format " %.1fe-12 LEVEL %.1fe-12 0" [expr {$edge + 260}] [expr {$edge + 340}]]
+        }
+        set shape($test) $points
+        lappend lines "vlevel_$test level_$test $node pwl([string map {LEVEL 0} $points])"
+        set node level_$test
+    }
+    lappend lines "vlevel_top levelp $node 0" ""
+
+    # Bisection, one decision at a time. Every slicer starts at the middle of its window, 0 V, so the
+    # first test of each slicer needs no alter.
+    lappend lines .control "set num_threads=1" "let half = [expr {$vdd/2}]"
+    foreach {slicer output} $pairs {
+        lappend lines "let low_$slicer = [expr {-$window}]" "let high_$slicer = $window"
+    }
+    for {set test 0} {$test < $tests} {incr test} {
+        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        lassign [lrange $pairs [expr {2*($test % $count)}] end] slicer output
+        lappend lines "stop when time > [format %.1fp [expr {$edge + 650}]]"
+        if {$test == 0} {
+            lappend lines "tran 5p [format %.0fp [expr {$trim_first_ps + $offset + 1000.0*$tests}]] 0 20p"
+        } else {
+            lappend lines resume
+        }
+        lappend lines "delete all" \
+            "meas tran decision find v($output) at=[format %.1fp [expr {$edge + 640}]]" \
+            "let level = (low_$slicer + high_$slicer)/2" \
+            "if decision gt half" "  let high_$slicer = level" "else" "  let low_$slicer = level" "end" \
+            "let high_$test = decision gt half"
+        set next [expr {$test + $count}]
+        if {$next < $tests} {
+            set points [string map {LEVEL {$&level}} $shape($next)]
+            lappend lines "let level = (low_$slicer + high_$slicer)/2" "alter @vlevel_$next\[pwl\] = \[ $points \]"
+        }
+    }
+    lappend lines resume
+
+    # Slicer input before each edge
+    lappend lines "let slicer_input = v(xlane.slp) - v(xlane.sln)"
+    for {set test 0} {$test < $tests} {incr test} {
+        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        lappend lines "meas tran level_$test avg slicer_input from=[format %.1fp [expr {$edge - 100}]] to=[format %.1fp $edge]" \
+            "let level_mv_$test = level_$test*1000" "print level_mv_$test high_$test"
+    }
+    lappend lines .endc
+    return [join $lines \n]
+}
+
+dict for {name settings} $trim_decks {
+    lassign $settings code bank steps window
+    if {![file exists $dir/pins_trim$code.spice]} {
+        pin_drivers $dir/pins_trim$code.spice lane_slicers $mid_codes [lrepeat 7 $code]
+    }
+    start_lane_deck $name benches/lane_trim.cir pins_trim$code.spice {} [trim_deck $bank $steps $window]
+}
+
 # RESULTS
 
-# The four decks that every bench needs are waited for together, so that one whose operating point
-# has to be searched again starts its second run as soon as its first ends.
-finish_decks {dac_curve ctle_dc background pulse}
+# The decks that every bench needs are waited for together, so that one whose operating point has to
+# be searched again starts its second run as soon as its first ends.
+finish_decks [list dac_curve ctle_dc background pulse {*}[dict keys $trim_decks]]
 if {![file exists $dir/dac_curve.txt]} {
     fail "the DAC curve deck wrote no dac_curve.txt"
 }
+
+# Trim step and offsets at trim 32, in the file that training reads
+set rows {}
+dict for {name settings} $trim_decks {
+    lassign $settings code bank steps
+    set found [figures [slurp $dir/$name.log]]
+    set pairs [dict get $trim_slicers $bank]
+    set count [expr {[llength $pairs]/2}]
+    for {set test 0} {$test < $count*$steps} {incr test} {
+        need $found [list level_mv_$test high_$test] "the $name deck"
+        set slicer [lindex $pairs [expr {2*($test % $count)}]]
+        lappend rows "$code $slicer [dict get $found level_mv_$test] [expr {int([dict get $found high_$test])}]"
+    }
+}
+spit $dir/trim_tests.txt "[join $rows \n]\n"
+spit $dir/slicer_trim.txt [run_python $root/model/lane_files.py trim trim_tests.txt --dac dac_curve.txt]
 
 spit $dir/ctle_dc.txt [run_python $root/model/lane_files.py ctle-dc ctle_dc_wave.txt]
 

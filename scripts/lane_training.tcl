@@ -3,7 +3,6 @@
 # Training runs the whole logic (calibration, INIT, TRACK) for at most this many words. Three
 # tracking attempts of 20,000 words after a 4096-word calibration still fit.
 set train_words 66000
-set trim_step_mv 1.5
 set slicers {e0 e1 e2 o0 o1 o2 err}
 
 # JOBS
@@ -59,21 +58,32 @@ if {[info exists delay_even] && [info exists delay_odd]} {
     set delay_arguments [list --delay-even $delay_even --delay-odd $delay_odd]
 }
 
-# Slicer offsets at mid trim and the trim step, when the block runs measured them
-set nominal_offsets {}
-if {[file exists $dir/slicer_trim.txt]} {
-    set trim [read_pairs $dir/slicer_trim.txt]
-    need $trim {trim_step_mv} "slicer_trim.txt"
-    set trim_step_mv [dict get $trim trim_step_mv]
-    set lines {}
-    foreach slicer $slicers {
-        if {[dict exists $trim offset_$slicer]} {
-            lappend lines "$slicer [dict get $trim offset_$slicer]"
-        }
-    }
-    spit $dir/offsets_nominal.txt "[join $lines \n]\n"
-    set nominal_offsets $dir/offsets_nominal.txt
+# Slicer offsets at mid trim and the trim step
+# Both come from the block runs at this corner, and training does not start without them.
+if {![file exists $dir/slicer_trim.txt]} {
+    fail "the block runs wrote no slicer_trim.txt"
 }
+set trim [read_pairs $dir/slicer_trim.txt]
+need $trim [list trim_step_mv trip_overlap_mv {*}[lmap slicer $slicers {string cat offset_ $slicer}]] "slicer_trim.txt"
+set trim_step_mv [dict get $trim trim_step_mv]
+if {![string is double -strict $trim_step_mv] || $trim_step_mv <= 0} {
+    fail "slicer_trim.txt gives a trim step of $trim_step_mv mV"
+}
+set lines {}
+foreach slicer $slicers {
+    set offset [dict get $trim offset_$slicer]
+    if {![string is double -strict $offset]} {
+        fail "slicer_trim.txt gives slicer $slicer an offset of $offset"
+    }
+    lappend lines "$slicer $offset"
+}
+spit $dir/offsets_nominal.txt "[join $lines \n]\n"
+set nominal_offsets $dir/offsets_nominal.txt
+puts "trim_step_mv = $trim_step_mv"
+foreach slicer $slicers {
+    puts "slicer_offset_${slicer}_mv = [dict get $trim offset_$slicer]"
+}
+puts "slicer_trip_overlap_mv = [dict get $trim trip_overlap_mv]"
 
 # MISMATCH SAMPLES
 # One ngspice process a slicer, each with the corner's mismatch libraries and its own fixed seed.

@@ -5,7 +5,7 @@
 # measured delay. The eye centre counts from the start of an even symbol at the driver.
 # A bathtub sweep moves both phases by FUSPAM_PHASE_OFFSET_PS.
 set offset_ps [expr {[info exists ::env(FUSPAM_PHASE_OFFSET_PS)] ? $::env(FUSPAM_PHASE_OFFSET_PS) : 0.0}]
-need $intrinsic {eye_center_ps model_eye_height_mv} "the model"
+need $intrinsic {eye_center_ps model_eye_height_mv model_eye_height_placed_mv} "the model"
 set eye_center [dict get $intrinsic eye_center_ps]
 set start_ps 1000.0
 
@@ -32,6 +32,10 @@ puts [format "model_phase_even_ps = %.1f" [phase_of $model_phase_even]]
 puts [format "model_phase_odd_ps = %.1f" [phase_of $model_phase_odd]]
 puts [format "clock_phase_even_ps = %.1f" [phase_of [expr {$tckp - $start_ps}]]]
 puts [format "clock_phase_odd_ps = %.1f" [phase_of [expr {$tckn - $start_ps - $ui_ps}]]]
+
+# Each bank's sampling instant after the start of its own symbol: its edge at the pin and its delay
+set placed_even [phase_of [expr {$tckp - $start_ps + $delay_even}]]
+set placed_odd [phase_of [expr {$tckn - $start_ps - $ui_ps + $delay_odd}]]
 
 # Windows
 # Two windows from PRBS7 positions 0 and 128, run side by side. 128 is 1 modulo the period of 127,
@@ -76,7 +80,11 @@ foreach {window position} {0 0 1 128} {
     lappend windows --window window${window}_analog.txt window${window}_digital.txt driver_window${window}_symbols.txt
 }
 finish_decks {window0 window1}
+set window_cpu_per_ns [expr {($deck_cpu(window0) + $deck_cpu(window1))/(2*$stop_ps/1000.0)}]
+puts [format "window_cpu_s_per_ns = %.2f" $window_cpu_per_ns]
 
 set report [run_python $root/model/lane_measure.py {*}$windows --start-ps $start_ps --lead $lead_symbols \
-    --compared $compared_symbols --model-eye-mv [dict get $intrinsic model_eye_height_mv]]
+    --compared $compared_symbols --model-eye-mv [dict get $intrinsic model_eye_height_mv] \
+    --model-eye-placed-mv [dict get $intrinsic model_eye_height_placed_mv] \
+    --placed-even-ps $placed_even --placed-odd-ps $placed_odd]
 puts $report

@@ -158,3 +158,113 @@ def test_window_seeds_differ_by_one_symbol():
     from prbs import prbs7_symbols
     assert prbs7_symbols(10, lane_files.prbs7_seed(128)) == prbs7_symbols(11)[1:]
 
+
+
+# TRIM STEP AND OFFSETS
+
+def test_trip_point_between_the_last_low_and_first_high():
+    trip, bracket = lane_files.trip_point([(0.0, True), (-8.0, False), (-4.0, True), (-6.0, False), (-5.0, False)])
+    assert trip == pytest.approx(-4.5)
+    assert bracket == pytest.approx(1.0)
+
+
+def test_trip_point_needs_both_decisions():
+    with pytest.raises(ValueError, match="bracket"):
+        lane_files.trip_point([(1.0, True), (2.0, True)])
+
+
+def test_trip_point_refuses_crossed_decisions_beyond_its_tolerance():
+    with pytest.raises(ValueError, match="decided low"):
+        lane_files.trip_point([(3.0, False), (1.0, True)], tolerance_mv=1.0)
+
+
+def test_trip_point_takes_a_small_overlap_as_its_middle():
+    trip, bracket = lane_files.trip_point([(0.2, False), (3.3, False), (3.9, True), (3.0, True), (2.7, True)])
+    assert trip == pytest.approx(3.0)
+    assert bracket == pytest.approx(-0.6)
+
+
+def bisected(trip_mv, window_mv=60.0, steps=8):
+    tests, low, high = [], -window_mv, window_mv
+    for _ in range(steps):
+        level = (low + high) / 2
+        tests.append((level, level > trip_mv))
+        if level > trip_mv:
+            high = level
+        else:
+            low = level
+    return tests
+
+
+def trim_tests(offsets, steps, curve_mid_mv):
+    lines = []
+    for slicer, offset, step in zip(lane_files.SLICERS, offsets, steps):
+        for code in lane_files.TRIM_CODES:
+            for level, high in bisected(curve_mid_mv + offset + (code - 32) * step, window_mv=160.0, steps=16):
+                lines.append(f"{code} {slicer} {level:.6f} {int(high)}")
+    return "\n".join(lines) + "\n"
+
+
+def curve(tmp_path, mid_mv):
+    return write(tmp_path / "dac.txt", "".join(f"{code} {mid_mv + 5.4 * (code - 64):.4f}\n" for code in range(128)))
+
+
+def test_slicer_trim_known_offsets_and_step(tmp_path):
+    offsets = [1.5, -2.0, 0.5, 3.0, -1.0, 0.0, -3.5]
+    steps = [2.0, 2.2, 2.4, 2.1, 2.3, 2.5, 1.9]
+    path = write(tmp_path / "trim.txt", trim_tests(offsets, steps, 2.7))
+    from mismatch import read_curve
+    pairs = dict(line.split() for line in lane_files.slicer_trim(lane_files.read_trim_tests(path),
+                                                                 read_curve(curve(tmp_path, 2.7))).splitlines())
+    assert float(pairs["trim_step_mv"]) == pytest.approx(np.mean(steps), abs=0.01)
+    for slicer, offset, step in zip(lane_files.SLICERS, offsets, steps):
+        assert float(pairs[f"offset_{slicer}"]) == pytest.approx(offset, abs=0.01)
+        assert float(pairs[f"step_{slicer}"]) == pytest.approx(step, abs=0.01)
+
+
+def test_slicer_trim_fails_when_a_higher_code_lowers_the_trip_point(tmp_path):
+    steps = [2.0, 2.2, 2.4, -2.1, 2.3, 2.5, 1.9]
+    path = write(tmp_path / "trim.txt", trim_tests([0.0] * 7, steps, 0.0))
+    from mismatch import read_curve
+    with pytest.raises(ValueError, match="o0"):
+        lane_files.slicer_trim(lane_files.read_trim_tests(path), read_curve(curve(tmp_path, 0.0)))
+
+
+def test_trim_command_writes_what_training_reads(tmp_path, capsys):
+    path = write(tmp_path / "trim.txt", trim_tests([1.0] * 7, [2.0] * 7, 0.0))
+    assert lane_files.main(["trim", path, "--dac", curve(tmp_path, 0.0)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split()[0] == "trim_step_mv"
+    assert [line.split()[0] for line in lines[1:8]] == [f"offset_{slicer}" for slicer in lane_files.SLICERS]
+
+
+def test_trim_tests_need_every_slicer_and_code(tmp_path):
+    text = trim_tests([0.0] * 7, [2.0] * 7, 0.0)
+    kept = "".join(line + "\n" for line in text.splitlines() if not line.startswith("63 err "))
+    with pytest.raises(ValueError, match="err at 63"):
+        lane_files.read_trim_tests(write(tmp_path / "trim.txt", kept))
+
+
+@pytest.mark.parametrize("line", ["32 e0 1.0", "32 e9 1.0 1", "31 e0 1.0 1", "32 e0 x 1", "32 e0 1.0 2", "32 e0 nan 1",
+                                  "32 e0 1.0 1 7"])
+def test_garbled_trim_tests_fail(tmp_path, line):
+    text = trim_tests([0.0] * 7, [2.0] * 7, 0.0) + line + "\n"
+    with pytest.raises(ValueError, match="not a trim test"):
+        lane_files.read_trim_tests(write(tmp_path / "trim.txt", text))
+
+
+def test_trim_command_fails_without_its_files(tmp_path, capsys):
+    assert lane_files.main(["trim", str(tmp_path / "none.txt"), "--dac", str(tmp_path / "none_dac.txt")]) == 1
+    assert "trim_step_mv" not in capsys.readouterr().out
+
+
+def test_slicer_trim_fails_on_decisions_that_overlap_by_half_a_step(tmp_path):
+    text = trim_tests([0.0] * 7, [2.0] * 7, 0.0)
+    path = write(tmp_path / "trim.txt", text + "32 o1 1.2 0\n")
+    from mismatch import read_curve
+    with pytest.raises(ValueError, match="o1 at trim 32 overlap"):
+        lane_files.slicer_trim(lane_files.read_trim_tests(path), read_curve(curve(tmp_path, 0.0)))
+    path = write(tmp_path / "trim.txt", text + "32 o1 0.8 0\n")
+    pairs = dict(line.split() for line in lane_files.slicer_trim(lane_files.read_trim_tests(path),
+                                                                 read_curve(curve(tmp_path, 0.0))).splitlines())
+    assert float(pairs["trip_overlap_mv"]) == pytest.approx(0.8, abs=0.01)
