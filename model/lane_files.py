@@ -143,7 +143,7 @@ def read_delay_tests(path):
 
 
 SLICERS = ("e0", "e1", "e2", "o0", "o1", "o2", "err")
-TRIM_CODES = (0, 32, 63)
+MID_TRIM = 32
 MID_CODE = 64
 
 
@@ -173,42 +173,46 @@ def read_trim_tests(path):
                 code, slicer, level, decided = int(fields[0]), fields[1], float(fields[2]), int(fields[3])
             except (IndexError, ValueError):
                 raise ValueError(f"{path}:{number}: not a trim test: {line.strip()!r}") from None
-            if len(fields) != 4 or slicer not in SLICERS or code not in TRIM_CODES or decided not in (0, 1) \
+            if len(fields) != 4 or slicer not in SLICERS or not 0 <= code <= 63 or decided not in (0, 1) \
                     or not np.isfinite(level):
                 raise ValueError(f"{path}:{number}: not a trim test: {line.strip()!r}")
             tests.setdefault((slicer, code), []).append((level, bool(decided)))
-    missing = [f"{slicer} at {code}" for slicer in SLICERS for code in TRIM_CODES if (slicer, code) not in tests]
+    missing = [slicer for slicer in SLICERS if (slicer, MID_TRIM) not in tests]
     if missing:
-        raise ValueError(f"{path}: no tests of {', '.join(missing)}")
+        raise ValueError(f"{path}: no tests of {', '.join(missing)} at trim {MID_TRIM}")
     return tests
 
 
 def slicer_trim(tests, curve_mv):
-    """Lines for the training harness: the trim step, the mean over the slicers of the trip point's
-    change from code 0 to 63 a code, and each slicer's trip point at trim 32 less the DAC curve at mid code.
+    """Lines for the training harness: the trim step and each slicer's trip point at trim 32 less the DAC
+    curve at mid code.
 
-    A higher trim code raises the trip point, as the harness assumes, and a step that does not fails. The
-    lane's slicer input still carries some of the step to each test's level when the slicer samples, so
-    decisions may overlap, a level decided low above one decided high. Half a trim step is the finest
-    offset that the calibration can use, so an overlap beyond that fails."""
-    steps, offsets, trips = {}, {}, {}
+    The step is the mean, over the slicers tested at both trim 0 and trim 63, of the trip point's change
+    from one to the other a code. A higher trim code raises the trip point, as the harness assumes, and a
+    step that does not fails. The lane's slicer input still carries some of the step to each test's level
+    when the slicer samples, so decisions may overlap, a level decided low above one decided high. Half a
+    trim step is the finest offset that the calibration can use, so an overlap beyond that fails."""
+    trips = {}
     overlap = (0.0, "")
+    for (slicer, code), pairs in sorted(tests.items()):
+        trips[(slicer, code)], bracket = trip_point(pairs)
+        overlap = max(overlap, (-bracket, f"{slicer} at trim {code}"))
+    steps = {}
     for slicer in SLICERS:
-        for code in TRIM_CODES:
-            trips[(slicer, code)], bracket = trip_point(tests[(slicer, code)])
-            overlap = max(overlap, (-bracket, f"{slicer} at trim {code}"))
-        steps[slicer] = (trips[(slicer, 63)] - trips[(slicer, 0)]) / 63
-        if not steps[slicer] > 0:
-            raise ValueError(f"trim code 63 leaves slicer {slicer}'s trip point {steps[slicer] * 63:.2f} mV "
-                             "from code 0, not above it")
-        offsets[slicer] = trips[(slicer, 32)] - curve_mv[MID_CODE]
+        if (slicer, 0) in trips and (slicer, 63) in trips:
+            steps[slicer] = (trips[(slicer, 63)] - trips[(slicer, 0)]) / 63
+            if not steps[slicer] > 0:
+                raise ValueError(f"trim code 63 leaves slicer {slicer}'s trip point {steps[slicer] * 63:.2f} mV "
+                                 "from code 0, not above it")
+    if not steps:
+        raise ValueError("no slicer was tested at both trim 0 and trim 63, so there is no trim step")
     step = float(np.mean(list(steps.values())))
     if overlap[0] > step / 2:
         raise ValueError(f"the decisions of slicer {overlap[1]} overlap by {overlap[0]:.2f} mV, over half the "
                          f"trim step of {step:.2f} mV")
     lines = [f"trim_step_mv {step:.4f}"]
-    lines += [f"offset_{slicer} {offsets[slicer]:.3f}" for slicer in SLICERS]
-    lines += [f"step_{slicer} {steps[slicer]:.4f}" for slicer in SLICERS]
+    lines += [f"offset_{slicer} {trips[(slicer, MID_TRIM)] - curve_mv[MID_CODE]:.3f}" for slicer in SLICERS]
+    lines += [f"step_{slicer} {value:.4f}" for slicer, value in steps.items()]
     lines.append(f"trip_overlap_mv {max(overlap[0], 0.0):.3f}")
     return "\n".join(lines) + "\n"
 

@@ -111,35 +111,35 @@ if {$mode eq "lane"} {
     start_lane_deck delay benches/lane_delay.cir pins_mid.spice {} [delay_deck]
 }
 
-# Slicer trip points at trim codes 32, 0 and 63
-# One deck a bank and a code. Each clock edge of the bank tests one of its slicers, so a bisection step
-# takes four clock periods on the even bank and three on the odd one. Both banks are clocked, so the CTLE
-# sees the lane's kickback. Windows are in the pad source's differential volts, about 2.7 times the slicer
-# input, and wide enough for the whole trim range at every corner. The trim step is taken over the whole
-# range, since the calibration may leave a slicer at any code.
-set trim_slicers {even {e0 qe0 e1 qe1 e2 qe2 err qe3} odd {o0 qo0 o1 qo1 o2 qo2}}
-set trim_codes {32 {7 0.06} 0 {8 0.44} 63 {8 0.44}}
+# Slicer trip points
+# Four decks: every slicer of each bank at trim 32, for the offsets, and e0 and e1 at trims 0 and 63, for
+# the step over the whole range. Each clock edge of a deck's bank tests one of its slicers, so a bisection
+# step takes as many clock periods as the deck tests slicers. Both banks are clocked, so the CTLE sees the
+# lane's kickback. Windows are in the pad source's differential volts, about 2.7 times the slicer input.
+# A higher trim code raises the trip point, so the windows at trims 0 and 63 lie on either side of zero
+# and reach past the whole trim range at every corner. Slicers tested in one deck share their code, so
+# the level moves little from one test to the next.
 set trim_first_ps 3000.0
-set trim_decks {}
-dict for {code settings} $trim_codes {
-    foreach bank {even odd} {
-        dict set trim_decks trim${code}_$bank [list $code $bank {*}$settings]
-    }
+set trim_decks {
+    trim_even {even 6 {e0 qe0 32 -0.03 0.03 e1 qe1 32 -0.03 0.03 e2 qe2 32 -0.03 0.03 err qe3 32 -0.03 0.03}}
+    trim_odd  {odd 6 {o0 qo0 32 -0.03 0.03 o1 qo1 32 -0.03 0.03 o2 qo2 32 -0.03 0.03}}
+    trim_low  {even 8 {e0 qe0 0 -0.5 0 e1 qe1 0 -0.5 0}}
+    trim_high {even 8 {e0 qe0 63 0 0.5 e1 qe1 63 0 0.5}}
 }
 
 # The CTLE's step response overshoots by more than half the step and settles over several hundred ps, so
 # each level is set 700 ps before the clock edge at the pin, 300 ps after the bank's edge before, and the
 # slicer input is read over the 100 ps before the edge, which the bank's own kickback has not reached.
 # Levels set 250 ps before the edge left decisions that overlapped by up to 1.9 mV at tt.
-proc trim_deck {bank steps window} {
-    global trim_slicers trim_first_ps vdd
-    set pairs [dict get $trim_slicers $bank]
-    set count [expr {[llength $pairs]/2}]
+proc trim_deck {bank steps slicers} {
+    global trim_first_ps vdd
+    set count [expr {[llength $slicers]/5}]
     set tests [expr {$count*$steps}]
     set offset [expr {$bank eq "even" ? 0.0 : 500.0}]
     set lines {}
 
-    # Level sources, in series on the deck's base
+    # Level sources, in series on the deck's base. The first test of each slicer takes the middle of its
+    # window, written in here, and later levels are set with alter.
     set node level0
     for {set test 0} {$test < $tests} {incr test} {
         set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
@@ -148,20 +148,24 @@ proc trim_deck {bank steps window} {
             append points [format " %.1fe-12 LEVEL %.1fe-12 0" [expr {$edge + 260}] [expr {$edge + 340}]]
         }
         set shape($test) $points
-        lappend lines "vlevel_$test level_$test $node pwl([string map {LEVEL 0} $points])"
+        set level 0
+        if {$test < $count} {
+            lassign [lrange $slicers [expr {5*$test + 3}] end] low high
+            set level [expr {($low + $high)/2.0}]
+        }
+        lappend lines "vlevel_$test level_$test $node pwl([string map [list LEVEL $level] $points])"
         set node level_$test
     }
     lappend lines "vlevel_top levelp $node 0" ""
 
-    # Bisection, one decision at a time. Every slicer starts at the middle of its window, 0 V, so the
-    # first test of each slicer needs no alter.
+    # Bisection, one decision at a time
     lappend lines .control "set num_threads=1" "let half = [expr {$vdd/2}]"
-    foreach {slicer output} $pairs {
-        lappend lines "let low_$slicer = [expr {-$window}]" "let high_$slicer = $window"
+    foreach {slicer output code low high} $slicers {
+        lappend lines "let low_$slicer = $low" "let high_$slicer = $high"
     }
     for {set test 0} {$test < $tests} {incr test} {
         set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
-        lassign [lrange $pairs [expr {2*($test % $count)}] end] slicer output
+        lassign [lrange $slicers [expr {5*($test % $count)}] end] slicer output
         lappend lines "stop when time > [format %.1fp [expr {$edge + 650}]]"
         if {$test == 0} {
             lappend lines "tran 5p [format %.0fp [expr {$trim_first_ps + $offset + 1000.0*$tests}]] 0 20p"
@@ -192,12 +196,16 @@ proc trim_deck {bank steps window} {
     return [join $lines \n]
 }
 
+# Trim pins: every slicer at 32 but those that a deck tests at another code
+set trim_order {e0 e1 e2 o0 o1 o2 err}
 dict for {name settings} $trim_decks {
-    lassign $settings code bank steps window
-    if {![file exists $dir/pins_trim$code.spice]} {
-        pin_drivers $dir/pins_trim$code.spice lane_slicers $mid_codes [lrepeat 7 $code]
+    lassign $settings bank steps slicers
+    set trims [lrepeat 7 32]
+    foreach {slicer output code low high} $slicers {
+        lset trims [lsearch $trim_order $slicer] $code
     }
-    start_lane_deck $name benches/lane_trim.cir pins_trim$code.spice {} [trim_deck $bank $steps $window]
+    pin_drivers $dir/pins_$name.spice lane_slicers $mid_codes $trims
+    start_lane_deck $name benches/lane_trim.cir pins_$name.spice {} [trim_deck $bank $steps $slicers]
 }
 
 # RESULTS
@@ -212,13 +220,12 @@ if {![file exists $dir/dac_curve.txt]} {
 # Trim step and offsets at trim 32, in the file that training reads
 set rows {}
 dict for {name settings} $trim_decks {
-    lassign $settings code bank steps
+    lassign $settings bank steps slicers
     set found [figures [slurp $dir/$name.log]]
-    set pairs [dict get $trim_slicers $bank]
-    set count [expr {[llength $pairs]/2}]
+    set count [expr {[llength $slicers]/5}]
     for {set test 0} {$test < $count*$steps} {incr test} {
         need $found [list level_mv_$test high_$test] "the $name deck"
-        set slicer [lindex $pairs [expr {2*($test % $count)}]]
+        lassign [lrange $slicers [expr {5*($test % $count)}] end] slicer output code
         lappend rows "$code $slicer [dict get $found level_mv_$test] [expr {int([dict get $found high_$test])}]"
     }
 }

@@ -196,10 +196,11 @@ def bisected(trip_mv, window_mv=60.0, steps=8):
     return tests
 
 
-def trim_tests(offsets, steps, curve_mid_mv):
+def trim_tests(offsets, steps, curve_mid_mv, stepped=("e0", "e1")):
+    """Bisections of every slicer at trim 32, and of the stepped ones at trims 0 and 63 as well."""
     lines = []
     for slicer, offset, step in zip(lane_files.SLICERS, offsets, steps):
-        for code in lane_files.TRIM_CODES:
+        for code in (32, 0, 63) if slicer in stepped else (32,):
             for level, high in bisected(curve_mid_mv + offset + (code - 32) * step, window_mv=160.0, steps=16):
                 lines.append(f"{code} {slicer} {level:.6f} {int(high)}")
     return "\n".join(lines) + "\n"
@@ -211,23 +212,35 @@ def curve(tmp_path, mid_mv):
 
 def test_slicer_trim_known_offsets_and_step(tmp_path):
     offsets = [1.5, -2.0, 0.5, 3.0, -1.0, 0.0, -3.5]
-    steps = [2.0, 2.2, 2.4, 2.1, 2.3, 2.5, 1.9]
+    steps = [2.0, 2.4, 2.4, 2.1, 2.3, 2.5, 1.9]
     path = write(tmp_path / "trim.txt", trim_tests(offsets, steps, 2.7))
     from mismatch import read_curve
     pairs = dict(line.split() for line in lane_files.slicer_trim(lane_files.read_trim_tests(path),
                                                                  read_curve(curve(tmp_path, 2.7))).splitlines())
-    assert float(pairs["trim_step_mv"]) == pytest.approx(np.mean(steps), abs=0.01)
-    for slicer, offset, step in zip(lane_files.SLICERS, offsets, steps):
+    assert float(pairs["trim_step_mv"]) == pytest.approx(2.2, abs=0.01)
+    assert float(pairs["step_e0"]) == pytest.approx(2.0, abs=0.01)
+    assert float(pairs["step_e1"]) == pytest.approx(2.4, abs=0.01)
+    assert "step_e2" not in pairs
+    for slicer, offset in zip(lane_files.SLICERS, offsets):
         assert float(pairs[f"offset_{slicer}"]) == pytest.approx(offset, abs=0.01)
-        assert float(pairs[f"step_{slicer}"]) == pytest.approx(step, abs=0.01)
 
 
-def test_slicer_trim_fails_when_a_higher_code_lowers_the_trip_point(tmp_path):
-    steps = [2.0, 2.2, 2.4, -2.1, 2.3, 2.5, 1.9]
-    path = write(tmp_path / "trim.txt", trim_tests([0.0] * 7, steps, 0.0))
+@pytest.mark.parametrize("stepped", [("e0", "e1"), ("e1", "e0")])
+def test_slicer_trim_fails_when_a_higher_code_lowers_the_trip_point(tmp_path, stepped):
+    steps = [2.0, -2.2, 2.4, 2.1, 2.3, 2.5, 1.9]
+    path = write(tmp_path / "trim.txt", trim_tests([0.0] * 7, steps, 0.0, stepped))
     from mismatch import read_curve
-    with pytest.raises(ValueError, match="o0"):
+    with pytest.raises(ValueError, match="e1"):
         lane_files.slicer_trim(lane_files.read_trim_tests(path), read_curve(curve(tmp_path, 0.0)))
+
+
+def test_slicer_trim_needs_a_slicer_at_both_ends(tmp_path):
+    text = trim_tests([0.0] * 7, [2.0] * 7, 0.0)
+    kept = "".join(line + "\n" for line in text.splitlines() if not line.startswith("63 "))
+    from mismatch import read_curve
+    with pytest.raises(ValueError, match="no trim step"):
+        lane_files.slicer_trim(lane_files.read_trim_tests(write(tmp_path / "trim.txt", kept)),
+                               read_curve(curve(tmp_path, 0.0)))
 
 
 def test_trim_command_writes_what_training_reads(tmp_path, capsys):
@@ -238,15 +251,15 @@ def test_trim_command_writes_what_training_reads(tmp_path, capsys):
     assert [line.split()[0] for line in lines[1:8]] == [f"offset_{slicer}" for slicer in lane_files.SLICERS]
 
 
-def test_trim_tests_need_every_slicer_and_code(tmp_path):
+def test_trim_tests_need_every_slicer_at_mid_trim(tmp_path):
     text = trim_tests([0.0] * 7, [2.0] * 7, 0.0)
-    kept = "".join(line + "\n" for line in text.splitlines() if not line.startswith("63 err "))
-    with pytest.raises(ValueError, match="err at 63"):
+    kept = "".join(line + "\n" for line in text.splitlines() if not line.startswith("32 err "))
+    with pytest.raises(ValueError, match="err at trim 32"):
         lane_files.read_trim_tests(write(tmp_path / "trim.txt", kept))
 
 
-@pytest.mark.parametrize("line", ["32 e0 1.0", "32 e9 1.0 1", "31 e0 1.0 1", "32 e0 x 1", "32 e0 1.0 2", "32 e0 nan 1",
-                                  "32 e0 1.0 1 7"])
+@pytest.mark.parametrize("line", ["32 e0 1.0", "32 e9 1.0 1", "64 e0 1.0 1", "-1 e0 1.0 1", "32 e0 x 1", "32 e0 1.0 2",
+                                  "32 e0 nan 1", "32 e0 1.0 1 7"])
 def test_garbled_trim_tests_fail(tmp_path, line):
     text = trim_tests([0.0] * 7, [2.0] * 7, 0.0) + line + "\n"
     with pytest.raises(ValueError, match="not a trim test"):

@@ -74,6 +74,20 @@ lead-in and the tail, against about one CPU second a bit that we had planned on.
 three quarters of the lane bench, so the bench's critical path is the block decks (about 2 minutes), the
 model and training (about 1 minute) and one window (about 22 minutes).
 
+## Windows a nanosecond
+
+The lane bench prints window_cpu_s_per_ns, the two transistor windows' CPU time over the nanoseconds they
+simulate, and writes it into bench_time.txt beside the bench's CPU and wall time. A window's CPU time
+includes a first run whose operating-point search failed.
+
+| Tree | tt | slow | fast |
+|---|---|---|---|
+| before: clean-clone CI run of commit 609662f, from its deck_times.txt and window decks | 17.81 | 15.57 | 19.29 |
+
+The block decks changed at the same time. The pulse and background decks now hold the clocks, which
+took them from 115 and 113 CPU s to about 50 each at tt, and four short decks measure the slicers' trip
+points for the trim step and offsets.
+
 ## CI time
 
 | Tree | Clean-clone `bash .ci/run` | Sign-off rows | Planted faults | Bench CPU without faults |

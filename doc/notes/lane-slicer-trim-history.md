@@ -14,7 +14,7 @@ instant.
 - Cause: not settled. The history dependence looks like the latch hysteresis of the first slicer
   (slicer-latch-hysteresis.md) at a smaller size, and the two step sizes like the unequal weight at
   the 31 to 32 transition (slicer-trim-step.md).
-- Fix: the lane script now measures the trip points at trims 32, 0 and 63 in its own block decks, one
-  deck a bank and a code, each level set 700 ps before the tested edge (see the note on trip points read on a settling input). It writes
-  slicer_trim.txt with the step over the whole range and each slicer's offset at trim 32, training fails
-  without it, and the harness is given the measured step on every run.
+- Fix: the lane script now measures the trip points at trims 32, 0 and 63 in four short block decks,
+  each level set 700 ps before the tested edge (see the note on trip points read on a settling input).
+  It writes slicer_trim.txt with the step over the whole range and each slicer's offset at trim 32,
+  training fails without it, and the harness is given the measured step on every run.
