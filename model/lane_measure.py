@@ -127,8 +127,9 @@ def placement(phases_ps, heights_mv, placed_ps):
 
     The centre is the midpoint of the worst eye's width at half its height, which the slicers' own dip at
     the placed phase does not move. It is taken over the whole sweep of two UIs, because a bank's eye may
-    stay open for a whole UI and close only on the other bank's symbols. placed_ps is the bank's sampling instant after the start of its own
-    symbol; the bank samples once a clock period, so it is taken within half a period of the centre."""
+    stay open for a whole UI and close only on the other bank's symbols. placed_ps is the bank's sampling
+    instant after the start of its own symbol. The bank samples once a clock period, so the instant is
+    taken within half a period of the centre."""
     center = Eye(phases_ps, heights_mv, UI_PS).half_height_center_ps
     placed = placed_ps + CLOCK_PS * np.round((center - placed_ps) / CLOCK_PS)
     if not phases_ps[0] <= placed <= phases_ps[-1]:
