@@ -11,7 +11,7 @@ start_deck dac_curve [deck_body benches/dac_curve.sp]
 # Static transfer, pads to slicer input
 start_lane_deck ctle_dc benches/lane_ctle_dc.cir pins_slicers.spice
 
-# Pulse response: one symbol at level 2 on level 1, and the background alone
+# Pulse response: one symbol at level 2 on level 1, and the background alone, with the clocks held
 # The channel delays the main cursor by about 4.5 ns and the CTLE's tail decays by about 8 % a UI, so
 # the record runs 34 UI after the pulse starts, and a tail that still holds 0.15 % of the peak over the
 # last two UIs fails the bench.
@@ -111,14 +111,126 @@ if {$mode eq "lane"} {
     start_lane_deck delay benches/lane_delay.cir pins_mid.spice {} [delay_deck]
 }
 
+# Slicer trip points
+# Four decks: every slicer of each bank at trim 32, for the offsets, and e0 and e1 at trims 0 and 63, for
+# the step over the whole range. Each clock edge of a deck's bank tests one of its slicers, so a bisection
+# step takes as many clock periods as the deck tests slicers. Both banks are clocked, so the CTLE sees the
+# lane's kickback. Windows are in the pad source's differential volts, about 2.7 times the slicer input.
+# A higher trim code raises the trip point, so the windows at trims 0 and 63 lie on either side of zero
+# and reach past the whole trim range at every corner. Slicers tested in one deck share their code, so
+# the level moves little from one test to the next.
+set trim_first_ps 3000.0
+set trim_decks {
+    trim_even {even 6 {e0 qe0 32 -0.03 0.03 e1 qe1 32 -0.03 0.03 e2 qe2 32 -0.03 0.03 err qe3 32 -0.03 0.03}}
+    trim_odd  {odd 6 {o0 qo0 32 -0.03 0.03 o1 qo1 32 -0.03 0.03 o2 qo2 32 -0.03 0.03}}
+    trim_low  {even 8 {e0 qe0 0 -0.5 0 e1 qe1 0 -0.5 0}}
+    trim_high {even 8 {e0 qe0 63 0 0.5 e1 qe1 63 0 0.5}}
+}
+
+# The CTLE's step response overshoots by more than half the step and settles over several hundred ps, so
+# each level is set 700 ps before the clock edge at the pin, 300 ps after the bank's edge before, and the
+# slicer input is read over the 100 ps before the edge, which the bank's own kickback has not reached.
+# Levels set 250 ps before the edge left decisions that overlapped by up to 1.9 mV at tt.
+proc trim_deck {bank steps slicers} {
+    global trim_first_ps vdd
+    set count [expr {[llength $slicers]/5}]
+    set tests [expr {$count*$steps}]
+    set offset [expr {$bank eq "even" ? 0.0 : 500.0}]
+    set lines {}
+
+    # Level sources, in series on the deck's base. The first test of each slicer takes the middle of its
+    # window, written in here, and later levels are set with alter.
+    set node level0
+    for {set test 0} {$test < $tests} {incr test} {
+        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        set points [format "0 0 %.1fe-12 0 %.1fe-12 LEVEL" [expr {$edge - 740}] [expr {$edge - 660}]]
+        if {$test + 1 < $tests} {
+            append points [format " %.1fe-12 LEVEL %.1fe-12 0" [expr {$edge + 260}] [expr {$edge + 340}]]
+        }
+        set shape($test) $points
+        set level 0
+        if {$test < $count} {
+            lassign [lrange $slicers [expr {5*$test + 3}] end] low high
+            set level [expr {($low + $high)/2.0}]
+        }
+        lappend lines "vlevel_$test level_$test $node pwl([string map [list LEVEL $level] $points])"
+        set node level_$test
+    }
+    lappend lines "vlevel_top levelp $node 0" ""
+
+    # Bisection, one decision at a time
+    lappend lines .control "set num_threads=1" "let half = [expr {$vdd/2}]"
+    foreach {slicer output code low high} $slicers {
+        lappend lines "let low_$slicer = $low" "let high_$slicer = $high"
+    }
+    for {set test 0} {$test < $tests} {incr test} {
+        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        lassign [lrange $slicers [expr {5*($test % $count)}] end] slicer output
+        lappend lines "stop when time > [format %.1fp [expr {$edge + 650}]]"
+        if {$test == 0} {
+            lappend lines "tran 5p [format %.0fp [expr {$trim_first_ps + $offset + 1000.0*$tests}]] 0 20p"
+        } else {
+            lappend lines resume
+        }
+        lappend lines "delete all" \
+            "meas tran decision find v($output) at=[format %.1fp [expr {$edge + 640}]]" \
+            "let level = (low_$slicer + high_$slicer)/2" \
+            "if decision gt half" "  let high_$slicer = level" "else" "  let low_$slicer = level" "end" \
+            "let high_$test = decision gt half"
+        set next [expr {$test + $count}]
+        if {$next < $tests} {
+            set points [string map {LEVEL {$&level}} $shape($next)]
+            lappend lines "let level = (low_$slicer + high_$slicer)/2" "alter @vlevel_$next\[pwl\] = \[ $points \]"
+        }
+    }
+    lappend lines resume
+
+    # Slicer input before each edge
+    lappend lines "let slicer_input = v(xlane.slp) - v(xlane.sln)"
+    for {set test 0} {$test < $tests} {incr test} {
+        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        lappend lines "meas tran level_$test avg slicer_input from=[format %.1fp [expr {$edge - 100}]] to=[format %.1fp $edge]" \
+            "let level_mv_$test = level_$test*1000" "print level_mv_$test high_$test"
+    }
+    lappend lines .endc
+    return [join $lines \n]
+}
+
+# Trim pins: every slicer at 32 but those that a deck tests at another code
+set trim_order {e0 e1 e2 o0 o1 o2 err}
+dict for {name settings} $trim_decks {
+    lassign $settings bank steps slicers
+    set trims [lrepeat 7 32]
+    foreach {slicer output code low high} $slicers {
+        lset trims [lsearch $trim_order $slicer] $code
+    }
+    pin_drivers $dir/pins_$name.spice lane_slicers $mid_codes $trims
+    start_lane_deck $name benches/lane_trim.cir pins_$name.spice {} [trim_deck $bank $steps $slicers]
+}
+
 # RESULTS
 
-# The four decks that every bench needs are waited for together, so that one whose operating point
-# has to be searched again starts its second run as soon as its first ends.
-finish_decks {dac_curve ctle_dc background pulse}
+# The decks that every bench needs are waited for together, so that one whose operating point has to
+# be searched again starts its second run as soon as its first ends.
+finish_decks [list dac_curve ctle_dc background pulse {*}[dict keys $trim_decks]]
 if {![file exists $dir/dac_curve.txt]} {
     fail "the DAC curve deck wrote no dac_curve.txt"
 }
+
+# Trim step and offsets at trim 32, in the file that training reads
+set rows {}
+dict for {name settings} $trim_decks {
+    lassign $settings bank steps slicers
+    set found [figures [slurp $dir/$name.log]]
+    set count [expr {[llength $slicers]/5}]
+    for {set test 0} {$test < $count*$steps} {incr test} {
+        need $found [list level_mv_$test high_$test] "the $name deck"
+        lassign [lrange $slicers [expr {5*($test % $count)}] end] slicer output code
+        lappend rows "$code $slicer [dict get $found level_mv_$test] [expr {int([dict get $found high_$test])}]"
+    }
+}
+spit $dir/trim_tests.txt "[join $rows \n]\n"
+spit $dir/slicer_trim.txt [run_python $root/model/lane_files.py trim trim_tests.txt --dac dac_curve.txt]
 
 spit $dir/ctle_dc.txt [run_python $root/model/lane_files.py ctle-dc ctle_dc_wave.txt]
 
