@@ -353,14 +353,26 @@ module logic_bench;
     endtask
 
     // CHECKS
-    // The error slicer's code moves in RUN, so a read may return the code of either end of the access.
+    // The error slicer's code can move more than once during a read in RUN, so a read may return any
+    // code that the port held while the access was in flight. Codes move on rising edges, so sampling
+    // them on every falling edge of the access sees each one.
+    logic         reading = 1'b0;
+    logic [127:0] held_codes [7];
+
+    always @(negedge clk)
+        if (reading)
+            for (int s = 0; s < 7; s++)
+                held_codes[s][dac_code[7*s +: 7]] = 1'b1;
+
     task automatic check_registers_match_ports();
         logic [15:0] data;
-        logic [6:0]  earlier;
         for (int s = 0; s < 7; s++) begin
-            earlier = dac_code[7*s +: 7];
+            held_codes[s] = '0;
+            held_codes[s][dac_code[7*s +: 7]] = 1'b1;
+            reading = 1'b1;
             port.read(DAC0 + 6'(s), data);
-            check(data == 16'(earlier) || data == 16'(dac_code[7*s +: 7]),
+            reading = 1'b0;
+            check(data[15:7] == 9'd0 && held_codes[s][data[6:0]],
                   $sformatf("DAC%0d reads %0d, port holds %0d", s, data, dac_code[7*s +: 7]));
             port.read(TRIM0 + 6'(s), data);
             check(data == 16'(trim_code[6*s +: 6]), $sformatf("TRIM%0d reads %0d, port holds %0d", s, data, trim_code[6*s +: 6]));
