@@ -1,8 +1,8 @@
 # Logic bench: a register read of the error slicer's code failed on a code the port had held
 
 With the model placing its clocks at the half-height centre of the eye, case nominal_fast failed its
-register check with "DAC6 reads 26, port holds 25", and offsets_ppn and offsets_npn failed the same way on
-pulses taken with the slicers' clocks held.
+register check with "DAC6 reads 26, port holds 25", and offsets_ppn and offsets_npn failed the same way in a
+run on pulses from a later model bench at the same three corners.
 
 The check accepted the code at the start of the read or at its end. In RUN the error slicer's code is
 the quantile loop's output and can step up and back within the two falling edges of one access, so the
