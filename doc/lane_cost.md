@@ -83,10 +83,15 @@ includes a first run whose operating-point search failed.
 | Tree | tt | slow | fast |
 |---|---|---|---|
 | before: clean-clone CI run of commit 609662f, from its deck_times.txt and window decks | 17.81 | 15.57 | 19.29 |
+| lane bench at tt on commit f1a691f, load 3 to 11 (`signoff sim signoff/fuspam.toml lane --corner tt -j 1`) | 20.08 | not run | not run |
+
+In that run both windows searched their operating point twice, as at tt before, and took 1,714 and
+1,751 CPU s against 1,542 and 1,554 in the CI run. The windows' decks did not change, so we read the
+difference as the machine's load; the figure from CI will tell.
 
 The block decks changed at the same time. The pulse and background decks now hold the clocks, which
-took them from 115 and 113 CPU s to about 50 each at tt, and four short decks measure the slicers' trip
-points for the trim step and offsets.
+took them from 115 and 113 CPU s to 50 and 48 at tt, and four short decks measure the slicers' trip
+points for the trim step and offsets, 95 to 137 CPU s each (437 in all) in the same run.
 
 ## CI time
 
