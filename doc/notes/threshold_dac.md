@@ -4,7 +4,7 @@ Each slicer gets its threshold from its own 7-bit DAC (cells/threshold_dac.sch).
 
 ## Design
 
-The cell contains two rppd R-2R ladders, one per output. The thp ladder takes the code and the thn ladder takes its complement, so thp rises and thn falls with the code and the common mode does not move with the code. Every 2R leg is switched to vdd or vss by a CMOS inverter. A small inverter per bit makes the complement for the thp switches. The LSB end of each ladder is terminated by a 2R leg through a dummy switch that is held low, so every leg sees the same switch.
+The cell contains two rppd R-2R ladders, one per output. The thp ladder takes the code and the thn ladder takes its complement, so thp rises and thn falls with the code and the common mode does not move with the code. Every 2R leg is switched to vdd or vss by a CMOS inverter. Each code pin drives one inverter, which switches the thp legs directly and the thn legs through a second inverter. Its p/n ratio is set so that a rising and a falling code bit reach the legs together, which is what keeps a carry monotonic (see the switch drive note). The LSB end of each ladder is terminated by a 2R leg through a dummy switch that is held low, so every leg sees the same switch.
 
 A pull-up and a pull-down resistor at each output scale the ladder swing and lift the common mode. With G the conductance of each branch at the output:
 
@@ -12,7 +12,9 @@ A pull-up and a pull-down resistor at each output scale the ladder swing and lif
 - common mode = vdd·(a·127/256 + G_up/G_total) = 0.708·vdd, while the slicer inputs sit at the CTLE's own output common mode of the corner,
 - output resistance 1/G_total = 1.0 kΩ.
 
-Code 64 sits half an LSB above zero, and code 0 is the most negative threshold. Both outputs carry a 25 µm × 25 µm cap_cmim (about 0.94 pF), so the output settles in about 1 ns per e-fold. A full-scale code change settles to 0.1 LSB in about 7 ns, which is within one 125 MHz word.
+Code 64 sits half an LSB above zero, and code 0 is the most negative threshold. Both outputs carry a 65 µm × 65 µm cap_cmim (about 6.3 pF), so the output settles in about 6.4 ns per e-fold. A one-LSB step settles to 0.1 LSB in about 15 ns and a full-scale change in about 45 ns, within the 16 cycles for which the tracking core ignores votes after a move of the error DAC.
+
+The logic rewrites live codes in RUN without blanking, so a code step must move the threshold monotonically. In an R-2R ladder each lower bit reaches the output later than the one above it, through the rppd's own capacitance, and at a carry (31/32, 63/64, 95/96) this gives a pulse towards the MSB side. The narrow rppd and the large filter hold it under 1 LSB (see the carry glitch note).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -25,16 +27,17 @@ Code 64 sits half an LSB above zero, and code 0 is the most negative threshold. 
 
 | Element | Size | Reason |
 |---|---|---|
-| Series unit R | rppd 5 µm × 62.9 µm, 3.28 kΩ | sets the 1 kΩ output resistance, and its area the matching |
-| 2R leg | two units of 5 µm × 62.642 µm in series | drawn short by the switch resistance, see below |
-| Pull-up | rppd 5 µm × 34.4 µm | gain and common mode |
-| Pull-down | rppd 5 µm × 138.7 µm | gain and common mode |
+| Series unit R | rppd 4 µm × 50.295 µm, 3.28 kΩ | sets the 1 kΩ output resistance; the width trades matching against the carry glitch |
+| 2R leg | two units of 4 µm × 50.09 µm in series | drawn short by the switch resistance, see below |
+| Pull-up | rppd 4 µm × 27.48 µm | gain and common mode |
+| Pull-down | rppd 4 µm × 110.97 µm | gain and common mode |
 | Leg switch | nmos 24 µm (ng 6), pmos 72 µm (ng 18), L 0.13 µm | about 28 Ω at tt, equal for both devices |
-| Code buffer | nmos 1 µm, pmos 2 µm | the codes are static |
-| Filter | cap_cmim 25 µm × 25 µm per output | holds the outputs against the strongarm's kickback |
-| Wire loads | 9 fF on thp and thn (60 µm), 15 fF per code pin (100 µm) | estimated |
+| Code buffer | pmos 7.5 µm (ng 2), nmos 3 µm | drives the thp switches at a fanout of 9; the ratio puts rising and falling bits on the legs together |
+| Complement buffer | pmos 18 µm (ng 6), nmos 6 µm (ng 2) | drives the thn switches at a fanout of 4 |
+| Filter | cap_cmim 65 µm × 65 µm per output | holds the carry glitch under 1 LSB, and the outputs against the strongarm's kickback |
+| Wire loads | 9 fF on thp and thn (60 µm), 15 fF per code pin (100 µm), 8 fF from each code buffer to both ladders (50 µm), 4 fF to the thn switches (25 µm) | estimated |
 
-An R-2R ladder is very sensitive to the ratio of the legs to the series units. A leg error of 0.6 % gives 0.25 LSB of DNL at the MSB transition. The switch resistance is therefore taken out of the leg by drawing both leg units 0.26 µm short, and each leg is made of two units so that the rppd head resistance and its temperature coefficient appear in the same ratio as the body. What remains is the spread of the switch resistance over the corners, which moves the MSB step by −3.0 % of an LSB at slow and +1.6 % at fast.
+An R-2R ladder is very sensitive to the ratio of the legs to the series units. A leg error of 0.6 % gives 0.25 LSB of DNL at the MSB transition. The switch resistance is therefore taken out of the leg by drawing both leg units 0.2 µm short, and each leg is made of two units so that the rppd head resistance and its temperature coefficient appear in the same ratio as the body. What remains is the spread of the switch resistance over the corners, which moved the MSB step of the 5 µm ladder by −3.0 % of an LSB at slow and +1.6 % at fast. The 4 µm ladder keeps every resistance and the switches, so we expect the same terms, and have not measured them apart.
 
 Junction areas of the MOS devices are left at 0, so the kit model computes them from w and ng.
 
@@ -42,7 +45,7 @@ Junction areas of the MOS devices are left at 0, so the kit model computes them 
 
 The ladder is referenced to vdd, so the LSB follows the supply. With a = 0.305 the LSB at the DAC output is 5.43 mV at slow (1.14 V), 5.72 mV at tt and 6.01 mV at fast (1.26 V).
 
-Random DNL at the MSB comes from the unit resistors. The kit's mismatch model gives a relative sigma of about 0.09 % for one 5 µm × 62.9 µm unit (1.5 % of sheet resistance for 1 µm², falling with the square root of the area, and 0.01 µm of width). A Monte Carlo of the ladder equations with that sigma per unit gives 0.051 LSB of MSB DNL sigma for one ladder, and 0.073 LSB for the differential output of two independent ladders. The 3-sigma MSB DNL is then 0.22 LSB, within the 0.25 LSB of the design target.
+Random DNL at the MSB comes from the unit resistors. The kit's mismatch model gives a relative sigma of about 0.09 % for one 5 µm × 62.9 µm unit (1.5 % of sheet resistance for 1 µm², falling with the square root of the area, and 0.01 µm of width). A Monte Carlo of the ladder equations with that sigma per unit gave 0.051 LSB of MSB DNL sigma for one ladder, and 0.073 LSB for the differential output of two independent ladders. The 4 µm units have 0.64 of that area at the same resistance, so the sigma scales to 0.091 LSB and the 3-sigma MSB DNL to 0.27 LSB. This is above the 0.25 LSB of the first design target, which we gave up for the carry glitch.
 
 The threshold pair gain k is the slicer's, taken at the CTLE's own output common mode of the corner. With the front end in place the dac bench finds k of 1.03 to 1.15 at slow, 0.92 to 1.04 at tt and 0.85 to 0.95 at fast over its 10 samples (both instances, each quarter of the codes). The earlier bench, which held the slicer inputs at 0.708·vdd, found 0.99 to 1.09 at slow and 1.05 to 1.18 at fast. At the CTLE's own common mode k falls at fast and rises at slow, as the design review expected (L4).
 
@@ -51,8 +54,8 @@ The threshold pair gain k is the slicer's, taken at the CTLE's own output common
 | LSB at the DAC output | 5.43 mV | 6.01 mV |
 | Pair gain k (bench) | 1.03 to 1.15 | 0.85 to 0.95 |
 | Systematic MSB step | −3.0 % | +1.6 % |
-| Random MSB DNL, 3 sigma | ±0.22 LSB | ±0.22 LSB |
-| Largest step with every term at its worst | 7.4 mV | 7.0 mV |
+| Random MSB DNL, 3 sigma | ±0.27 LSB | ±0.27 LSB |
+| Largest step with every term at its worst | 7.7 mV | 7.3 mV |
 
 With every term at its worst the largest step stays within the 8 mV row at both corners. The span is now smallest at fast, where k is lowest, and its worst code-127 threshold over the 10 samples is 331 mV, 31 mV above the row but 9 mV short of the ±340 mV design value (R10).
 
@@ -75,20 +78,41 @@ The bench prints step_min_mv, step_max_mv, threshold_low_mv (the higher of the t
 
 benches/dac_curve.sp runs the same sweeps and search on one instance and writes dac_curve.txt for the lane. It also reads the front end's output in cal and prints slicer_offset_mv, the trip point at zero DAC output less that output, which is the slicer's offset in cal at trim code 32 as the slicer bench takes it. Run with a mismatch header at a fixed seed, it gives one slicer's offset and curve for the model.
 
+benches/dac_step.sp holds one DAC on its own strongarm and front end, set up as in dac_curve.sp, with no mismatch samples. Its codes come from bench sources through 4 kΩ with 50 ps edges, as from the logic's register outputs.
+
+- The static thresholds are found as in the dac bench (code sweep, pad-drive transfer, five trip points) and give the smallest and largest step over ±300 mV at nominal, static_step_min_mv and static_step_max_mv. A planted fault in the ladder shows here in seconds, where the dac bench needs its mismatch samples.
+- The LSB is the threshold span from code 0 to code 127 over 127.
+- Six code steps (31/32, 63/64 and 95/96, both ways) are run as 25 ns transients from the operating point at the old code, with the slicer's clock held low so that its kickback does not ride on the threshold. The threshold is the DAC's differential output times the pair gain of its quarter of the codes.
+- excursion_lsb is the largest distance of the threshold outside the span from its old to its new static value, in LSB, so an overshoot past the new value and a move the wrong way both count. No figure is printed unless every step ends within 0.1 LSB of its new value.
+
 tests/test_dac_measure.py runs the decks' own threshold and figure code on synthetic curves, and both whole decks on behavioural stand-in cells with a known pair gain and offset behind a front end of known gain.
 
 ## Results
 
-Schematic, 10 fixed-seed mismatch samples per corner, run with `signoff sim signoff/fuspam.toml dac --corner CORNER`. Each value is the worst over the samples.
+All figures are from the schematic. The dac bench was run with `signoff sim signoff/fuspam.toml dac --corner CORNER --samples 10` (10 fixed-seed mismatch samples, each value the worst over them). The 4 µm ladder with the new switch drive has been run at tt only so far. The slow and fast columns are from the 5 µm ladder with the old switch drive and have not been rerun.
+
+| Figure | Limit | tt, 4 µm ladder | slow, 5 µm ladder | fast, 5 µm ladder |
+|---|---|---|---|---|
+| step_min_mv | at least 0 | 5.10 | 5.18 | 5.01 |
+| step_max_mv | at most 8 | 6.02 | 6.25 | 5.87 |
+| threshold_low_mv | at most −300 | −345.5 | −360.5 | −330.2 |
+| threshold_high_mv | at least 300 | 341.6 | 360.8 | 331.2 |
+| instance_difference_mv | none | 22.7 | 31.8 | 30.0 |
+
+The tt run took 714 s of CPU for the 10 samples on the shared machine.
+
+The dac_step bench was run with `signoff sim signoff/fuspam.toml dac_step --corner CORNER`, at nominal:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| step_min_mv | at least 0 | 5.03 | 5.18 | 5.01 |
-| step_max_mv | at most 8 | 5.95 | 6.25 | 5.87 |
-| threshold_low_mv | at most −300 | −339.2 | −360.5 | −330.2 |
-| threshold_high_mv | at least 300 | 340.5 | 360.8 | 331.2 |
-| instance_difference_mv | none | 32.7 | 31.8 | 30.0 |
+| excursion_lsb | at most 1 | 0.47 | 0.40 | 0.71 |
+| static_step_min_mv | at least 0 | 5.52 | 5.73 | 5.35 |
+| static_step_max_mv | at most 8 | 5.56 | 5.95 | 5.53 |
+| LSB at the slicer input (mV) | | 5.54 | 5.88 | 5.40 |
+| CPU time (s) | | 75 | 84 | 83 |
 
-A run took about 77 s of CPU at tt on the shared machine (load average near 30). The bench it replaced took about 12 s on an idle machine. The deck adds two front ends and a pad-drive sweep. We have not timed the two decks side by side.
+The worst excursion is at the 63/64 carry at every corner, and 31/32 and 95/96 stay under 0.001 LSB. The 5 µm ladder with the old switch drive printed excursion_lsb = 7.78 at tt on the same bench.
+
+The planted DAC fault (the thp ladder's bit-5 leg drawn as R) was applied to a copy of the tree and run on the dac_step bench at tt. It printed static_step_min_mv = −31.0 and static_step_max_mv = 75.5, and no excursion, because the 31/32 and 95/96 steps had not settled to 0.1 LSB after 25 ns. It took 52 s of CPU.
 
 doc/dac_fast_100.md was made by `make dac100` with the earlier bench, whose slicers were held at 0.708 vdd by ideal sources. It has not been run again with the front end in place.
