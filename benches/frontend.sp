@@ -1,6 +1,8 @@
 fuspam front end: return loss, pad capacitance, CTLE THD and headroom, pulse response and cal residual
 
 .include $ROOT/spice/frontend.spice
+.include $ROOT/spice/bank_even.spice
+.include $ROOT/spice/bank_odd.spice
 .include $ROOT/build/channel/channel.spice
 .include $ROOT/build/frontend/prbs7_driver.spice
 
@@ -8,23 +10,55 @@ fuspam front end: return loss, pad capacitance, CTLE THD and headroom, pulse res
 .param cm_low = 0.85
 .param cm_high = 0.95
 
-* SLICER BANK LOAD
-* Eight strongarm inputs, four on each clock phase, trims at mid code (32).
-.subckt slicer_load inp inn ck ckb vdd vss
-vthreshold thr vss 0.85
-rthp0 thr thp0 1k
-rthn0 thr thn0 1k
-rthp1 thr thp1 1k
-rthn1 thr thn1 1k
-xs0 inp inn thp0 thn0 ck o0p o0n vdd vss vss vss vss vss vdd vss strongarm
-xs1 inp inn thp0 thn0 ck o1p o1n vdd vss vss vss vss vss vdd vss strongarm
-xs2 inp inn thp0 thn0 ck o2p o2n vdd vss vss vss vss vss vdd vss strongarm
-xs3 inp inn thp0 thn0 ck o3p o3n vdd vss vss vss vss vss vdd vss strongarm
-xs4 inp inn thp1 thn1 ckb o4p o4n vdd vss vss vss vss vss vdd vss strongarm
-xs5 inp inn thp1 thn1 ckb o5p o5n vdd vss vss vss vss vss vdd vss strongarm
-xs6 inp inn thp1 thn1 ckb o6p o6n vdd vss vss vss vss vss vdd vss strongarm
-xs7 inp inn thp1 thn1 ckb o7p o7n vdd vss vss vss vss vss vdd vss strongarm
+* SLICER LOAD
+* The lane's two banks behind its CTLE-to-bank route, each slicer on its own threshold DAC at mid
+* code (64) and trimmed at mid code (32).
+.subckt slicer_load outp outn ck ckb vdd vss
+xwirep outp slp Rparasitic R=26     ; 130 um at 0.5 um of Metal3, as in the lane
+xwiren outn sln Rparasitic R=26
+xdac_e0 vdd vss vss vss vss vss vss thp_e0 thn_e0 vdd vss threshold_dac
+xdac_e1 vdd vss vss vss vss vss vss thp_e1 thn_e1 vdd vss threshold_dac
+xdac_e2 vdd vss vss vss vss vss vss thp_e2 thn_e2 vdd vss threshold_dac
+xdac_err vdd vss vss vss vss vss vss thp_err thn_err vdd vss threshold_dac
+xdac_o0 vdd vss vss vss vss vss vss thp_o0 thn_o0 vdd vss threshold_dac
+xdac_o1 vdd vss vss vss vss vss vss thp_o1 thn_o1 vdd vss threshold_dac
+xdac_o2 vdd vss vss vss vss vss vss thp_o2 thn_o2 vdd vss threshold_dac
+xbanke slp sln ck thp_e0 thn_e0 thp_e1 thn_e1 thp_e2 thn_e2 thp_err thn_err
++ vdd vss vss vss vss vss vdd vss vss vss vss vss vdd vss vss vss vss vss vdd vss vss vss vss vss
++ qe0 qe1 qe2 qe3 vdd vss bank_even
+xbanko slp sln ckb thp_o0 thn_o0 thp_o1 thn_o1 thp_o2 thn_o2
++ vdd vss vss vss vss vss vdd vss vss vss vss vss vdd vss vss vss vss vss
++ qo0 qo1 qo2 vdd vss bank_odd
 .ends slicer_load
+
+* HELD SLICER LOAD
+* The same banks with their clocks held, for the sine copies. A held slicer draws nothing through its
+* threshold pair, so one DAC at mid code sets every pair's level and the bench saves six DACs a copy.
+.subckt held_load outp outn ck vdd vss
+xwirep outp slp Rparasitic R=26
+xwiren outn sln Rparasitic R=26
+xdac vdd vss vss vss vss vss vss thp thn vdd vss threshold_dac
+xbanke slp sln ck thp thn thp thn thp thn thp thn
++ vdd vss vss vss vss vss vdd vss vss vss vss vss vdd vss vss vss vss vss vdd vss vss vss vss vss
++ qe0 qe1 qe2 qe3 vdd vss bank_even
+xbanko slp sln ck thp thn thp thn thp thn
++ vdd vss vss vss vss vss vdd vss vss vss vss vss vdd vss vss vss vss vss
++ qo0 qo1 qo2 vdd vss bank_odd
+.ends held_load
+
+* DELAY SLICERS
+* One slicer a phase on its own DAC and latch, behind the same route. The odd one only keeps the two
+* clocks equally loaded.
+.subckt delay_slicers outp outn ck ckb q vdd vss
+xwirep outp slp Rparasitic R=26
+xwiren outn sln Rparasitic R=26
+xdac_even vdd vss vss vss vss vss vss thp_even thn_even vdd vss threshold_dac
+xdac_odd vdd vss vss vss vss vss vss thp_odd thn_odd vdd vss threshold_dac
+xeven slp sln thp_even thn_even ck outp_even outn_even vdd vss vss vss vss vss vdd vss strongarm
+xlatch_even outn_even outp_even q qb_even vdd vss sr_latch
+xodd slp sln thp_odd thn_odd ckb outp_odd outn_odd vdd vss vss vss vss vss vdd vss strongarm
+xlatch_odd outn_odd outp_odd q_odd qb_odd vdd vss sr_latch
+.ends delay_slicers
 
 * SUPPLIES AND CLOCKS
 vslicer vdds 0 {vdd}
@@ -50,7 +84,7 @@ rsinen semfn blockan 50
 cblockap blockap padap 100n
 cblockan blockan padan 100n
 xfronta padap padan outap outan biasa cala vdda 0 frontend
-xloada outap outan ckheld ckheld vdds 0 slicer_load
+xloada outap outan ckheld vdds 0 held_load
 
 vsupl vddl 0 {vdd}
 ibiasl vddl biasl 50u
@@ -60,7 +94,7 @@ vsineln semfln 0 dc {cm_low} ac 1 180 sin({cm_low} 0 1g)
 rsinelp semflp padlp 50
 rsineln semfln padln 50
 xfrontl padlp padln outlp outln biasl call vddl 0 frontend
-xloadl outlp outln ckheld ckheld vdds 0 slicer_load
+xloadl outlp outln ckheld vdds 0 held_load
 
 vsuph vddh 0 {vdd}
 ibiash vddh biash 50u
@@ -70,7 +104,7 @@ vsinehn semfhn 0 dc {cm_high} ac 1 180 sin({cm_high} 0 1g)
 rsinehp semfhp padhp 50
 rsinehn semfhn padhn 50
 xfronth padhp padhn outhp outhn biash calh vddh 0 frontend
-xloadh outhp outhn ckheld ckheld vdds 0 slicer_load
+xloadh outhp outhn ckheld vdds 0 held_load
 
 * PRBS7 THROUGH THE CHANNEL WITH CAL SET
 * The AC sources add 1 V differential to the open-circuit voltage behind the driver, for the
@@ -84,6 +118,29 @@ vstepn chancn drvcn dc 0 ac 0.5 180
 xchanc chancp chancn padcp padcn channel
 xfrontc padcp padcn outcp outcn biasc calc vddc 0 frontend
 xloadc outcp outcn ck ckb vdds 0 slicer_load
+
+* STEPS FOR THE SAMPLING DELAY
+* A floating source at the pads of a fifth front end steps by 100 mV differential (EMF) once a
+* clock period, down and up in turn, so the termination keeps its own common mode. The steps are
+* stacked in series, so that the control block can move each one before it happens. Each is centred
+* 50 ps into its clock period, the middle of the search.
+vsupd vddd 0 {vdd}
+ibiasd vddd biasd 50u
+vcald cald 0 0
+vdelay_base step_lead stepdn -0.05
+vdelay_lead step_1 step_lead pwl(0 0 1.01n 0 1.09n 0.1)
+vdelay_1 step_2 step_1 pwl(0 0 2.01n 0 2.09n -0.1)
+vdelay_2 step_3 step_2 pwl(0 0 3.01n 0 3.09n 0.1)
+vdelay_3 step_4 step_3 pwl(0 0 4.01n 0 4.09n -0.1)
+vdelay_4 step_5 step_4 pwl(0 0 5.01n 0 5.09n 0.1)
+vdelay_5 step_6 step_5 pwl(0 0 6.01n 0 6.09n -0.1)
+vdelay_6 step_7 step_6 pwl(0 0 7.01n 0 7.09n 0.1)
+vdelay_7 step_8 step_7 pwl(0 0 8.01n 0 8.09n -0.1)
+vdelay_8 stepdp step_8 pwl(0 0 9.01n 0 9.09n 0.1)
+rdelayp stepdp paddp 50
+rdelayn stepdn paddn 50
+xfrontd paddp paddn outdp outdn biasd cald vddd 0 frontend
+xdelay outdp outdn ck ckb qdelay vdds 0 delay_slicers
 
 .control
 set num_threads=1
@@ -153,12 +210,12 @@ alter @vsinehn[sin] = [ $cm_high_volts -$&side_h 1g ]
 * CHANNEL AND FRONT END RESPONSE
 * 25 MHz steps to 25 GHz, so the post script's pulse response spans 40 ns.
 ac lin 1000 25meg 25g
-let response = v(outcp) - v(outcn)
+let response = v(xloadc.slp) - v(xloadc.sln)
 wrdata frontend_response.txt real(response) imag(response)
 alter vcalc dc=$cal_volts
 
 * TRANSIENT
-save v(outap) v(outan) v(outlp) v(outln) v(outhp) v(outhn) v(outcp) v(outcn)
+save v(outap) v(outan) v(outlp) v(outln) v(outhp) v(outhn)
 + v(padap) v(padan) v(vdda) i(vsupa)
 + @n.xfronta.xctle.xm1.nsg13_lv_nmos[vsat] @n.xfronta.xctle.xm2.nsg13_lv_nmos[vsat]
 + @n.xfronta.xctle.xm3.nsg13_lv_nmos[vsat] @n.xfronta.xctle.xm4.nsg13_lv_nmos[vsat]
@@ -169,7 +226,50 @@ save v(outap) v(outan) v(outlp) v(outln) v(outhp) v(outhn) v(outcp) v(outcn)
 + @n.xfronta.xctle.xm3.nsg13_lv_nmos[ids] @n.xfronta.xctle.xm4.nsg13_lv_nmos[ids]
 + @n.xfrontl.xctle.xm3.nsg13_lv_nmos[ids] @n.xfrontl.xctle.xm4.nsg13_lv_nmos[ids]
 + @n.xfronth.xctle.xm3.nsg13_lv_nmos[ids] @n.xfronth.xctle.xm4.nsg13_lv_nmos[ids]
++ v(xloadc.slp) v(xloadc.sln) v(ck) v(ckb) v(xdelay.slp) v(xdelay.sln) v(qdelay) v(vdds)
+
+* Bisection of the delay step's position, one test a clock period from 2 ns. The run stops after
+* each decision and moves the next step before it resumes. The search vectors are made once the
+* transient's plot is current, because those of an earlier plot are out of reach there. A failed
+* read leaves an impossible value, which the post script rejects.
+echo "test crossing_s seen" > frontend_steps.txt
+stop when time > 2.65n
 tran 5p 16n 0 10p
+let early = -150e-12
+let late = 250e-12
+let tests = 8
+let test = 1
+let edge = 2e-9
+while test le tests
+  delete all
+  let decision = -1
+  let decision = v(qdelay)[length(time) - 1]
+  let position = (early + late) / 2
+  let rising = test - 2 * floor(test / 2) eq 0
+  let seen = 2
+  if decision gt -0.5
+    let seen = (decision gt v(vdds)[0] / 2) eq rising
+  end
+  if seen eq 1
+    let early = position
+  else
+    let late = position
+  end
+  let decision_{$&test} = seen
+  if test lt tests
+    let next = test + 1
+    let sign = 0.1 - 0.2 * rising
+    let ramp_start = edge + 1e-9 + (early + late) / 2 - 40e-12
+    let ramp_end = ramp_start + 80e-12
+    set step_source = vdelay_$&next
+    alter @{$step_source}[pwl] = [ 0 0 $&ramp_start 0 $&ramp_end $&sign ]
+    let edge = edge + 1e-9
+    let stop_at = edge + 650e-12
+    stop when time > $&stop_at
+  end
+  resume
+  let test = test + 1
+end
 
 * OPERATING POINT
 * The transient's first point is the bench's operating point, with cal set on the PRBS copy.
@@ -235,24 +335,27 @@ echo "tail_margin_cm_high_mv = $&tail_margin_cm_high_mv"
 
 * CAL RESIDUAL
 * Read from 6 ns, once the channel (about 4 ns) and the driver start have settled. The peak
-* includes the slicers' own kickback, so the residual is also read where the slicers sample,
-* at the 50 % point of every clock edge (ck and ckb rise 500 ps apart).
-let outc = v(outcp) - v(outcn)
+* includes the slicers' own kickback. The post script reads the residual around the sampling
+* instants from the record, on ngspice's own time points.
+let outc = v(xloadc.slp) - v(xloadc.sln)
 meas tran residual_max max outc from=6n to=16n
 meas tran residual_min min outc from=6n to=16n
 let cal_residual_mv = 1000 * max(abs(residual_max), abs(residual_min))
 echo "cal_residual_mv = $&cal_residual_mv"
-linearize outc
-let step = time[1] - time[0]
-let edge = 12
-let sampled = 0
-while edge le 31
-  let index = floor((edge * 500p + 20p - time[0]) / step + 0.5)
-  let sampled = max(sampled, abs(outc[index]))
-  let edge = edge + 1
+wrdata frontend_residual.txt outc v(ck) v(ckb)
+
+* DELAY STEPS
+* Each step's crossing at the slicer input, and whether the slicer took its new level.
+let test = 1
+let from = 2e-9 - 400e-12
+while test le tests
+  let crossing = -1
+  meas tran crossing when v(xdelay.slp)=v(xdelay.sln) cross=1 td=$&from
+  let seen = decision_{$&test}
+  echo "$&test $&crossing $&seen" >> frontend_steps.txt
+  let from = from + 1e-9
+  let test = test + 1
 end
-let cal_residual_sampled_mv = 1000 * sampled
-echo "cal_residual_sampled_mv = $&cal_residual_sampled_mv"
 .endc
 
 .end

@@ -15,12 +15,18 @@ PRE_CURSORS = 2
 POST_CURSORS = 16
 UPSAMPLE = 8
 
+SETTLED = 6e-9             # channel (about 4 ns) and driver start behind us
+WINDOW = 25e-12            # each side of the sampling instant
+LEAST_EDGES = 10
+STEP_REACH = 400e-12       # farthest a delay step's crossing may sit from its clock edge
+BRACKET_SLACK = 5e-12
 
-def read_response(path):
-    """Frequency (Hz) and complex response from the deck's wrdata file."""
+
+def read_table(path, columns, what):
+    """Rows of numbers from a file of the deck, with an optional header line."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"{path}: no response file")
+        raise ValueError(f"{path}: no {what} file")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
@@ -32,14 +38,22 @@ def read_response(path):
             if number == 1:
                 continue
             raise ValueError(f"{path}:{number}: not a number: {line!r}") from None
-        if len(values) != 3:
-            raise ValueError(f"{path}:{number}: expected frequency, real and imaginary parts")
+        if len(values) != columns:
+            raise ValueError(f"{path}:{number}: expected {columns} columns of {what}")
         rows.append(values)
-    if len(rows) < 100:
-        raise ValueError(f"{path}: {len(rows)} points is too few for a pulse response")
+    if not rows:
+        raise ValueError(f"{path}: no {what}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: response is not finite")
+        raise ValueError(f"{path}: {what} is not finite")
+    return data
+
+
+def read_response(path):
+    """Frequency (Hz) and complex response from the deck's wrdata file."""
+    data = read_table(path, 3, "response")
+    if len(data) < 100:
+        raise ValueError(f"{path}: {len(data)} points is too few for a pulse response")
     frequency = data[:, 0]
     step = frequency[0]
     if step <= 0 or not np.allclose(np.diff(frequency), step, rtol=1e-6):
@@ -107,19 +121,112 @@ def figures(frequency, response):
     }
 
 
+def read_waveforms(path):
+    """Time (s), slicer-input residual (V) and both clocks from the transient record.
+
+    ngspice writes some time points twice, so a repeated time is dropped."""
+    data = read_table(path, 4, "residual record")
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    keep = np.concatenate(([True], steps > 0))
+    if keep.sum() < 100:
+        raise ValueError(f"{path}: {keep.sum()} points is too few for a residual record")
+    return time[keep], data[keep, 1], data[keep, 2], data[keep, 3]
+
+
+def read_steps(path):
+    """(crossing time, seen) of every delay step in the order the deck ran them."""
+    data = read_table(path, 3, "delay steps")
+    steps = []
+    for test, crossing, seen in data:
+        if seen not in (0, 1):
+            raise ValueError(f"{path}: step {test:.0f} has no decision ({seen:g})")
+        steps.append((crossing, bool(seen)))
+    return steps
+
+
+def rising_edges(time, clock):
+    """Times at which the clock rises through the middle of its swing, between simulated points."""
+    low, high = clock.min(), clock.max()
+    if high - low <= 0:
+        raise ValueError("the clock does not switch")
+    middle = (low + high) / 2
+    index = np.nonzero((clock[:-1] < middle) & (clock[1:] >= middle))[0]
+    fraction = (middle - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sampling_delay(steps, edges):
+    """Delay (s) from the clock's middle to the effective sampling instant.
+
+    Each step's crossing is taken against its nearest clock edge. The instant lies midway between
+    the latest crossing that the slicer took and the earliest one that it missed."""
+    edges = np.asarray(edges)
+    if len(edges) == 0:
+        raise ValueError("no clock edges for the delay steps")
+    seen, missed = [], []
+    for crossing, taken in steps:
+        edge = edges[np.argmin(np.abs(edges - crossing))]
+        if abs(crossing - edge) > STEP_REACH:
+            raise ValueError(f"a delay step crossing at {crossing * 1e9:.3f} ns has no clock edge near it")
+        (seen if taken else missed).append(crossing - edge)
+    if not seen or not missed:
+        raise ValueError("the delay steps do not bracket the sampling instant")
+    early, late = max(seen), min(missed)
+    if early > late + BRACKET_SLACK:
+        raise ValueError(f"a step crossing {early * 1e12:.1f} ps after its edge was taken and one at "
+                         f"{late * 1e12:.1f} ps was missed")
+    return (early + late) / 2
+
+
+def sampled_residual(time, residual, edges, delay, window=WINDOW, settled=SETTLED):
+    """Worst |residual| (V) within window of each settled edge's sampling instant.
+
+    A window that runs past the record is left out, since the record holds no sample there."""
+    worst = None
+    counted = 0
+    for edge in np.sort(edges):
+        centre = edge + delay
+        start, stop = centre - window, centre + window
+        if edge < settled or stop > time[-1]:
+            continue
+        inside = (time > start) & (time < stop)
+        values = np.concatenate((residual[inside], np.interp([start, stop], time, residual)))
+        peak = np.abs(values).max()
+        worst = peak if worst is None else max(worst, peak)
+        counted += 1
+    if counted < LEAST_EDGES:
+        raise ValueError(f"{counted} settled clock edges is too few for the cal residual")
+    return worst
+
+
+def residual_figures(residual_path, steps_path):
+    time, residual, clock, clock_inverted = read_waveforms(residual_path)
+    edges = rising_edges(time, clock)
+    delay = sampling_delay(read_steps(steps_path), edges)
+    both = np.concatenate((edges, rising_edges(time, clock_inverted)))
+    return {
+        "sample_delay_ps": 1e12 * delay,
+        "cal_residual_sampled_mv": 1000 * sampled_residual(time, residual, both, delay),
+    }
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
-        path = Path(argv[0])
+        folder = Path(argv[0])
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
-            print("frontend_pulse: give the response file or set SIGNOFF_DIR", file=sys.stderr)
+            print("frontend_pulse: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
             return 2
-        path = Path(folder) / "frontend_response.txt"
+        folder = Path(folder)
     try:
-        frequency, response = read_response(path)
+        frequency, response = read_response(folder / "frontend_response.txt")
         results = figures(frequency, response)
+        results.update(residual_figures(folder / "frontend_residual.txt", folder / "frontend_steps.txt"))
     except ValueError as error:
         print(f"frontend_pulse: {error}", file=sys.stderr)
         return 1

@@ -4,9 +4,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import frontend_pulse  # noqa: E402
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "frontend.sp"
 HEADING = re.compile(r"^\* [A-Z][A-Z0-9 ]+$")
@@ -166,19 +170,23 @@ def test_thd_without_output_fails(tmp_path):
 
 # CAL RESIDUAL
 
-def residual_circuit(baseline_mv, spikes_mv, sampled=None):
-    """outcp against a grounded outcn: a baseline, a large spike before 6 ns that must be
-    ignored, spikes half way between clock edges, and optionally a plateau over one edge."""
+CLOCKS = """
+vsup vdds 0 1.2
+vck ck 0 pulse(0 1.2 0 40p 40p 460p 1n)
+vckb ckb 0 pulse(0 1.2 500p 40p 40p 460p 1n)
+"""
+
+
+def residual_circuit(baseline_mv, spikes_mv, node="slp"):
+    """The PRBS copy's slicer input against a grounded other side: a baseline, a large spike before
+    6 ns that must be ignored, and two spikes after it."""
     points = [(0.0, baseline_mv), (2.95e-9, baseline_mv), (3.0e-9, 50.0), (3.05e-9, baseline_mv)]
     for start, value in zip((8.2e-9, 10.2e-9), spikes_mv):
         points += [(start, baseline_mv), (start + 50e-12, value), (start + 100e-12, baseline_mv)]
-    if sampled is not None:
-        edge = 15 * 500e-12 + 20e-12
-        points += [(edge - 60e-12, baseline_mv), (edge - 30e-12, sampled), (edge + 30e-12, sampled),
-                   (edge + 60e-12, baseline_mv)]
     points.sort()
     pwl = " ".join(f"{time:.4e} {value / 1000:.6f}" for time, value in points)
-    return f"vresidual outcp 0 pwl({pwl})\nvzero outcn 0 0\nrloadp outcp 0 1k\n"
+    return (f".subckt residual_probe ck\nvresidual {node} 0 pwl({pwl})\nvzero sln 0 0\n"
+            f"rloadp {node} 0 1k\nrck ck 0 1meg\n.ends\nxloadc ck residual_probe\n" + CLOCKS)
 
 
 def test_residual_takes_the_larger_excursion_in_either_order(tmp_path):
@@ -186,18 +194,60 @@ def test_residual_takes_the_larger_excursion_in_either_order(tmp_path):
     second = run_deck(tmp_path, residual_circuit(-0.7, (5.0, -3.0)), "TRANSIENT", "CAL RESIDUAL")
     for figures in (first, second):
         assert figures["cal_residual_mv"] == pytest.approx(5.0, abs=0.05)
-        assert figures["cal_residual_sampled_mv"] == pytest.approx(0.7, abs=0.05)
 
 
-def test_sampled_residual_reads_the_clock_edges(tmp_path):
-    figures = run_deck(tmp_path, residual_circuit(0.7, (3.0, -5.0), sampled=-1.5), "TRANSIENT", "CAL RESIDUAL")
-    assert figures["cal_residual_sampled_mv"] == pytest.approx(1.5, abs=0.05)
+def test_residual_record_holds_the_slicer_input_and_clocks(tmp_path):
+    run_deck(tmp_path, residual_circuit(0.7, (3.0, -5.0)), "TRANSIENT", "CAL RESIDUAL")
+    time, residual, ck, ckb = frontend_pulse.read_waveforms(tmp_path / "frontend_residual.txt")
+    assert time[-1] == pytest.approx(16e-9)
+    assert residual.min() == pytest.approx(-5e-3, abs=1e-5)
+    assert frontend_pulse.rising_edges(time, ck)[5] == pytest.approx(5.02e-9, abs=0.5e-12)
+    assert frontend_pulse.rising_edges(time, ckb)[5] == pytest.approx(5.52e-9, abs=0.5e-12)
 
 
 def test_residual_without_output_fails(tmp_path):
-    circuit = residual_circuit(0.7, (3.0, -5.0)).replace("outcp", "elsewhere")
-    figures = run_deck(tmp_path, circuit, "TRANSIENT", "CAL RESIDUAL")
+    figures = run_deck(tmp_path, residual_circuit(0.7, (3.0, -5.0), node="elsewhere"), "TRANSIENT", "CAL RESIDUAL")
     assert "cal_residual_mv" not in figures
+
+
+# SAMPLING DELAY
+
+def delay_circuit(sample_ps):
+    """The deck's stacked steps into an ideal sampler that takes the input sample_ps after each rising
+    clock edge starts, and holds its decision for the period."""
+    lines = ["vdelay_base step_lead 0 -0.05", "vdelay_lead step_1 step_lead pwl(0 0 1.01n 0 1.09n 0.1)"]
+    for test in range(1, 9):
+        top = "stepdp" if test == 8 else f"step_{test + 1}"
+        sign = 0.1 if test % 2 == 0 else -0.1
+        lines.append(f"vdelay_{test} {top} step_{test} pwl(0 0 {test + 1}.01n 0 {test + 1}.09n {sign})")
+    lines += [".subckt sampler outp outn gate q",
+              "rwirep outp slp 1", "rwiren outn sln 1", "rloadp slp 0 10k", "rloadn sln 0 10k",
+              "strack slp held gate 0 track", "chold held 0 10f",
+              "bdecide q 0 v = v(held) - v(sln) > 0 ? 1.2 : 0", ".ends",
+              ".model track sw vt=0.6 vh=0 ron=10 roff=1e12",
+              f"vgate gate 0 pulse(0 1.2 {sample_ps - 1}p 1p 1p 1p 1n)",
+              "xdelay stepdp 0 gate qdelay sampler"]
+    return "\n".join(lines) + "\n" + residual_circuit(0.2, (0.5, -0.5))
+
+
+def test_delay_bisection_finds_the_sampling_instant(tmp_path):
+    # The clock's middle is 20 ps after its edge starts. The AC analysis ahead of the transient
+    # leaves its own plot current, as in the bench.
+    load = "rloadp padap 0 50\nrloadn padan 0 50\n"
+    for sample_ps in (80, 130):
+        folder = tmp_path / f"sample{sample_ps}"
+        folder.mkdir()
+        run_deck(folder, PADS + load + delay_circuit(sample_ps), "RETURN LOSS AND PAD CAPACITANCE",
+                 "TRANSIENT", "CAL RESIDUAL", "DELAY STEPS")
+        figures = frontend_pulse.residual_figures(folder / "frontend_residual.txt", folder / "frontend_steps.txt")
+        assert figures["sample_delay_ps"] == pytest.approx(sample_ps - 20, abs=2.5)
+
+
+def test_delay_without_a_slicer_fails(tmp_path):
+    circuit = delay_circuit(80).replace("xdelay stepdp 0 gate qdelay sampler", "rquiet qdelay 0 1k")
+    run_deck(tmp_path, circuit, "TRANSIENT", "CAL RESIDUAL", "DELAY STEPS")
+    with pytest.raises(ValueError):
+        frontend_pulse.residual_figures(tmp_path / "frontend_residual.txt", tmp_path / "frontend_steps.txt")
 
 
 # SATURATION MARGINS

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import frontend_pulse  # noqa: E402
+from test_frontend_residual import write_records  # noqa: E402
 
 UI = frontend_pulse.UI
 STEP = 25e6
@@ -80,45 +81,49 @@ def write_response(path, frequency, response, header=True):
     path.write_text("\n".join(lines) + "\n")
 
 
+def run_folder(tmp_path, frequency, response):
+    """main on a run folder holding this response and a good residual record."""
+    write_response(tmp_path / "frontend_response.txt", frequency, response)
+    write_records(tmp_path)
+    return frontend_pulse.main([str(tmp_path)])
+
+
 def test_main_prints_figures(tmp_path, capsys):
-    path = tmp_path / "frontend_response.txt"
-    write_response(path, FREQUENCY, echoes((0.5, 2e-9)))
-    assert frontend_pulse.main([str(path)]) == 0
+    assert run_folder(tmp_path, FREQUENCY, echoes((0.5, 2e-9))) == 0
     output = capsys.readouterr().out
     assert "outer_level_mv = 400" in output
 
 
 def test_missing_file_fails(tmp_path):
-    assert frontend_pulse.main([str(tmp_path / "absent.txt")]) != 0
+    write_records(tmp_path)
+    assert frontend_pulse.main([str(tmp_path)]) != 0
 
 
 def test_garbled_file_fails(tmp_path):
+    write_records(tmp_path)
     path = tmp_path / "frontend_response.txt"
     write_response(path, FREQUENCY, echoes((0.5, 2e-9)))
     text = path.read_text().splitlines()
     text[50] = "2.5e9 nan-ish 0.1"
     path.write_text("\n".join(text) + "\n")
-    assert frontend_pulse.main([str(path)]) != 0
+    assert frontend_pulse.main([str(tmp_path)]) != 0
 
 
 def test_uneven_grid_fails(tmp_path):
-    path = tmp_path / "frontend_response.txt"
     frequency = FREQUENCY.copy()
     frequency[10] += STEP / 3
-    write_response(path, frequency, echoes((0.5, 2e-9)))
-    assert frontend_pulse.main([str(path)]) != 0
+    assert run_folder(tmp_path, frequency, echoes((0.5, 2e-9))) != 0
 
 
 def test_short_file_fails(tmp_path):
-    path = tmp_path / "frontend_response.txt"
-    write_response(path, FREQUENCY[:20], echoes((0.5, 2e-9))[:20])
-    assert frontend_pulse.main([str(path)]) != 0
+    assert run_folder(tmp_path, FREQUENCY[:20], echoes((0.5, 2e-9))[:20]) != 0
 
 
 def test_missing_column_fails(tmp_path):
+    write_records(tmp_path)
     path = tmp_path / "frontend_response.txt"
     path.write_text("".join(f"{f:.6e} 0.5\n" for f in FREQUENCY))
-    assert frontend_pulse.main([str(path)]) != 0
+    assert frontend_pulse.main([str(tmp_path)]) != 0
 
 
 def test_channel_delay_does_not_bias_the_baseline():
