@@ -33,19 +33,21 @@ xfilter_n thn vss cap_cmim w=25u l=25u m=1
 Vclk clock_source 0 pulse(0 {vdd} 20p 40p 40p 460p 1n)
 Rclk clock_source clk 50
 
-* TRIM CODE, static register outputs through 1 kohm, code 32 at start
+* TRIM CODE, code 32 at start
+* Each pin is a register output through 4 kohm, the weaker edge of a dfrbpq_1 in the typical Liberty,
+* as the lane drives it.
 Vtrim5 trim5_source 0 {vdd}
 Vtrim4 trim4_source 0 0
 Vtrim3 trim3_source 0 0
 Vtrim2 trim2_source 0 0
 Vtrim1 trim1_source 0 0
 Vtrim0 trim0_source 0 0
-Rtrim5 trim5_source trim5 1k
-Rtrim4 trim4_source trim4 1k
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
+Rtrim5 trim5_source trim5 4k
+Rtrim4 trim4_source trim4 4k
+Rtrim3 trim3_source trim3 4k
+Rtrim2 trim2_source trim2 4k
+Rtrim1 trim1_source trim1 4k
+Rtrim0 trim0_source trim0 4k
 
 * SLICER AND LATCH
 xslicer inp inn thp thn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss strongarm
@@ -55,13 +57,18 @@ xlatch outn outp q qb vdd vss sr_latch
 * straight to gmin stepping, which finds the same point.
 .option klu noopiter
 
+* RUN SELECTION
+* trim_sweep=1 runs the 64-code sweep alone. The mismatch samples leave it at 0 and run the offset
+* and range passes.
+.param trim_sweep=0
+.csparam sweep_run={trim_sweep}
+
 .control
 set num_threads=1
 option noinit
 
-* Each decision is read at 1.37 ns, from the second evaluation. The first one starts from the
-* operating point, where the floating nodes of the off trim cells have not yet pumped to their
-* running level, and trips up to 40 mV away from the running slicer.
+* Each decision is read at 1.37 ns, from the second evaluation, which lies within 0.1 mV of the
+* third. The first one starts from the operating point and trips about 2 % wider at codes 0 and 63.
 * The 10 ps print step also caps the time step. A 20 ps cap moved the trip points at trim codes
 * 0 and 63 by up to 3.7 final bisection steps at fast.
 
@@ -80,6 +87,131 @@ alter rline_p = 50
 alter rline_n = 50
 alter vline_p dc = $&open_p
 alter vline_n dc = $&open_n
+
+if sweep_run gt 0
+  * TRIM SWEEP
+  * The threshold at the trip is bisected at every code, 0 and 63 first over the whole range, which
+  * gives the mean step (one LSB). Each code from 1 to 62 is then searched over the two LSBs below
+  * the trip of the code before it, in 5 steps of 1/16 LSB. A trip outside that window, which a
+  * wrong-way step puts there, is searched again over the whole range.
+  alter vthp dc = $&common
+  alter vthn dc = $&common
+  let sweep = vector(64)
+  let lsb = 0
+  let search_failed = 0
+  let index = 0
+  while index lt 64
+    let code = index - 1
+    if index eq 0
+      let code = 0
+    end
+    if index eq 1
+      let code = 63
+    end
+    let remainder = code
+    let bit = 0
+    while bit lt 6
+      let bit_voltage = supply*(remainder - 2*floor(remainder/2))
+      let remainder = floor(remainder/2)
+      alter vtrim$&bit dc = $&bit_voltage
+      let bit = bit + 1
+    end
+    let attempt = 0
+    if index lt 2
+      let attempt = 1
+    end
+    let searching = 1
+    while searching eq 1
+      if attempt eq 0
+        let centre = sweep[code - 1] - lsb
+        let half = lsb
+        let steps = 5
+      else
+        let centre = 0
+        let half = 0.16
+        let steps = 12
+      end
+      let low = centre - half
+      let high = centre + half
+      let moves = vector(2)*0
+      let step = 0
+      while step lt steps
+        let middle = (low + high)/2
+        let level = common + middle/2
+        alter vthp dc = $&level
+        let level = common - middle/2
+        alter vthn dc = $&level
+        tran 10p 1.37n
+        set result = $curplot
+        setplot const
+        let last = length({$result}.time) - 1
+        let decision = {$result}.v(outp)[last] - {$result}.v(outn)[last]
+        destroy $result
+        if decision gt 0
+          let low = middle
+          let moves[0] = 1
+        else
+          let high = middle
+          let moves[1] = 1
+        end
+        let step = step + 1
+      end
+      let searching = 0
+      if minimum(moves) eq 0
+        let attempt = attempt + 1
+        if attempt ge 2
+          let search_failed = 1
+        else
+          let searching = 1
+        end
+      end
+    end
+    if search_failed gt 0
+      echo slicer sweep: no trip point inside the bracket at code $&code
+      break
+    end
+    let sweep[code] = (low + high)/2
+    let trip_mv = 1000*sweep[code]
+    echo trim sweep: code $&code threshold at the trip $&trip_mv mV
+    if index eq 1
+      let lsb = (sweep[0] - sweep[63])/63
+      if lsb le 0
+        echo slicer sweep: the trip does not rise from code 0 to code 63
+        quit 1
+      end
+    end
+    let index = index + 1
+  end
+  if search_failed gt 0
+    quit 1
+  end
+
+  * SWEEP FIGURES
+  * A step is the rise of the trip point from one code to the next, in LSB. The threshold at the
+  * trip falls as the trip point rises, so a wrong-way step is a threshold that rises.
+  let step_min = 1e9
+  let step_max = -1e9
+  let code = 0
+  while code lt 63
+    let rise = (sweep[code] - sweep[code + 1])/lsb
+    if rise lt step_min
+      let step_min = rise
+    end
+    if rise gt step_max
+      let step_max = rise
+    end
+    let code = code + 1
+  end
+  let wrong_way = 0
+  if step_min lt 0
+    let wrong_way = -step_min
+  end
+  let lsb_mv = 1000*lsb
+  echo trim_wrong_way_lsb = $&wrong_way
+  echo trim_step_min_lsb = $&step_min
+  echo trim_step_max_lsb = $&step_max
+  echo sweep_lsb_threshold_mv = $&lsb_mv
+else
 
 * SEARCH STATE
 let search_failed = 0
@@ -326,5 +458,6 @@ echo trim_range_low_mv = $&range_low
 echo trim_range_high_mv = $&range_high
 echo threshold_gain = $&threshold_gain
 echo cal_input_mv = $&cal_input_mv
+end
 .endc
 .end

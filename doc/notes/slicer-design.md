@@ -7,11 +7,14 @@ inp - inn = k (thp - thn). When the input is above the threshold, outn falls
 and outp stays high. The cell evaluates while clk is high and precharges both
 outputs and both drain nodes while clk is low.
 
-The offset trim hangs a binary bank of cmim strings on drain_p, driven by the
-code, and a second bank on drain_n, driven by the inverted code through six
-minimum inverters in the cell. One more cell is held on at drain_n and one held
-off at drain_p, so both nodes carry 32 cells on and 32 off at code 32. The
-trip point rises with the code. sr_latch holds the decision for the cycle
+The offset trim hangs a binary bank of switched MOS capacitors on each drain
+node. A unit is a minimum NMOS whose gate is the drain node and whose source
+and drain sit on a driver of its own bit, one minimum inverter a unit. With
+the driver low the unit adds its gate capacitance to the node, with it high
+only its overlap. drain_p takes the inverted bit from the trim pin, drain_n the
+bit through a static inverter, so a set bit loads drain_p and unloads drain_n.
+One unit is held off at drain_p and one on at drain_n, so both nodes carry 32
+units on at code 32. The trip point rises with the code. sr_latch holds the decision for the cycle
 (s from outn, r from outp, so q = 1 means the input was above the threshold).
 
 ## Ports
@@ -30,8 +33,9 @@ trip point rises with the code. sr_latch holds the decision for the cycle
 | latch NMOS and PMOS | 2/0.13, 2 fingers | decision time at slow |
 | precharge, drain nodes | 2/0.13 | the drain nodes carry the trim banks |
 | precharge, outputs | 1/0.13 | |
-| trim cell | 5 cmim 1.14 x 1.15 in series, 0.15/0.13 switch, four 0.15/0.13 bleeders | repeated 2^i times for bit i, step near 2 mV |
-| trim inverters | 0.6/0.13 PMOS, 0.3/0.13 NMOS | static |
+| trim unit | 0.15/0.13 NMOS, m = 2^i for bit i | step of 2.7 mV at tt and 2.1 mV at slow |
+| trim drivers | 0.15/0.13 NMOS and PMOS, m = 2^i for bit i | the same RC for every unit |
+| drain_n bit inverters | 0.15/0.13 NMOS and PMOS | static |
 | sr_latch input inverters | 0.6/0.3, then 1.2/0.6 | equal load on outp and outn |
 | sr_latch NAND devices | 1.2/0.13 | drives a flop D pin and 50 um of wire |
 
@@ -44,7 +48,8 @@ mismatch samples. The pads sit on an idle line: 50 ohm a side to a source held
 at the pad's open-circuit voltage, which the deck reads first. The thresholds
 come from bench sources behind the DAC's output network (1 kohm and a 25 um
 cmim a side) at 0.708 vdd. The clock is 1 GHz through 50 ohm with 40 ps edges
-and the trim code reaches the cell through 1 kohm.
+and the trim code reaches the cell through 4 kohm, as the lane drives it from
+a dfrbpq_1.
 
 In cal the input cannot be moved, so every trip point is bisected on
 thp - thn. Each decision is the second of a 1.37 ns run (see
@@ -56,6 +61,13 @@ slicer-first-evaluation.md). The passes are:
 - the threshold at the trip at the code found, and at codes 0 and 63,
 - with cal cleared and the threshold 60 mV above the trimmed trip, the pad
   drive that puts the slicer at its trip, which gives the threshold gain k.
+
+A mismatch sample runs these passes. The own row slicer_trim_wrong_way sets
+trim_sweep=1, which runs a plain (no mismatch) sweep instead: the threshold at
+the trip is bisected at codes 0 and 63 over +-160 mV, which gives the mean
+step (one LSB), and then at every code from 1 to 62 over the two LSBs below the
+trip of the code before, to 1/16 LSB. A trip point outside that window is
+searched again over +-160 mV, so a wrong-way step of any size is measured.
 
 A bisection whose bounds only moved one way is moved toward that side and run
 once more. If it misses again, or k is outside 0.5 to 2, the deck quits with
@@ -74,6 +86,9 @@ threshold found. The deck prints:
 | trim_range_low_mv, trim_range_high_mv | trip at 0 and at 63, less the trip at 32 |
 | threshold_gain | k |
 | cal_input_mv | front end's differential output in cal |
+| trim_wrong_way_lsb | sweep: largest fall of the trip point from one code to the next, in LSB, 0 when none falls |
+| trim_step_min_lsb, trim_step_max_lsb | sweep: smallest and largest step, in LSB |
+| sweep_lsb_threshold_mv | sweep: the LSB, read on the threshold |
 
 The successive approximation stops with the trip point between one step below
 zero and zero, so trip_trimmed_mv is negative. The own rows slicer_trim_low and
@@ -82,7 +97,10 @@ slicer_trim_high hold the range at 55 mV or more on each side on every sample.
 tests/test_slicer_search.py runs the deck on behavioural stand-ins with a known
 offset, trim step, threshold gain and cal output, in both signs, and checks
 that an offset beyond every bracket, a threshold gain of 0.3 and a missing
-slicer give no figure.
+slicer give no figure. tests/test_slicer_trim_sweep.py runs the sweep on
+stand-ins with a known trim table: an even trim, two wrong-way steps in both
+orders, a double step, a small wrong-way step, a trim that falls with the code,
+a trip point out of range and a missing slicer.
 
 ## Results
 

@@ -32,5 +32,10 @@ of four cmim over 0.3 um and 1 um switches it was 1.2 and 1.8 mV larger, so it
 grows with the switch, but we did not find its cause. It adds about 0.5 mV to
 the worst trimmed offset.
 
-Ports are unchanged. The drawn bank must follow the new trim cells and
-inverters.
+Ports are unchanged.
+
+The complementary arrangement is kept in the switched MOS-capacitor trim that
+later replaced the cmim cells (slicer-trim-floating-nodes.md): drain_n still
+takes the opposite of drain_p's code, one unit is held on at drain_n and one
+off at drain_p. The five-cmim cells, their bleeders and the six shared
+inverters are gone.

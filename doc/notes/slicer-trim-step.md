@@ -21,5 +21,7 @@ point failed (singular matrix at series_n3_3). Every string node now has an
 off minimum NMOS (gate and source at vss) as a bleeder, which is part of the
 repeated cell and so keeps the weights binary. The step fell from 1.6 to 1.0 mV
 with the bleeder junctions, and narrowing the switch from 1 um to 0.3 um
-brought it back to 1.6 mV. The repeated cell and the bleeders are kept in the
-complementary bank that replaced this one (slicer-trim-range.md).
+brought it back to 1.6 mV. The repeated cell and the bleeders were kept in the
+complementary bank that replaced this one (slicer-trim-range.md). The bleeders
+conduct too little at -40 C to hold the string nodes, and switched MOS
+capacitors replaced the cmim cells (slicer-trim-floating-nodes.md).
