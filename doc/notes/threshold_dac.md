@@ -4,7 +4,7 @@ Each slicer gets its threshold from its own 7-bit DAC (cells/threshold_dac.sch).
 
 ## Design
 
-The cell contains two rppd R-2R ladders, one per output. The thp ladder takes the code and the thn ladder takes its complement, so thp rises and thn falls with the code and the common mode does not move with the code. Every 2R leg is switched to vdd or vss by a CMOS inverter. Each code pin drives one inverter, which switches the thp legs directly and the thn legs through a second inverter. Its p/n ratio is set so that a rising and a falling code bit reach the legs together, which is what keeps a carry monotonic (see the switch drive note). The LSB end of each ladder is terminated by a 2R leg through a dummy switch that is held low, so every leg sees the same switch.
+The cell contains two rppd R-2R ladders, one per output. The thp ladder takes the code and the thn ladder takes its complement, so thp rises and thn falls with the code and the common mode does not move with the code. Every 2R leg is switched to vdd or vss by a CMOS inverter. Each code pin drives one inverter, which switches the thp legs directly and the thn legs through a second inverter. The first inverter's p/n ratio is set so that a rising and a falling code bit reach the legs together, which is what keeps a carry monotonic (see the switch drive note). The LSB end of each ladder is terminated by a 2R leg through a dummy switch that is held low, so every leg sees the same switch.
 
 A pull-up and a pull-down resistor at each output scale the ladder swing and lift the common mode. With G the conductance of each branch at the output:
 
@@ -18,7 +18,7 @@ The logic rewrites live codes in RUN without blanking, so a code step must move 
 
 | Port | Direction | Description |
 |---|---|---|
-| code[6] .. code[0] | in | threshold code, CMOS levels, static in normal operation |
+| code[6] .. code[0] | in | threshold code, CMOS levels from the logic's registers |
 | thp | out | positive threshold output, rises with the code |
 | thn | out | negative threshold output, falls with the code |
 | vdd, vss | supply | 1.2 V supply, ground |
@@ -89,17 +89,17 @@ tests/test_dac_measure.py runs the decks' own threshold and figure code on synth
 
 ## Results
 
-All figures are from the schematic. The dac bench was run with `signoff sim signoff/fuspam.toml dac --corner CORNER --samples 10` (10 fixed-seed mismatch samples, each value the worst over them). The 4 µm ladder with the new switch drive has been run at tt only so far. The slow and fast columns are from the 5 µm ladder with the old switch drive and have not been rerun.
+All figures are from the schematic. The dac bench was run with `signoff sim signoff/fuspam.toml dac --corner CORNER --samples 10` (10 fixed-seed mismatch samples, each value the worst over them). The 4 µm ladder with the new switch drive has been run at tt and slow. The fast column is from the 5 µm ladder with the old switch drive and has not been rerun.
 
-| Figure | Limit | tt, 4 µm ladder | slow, 5 µm ladder | fast, 5 µm ladder |
+| Figure | Limit | tt, 4 µm ladder | slow, 4 µm ladder | fast, 5 µm ladder |
 |---|---|---|---|---|
-| step_min_mv | at least 0 | 5.10 | 5.18 | 5.01 |
-| step_max_mv | at most 8 | 6.02 | 6.25 | 5.87 |
-| threshold_low_mv | at most −300 | −345.5 | −360.5 | −330.2 |
-| threshold_high_mv | at least 300 | 341.6 | 360.8 | 331.2 |
-| instance_difference_mv | none | 22.7 | 31.8 | 30.0 |
+| step_min_mv | at least 0 | 5.10 | 5.25 | 5.01 |
+| step_max_mv | at most 8 | 6.02 | 6.29 | 5.87 |
+| threshold_low_mv | at most −300 | −345.5 | −365.1 | −330.2 |
+| threshold_high_mv | at least 300 | 341.6 | 362.4 | 331.2 |
+| instance_difference_mv | none | 22.7 | 23.7 | 30.0 |
 
-The tt run took 714 s of CPU for the 10 samples on the shared machine.
+The tt run took 714 s of CPU for the 10 samples on the shared machine, and the slow run 818 s.
 
 The dac_step bench was run with `signoff sim signoff/fuspam.toml dac_step --corner CORNER`, at nominal:
 
