@@ -57,7 +57,7 @@ The threshold pair gain k is the slicer's, taken at the CTLE's own output common
 | Random MSB DNL, 3 sigma | ±0.27 LSB | ±0.27 LSB |
 | Largest step with every term at its worst | 7.7 mV | 7.3 mV |
 
-With every term at its worst the largest step stays within the 8 mV row at both corners. The span is now smallest at fast, where k is lowest, and its worst code-127 threshold over the 10 samples is 331 mV, 31 mV above the row but 9 mV short of the ±340 mV design value (R10).
+With every term at its worst the largest step stays within the 8 mV row at both corners. The span is now smallest at fast, where k is lowest, and its worst code-127 threshold over the 10 samples was 331 mV on the 5 µm ladder and is 333 mV on the 4 µm ladder, 33 mV above the row but 7 mV short of the ±340 mV design value (R10).
 
 ## Power
 
@@ -89,17 +89,17 @@ tests/test_dac_measure.py runs the decks' own threshold and figure code on synth
 
 ## Results
 
-All figures are from the schematic. The dac bench was run with `signoff sim signoff/fuspam.toml dac --corner CORNER --samples 10` (10 fixed-seed mismatch samples, each value the worst over them). The 4 µm ladder with the new switch drive has been run at tt and slow. The fast column is from the 5 µm ladder with the old switch drive and has not been rerun.
+All figures are from the schematic. The dac bench was run with `signoff sim signoff/fuspam.toml dac --corner CORNER --samples 10` (10 fixed-seed mismatch samples, each value the worst over them). The runs are of the 4 µm ladder with the new switch drive.
 
-| Figure | Limit | tt, 4 µm ladder | slow, 4 µm ladder | fast, 5 µm ladder |
+| Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| step_min_mv | at least 0 | 5.10 | 5.25 | 5.01 |
-| step_max_mv | at most 8 | 6.02 | 6.29 | 5.87 |
-| threshold_low_mv | at most −300 | −345.5 | −365.1 | −330.2 |
-| threshold_high_mv | at least 300 | 341.6 | 362.4 | 331.2 |
-| instance_difference_mv | none | 22.7 | 23.7 | 30.0 |
+| step_min_mv | at least 0 | 5.10 | 5.25 | 5.10 |
+| step_max_mv | at most 8 | 6.02 | 6.29 | 5.97 |
+| threshold_low_mv | at most −300 | −345.5 | −365.1 | −338.1 |
+| threshold_high_mv | at least 300 | 341.6 | 362.4 | 332.9 |
+| instance_difference_mv | none | 22.7 | 23.7 | 18.9 |
 
-The tt run took 714 s of CPU for the 10 samples on the shared machine, and the slow run 818 s.
+For the 10 samples the runs took 714 s of CPU at tt, 818 s at slow and 824 s at fast on the shared machine.
 
 The dac_step bench was run with `signoff sim signoff/fuspam.toml dac_step --corner CORNER`, at nominal:
 
