@@ -25,6 +25,12 @@ some stopped at their time-outs.
 - ss_cold operating point: the frontend bench (four loaded front ends) and the lane's static-transfer deck
   did not converge at ss, -40 C within their time-outs under signoff. A run by hand of the same frontend
   deck with KLU converged and met every row there. Listed (crossed_ss_cold_operating_point).
+  With the trim redrawn as switched MOS capacitors and the lane's banks and DACs as the slicer load, the
+  frontend bench at ss_cold under signoff, with neither KLU nor a shunt, still finds no first operating
+  point: source stepping fails at about 8 % of the supplies, the run is voided and no row is judged
+  (doc/notes/frontend-ss-cold-operating-point.md). Its later searches, which start from the failed one's
+  node voltages, converge, and the transient printed a cal residual peak of 1.48 mV from 6 ns, which no
+  row judges.
 - Deserializer at ss_cold: after the deserializer was rebuilt from latches on window gates
   (doc/deserializer.md), its bench found no operating point at ss, -40 C (the transient operating point
   failed). The first design met every row there. Listed (crossed_ss_cold_deserializer).

@@ -13,3 +13,17 @@ To tell the parts apart we ran the bench's PRBS copy on its own in a scratch dec
 In the scratch deck attempt 3 gave 0.76 mV (0.86 mV with an 8 µm switch). The input pair is off in cal, so the switch carries no data. It leaves the outputs' common mode alone and lowers the gain from the cal pair's offset to the slicers, which only helps the trim. In normal operation the switch is off and its junction capacitance moved the main cursor and the first two post-cursors by less than 1 mV at slow, tt and fast.
 
 With attempt 3 the bench printed 0.74 mV at slow, 0.10 mV at tt and 0.07 mV at fast (build/frontend-final2 and build/frontend-final, schematic), so the row is met. At the crossed corners the worst was 0.71 mV (ss_bcs).
+
+## Read at the sampling instant
+
+The bench first read the residual at the 50 % point of each clock edge. The slicers take their sample later than that, and the kickback of the bank that has just fired is largest in between, so the bench now measures the slicers' sampling delay itself (a step through a fifth front end, its position bisected on a slicer clocked by ck) and takes the worst residual within 25 ps of every sampling instant from 6 ns on. At the same time the slicer load became the lane's: both banks with their SR latches behind the 26 Ω route, each slicer on its own threshold DAC at mid code, where the first bench had eight bare strongarms on an ideal 0.85 V through 1 kΩ.
+
+| Corner | Sampling delay (ps) | At the clock's 50 % point, first bench (mV) | Within 25 ps of the sampling instant (mV) | Peak from 6 ns (mV) |
+|---|---|---|---|---|
+| tt | 52.3 | 0.10 | 0.90 | 1.06 |
+| slow | 80.3 | 0.74 to 0.78 | 0.91 | 0.97 |
+| fast | 37.2 | 0.07 | 0.86 | 1.21 |
+
+The new figures come from `signoff sim signoff/fuspam.toml frontend --corner CORNER -j 1` on the schematic (build/fe-final-tt, build/fe-new-slow, build/fe-new-fast, on the trim drawn with series capacitors). The row is met at the three corners, with 9 % left at slow.
+
+Most of what is left is kickback of the even bank. Within the window after each rising edge of ck the residual reaches 0.46 to 0.92 mV, always negative at tt and slow, with its trough 30 to 40 ps after the clock's 50 % point, and the data through the muted CTLE moves it by a few tenths of a millivolt from edge to edge. Within the window after the edges of ckb it stays between 0.25 and 0.48 mV, because the odd bank's larger swing comes about 100 ps after its edge.

@@ -47,3 +47,15 @@ KLU ran the transient 17 % faster, but with gmin stepping its operating points t
 CPU time is user plus system time of the run. It moves by about 8 % with the load of the shared machine, so the ranges are repeated runs. At slow the three operating points now take 52 s and the transient 316 s.
 
 At tt and fast no figure moves by more than 0.002 mV, 0.001 dB or 0.001 percentage points. At slow the AC-coupled sine copy and the PRBS copy move by their numerical noise. The pair and tail margins drop by 0.28 and 0.12 mV (to 112.5 and 79.6 mV), THD rises by 0.002 dB, and the sampled cal residual goes from 0.74 to 0.78 mV. The old bench run with KLU alone moved them in the same way (the same margins and THD, and 0.77 mV). The DC-coupled copies do not move, and the pulse figures move by 0.001 mV at most.
+
+## Real slicer loads
+
+The slicer load later became the lane's own: both banks with their SR latches behind the 26 Ω route, each slicer of the clocked PRBS copy on its own threshold DAC, and a fifth front end with two slicers for the sampling-delay search. The three sine copies hold their clocks, and a held slicer draws nothing through its threshold pair, so each of them shares one DAC among its eight slicers. Without that sharing the bench took 933 CPU s at tt.
+
+| Corner | CPU s, eight bare strongarms a copy | CPU s, the lane's banks and DACs |
+|---|---|---|
+| slow | 360 to 419 | 646 (load 10 to 19) |
+| tt | 426 (load about 9) | 727 (load 4 to 6) |
+| fast | 421 | 822 (load about 10) |
+
+All runs are on the trim drawn with series capacitors. The bench now carries about 40 % more MOS devices, most of them in the twelve DACs and the latches, and it costs 1.5 to 2 times what it did. At tt the THD moved by 0.02 dB, the margins by 0.07 mV, the return loss and pad capacitance not at all, and the main cursor by 0.1 mV.
