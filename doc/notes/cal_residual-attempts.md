@@ -27,3 +27,5 @@ The bench first read the residual at the 50 % point of each clock edge. The slic
 The new figures come from `signoff sim signoff/fuspam.toml frontend --corner CORNER -j 1` on the schematic (build/fe-final-tt, build/fe-new-slow, build/fe-new-fast, on the trim drawn with series capacitors). The row is met at the three corners, with 9 % left at slow.
 
 Most of what is left is kickback of the even bank. Within the window after each rising edge of ck the residual reaches 0.46 to 0.92 mV, always negative at tt and slow, with its trough 30 to 40 ps after the clock's 50 % point, and the data through the muted CTLE moves it by a few tenths of a millivolt from edge to edge. Within the window after the edges of ckb it stays between 0.25 and 0.48 mV, because the odd bank's larger swing comes about 100 ps after its edge.
+
+With the trim redrawn as switched MOS capacitors, the bench at slow (build/fe-trim-slow, schematic) measured a sampling delay of 52.0 ps and a residual of 0.95 mV within the window, so the row is still met there, with 5 % left. tt and fast were not run again on the new trim.

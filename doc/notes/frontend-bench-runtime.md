@@ -59,3 +59,5 @@ The slicer load later became the lane's own: both banks with their SR latches be
 | fast | 421 | 822 (load about 10) |
 
 All runs are on the trim drawn with series capacitors. The bench now carries about 40 % more MOS devices, most of them in the twelve DACs and the latches, and it costs 1.5 to 2 times what it did. At tt the THD moved by 0.02 dB, the margins by 0.07 mV, the return loss and pad capacitance not at all, and the main cursor by 0.1 mV.
+
+On the trim redrawn as switched MOS capacitors the bench took 771 CPU s at slow, against 646 s on the old trim.
