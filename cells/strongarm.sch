@@ -206,8 +206,8 @@ C {lab_pin.sym} 3660 300 0 1 {name=l476 lab=vss}
 
 T {Each unit is a minimum NMOS with its gate on the drain node and its source and drain on its own
 bit's driver. With the driver low the channel forms and the unit adds its gate capacitance, with it
-high only the overlap is left. A minimum unit moves the trip point 2.6 mV a code at tt, which puts
-the ends of the range about 80 mV from mid trim. Bit i is 2^i units, drawn from bit 1 up as
+high only the overlap is left. A minimum unit moves the trip point 2.6 mV a code at tt and 2.2 mV at
+slow, which puts the ends of the range at least 67 mV from mid trim at slow. Bit i is 2^i units, drawn from bit 1 up as
 2^(i-1) instances of m=2. The kit draws one width and length error for a whole instance, so a bit drawn
 as one m=32 instance moved by more than an LSB from the bits below it.
 drain_p takes the inverted bit, so a set bit loads drain_p and raises the trip point.} 960 420 0 0 0.25 0.25 {}

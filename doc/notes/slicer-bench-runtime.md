@@ -34,3 +34,16 @@ We tried and dropped the following:
 
 - A 20 ps cap on the time step saved about a quarter of the iterations. It moved the trip points at trim codes 0 and 63 by up to 3.7 final bisection steps at fast, and at tt it changed a figure in 19 of 20 samples and narrowed the trim range by about 0.2 mV on each side on average. A 15 ps cap still moved the trip point at code 63 by one step in both tt samples we tried, and a 40 ps cap with trtol=1 moved an untrimmed trip point by two steps. In the one sample we ran with a 5 ps cap, no trip point was more than one step from the 10 ps run.
 - itl2=20, which helps the dac bench, changed the iterations of six samples by -13 to +13 % and was not kept.
+
+## After the MOS-capacitor trim
+
+The trim change added a plain run at each corner that bisects all 64 codes (about 330 transients), and the bits drawn as instances of m = 2 add PSP devices to every run. Each corner was timed with `time signoff sim signoff/fuspam.toml slicer --corner CORNER -j 1`, one run after another on the shared machine:
+
+| Corner | Trim | User CPU (s) | Wall (s) | Load average during the run |
+|---|---|---|---|---|
+| tt | cmim strings, 20 samples | 878 | 931 | 6 to 10 |
+| tt | MOS units as one m = 2^i instance, 20 samples and the sweep | 922 | 941 | 8 to 11 |
+| tt | MOS units in m = 2 instances, 20 samples and the sweep | 1,426 | 1,449 | 13 to 17 |
+| slow | MOS units in m = 2 instances, 20 samples and the sweep | 1,425 | 1,441 | 3 to 8 |
+
+In the last tt run the samples took about 50 s of wall time each and the sweep 7.7 minutes. The load differs between the runs, so the CPU times compare only roughly. In CI the sweep is one run beside the 20 samples of its corner, so with several jobs it sets the bench's wall time at a corner.

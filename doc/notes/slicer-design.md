@@ -33,7 +33,7 @@ units on at code 32. The trip point rises with the code. sr_latch holds the deci
 | latch NMOS and PMOS | 2/0.13, 2 fingers | decision time at slow |
 | precharge, drain nodes | 2/0.13 | the drain nodes carry the trim banks |
 | precharge, outputs | 1/0.13 | |
-| trim unit | 0.15/0.13 NMOS, m = 2^i for bit i | step of 2.7 mV at tt and 2.1 mV at slow |
+| trim unit | 0.15/0.13 NMOS, 2^i units for bit i, in instances of m = 2 from bit 1 | step of 2.6 mV at tt and 2.2 mV at slow |
 | trim drivers | 0.15/0.13 NMOS and PMOS, m = 2^i for bit i | the same RC for every unit |
 | drain_n bit inverters | 0.15/0.13 NMOS and PMOS | static |
 | sr_latch input inverters | 0.6/0.3, then 1.2/0.6 | equal load on outp and outn |
@@ -104,29 +104,31 @@ a trip point out of range and a missing slicer.
 
 ## Results
 
-Schematic with estimated wire loads, 20 fixed-seed mismatch samples a corner,
-run with `signoff sim signoff/fuspam.toml slicer --corner CORNER`. Each entry
-is the range or the worst over the samples.
+Schematic with estimated wire loads, 20 fixed-seed mismatch samples a corner
+and one plain sweep, run with `signoff sim signoff/fuspam.toml slicer --corner
+CORNER -j 1` on the MOS-capacitor trim with its bits in instances of m = 2.
+Each entry is the range or the worst over the samples.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset after trim, worst of 20 (mV) | 2.52 | 2.55 | 1.98 |
-| offset before trim, worst of 20 (mV) | 23.3 | 31.7 | 32.1 |
-| trim code found | 27 to 42 | 17 to 41 | 16 to 43 |
-| trim step (mV) | 2.17 to 2.26 | 2.18 to 2.31 | 2.05 to 2.13 |
-| range below code 32, smallest (mV) | -69.8 | -69.3 | -65.6 |
-| range above code 32, smallest (mV) | 66.7 | 66.8 | 63.5 |
-| threshold gain k | 0.94 to 1.01 | 1.05 to 1.15 | 0.86 to 0.93 |
-| front end output in cal (mV) | -6.9 to 6.1 | -2.6 to 2.3 | -1.5 to 1.4 |
+| offset after trim, worst of 20 (mV) | 2.51 | 2.16 | FAST_TRIMMED |
+| offset before trim, worst of 20 (mV) | 35.7 | 37.2 | FAST_UNTRIMMED |
+| trim code found | 18 to 42 | 14 to 44 | FAST_CODE |
+| trim step (mV) | 2.52 to 2.63 | 2.19 to 2.30 | FAST_STEP |
+| range below code 32, smallest (mV) | -80.8 | -70.0 | FAST_LOW |
+| range above code 32, smallest (mV) | 78.2 | 67.6 | FAST_HIGH |
+| threshold gain k | 0.94 to 1.02 | 1.06 to 1.17 | FAST_GAIN |
+| front end output in cal (mV) | -2.0 to 1.8 | -2.6 to 2.3 | FAST_CAL |
+| largest wrong-way step, sweep (LSB) | 0 | 0 | FAST_WRONG |
+| smallest and largest step, sweep (LSB) | 0.97, 1.03 | 2.19 to 2.30S | FAST_STEPS |
+| LSB on the threshold, sweep (mV) | 2.67 | 2.03 | FAST_LSB |
 
-The tt column was run on an earlier revision of the CTLE schematic, before its
-devices XM23 to XM25 were added. The slow and fast columns were run on the
-revision that has them. The tt run has not been repeated.
+The sweep has no mismatch. Under mismatch the steps across the carries are
+spread more widely (slicer-trim-unit-mismatch.md).
 
-One run took 49 s of CPU at tt on the shared machine, with a load average
-near 30. The bench it replaced took 24 s there, and about 10 s on an idle
-machine.
-
-Decision time, threshold gain at +-200 mV and input capacitance were measured
-with the earlier bench, whose ideal sources this bench no longer has, and
-before the trim bank changed. They have not been measured again.
+Threshold gain at +-200 mV and input capacitance were measured with an
+earlier bench, whose ideal sources this bench no longer has, and before the
+trim changed. They have not been measured again. The decision time at slow in
+the cell's notes (320 ps for 3 mV) comes from a nominal deck of this bench's
+circuit, run by hand. The bench's run
+time is in slicer-bench-runtime.md.
