@@ -8,10 +8,6 @@ deserializer: latch-like data on both phases, clocks through the clock buffers a
 .param data_delay=275p
 .param bias_cm=0.85
 
-* The strongarm trim has series capacitors whose middle nodes have no DC path. A 1 Tohm shunt on every
-* node gives the operating point a solution and changes nothing at 1 GHz.
-.option rshunt=1e12
-
 * SUPPLIES
 vclock vdd_clock 0 {vdd}
 vdigital vdd_digital 0 {vdd}
