@@ -95,8 +95,8 @@ C {lab_pin.sym} 660 470 0 1 {name=l45 lab=drain_n}
 C {lab_pin.sym} 620 500 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 660 530 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 660 500 0 1 {name=l48 lab=vss}
-T {0.8 um2 a device keeps the untrimmed offset well inside the trim range (about 10 mV sigma over
-the slicer bench's 20 samples at tt, front end included). The threshold pair copies the input pair
+T {0.8 um2 a device keeps the untrimmed offset inside the trim range (15 mV sigma and 36 mV at most
+over the slicer bench's 20 samples at tt, front end included). The threshold pair copies the input pair
 with its gates crossed, so the trip point is inp - inn = thp - thn.} 180 560 0 0 0.25 0.25 {}
 
 T {TAIL} 380 620 0 0 0.4 0.4 {}
@@ -207,9 +207,10 @@ C {lab_pin.sym} 3660 300 0 1 {name=l476 lab=vss}
 T {Each unit is a minimum NMOS with its gate on the drain node and its source and drain on its own
 bit's driver. With the driver low the channel forms and the unit adds its gate capacitance, with it
 high only the overlap is left. A minimum unit moves the trip point 2.6 mV a code at tt and 2.2 mV at
-slow, which puts the ends of the range at least 67 mV from mid trim at slow. Bit i is 2^i units, drawn from bit 1 up as
-2^(i-1) instances of m=2. The kit draws one width and length error for a whole instance, so a bit drawn
-as one m=32 instance moved by more than an LSB from the bits below it.
+slow, which puts the ends of the range at least 67 mV from mid trim at slow.
+Bit i is 2^i units, drawn from bit 1 up as 2^(i-1) instances of m=2. The kit draws one width and length
+error for a whole instance, so a bit drawn as one m=32 instance moved by more than an LSB from the bits
+below it.
 drain_p takes the inverted bit, so a set bit loads drain_p and raises the trip point.} 960 420 0 0 0.25 0.25 {}
 
 T {TRIM ON DRAIN_N} 960 560 0 0 0.4 0.4 {}
