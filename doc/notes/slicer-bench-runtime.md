@@ -45,5 +45,6 @@ The trim change added a plain run at each corner that bisects all 64 codes (abou
 | tt | MOS units as one m = 2^i instance, 20 samples and the sweep | 922 | 941 | 8 to 11 |
 | tt | MOS units in m = 2 instances, 20 samples and the sweep | 1,426 | 1,449 | 13 to 17 |
 | slow | MOS units in m = 2 instances, 20 samples and the sweep | 1,425 | 1,441 | 3 to 8 |
+| fast | MOS units in m = 2 instances, 20 samples and the sweep | 1,956 | 1,991 | 5 to 6 |
 
 In the last tt run the samples took about 50 s of wall time each and the sweep 7.7 minutes. The load differs between the runs, so the CPU times compare only roughly. In CI the sweep is one run beside the 20 samples of its corner, so with several jobs it sets the bench's wall time at a corner.

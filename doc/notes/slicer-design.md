@@ -119,11 +119,11 @@ Each entry is the range or the worst over the samples.
 | range above code 32, smallest (mV) | 78.2 | 67.6 | 91.3 |
 | threshold gain k | 0.94 to 1.02 | 1.06 to 1.17 | 0.86 to 0.93 |
 | front end output in cal (mV) | -2.0 to 1.8 | -2.6 to 2.3 | -1.5 to 1.4 |
-| largest wrong-way step, sweep (LSB) | 0 | 0 | not finished |
-| smallest and largest step, sweep (LSB) | 0.97, 1.03 | 0.97, 1.03 | not finished |
-| LSB on the threshold, sweep (mV) | 2.67 | 2.03 | not finished |
+| largest wrong-way step, sweep (LSB) | 0 | 0 | 0 |
+| smallest and largest step, sweep (LSB) | 0.97, 1.03 | 0.97, 1.03 | 0.97, 1.03 |
+| LSB on the threshold, sweep (mV) | 2.67 | 2.03 | 3.39 |
 
-The fast sweep had not finished when these notes were written. The sweep has no mismatch. Under mismatch the steps across the carries are
+The sweep has no mismatch. Under mismatch the steps across the carries are
 spread more widely (slicer-trim-unit-mismatch.md).
 
 Threshold gain at +-200 mV and input capacitance were measured with an

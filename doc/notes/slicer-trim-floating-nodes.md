@@ -20,5 +20,6 @@ The slicer bench now drives the trim pins through 4 kohm as the lane does, and s
 |---|---|---|---|
 | tt | 2.67 | 0.97, 1.03 | 0 |
 | slow | 2.03 | 0.97, 1.03 | 0 |
+| fast | 3.39 | 0.97, 1.03 | 0 |
 
 Nominal sweep of the slicer bench on the schematic, from `signoff sim signoff/fuspam.toml slicer --corner CORNER`, with bits drawn as instances of m = 2 (slicer-trim-unit-mismatch.md). The resolution of each trip point is 1/16 LSB.
