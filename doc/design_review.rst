@@ -6,7 +6,8 @@ requirements and the plan alone. Each fault below was shown with a failing case 
 A second reading of the plan later added S1 and S2. The first transistor lane was then read as a design
 review, with short runs of its blocks and model (L1 to L13), and the plan as changed by those rows was read
 once more (M1 to M5). The logic, model and corners that followed were read in the same way, with a mutation run
-of the logic bench and a trial of the stock flow; N9 to N13 are its rows on the logic. No limit was eased.
+of the logic bench and a trial of the stock flow (N1 to N14), and the plan as changed by them was read once more
+with nominal runs of a MOS-capacitor trim and the eye against phase (P1 to P3). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +247,83 @@ of the logic bench and a trial of the stock flow; N9 to N13 are its rows on the 
        hold and the levels return to the last good average.
      - Logic bench case idle_in_run (no symbol error after resume); tracking unit test with a 4000-word
        idle line.
+   * - N1
+     - Each trim unit was five cap_cmim in series whose inner nodes reached vss only through an off minimum
+       NMOS (6e-15 S at ss, -40 C), so 1,792 nodes of the frontend bench's slicers floated. The deserializer
+       bench needed a 1 Tohm shunt, and a drawn bank would have carried 630 caps and 315 tie-offs a slicer.
+     - high
+     - Each binary bit on each side is one switched MOS capacitor on the drain node (minimum sg13_lv_nmos,
+       m = 2^i, drawn as instances of m = 2) over a local inverter scaled with its units. Every node is a gate,
+       a driven node or a node of the core. The trim costs 102 device instances a slicer, 66 of them
+       capacitors. The deserializer bench dropped its shunt. The frontend bench at ss, -40 C still finds no
+       operating point from zero without KLU or a shunt, now at a termination resistor node and a CTLE
+       capacitor node, so crossed_ss_cold_operating_point stays open with that reason.
+     - Slicer rows at every corner with 20 samples; deserializer bench at every corner without rshunt; the
+       frontend bench at ss_cold by hand (doc/notes/frontend-ss-cold-operating-point.md); the lane prints
+       window_cpu_s_per_ns, before and after in doc/lane_cost.md.
+   * - N2
+     - A one-LSB code step 63 to 64 from 4 kohm pins with 50 ps edges swung the threshold 7.8 LSB (44 mV)
+       past its final value for about 3 ns.
+     - medium
+     - The cause was the ladder itself: about 32 fF to the substrate on every rppd unit delays each lower bit
+       by about 0.12 ns, so at a carry the MSB side arrives first. The ladder is 4 um wide rppd (less
+       capacitance per ohm) with a 6.3 pF output filter (6.4 ns pole), and each code pin drives a
+       7.5/3 um inverter for the thp legs and an 18/6 um inverter after it for the thn legs, so rising and
+       falling legs of a ladder switch within 3 ps at tt and slow and 21 ps at fast. A one-LSB step settles to
+       0.1 LSB in about 15 ns, inside the 16 cycles for which tracking ignores votes after a move of the
+       error DAC.
+     - dac_step bench at every corner, row dac_step_excursion (at most 1 LSB): 0.47, 0.40 and 0.71 LSB at
+       tt, slow and fast in the runs made while designing; the DAC rows with 10 samples at every corner.
+   * - N3
+     - cal_residual was read at the clock's 50 % point, 35 to 80 ps before the slicers' effective sampling
+       instant.
+     - low
+     - The frontend bench measures the slicers' sampling delay at the corner (a step through a fifth front
+       end, its position bisected on a slicer) and takes the worst residual within 25 ps of every sampling
+       instant. The slicers carry the lane's banks, SR latches, route and threshold DACs at mid code.
+     - Own row cal_residual (1 mV) on that figure at every corner: 0.90, 0.91 and 0.86 mV at tt, slow and
+       fast in the runs made while designing (doc/notes/cal_residual-attempts.md).
+   * - N4
+     - Training calibrated with a 1.5 mV trim step while the slicers measured 2.05 to 2.31 mV.
+     - medium
+     - Four short lane decks bisect every slicer's trip point through the pads at trim 32 and the step of e0
+       and e1 at trims 0 and 63 at the corner. The lane writes them for the harness, prints the step and the
+       offsets, and fails without them.
+     - Model and lane benches at every corner print trim_step_mv and each slicer's offset; lane_slicer_trim
+       left the pending list.
+   * - N5
+     - The pulse deck fired the slicers at fixed instants, and their sampling dip stayed in the model's pulse.
+       The placement moved 65 to 140 ps; at tt the lane sampled 139 ps after the transistor eye's centre.
+     - high
+     - The pulse and background decks hold both clock pins low, so the pulse carries the slicers' load but no
+       dip. The model places at the midpoint of its worst eye's width at half height, which a dip does not
+       move, and the lane never re-places. The slicers fire at that phase only in the transistor windows.
+     - Own rows placement_error_even and placement_error_odd (within 25 ps): the transistor eye's half-height
+       centre less the placed sampling instant, at every corner. tests/test_lane_measure.py: a flat-topped eye
+       with a 6 % dip at the placed phase gives an error of 0.
+   * - N6
+     - The eye rows and model_agreement took each eye at its own best phase; at the lane's placement the
+       transistor eye was 126 mV at tt, and the model differed by 30 %.
+     - high
+     - Lane and model print the worst eye at the placed phase beside the best-phase eye, and the model
+       agreement at both.
+     - Own row model_agreement_placed (20 %) beside the locked model_agreement, at every corner.
+   * - N7
+     - The error-rate estimate sampled each THD case at its own eye centre, not at the lane's placement, and
+       was not monotonic in THD.
+     - medium
+     - Every case samples at the intrinsic case's placement and takes the worse of -15 and +15 ps.
+     - tests/test_model_placement.py: the estimate rises at every step from -25 to -12 dB on a two-tap pulse
+       and on the slow corner's inputs; the model_ser row on the worse of the two phases.
+   * - N8
+     - thd_db was a round trip (alpha set from the outer level at the linear eye centre, THD computed back
+       from the same level), so it always printed -20.
+     - medium
+     - alpha is set from the mean level-3 sample before compression at the sampling phase, and thd_db is
+       computed from the cubic at the level the estimate's own PRBS7 samples give at the placement. The model
+       bench also prints the THD -20 dB estimate with evenly spaced thresholds (ser_even_log10).
+     - tests/test_model_placement.py: alpha set for a 400 mV sine prints about -30 dB; the model_thd row on the
+       computed figure.
    * - N9
      - settle_words is the sequencer's schedule (level blocks, 24 parks, the 2,048-word confirm window) and
        read 12,811 at every corner, while the thresholds reached their RUN codes within 3,300 to 5,000 words.
@@ -291,6 +369,35 @@ of the logic bench and a trial of the stock flow; N9 to N13 are its rows on the 
      - The DWELL register clamps to 64 to 512 words and reads back the clamped value. A dwell under 32 words
        kept a quota of zero before; the quota is now never zero.
      - Logic bench cases dwell_largest (0xFFFF, reads 512 words, trains) and dwell_smallest (1, reads 64).
+   * - N14
+     - The DAC fault reran all 30 DAC mismatch samples and took most of CI's 17 minutes of faults.
+     - medium
+     - The fault plants the thp ladder's bit-5 leg drawn as R instead of 2R and fails the short dac_step
+       bench's static rows at nominal.
+     - Fault dac_leg on row dac_static_step_min (a smallest step of -31.0 mV at tt in a run of the patched
+       copy); CI's fault time printed.
+   * - P1
+     - MOS-capacitor units sharing the trim pin's driver through the lane's 4 kohm stepped the wrong way by 22
+       to 36 mV at code 31 to 32.
+     - high
+     - Each bit on both sides has its own local inverter scaled with its units; drain_p takes the inverted bit,
+       so the trim rows keep their sign. The slicer bench drives the trim pins through 4 kohm as the lane does.
+     - Own row slicer_trim_wrong_way (at most 0.5 LSB) from a sweep of all 64 codes at every corner.
+   * - P2
+     - Re-placing from a pass that fires the slicers chases the dip, and placement error by argmax can exceed
+       25 ps when the placement is right.
+     - high
+     - Placement from the held-clock pulse, never re-placed; the error judged on the half-height centre.
+     - Rows placement_error_even and placement_error_odd; the known-answer test of N5; a repeated model run
+       returns the same phase (tests/test_model_placement.py). ``make bathtub`` at slow is recorded with the
+       datasheet.
+   * - P3
+     - A static monotonicity row at nominal misses a planted fault on the MSB leg or on legs 0 to 2.
+     - medium
+     - The dac_step bench holds the smallest and the largest static step at nominal, and the planted leg is
+       named in the patch (bit 5 of the thp ladder).
+     - Own rows dac_static_step_min (at least 0) and dac_static_step_max (at most 8 mV); the patched copy fails
+       both.
 
 Lesser points of the review of the logic: the reset test now releases rst_n between clock edges and fails
 unless the internal reset rises on the second rising edge after it (own rows reset_release and reset_assert;
@@ -298,3 +405,12 @@ tests/test_rtl_reset.py runs a copy with rst_n wired straight to the internal re
 track_timeout and the retry count clear on every start, also one whose calibration then fails. doc/registers.md
 and doc/tracking.md give the same bits for TRACK_STATUS4 (0x34). doc/model.md's results table comes from the
 clean-clone run that the README names.
+
+Lesser circuit points of the same review: every size in the StrongARM now has its reason beside it. The
+frontend bench loads the slicers' thresholds with the lane's threshold DACs at mid code and their outputs with
+the SR latches and route of the banks. The slicer bench's trip points are taken in cal, while the offsets that
+training uses come from the lane's own decks, which drive the slicers through the pads and the CTLE in normal
+operation. The deserializer bench still moves its latch outputs a fixed 275 ps after the clock pin at every
+corner. Its word launch rows are therefore taken at one data delay, and the deserializer's timing with the real
+slicers and latches at each corner is held by the lane's symbol compare, which takes what the capture flops
+hold. pyibis-ami goes into requirements.txt with the IBIS-AMI model that imports it.
