@@ -109,17 +109,24 @@ def post_cursor_span(path, fraction):
     return (int(large[-1]) + 1 if len(large) else 0), float(tau_ps[peak])
 
 
+def bracket(tests, tolerance):
+    """Midway between the highest value whose outcome is False and the lowest whose outcome is True, from
+    (value, outcome) pairs. Returns (middle, bracket width), the width negative where the two overlap by up
+    to tolerance."""
+    below = [value for value, outcome in tests if not outcome]
+    above = [value for value, outcome in tests if outcome]
+    if not below or not above:
+        raise ValueError("the tests do not bracket the point")
+    low, high = max(below), min(above)
+    if low > high + tolerance:
+        raise ValueError(f"a test at {low:.2f} lies above one at {high:.2f} with the other outcome")
+    return (low + high) / 2, high - low
+
+
 def sampling_delay(tests, tolerance_ps=5.0):
     """Effective sampling instant from (crossing_ps, seen) pairs: midway between the latest step crossing
     whose new level the slicer took and the earliest one that it missed. Returns (delay, bracket width)."""
-    seen = [crossing for crossing, new in tests if new]
-    missed = [crossing for crossing, new in tests if not new]
-    if not seen or not missed:
-        raise ValueError("the steps do not bracket the sampling instant")
-    early, late = max(seen), min(missed)
-    if early > late + tolerance_ps:
-        raise ValueError(f"a step crossing at {early:.1f} ps was taken and one at {late:.1f} ps was missed")
-    return (early + late) / 2, late - early
+    return bracket([(crossing, not seen) for crossing, seen in tests], tolerance_ps)
 
 
 def read_delay_tests(path):
@@ -151,14 +158,7 @@ def trip_point(tests, tolerance_mv=np.inf):
     """Trip point from (level_mv, high) pairs: midway between the highest level decided low and the
     lowest decided high. Returns (trip, bracket width), the width negative where the two overlap by up to
     tolerance_mv."""
-    high = [level for level, decided in tests if decided]
-    low = [level for level, decided in tests if not decided]
-    if not high or not low:
-        raise ValueError("the levels do not bracket the trip point")
-    below, above = max(low), min(high)
-    if below > above + tolerance_mv:
-        raise ValueError(f"a level of {below:.2f} mV was decided low and one of {above:.2f} mV high")
-    return (below + above) / 2, above - below
+    return bracket(tests, tolerance_mv)
 
 
 def read_trim_tests(path):

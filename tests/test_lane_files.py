@@ -122,7 +122,7 @@ def test_sampling_delay_needs_both_sides(tests):
 
 
 def test_sampling_delay_refuses_a_missed_step_well_before_a_taken_one():
-    with pytest.raises(ValueError, match="missed"):
+    with pytest.raises(ValueError, match="other outcome"):
         lane_files.sampling_delay([(100.0, True), (80.0, False)])
 
 
@@ -174,7 +174,7 @@ def test_trip_point_needs_both_decisions():
 
 
 def test_trip_point_refuses_crossed_decisions_beyond_its_tolerance():
-    with pytest.raises(ValueError, match="decided low"):
+    with pytest.raises(ValueError, match="other outcome"):
         lane_files.trip_point([(3.0, False), (1.0, True)], tolerance_mv=1.0)
 
 
