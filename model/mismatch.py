@@ -16,7 +16,7 @@ ERROR_PATTERNS = (r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)", r"(?m)^\s*erro
 
 # Trip points are bisected at these codes: the middle first, then both ends relative to it.
 # Each entry is (code, steps, half window in V as a fraction of the DAC step from code 64 plus a floor).
-TRIPS = ((64, 8, 0.0, 0.1), (0, 7, 0.1, 0.02), (127, 7, 0.1, 0.02))
+TRIPS = ((64, 8, 0.0, 0.1), (0, 9, 0.3, 0.02), (127, 9, 0.3, 0.02))
 
 
 # DECK

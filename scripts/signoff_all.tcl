@@ -84,6 +84,8 @@ proc relay {pipe log} {
         puts $line
         puts $log $line
     } elseif {[eof $pipe]} {
+        # A non-blocking pipe closes without the child's exit status, so it is made blocking first.
+        fconfigure $pipe -blocking 1
         set ::finished [catch {close $pipe}]
     }
 }

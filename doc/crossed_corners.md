@@ -17,6 +17,10 @@ Each block's table, with the command that made it, is in doc/crossed/. The figur
 schematics (the logic's from RTL). The runs were made on a machine shared with other simulations, so
 some stopped at their time-outs.
 
+The slicer, DAC and model tables in doc/crossed/ were made on the trim of series capacitors and the 5 um DAC
+ladder with its 0.94 pF filter, before both cells were redrawn, and have not been run again since. Only the
+frontend bench at ss_cold has been run on the redrawn trim (below).
+
 ## What failed
 
 - Slicer trim range: the own rows of at least 55 mV each side miss at ss_bcs on all five samples
