@@ -299,15 +299,19 @@ with nominal runs of a MOS-capacitor trim and the eye against phase (P1 to P3). 
        dip. The model places at the midpoint of its worst eye's width at half height, which a dip does not
        move, and the lane never re-places. The slicers fire at that phase only in the transistor windows.
      - Own rows placement_error_even and placement_error_odd (within 25 ps): the transistor eye's half-height
-       centre less the placed sampling instant, at every corner. tests/test_lane_measure.py: a flat-topped eye
-       with a 6 % dip at the placed phase gives an error of 0.
+       centre less the placed sampling instant, at every corner (7.0 / 7.1, 7.3 / 7.6 and 6.7 / 7.5 ps at tt,
+       slow and fast in the clean-clone run of 1b4a4df). tests/test_lane_measure.py: a flat-topped eye with a
+       6 % dip at the placed phase gives an error of 0.
    * - N6
      - The eye rows and model_agreement took each eye at its own best phase; at the lane's placement the
        transistor eye was 126 mV at tt, and the model differed by 30 %.
      - high
      - Lane and model print the worst eye at the placed phase beside the best-phase eye, and the model
        agreement at both.
-     - Own row model_agreement_placed (20 %) beside the locked model_agreement, at every corner.
+     - Own row model_agreement_placed (20 %) beside the locked model_agreement, at every corner: 11.2 and
+       1.1 % at tt and slow, and 23.4 % at fast, where the transistor eye at the placed phase (120.2 mV)
+       carries the slicers' own sampling dip that the held-clock pulse leaves out of the model (148.4 mV).
+       The fast corner stays on the pending list until the model adds the dip as a measured term.
    * - N7
      - The error-rate estimate sampled each THD case at its own eye centre, not at the lane's placement, and
        was not monotonic in THD.

@@ -84,10 +84,13 @@ includes a first run whose operating-point search failed.
 |---|---|---|---|
 | before: clean-clone CI run of commit 609662f, from its deck_times.txt and window decks | 17.81 | 15.57 | 19.29 |
 | lane bench at tt on commit f1a691f, load 3 to 11 (`signoff sim signoff/fuspam.toml lane --corner tt -j 1`) | 20.08 | not run | not run |
+| after: clean-clone CI run of commit 1b4a4df, switched MOS-capacitor trim and 4 um DAC ladder | 20.24 | 17.14 | 19.47 |
 
 In that run both windows searched their operating point twice, as at tt before, and took 1,714 and
 1,751 CPU s against 1,542 and 1,554 in the CI run. The windows' decks did not change, so we read the
-difference as the machine's load; the figure from CI will tell.
+difference as the machine's load. The CI run of 1b4a4df, with the redrawn trim and DAC, read 1 to 14 % more
+than before at every corner, so the trim's fewer nodes bought no CPU in the windows. Their first search still fails at tt and fast, and
+passes at slow, as before.
 
 The block decks changed at the same time. The pulse and background decks now hold the clocks, which
 took them from 115 and 113 CPU s to 50 and 48 at tt, and four short decks measure the slicers' trip
