@@ -138,7 +138,8 @@ proc finish_decks {names} {
             set deck [slurp $dir/$name.sp]
             if {$error ne "" && $retried($name) eq "" && [string first "\n$first_search\n" $deck] >= 0
                     && [regexp {source stepping failed} [slurp $dir/$name.log]]} {
-                puts stderr "lane.tcl: $error; running $name again with gmin stepping"
+                # The notice leaves out ngspice's own words, since an expected retry must not read as an error.
+                puts stderr "lane.tcl: the operating point search of $name gave up in source stepping; running it again with gmin stepping (first log $name.first.log)"
                 file rename -force $dir/$name.log $dir/$name.first.log
                 spit $dir/$name.sp [string map [list "\n$first_search\n" "\n$second_search\n"] $deck]
                 set running($name) [open "|ngspice -b $name.sp >& $name.log" w]
