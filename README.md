@@ -48,6 +48,9 @@ transistor lane ran with the codes that the logic found on the model. Everything
 schematics, since no layout exists yet; the model's figures are from the model on those schematic block runs.
 Block figures are the worst of the mismatch samples that the row asks for. Rates from the model are estimates
 with 3 mV rms noise and 10 ps rms jitter. A short transistor run proves no low error rate: it counts symbols.
+In that run sign-off voided the lane and model benches at the fast corner, because the lane script's notice of a
+retried trim deck quoted ngspice's error line (since reworded); the fast figures below are those the two benches
+printed in it.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
