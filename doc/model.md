@@ -139,7 +139,7 @@ threshold_settle_words reads 6,211 at all three corners. The quantile parks move
 
 At the slow corner the seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV.
 
-The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the slow corner of the same run with `model/plot_training.py build/signoff/fuspam/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png --title TEXT`. Calibration runs for the first 1,600 words, with the data thresholds parked at the DAC ends while their neighbours are trimmed. The levels start low and step out to the received levels by about 4,600 words, each data slicer is then parked in turn on its two neighbouring levels, and RUN follows the confirm window at about 14,400 words from the start.
+The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the slow corner of the clean-clone run of commit 1b4a4df (model on schematic block runs), whose figures the results table above does not yet hold, with `model/plot_training.py build/signoff/fuspam/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png --title TEXT`. Calibration runs for the first 1,600 words, with the data thresholds parked at the DAC ends while their neighbours are trimmed. The levels start low and step out to the received levels by about 4,600 words, each data slicer is then parked in turn on its two neighbouring levels, and RUN follows the confirm window (SETTLE_WORDS 11,850 in that run).
 
 ## Command line
 
