@@ -4,7 +4,7 @@ LEAVES   := termination ctle strongarm sr_latch threshold_dac clock_buffer divid
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists venv test lane bathtub harness crossed
-all: venv netlists harness logic_bench track-harness channel frontend
+all: venv netlists harness logic_bench track-harness channel frontend build/gds/bank_even.gds build/lvs/bank_even.spice
 
 venv: .venv/done
 
@@ -134,3 +134,24 @@ reset-test:
 
 synth:
 	tclsh scripts/synth.tcl
+
+# DRAWN BANK
+# The even bank's GDS from its Magic script, and its LVS netlist: the bank over the two leaf cells
+# less their estimated wire loads, which the drawn wires replace. `make layout` also redraws the
+# committed plot, which CI does not.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/gds/bank_even.gds build/lvs/bank_even.spice
+	$(PYTHON_EXE) layout/plot.py build/gds/bank_even.gds doc/plots/bank_even_layout.png
+
+# Magic goes on after a Tcl error, so the rule checks that the GDS was written
+build/gds/bank_even.gds: layout/bank_even.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank_even.tcl < /dev/null > build/gds/bank_even.log 2>&1
+	test -s $@
+
+build/lvs/bank_even.spice: spice/bank_even.spice build/xschem/strongarm.spice build/xschem/sr_latch.spice
+	@mkdir -p build/lvs
+	sed -e '/^XC.* cparasitic /d' build/xschem/strongarm.spice build/xschem/sr_latch.spice spice/bank_even.spice > $@

@@ -1,0 +1,530 @@
+# Run by make from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bank_even.tcl
+# Every length is in um. A slicer column is drawn once in its own cell and placed four times.
+# Inside a column, u is the distance from the column's axis and side is -1 for the drain_p half
+# (left) and +1 for the drain_n half (right), so the two halves are mirror images.
+
+# PRIMITIVES
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# One cut between two metals, with 0.3 um pads. A pad left alone in a stack is grown to 0.4 um
+# to meet the minimum metal area.
+proc via {level x y} {
+    set lower metal$level
+    set upper metal[expr {$level + 1}]
+    square $lower $x $y 0.3
+    square $upper $x $y 0.3
+    square via$level $x $y 0.2
+}
+
+proc stack {x y from to {pad 0.4}} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+        if {$level > $from && $pad > 0} {square metal$level $x $y $pad}
+    }
+}
+
+# DEVICES
+# Each size is generated once and placed by its origin. The origin sits above the middle of the
+# diffusion by 0.095 um (0.135 um where a 0.15 um finger needs a dogbone) on the side away from
+# the gate contacts, so a device is placed by the centre of its diffusion.
+set masters [dict create]
+
+proc device {kind w l nf gate x y {flip 0}} {
+    global masters current_cell
+    set key "$kind $w $l $nf $gate"
+    if {![dict exists $masters $key]} {
+        set before [cellname list children $current_cell]
+        box values 0 0 0 0
+        if {$gate eq "top"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+        magic::gencell sg13g2::sg13_lv_$kind probe w $w l $l nf $nf guard 0 conn_gates 1 \
+            viasrc 0 viadrn 0 viagate 0 {*}$contacts
+        set after [cellname list children $current_cell]
+        foreach child $after {
+            if {[lsearch $before $child] < 0} {dict set masters $key $child}
+        }
+        select cell probe
+        delete
+    }
+    set offset [expr {$w < 0.3 ? 0.135 : 0.095}]
+    if {$gate eq "bot"} {set offset [expr {-$offset}]}
+    set orient [expr {$flip ? "h" : "0"}]
+    getcell [dict get $masters $key] $orient child 0 0 parent [snap $x] [snap [expr {$y + $offset}]]
+}
+
+# Contact pitch of a finger, and half the height of its source and drain metal
+proc pitch {w l} {
+    return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
+}
+
+proc stripe {w} {
+    return [expr {max($w / 2.0 - 0.07, 0.08)}]
+}
+
+# A device in side coordinates. Contact 0 is the drain of the first finger; in "in" it lies on
+# the axis side, in "out" away from it.
+proc sdevice {side kind w l nf gate u y {drain in}} {
+    set flip [expr {($side > 0) != ($drain eq "in")}]
+    device $kind $w $l $nf $gate [expr {$side * $u}] $y $flip
+}
+
+proc contact_u {w l nf u index} {
+    set p [pitch $w $l]
+    return [expr {$u - $nf * $p / 2.0 + $index * $p}]
+}
+
+# Side versions of the painting procedures
+proc srect {side layer u1 y1 u2 y2} {rect $layer [expr {$side * $u1}] $y1 [expr {$side * $u2}] $y2}
+proc shwire {side layer y u1 u2 {width 0.3}} {hwire $layer $y [expr {$side * $u1}] [expr {$side * $u2}] $width}
+proc svwire {side layer u y1 y2 {width 0.3}} {vwire $layer [expr {$side * $u}] $y1 $y2 $width}
+proc svia {side level u y} {via $level [expr {$side * $u}] $y}
+proc sstack {side u y from to {pad 0.4}} {stack [expr {$side * $u}] $y $from $to $pad}
+
+# TAPS
+proc tap {diffusion contact x1 x2 y} {
+    set low [expr {min($x1, $x2)}]
+    set high [expr {max($x1, $x2)}]
+    rect $diffusion $low [expr {$y - 0.18}] $high [expr {$y + 0.18}]
+    rect $contact [expr {$low + 0.1}] [expr {$y - 0.08}] [expr {$high - 0.1}] [expr {$y + 0.08}]
+    rect metal1 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
+}
+
+proc ptap {x1 x2 y} {tap psd psc $x1 $x2 $y}
+proc ntap {x1 x2 y} {tap nsd nsc $x1 $x2 $y}
+
+# TRIM TIER
+# One row of the switched MOS-capacitor trim on one side: a capacitor with its gate on the drain
+# bus, under an inverter that drives its plates, one slice per bit. Every finger is 0.15/0.13 um as
+# in the schematic (netgen adds the widths of parallel fingers). On the drain_n side a one-finger
+# inverter ahead of each bit restores the polarity; the drain_p side leaves the same gap, so the
+# capacitors of the two sides stay mirror images. Rows from y0, the middle of the capacitors:
+#   -1.2 ptap, -0.42 drain bus, 0 capacitors, 0.45 capacitor plates, 1.3 NMOS,
+#   1.85 drive, 2.4 vss, 2.95 vdd, 3.5 PMOS, 4.45 ntap.
+set trim_step 0.57
+
+proc trim_tier {side y0 slices exit edge nwell_u} {
+    global trim_step
+    set ports {}
+    set left 8.2
+    set last_cap 0
+    foreach slice $slices {
+        lassign $slice kind fingers bit
+        if {$kind eq "gap"} {
+            set left [expr {$left + 1.0 + $trim_step + 0.4}]
+            continue
+        }
+        set gate_u [expr {$left + 0.25}]
+        set first [expr {$left + 1.0}]
+        set last [expr {$first + $fingers * $trim_step}]
+        set middle [expr {($first + $last) / 2.0}]
+
+        # CAPACITOR
+        if {$kind ne "pre"} {
+            sdevice $side nmos 0.15 0.13 $fingers bot $middle $y0
+            for {set index 0} {$index <= $fingers} {incr index} {
+                set u [expr {$first + $index * $trim_step}]
+                svwire $side metal1 $u $y0 [expr {$y0 + 0.45}] 0.16
+            }
+            shwire $side metal1 [expr {$y0 + 0.45}] [expr {$first - 0.08}] [expr {$last + 0.08}] 0.2
+            foreach u [list $middle] {
+                srect $side metal1 [expr {$u - 0.15}] [expr {$y0 - 0.55}] [expr {$u + 0.15}] [expr {$y0 - 0.29}]
+                svia $side 1 $u [expr {$y0 - 0.42}]
+            }
+            set last_cap [expr {$last + 0.15}]
+        }
+
+        if {$kind eq "dummy"} {
+            # The end capacitor's plates go to its supply track in metal1, crossing nothing
+            if {$side < 0} {set track 2.95} else {set track 2.4}
+            svwire $side metal1 $last [expr {$y0 + 0.45}] [expr {$y0 + $track}] 0.3
+            svia $side 1 $last [expr {$y0 + $track}]
+            set left [expr {$last + 0.4}]
+            continue
+        }
+
+        # INVERTER
+        sdevice $side nmos 0.15 0.13 $fingers bot $middle [expr {$y0 + 1.3}]
+        sdevice $side pmos 0.15 0.13 $fingers top $middle [expr {$y0 + 3.5}]
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set u [expr {$first + $index * $trim_step}]
+            if {$index % 2 == 0} {
+                svwire $side metal1 $u [expr {$y0 + 1.3}] [expr {$y0 + 3.5}] 0.16
+                svia $side 1 $u [expr {$y0 + 1.85}]
+            } else {
+                svwire $side metal1 $u [expr {$y0 + 1.3}] [expr {$y0 + 2.4}] 0.16
+                svia $side 1 $u [expr {$y0 + 2.4}]
+                svwire $side metal1 $u [expr {$y0 + 2.95}] [expr {$y0 + 3.5}] 0.16
+                svia $side 1 $u [expr {$y0 + 2.95}]
+            }
+        }
+        set drive_end [expr {$last + 0.15}]
+        if {$kind eq "pre"} {set drive_end [expr {$last + 0.4 + 0.25 + 0.15}]}
+        shwire $side metal2 [expr {$y0 + 1.85}] [expr {$first - 0.15}] $drive_end
+        if {$kind eq "bit"} {
+            svia $side 1 $last [expr {$y0 + 0.45}]
+            svwire $side metal2 $last [expr {$y0 + 0.45}] [expr {$y0 + 1.85}]
+        }
+
+        # GATES
+        set gate_centre [expr {$first + $trim_step / 2.0}]
+        shwire $side metal1 [expr {$y0 + 0.93}] $gate_u $gate_centre 0.16
+        shwire $side metal1 [expr {$y0 + 3.87}] $gate_u $gate_centre 0.16
+        sstack $side $gate_u [expr {$y0 + 0.93}] 1 3
+        sstack $side $gate_u [expr {$y0 + 3.87}] 1 3
+        svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [expr {$y0 + 3.87}]
+        if {$kind eq "pre" || $side < 0} {
+            svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [dict get $exit $bit]
+            svia $side 2 $gate_u [dict get $exit $bit]
+            lappend ports $bit [expr {$side * $gate_u}]
+        } else {
+            # The bit's gate takes the inverted code from the inverter ahead of it
+            svia $side 2 $gate_u [expr {$y0 + 1.85}]
+        }
+        set left [expr {$last + 0.4}]
+    }
+
+    # BUSES AND TAPS
+    shwire $side metal2 [expr {$y0 - 0.42}] 7.75 $last_cap
+    shwire $side metal2 [expr {$y0 + 2.4}] 6.55 $edge
+    shwire $side metal2 [expr {$y0 + 2.95}] 7.15 $edge
+    ptap [expr {$side * 6.4}] [expr {$side * $edge}] [expr {$y0 - 1.2}]
+    ntap [expr {$side * 6.8}] [expr {$side * $edge}] [expr {$y0 + 4.45}]
+    srect $side nwell $nwell_u [expr {$y0 + 2.2}] $edge [expr {$y0 + 5.0}]
+    sstack $side 6.7 [expr {$y0 - 1.2}] 1 3
+    svia $side 2 6.7 [expr {$y0 + 2.4}]
+    svwire $side metal3 6.7 [expr {$y0 - 1.2}] [expr {$y0 + 2.4}]
+    sstack $side 7.3 [expr {$y0 + 4.45}] 1 3
+    svia $side 2 7.3 [expr {$y0 + 2.95}]
+    svwire $side metal3 7.3 [expr {$y0 + 2.95}] [expr {$y0 + 4.45}]
+    svia $side 2 7.9 [expr {$y0 - 0.42}]
+    return $ports
+}
+
+# SLICER COLUMN
+# Heights in the column: 1.0 vss rail, 3.5 tail, 4.8 to 6.45 input gate tracks, 8.3 input quad,
+# 10.6 cross-coupled NMOS, 12.9 PMOS, 14.45 precharge clock, 15.3 vdd rail, 16.6 to 20.4 latch,
+# 22.0 vss rail. The trim tiers sit beside the core, the lower one level with the quad's drains.
+set half_width 38.6
+set tier_low 9.27
+set tier_high 16.17
+
+proc column {} {
+    global half_width tier_low tier_high
+    set edge $half_width
+
+    # RAILS
+    ptap [expr {-$edge}] $edge 1.0
+    rect metal1 [expr {-$edge}] 0.75 $edge 1.25
+    rect metal2 [expr {-$edge}] 0.5 $edge 1.5
+    ptap [expr {-$edge}] $edge 22.0
+    rect metal1 [expr {-$edge}] 21.75 $edge 22.25
+    rect metal2 [expr {-$edge}] 21.6 $edge 22.4
+    for {set x [expr {-$edge + 0.5}]} {$x < $edge} {set x [expr {$x + 2.0}]} {
+        via 1 $x 1.0
+        via 1 $x 22.0
+    }
+    rect nwell -5.85 11.7 5.85 18.2
+    ntap -5.6 5.6 15.3
+    rect metal2 -6.2 14.9 6.2 15.7
+    rect metal2 -7.45 15.4 7.45 15.7
+    for {set x -5.0} {$x <= 5.0} {set x [expr {$x + 1.0}]} {via 1 $x 15.3}
+    ptap -5.6 5.6 21.0
+    rect metal1 -5.6 20.75 5.6 22.25
+
+    # TAIL
+    # Four 2 um fingers: drains (tail) at -1.02, 0, 1.02 and sources at -0.51, 0.51
+    device nmos 2 0.13 4 bot 0 3.5
+    hwire metal2 3.0 -1.75 1.75
+    hwire metal2 4.0 -1.17 1.17
+    foreach x {-0.51 0.51} {via 1 $x 3.0}
+    foreach x {-1.02 0 1.02} {via 1 $x 4.0}
+    foreach x {-1.6 1.6} {vwire metal2 $x 1.0 3.0}
+    rect metal1 -0.15 2.06 0.15 2.36
+    stack 0 2.21 1 4
+    vwire metal4 0 -1.0 14.45
+
+    # INPUT QUAD
+    # Common centroid in one row: A B C D | D C B A with a dummy at each end, two fingers of each
+    # 4/0.2 um device placed mirror-wise about the axis. A is inp, B thn (both on drain_p), C thp
+    # and D inn (both on drain_n). Every gate drops to its own track below the row.
+    set quad_y 8.3
+    hwire metal2 7.75 -4.2 4.2
+    hwire metal2 8.3 -2.25 5.35
+    hwire metal2 8.85 -7.9 4.64
+    foreach side {-1 1} {
+        foreach {u net track} {0.6 dn 6.45 1.8 dn 5.9 3.0 dp 5.35 4.2 dp 4.8} {
+            sdevice $side nmos 2 0.2 1 bot $u $quad_y out
+            svia $side 1 [expr {$u - 0.29}] 7.75
+            if {$net eq "dp"} {svia $side 1 [expr {$u + 0.29}] 8.85} else {svia $side 1 [expr {$u + 0.29}] 8.3}
+            svwire $side metal1 $u $track 7.16 0.26
+            svia $side 1 $u $track
+        }
+        # Dummies: gate, source and drain on vss
+        sdevice $side nmos 2 0.2 1 bot 5.4 $quad_y out
+        srect $side metal1 4.98 7.0 5.82 7.5
+        svwire $side metal1 5.4 1.0 7.0
+        # Tail to the quad's sources
+        svia $side 2 0.75 4.0
+        svia $side 2 0.75 7.75
+        svwire $side metal3 0.75 4.0 7.75
+    }
+    hwire metal2 4.8 -4.2 4.2
+    hwire metal2 5.35 -3.6 3.0
+    hwire metal2 5.9 -1.8 3.6
+    hwire metal2 6.45 -0.6 2.4
+    via 2 -2.4 4.8
+    vwire metal3 -2.4 -2.0 4.8
+    via 3 -2.4 -2.0
+    via 2 2.4 6.45
+    vwire metal3 2.4 -3.0 6.45
+    via 3 2.4 -3.0
+    via 2 -3.6 5.35
+    vwire metal3 -3.6 -3.6 5.35
+    via 2 3.6 5.9
+    vwire metal3 3.6 -3.6 5.9
+
+    # CROSS-COUPLED PAIRS
+    # M5 and M7 on the drain_p side (outn), M6 and M8 mirrored; each NMOS gate is joined in metal1
+    # to the PMOS gate above it. outn and outp cross the axis in metal3 at equal lengths.
+    foreach {side drain_bar} {-1 8.85 1 8.3} {
+        sdevice $side nmos 1 0.13 2 top 1.5 10.6
+        sdevice $side pmos 1 0.13 2 bot 1.5 12.9
+        svia $side 2 1.5 $drain_bar
+        svwire $side metal3 1.5 $drain_bar 10.3
+        sstack $side 1.5 10.3 1 3
+        srect $side metal2 1.35 9.95 1.65 10.45
+        shwire $side metal2 10.9 0.84 2.5
+        foreach u {0.99 2.01} {svia $side 1 $u 10.9; svia $side 1 $u 12.64}
+        svwire $side metal2 2.35 10.9 12.64
+        srect $side metal1 1.25 11.24 1.75 12.26
+
+        # PRECHARGE
+        sdevice $side pmos 1 0.13 1 top 3.0 12.9 in
+        sdevice $side pmos 2 0.13 1 top 4.5 12.9 out
+        shwire $side metal2 12.64 0.84 2.9
+        svia $side 1 2.745 12.64
+        svia $side 1 3.255 13.16
+        svia $side 1 4.245 13.16
+        svia $side 1 4.755 12.3
+        shwire $side metal2 12.3 4.6 5.35
+        svwire $side metal2 5.2 $drain_bar 12.3
+        svia $side 1 1.5 13.16
+        svwire $side metal1 3.0 13.62 14.45 0.3
+        svwire $side metal1 4.5 14.12 14.45 0.3
+        sstack $side 3.0 14.45 1 4
+        sstack $side 4.5 14.45 1 4
+        svwire $side metal2 0.6 13.16 15.3
+    }
+    hwire metal2 8.85 5.05 7.9
+    hwire metal2 13.16 -4.4 4.4
+    hwire metal4 14.45 -4.5 4.5
+    via 2 -2.35 11.45
+    hwire metal3 11.45 -2.35 1.5
+    rect metal2 1.25 11.3 1.75 11.6
+    stack 1.5 11.45 1 3 0
+    via 2 2.35 12.05
+    hwire metal3 12.05 -1.5 2.35
+    rect metal2 -1.75 11.9 -1.25 12.2
+    stack -1.5 12.05 1 3
+}
+
+# LATCH
+# Two cross-coupled NAND2 with their input buffers, set side on the left (from outn) and reset
+# side on the right. Each gate is a PMOS under an NMOS with their gate contacts joined; PMOS
+# sources drop into the vdd rail and NMOS sources rise into the vss rail.
+proc latch {} {
+    set pmos_bottom 16.6
+    set nmos_bottom 18.75
+    foreach side {-1 1} {
+        # u, PMOS width, NMOS width, drain sides
+        foreach {u pw nw pdrain ndrain} {0.8 1.2 1.2 out out 2.0 1.2 1.2 out out 3.6 1.2 0.6 in in 5.0 0.6 0.3 in in} {
+            sdevice $side pmos $pw 0.13 1 top $u [expr {$pmos_bottom + $pw / 2.0}] $pdrain
+            sdevice $side nmos $nw 0.13 1 bot $u [expr {$nmos_bottom + $nw / 2.0}] $ndrain
+            srect $side metal1 [expr {$u - 0.15}] [expr {$pmos_bottom + $pw + 0.14}] \
+                [expr {$u + 0.15}] [expr {$nmos_bottom - 0.14}]
+            set inner [expr {$u - 0.255}]
+            set outer [expr {$u + 0.255}]
+            if {$pdrain eq "in"} {set pd $inner; set ps $outer} else {set pd $outer; set ps $inner}
+            if {$ndrain eq "in"} {set nd $inner; set ns $outer} else {set nd $outer; set ns $inner}
+            set ptop [expr {$pmos_bottom + 0.3}]
+            set nlow [expr {$nmos_bottom + $nw - 0.1}]
+            svwire $side metal1 $ps 15.3 $ptop 0.16
+            svwire $side metal1 $pd 16.1 $ptop 0.16
+            svia $side 1 $pd 16.1
+            if {$u == 2.0} {
+                # M3's source is the stack node, joined to M4's drain below the rail
+                svwire $side metal1 $ns $nlow 20.2 0.16
+                shwire $side metal1 20.1 [expr {$ns - 0.08}] [expr {$u - 1.2 + 0.255 + 0.08}] 0.2
+            } elseif {$u == 0.8} {
+                svwire $side metal1 $nd $nlow 20.2 0.16
+                svwire $side metal1 $ns $nlow 20.75 0.16
+            } else {
+                svwire $side metal1 $ns $nlow 20.75 0.16
+            }
+            if {$u != 0.8} {
+                svwire $side metal1 $nd $nlow 20.3 0.16
+                svia $side 1 $nd 20.3
+            }
+        }
+
+        # Local nets: q (qb on the right), set_buffered, set_inverted
+        shwire $side metal2 16.1 0.905 2.405
+        shwire $side metal2 20.3 1.4 2.405
+        svwire $side metal2 1.4 16.1 20.3
+        shwire $side metal2 16.1 2.95 3.495
+        shwire $side metal2 20.3 2.95 3.495
+        svwire $side metal2 2.95 16.1 20.3
+        via 2 [expr {$side * 2.95}] 18.2
+        shwire $side metal3 18.2 2.0 2.95
+        sstack $side 2.0 18.2 1 3
+        shwire $side metal2 16.1 4.3 4.895
+        shwire $side metal2 20.3 4.3 4.895
+        svwire $side metal2 4.3 16.1 20.3
+        shwire $side metal2 18.2 3.6 4.3
+        svia $side 1 3.6 18.2
+    }
+
+    # Cross-coupling of q and qb at equal lengths
+    via 2 -1.4 17.6
+    hwire metal3 17.6 -1.4 0.8
+    via 2 0.8 17.6
+    vwire metal2 0.8 17.6 18.2
+    via 1 0.8 18.2
+    via 2 1.4 18.8
+    hwire metal3 18.8 -0.8 1.4
+    via 2 -0.8 18.8
+    vwire metal2 -0.8 18.2 18.8
+    via 1 -0.8 18.2
+
+    # Slicer outputs into the buffers
+    foreach side {-1 1} {
+        set start [expr {$side < 0 ? 11.45 : 12.05}]
+        svwire $side metal3 2.35 $start 16.8
+        shwire $side metal3 16.8 2.35 5.0
+        svwire $side metal3 5.0 16.8 17.9
+        sstack $side 5.0 17.9 1 3
+    }
+}
+
+# TRIM ARRAYS
+# Bits 5, 1 and 0 in the lower tier, 4, 3, 2 and the end capacitor in the upper one. Lower-tier
+# codes leave at the bottom and upper-tier codes at the top, where each is joined across the
+# column in metal2.
+set exits [dict create 5 -4.2 1 -4.8 0 -5.4 4 23.0 3 23.6 2 24.2]
+
+proc trim_arrays {} {
+    global tier_low tier_high half_width exits
+    set ports {}
+    foreach side {-1 1} {
+        set low {}
+        set high {}
+        foreach {bit fingers} {5 32 1 2 0 1} {
+            if {$side < 0} {lappend low {gap 0 0}} else {lappend low [list pre 1 $bit]}
+            lappend low [list bit $fingers $bit]
+        }
+        foreach {bit fingers} {4 16 3 8 2 4} {
+            if {$side < 0} {lappend high {gap 0 0}} else {lappend high [list pre 1 $bit]}
+            lappend high [list bit $fingers $bit]
+        }
+        lappend high {dummy 1 0}
+        lappend ports {*}[trim_tier $side $tier_low $low $exits $half_width 5.85]
+        lappend ports {*}[trim_tier $side $tier_high $high $exits $half_width 6.5]
+
+        # Tier supplies and the second drain bus
+        # One vss strap from the lower rail to the upper one, so that no part of vss reaches the
+        # rest only through the substrate
+        svwire $side metal3 6.7 1.0 22.0
+        svia $side 2 6.7 1.0
+        svia $side 2 6.7 22.0
+        svwire $side metal3 7.3 [expr {$tier_low + 2.95}] [expr {$tier_high + 4.45}]
+        svia $side 2 7.3 15.55
+        svwire $side metal3 7.9 [expr {$tier_low - 0.42}] [expr {$tier_high - 0.42}]
+        svia $side 2 7.9 [expr {$tier_high - 0.42}]
+    }
+
+    # Each code joined across the column
+    set ends [dict create]
+    foreach {bit x} $ports {dict lappend ends $bit $x}
+    dict for {bit xs} $ends {
+        hwire metal2 [dict get $exits $bit] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    return $ends
+}
+
+# BANK
+# The four columns abut, sharing rails, supply tracks and tier taps. The CTLE outputs and the
+# clock come in on metal4 trunks under the row; each column takes equal stubs from them at the same
+# place on its axis, and the trunks run past both end columns by the same length, so every slicer
+# sees the same wire and the same neighbours.
+set column_cell bank_even_slicer
+set current_cell $column_cell
+load $column_cell
+column
+latch
+set code_ends [trim_arrays]
+
+load bank_even
+set pitch_x [expr {2 * $half_width}]
+set bank_width [expr {4 * $pitch_x}]
+for {set index 0} {$index < 4} {incr index} {
+    getcell $column_cell child 0 0 parent [expr {$half_width + $index * $pitch_x}] 0
+}
+foreach {net y} {ck -1.0 inp -2.0 inn -3.0} {
+    hwire metal4 $y -2.0 [expr {$bank_width + 2.0}] 0.5
+}
+
+# The tier wells and ntap strips run to the column edges; close the wells past the end columns
+foreach y [list $tier_low $tier_high] {
+    rect nwell -0.6 [expr {$y + 2.2}] 0 [expr {$y + 5.0}]
+    rect nwell $bank_width [expr {$y + 2.2}] [expr {$bank_width + 0.6}] [expr {$y + 5.0}]
+}
+
+# PORTS
+# A label sits on a patch of metal in this cell over the column's own wire.
+proc port_label {name layer x y} {
+    square $layer $x $y 0.3
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+port_label inp metal4 -1.5 -2.0
+port_label inn metal4 -1.5 -3.0
+port_label ck metal4 -1.5 -1.0
+for {set index 0} {$index < 4} {incr index} {
+    set axis [expr {$half_width + $index * $pitch_x}]
+    port_label thp$index metal3 [expr {$axis + 3.6}] -3.5
+    port_label thn$index metal3 [expr {$axis - 3.6}] -3.5
+    dict for {bit xs} $code_ends {
+        port_label trim${index}_$bit metal2 [expr {$axis + [lindex $xs 0]}] [dict get $exits $bit]
+    }
+    port_label q$index metal2 [expr {$axis - 1.4}] 19.0
+}
+port_label vdd metal2 0.5 [expr {$tier_low + 2.95}]
+port_label vss metal2 0.5 1.0
+
+file mkdir build/gds
+gds write build/gds/bank_even.gds
+quit -noprompt
