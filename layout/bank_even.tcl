@@ -377,7 +377,7 @@ proc latch {} {
             if {$u == 2.0} {
                 # M3's source is the stack node, joined to M4's drain below the rail
                 svwire $side metal1 $ns $nlow 20.2 0.16
-                shwire $side metal1 20.1 [expr {$ns - 0.08}] [expr {$u - 1.2 + 0.255 + 0.08}] 0.2
+                srect $side metal1 [expr {$ns + 0.13}] [expr {$nlow - 0.05}] [expr {$u - 1.2 + 0.255 - 0.13}] 20.2
             } elseif {$u == 0.8} {
                 svwire $side metal1 $nd $nlow 20.2 0.16
                 svwire $side metal1 $ns $nlow 20.75 0.16
