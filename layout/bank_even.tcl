@@ -115,6 +115,12 @@ proc tap {diffusion contact x1 x2 y} {
 proc ptap {x1 x2 y} {tap psd psc $x1 $x2 $y}
 proc ntap {x1 x2 y} {tap nsd nsc $x1 $x2 $y}
 
+proc ptap_column {x y1 y2} {
+    rect psd [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
+    rect psc [expr {$x - 0.08}] [expr {$y1 + 0.1}] [expr {$x + 0.08}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
 # TRIM TIER
 # One row of the switched MOS-capacitor trim on one side: a capacitor with its gate on the drain
 # bus, under an inverter that drives its plates, one slice per bit. Every finger is 0.15/0.13 um as
@@ -251,8 +257,25 @@ proc column {} {
     rect metal2 -6.2 14.9 6.2 15.7
     rect metal2 -7.45 15.4 7.45 15.7
     for {set x -5.0} {$x <= 5.0} {set x [expr {$x + 1.0}]} {via 1 $x 15.3}
-    ptap -5.6 5.6 21.0
-    rect metal1 -5.6 20.75 5.6 22.25
+    ptap -6.08 6.08 21.0
+    rect metal1 -6.05 20.75 6.05 22.25
+
+    # GUARD TAPS
+    # ptap on three sides of the core's NMOS and of the latch's NMOS; the NWell and its ntap close
+    # the fourth side
+    foreach side {-1 1} {
+        ptap_column [expr {$side * 6.3}] 0.82 11.1
+        ptap_column [expr {$side * 5.9}] 18.5 21.18
+    }
+
+    # SUPPLY STRAPS
+    # Wide metal5 across the bank, fed from the tier supply straps of every column
+    hwire metal5 3.0 [expr {-$edge}] $edge 2.0
+    hwire metal5 17.0 [expr {-$edge}] $edge 2.0
+    foreach side {-1 1} {
+        sstack $side 6.7 3.0 3 5
+        sstack $side 7.3 17.0 3 5
+    }
 
     # TAIL
     # Four 2 um fingers: drains (tail) at -1.02, 0, 1.02 and sources at -0.51, 0.51
@@ -522,8 +545,8 @@ for {set index 0} {$index < 4} {incr index} {
     }
     port_label q$index metal2 [expr {$axis - 1.4}] 19.0
 }
-port_label vdd metal2 0.5 [expr {$tier_low + 2.95}]
-port_label vss metal2 0.5 1.0
+port_label vdd metal5 0.5 17.0
+port_label vss metal5 0.5 3.0
 
 file mkdir build/gds
 gds write build/gds/bank_even.gds
