@@ -1,10 +1,5 @@
-# Run by make from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bank_even.tcl
-# Every length is in um. A slicer column is drawn once in its own cell and placed four times.
-# Inside a column, u is the distance from the column's axis and side is -1 for the drain_p half
-# (left) and +1 for the drain_n half (right), so the two halves are mirror images.
-
 # PRIMITIVES
+# Lengths in um
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
@@ -75,28 +70,15 @@ proc device {kind w l nf gate x y {flip 0}} {
     getcell [dict get $masters $key] $orient child 0 0 parent [snap $x] [snap [expr {$y + $offset}]]
 }
 
-# Contact pitch of a finger, and half the height of its source and drain metal
-proc pitch {w l} {
-    return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
-}
-
-proc stripe {w} {
-    return [expr {max($w / 2.0 - 0.07, 0.08)}]
-}
-
-# A device in side coordinates. Contact 0 is the drain of the first finger; in "in" it lies on
-# the axis side, in "out" away from it.
+# SIDE COORDINATES
+# A slicer column is drawn about its axis: u is the distance from the axis, side is -1 for the
+# drain_p half and +1 for the drain_n half, so the two halves are mirror images. A device's
+# first contact is a drain; "in" puts it on the axis side.
 proc sdevice {side kind w l nf gate u y {drain in}} {
     set flip [expr {($side > 0) != ($drain eq "in")}]
     device $kind $w $l $nf $gate [expr {$side * $u}] $y $flip
 }
 
-proc contact_u {w l nf u index} {
-    set p [pitch $w $l]
-    return [expr {$u - $nf * $p / 2.0 + $index * $p}]
-}
-
-# Side versions of the painting procedures
 proc srect {side layer u1 y1 u2 y2} {rect $layer [expr {$side * $u1}] $y1 [expr {$side * $u2}] $y2}
 proc shwire {side layer y u1 u2 {width 0.3}} {hwire $layer $y [expr {$side * $u1}] [expr {$side * $u2}] $width}
 proc svwire {side layer u y1 y2 {width 0.3}} {vwire $layer [expr {$side * $u}] $y1 $y2 $width}
@@ -123,15 +105,16 @@ proc ptap_column {x y1 y2} {
 
 # TRIM TIER
 # One row of the switched MOS-capacitor trim on one side: a capacitor with its gate on the drain
-# bus, under an inverter that drives its plates, one slice per bit. Every finger is 0.15/0.13 um as
-# in the schematic (netgen adds the widths of parallel fingers). On the drain_n side a one-finger
+# bus, under an inverter that drives its plates, one slice per bit. A device of m = N in the
+# schematic is drawn as one device of N fingers of 0.15/0.13 um; netgen adds the widths of the
+# parallel fingers and matches it. On the drain_n side a one-finger
 # inverter ahead of each bit restores the polarity; the drain_p side leaves the same gap, so the
 # capacitors of the two sides stay mirror images. Rows from y0, the middle of the capacitors:
 #   -1.2 ptap, -0.42 drain bus, 0 capacitors, 0.45 capacitor plates, 1.3 NMOS,
 #   1.85 drive, 2.4 vss, 2.95 vdd, 3.5 PMOS, 4.45 ntap.
 set trim_step 0.57
 
-proc trim_tier {side y0 slices exit edge nwell_u} {
+proc trim_tier {side y0 slices exits edge nwell_u} {
     global trim_step
     set ports {}
     set left 8.2
@@ -155,10 +138,8 @@ proc trim_tier {side y0 slices exit edge nwell_u} {
                 svwire $side metal1 $u $y0 [expr {$y0 + 0.45}] 0.16
             }
             shwire $side metal1 [expr {$y0 + 0.45}] [expr {$first - 0.08}] [expr {$last + 0.08}] 0.2
-            foreach u [list $middle] {
-                srect $side metal1 [expr {$u - 0.15}] [expr {$y0 - 0.55}] [expr {$u + 0.15}] [expr {$y0 - 0.29}]
-                svia $side 1 $u [expr {$y0 - 0.42}]
-            }
+            srect $side metal1 [expr {$middle - 0.15}] [expr {$y0 - 0.55}] [expr {$middle + 0.15}] [expr {$y0 - 0.29}]
+            svia $side 1 $middle [expr {$y0 - 0.42}]
             set last_cap [expr {$last + 0.15}]
         }
 
@@ -202,8 +183,8 @@ proc trim_tier {side y0 slices exit edge nwell_u} {
         sstack $side $gate_u [expr {$y0 + 3.87}] 1 3
         svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [expr {$y0 + 3.87}]
         if {$kind eq "pre" || $side < 0} {
-            svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [dict get $exit $bit]
-            svia $side 2 $gate_u [dict get $exit $bit]
+            svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [dict get $exits $bit]
+            svia $side 2 $gate_u [dict get $exits $bit]
             lappend ports $bit [expr {$side * $gate_u}]
         } else {
             # The bit's gate takes the inverted code from the inverter ahead of it
@@ -290,15 +271,17 @@ proc column {} {
     vwire metal4 0 -1.0 14.45
 
     # INPUT QUAD
-    # Common centroid in one row: A B C D | D C B A with a dummy at each end, two fingers of each
-    # 4/0.2 um device placed mirror-wise about the axis. A is inp, B thn (both on drain_p), C thp
-    # and D inn (both on drain_n). Every gate drops to its own track below the row.
+    # Common centroid in one row: A B C D | D C B A with a dummy at each end. Each 4/0.2 um device
+    # of two fingers is drawn as two single-finger devices mirrored about the axis, which netgen
+    # merges. A is inp, B thn (both on drain_p), C thp and D inn (both on drain_n). Every gate
+    # drops to its own track below the row; inp and inn take the tracks that make their stubs
+    # from the trunks equal (7.9 and 7.8 um).
     set quad_y 8.3
     hwire metal2 7.75 -4.2 4.2
     hwire metal2 8.3 -2.25 5.35
     hwire metal2 8.85 -7.9 4.64
     foreach side {-1 1} {
-        foreach {u net track} {0.6 dn 6.45 1.8 dn 5.9 3.0 dp 5.35 4.2 dp 4.8} {
+        foreach {u net track} {0.6 dn 4.8 1.8 dn 6.45 3.0 dp 5.35 4.2 dp 5.9} {
             sdevice $side nmos 2 0.2 1 bot $u $quad_y out
             svia $side 1 [expr {$u - 0.29}] 7.75
             if {$net eq "dp"} {svia $side 1 [expr {$u + 0.29}] 8.85} else {svia $side 1 [expr {$u + 0.29}] 8.3}
@@ -314,20 +297,20 @@ proc column {} {
         svia $side 2 0.75 7.75
         svwire $side metal3 0.75 4.0 7.75
     }
-    hwire metal2 4.8 -4.2 4.2
+    hwire metal2 4.8 -0.6 2.4
     hwire metal2 5.35 -3.6 3.0
-    hwire metal2 5.9 -1.8 3.6
-    hwire metal2 6.45 -0.6 2.4
-    via 2 -2.4 4.8
-    vwire metal3 -2.4 -2.0 4.8
+    hwire metal2 5.9 -4.2 4.2
+    hwire metal2 6.45 -1.8 3.6
+    via 2 -2.4 5.9
+    vwire metal3 -2.4 -2.0 5.9
     via 3 -2.4 -2.0
-    via 2 2.4 6.45
-    vwire metal3 2.4 -3.0 6.45
+    via 2 2.4 4.8
+    vwire metal3 2.4 -3.0 4.8
     via 3 2.4 -3.0
     via 2 -3.6 5.35
     vwire metal3 -3.6 -3.6 5.35
-    via 2 3.6 5.9
-    vwire metal3 3.6 -3.6 5.9
+    via 2 3.6 6.45
+    vwire metal3 3.6 -3.6 6.45
 
     # CROSS-COUPLED PAIRS
     # M5 and M7 on the drain_p side (outn), M6 and M8 mirrored; each NMOS gate is joined in metal1
@@ -366,6 +349,7 @@ proc column {} {
     hwire metal4 14.45 -4.5 4.5
     via 2 -2.35 11.45
     hwire metal3 11.45 -2.35 1.5
+    # This stack's middle pad is a flat bar, to keep clear of M6's drain bar
     rect metal2 1.25 11.3 1.75 11.6
     stack 1.5 11.45 1 3 0
     via 2 2.35 12.05
@@ -453,9 +437,10 @@ proc latch {} {
 }
 
 # TRIM ARRAYS
-# Bits 5, 1 and 0 in the lower tier, 4, 3, 2 and the end capacitor in the upper one. Lower-tier
-# codes leave at the bottom and upper-tier codes at the top, where each is joined across the
-# column in metal2.
+# Bits 5, 1 and 0 in the lower tier, 4, 3, 2 and the end capacitor in the upper one. Two tiers of
+# about 30 um each halve the drain bus that one row of 64 capacitors would need, because the bus
+# loads the regenerative node. Lower-tier codes leave at the bottom and upper-tier codes at the
+# top, where each is joined across the column in metal2.
 set exits [dict create 5 -4.2 1 -4.8 0 -5.4 4 23.0 3 23.6 2 24.2]
 
 proc trim_arrays {} {
@@ -476,8 +461,7 @@ proc trim_arrays {} {
         lappend ports {*}[trim_tier $side $tier_low $low $exits $half_width 5.85]
         lappend ports {*}[trim_tier $side $tier_high $high $exits $half_width 6.5]
 
-        # Tier supplies and the second drain bus
-        # One vss strap from the lower rail to the upper one, so that no part of vss reaches the
+        # Tier supplies and the second drain bus. One vss strap from the lower rail to the upper one, so that no part of vss reaches the
         # rest only through the substrate
         svwire $side metal3 6.7 1.0 22.0
         svia $side 2 6.7 1.0
