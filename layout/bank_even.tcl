@@ -119,13 +119,20 @@ proc trim_tier {side y0 slices exits edge nwell_u} {
     set ports {}
     set left 8.2
     set last_cap 0
+    set gate_slot ""
     foreach slice $slices {
         lassign $slice kind fingers bit
         if {$kind eq "gap"} {
+            # The code line takes the place of the missing inverter's, as on the other side
+            set gate_slot [expr {$left + 0.25}]
             set left [expr {$left + 1.0 + $trim_step + 0.4}]
             continue
         }
         set gate_u [expr {$left + 0.25}]
+        if {$gate_slot ne ""} {
+            set gate_u $gate_slot
+            set gate_slot ""
+        }
         set first [expr {$left + 1.0}]
         set last [expr {$first + $fingers * $trim_step}]
         set middle [expr {($first + $last) / 2.0}]
@@ -256,6 +263,9 @@ proc column {} {
     foreach side {-1 1} {
         sstack $side 6.7 3.0 3 5
         sstack $side 7.3 17.0 3 5
+        svwire $side metal3 6.7 -6.6 1.0
+        svia $side 3 6.7 -1.2
+        svia $side 3 6.7 -6.6
     }
 
     # TAIL
@@ -268,23 +278,27 @@ proc column {} {
     foreach x {-1.6 1.6} {vwire metal2 $x 1.0 3.0}
     rect metal1 -0.15 2.06 0.15 2.36
     stack 0 2.21 1 4
-    vwire metal4 0 -1.0 14.45
+    vwire metal4 0 -0.3 14.45
+    via 4 0 -0.3
 
     # INPUT QUAD
     # Common centroid in one row: A B C D | D C B A with a dummy at each end. Each 4/0.2 um device
     # of two fingers is drawn as two single-finger devices mirrored about the axis, which netgen
     # merges. A is inp, B thn (both on drain_p), C thp and D inn (both on drain_n). Every gate
-    # drops to its own track below the row; inp and inn take the tracks that make their stubs
-    # from the trunks equal (7.9 and 7.8 um).
+    # drops to its own track below the row. inp and inn take the two middle tracks, each between
+    # the other input and a threshold track, and every track spans the row, so the two inputs
+    # see the same neighbours.
     set quad_y 8.3
-    hwire metal2 7.75 -4.2 4.2
-    hwire metal2 8.3 -2.25 5.35
+    # The tail bar runs between the two drain bars, and both drain bars span the whole row, so
+    # drain_p and drain_n see the same neighbours
+    hwire metal2 7.75 -4.64 5.35
+    hwire metal2 8.3 -4.06 4.06
     hwire metal2 8.85 -7.9 4.64
     foreach side {-1 1} {
-        foreach {u net track} {0.6 dn 4.8 1.8 dn 6.45 3.0 dp 5.35 4.2 dp 5.9} {
+        foreach {u net track} {0.6 dn 5.9 1.8 dn 6.45 3.0 dp 4.8 4.2 dp 5.35} {
             sdevice $side nmos 2 0.2 1 bot $u $quad_y out
-            svia $side 1 [expr {$u - 0.29}] 7.75
-            if {$net eq "dp"} {svia $side 1 [expr {$u + 0.29}] 8.85} else {svia $side 1 [expr {$u + 0.29}] 8.3}
+            svia $side 1 [expr {$u - 0.29}] 8.3
+            if {$net eq "dp"} {svia $side 1 [expr {$u + 0.29}] 8.85} else {svia $side 1 [expr {$u + 0.29}] 7.75}
             svwire $side metal1 $u $track 7.16 0.26
             svia $side 1 $u $track
         }
@@ -292,34 +306,33 @@ proc column {} {
         sdevice $side nmos 2 0.2 1 bot 5.4 $quad_y out
         srect $side metal1 4.98 7.0 5.82 7.5
         svwire $side metal1 5.4 1.0 7.0
-        # Tail to the quad's sources
-        svia $side 2 0.75 4.0
-        svia $side 2 0.75 7.75
-        svwire $side metal3 0.75 4.0 7.75
     }
-    hwire metal2 4.8 -0.6 2.4
-    hwire metal2 5.35 -3.6 3.0
+    via 2 0 4.0
+    vwire metal3 0 4.0 8.3
+    via 2 0 8.3
+    hwire metal2 4.8 -3.6 3.6
+    hwire metal2 5.35 -4.2 4.2
     hwire metal2 5.9 -4.2 4.2
-    hwire metal2 6.45 -1.8 3.6
-    via 2 -2.4 5.9
-    vwire metal3 -2.4 -2.0 5.9
-    via 3 -2.4 -2.0
-    via 2 2.4 4.8
-    vwire metal3 2.4 -3.0 4.8
+    hwire metal2 6.45 -3.6 3.6
+    via 2 -2.4 5.35
+    vwire metal3 -2.4 -4.8 5.35
+    via 3 -2.4 -4.8
+    via 2 2.4 5.9
+    vwire metal3 2.4 -3.0 5.9
     via 3 2.4 -3.0
-    via 2 -3.6 5.35
-    vwire metal3 -3.6 -3.6 5.35
+    via 2 -3.6 4.8
+    vwire metal3 -3.6 -7.6 4.8
     via 2 3.6 6.45
-    vwire metal3 3.6 -3.6 6.45
+    vwire metal3 3.6 -7.6 6.45
 
     # CROSS-COUPLED PAIRS
     # M5 and M7 on the drain_p side (outn), M6 and M8 mirrored; each NMOS gate is joined in metal1
     # to the PMOS gate above it. outn and outp cross the axis in metal3 at equal lengths.
-    foreach {side drain_bar} {-1 8.85 1 8.3} {
+    foreach {side drain_bar} {-1 8.85 1 7.75} {
         sdevice $side nmos 1 0.13 2 top 1.5 10.6
         sdevice $side pmos 1 0.13 2 bot 1.5 12.9
         svia $side 2 1.5 $drain_bar
-        svwire $side metal3 1.5 $drain_bar 10.3
+        svwire $side metal3 1.5 7.75 10.3
         sstack $side 1.5 10.3 1 3
         srect $side metal2 1.35 9.95 1.65 10.45
         shwire $side metal2 10.9 0.84 2.5
@@ -336,7 +349,7 @@ proc column {} {
         svia $side 1 4.245 13.16
         svia $side 1 4.755 12.3
         shwire $side metal2 12.3 4.6 5.35
-        svwire $side metal2 5.2 $drain_bar 12.3
+        svwire $side metal2 5.2 7.75 12.3
         svia $side 1 1.5 13.16
         svwire $side metal1 3.0 13.62 14.45 0.3
         svwire $side metal1 4.5 14.12 14.45 0.3
@@ -441,7 +454,7 @@ proc latch {} {
 # about 30 um each halve the drain bus that one row of 64 capacitors would need, because the bus
 # loads the regenerative node. Lower-tier codes leave at the bottom and upper-tier codes at the
 # top, where each is joined across the column in metal2.
-set exits [dict create 5 -4.2 1 -4.8 0 -5.4 4 23.0 3 23.6 2 24.2]
+set exits [dict create 5 -8.4 1 -9.0 0 -9.6 4 23.0 3 23.6 2 24.2]
 
 proc trim_arrays {} {
     global tier_low tier_high half_width exits
@@ -482,10 +495,12 @@ proc trim_arrays {} {
 }
 
 # BANK
-# The four columns abut, sharing rails, supply tracks and tier taps. The CTLE outputs and the
-# clock come in on metal4 trunks under the row; each column takes equal stubs from them at the same
-# place on its axis, and the trunks run past both end columns by the same length, so every slicer
-# sees the same wire and the same neighbours.
+# The four columns abut, sharing rails, supply tracks and tier taps. The CTLE outputs come in on
+# metal4 trunks under the row, 1.4 um apart between vss shields, and the clock on metal5 over the
+# upper shield, so that the clock does not couple into the inputs. Each column takes equal stubs
+# from the trunks at the same place on its axis, and the trunks run past both end columns by the
+# same length, so every slicer sees the same wire and the same neighbours. Within a column the
+# inp stub is 1.25 um longer than the inn stub.
 set column_cell bank_even_slicer
 set current_cell $column_cell
 load $column_cell
@@ -499,8 +514,8 @@ set bank_width [expr {4 * $pitch_x}]
 for {set index 0} {$index < 4} {incr index} {
     getcell $column_cell child 0 0 parent [expr {$half_width + $index * $pitch_x}] 0
 }
-foreach {net y} {ck -1.0 inp -2.0 inn -3.0} {
-    hwire metal4 $y -2.0 [expr {$bank_width + 2.0}] 0.5
+foreach {layer y} {metal5 -0.3 metal4 -1.2 metal4 -3.0 metal4 -4.8 metal4 -6.6} {
+    hwire $layer $y -2.0 [expr {$bank_width + 2.0}] 0.4
 }
 
 # The tier wells and ntap strips run to the column edges; close the wells past the end columns
@@ -517,13 +532,13 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
-port_label inp metal4 -1.5 -2.0
+port_label inp metal4 -1.5 -4.8
 port_label inn metal4 -1.5 -3.0
-port_label ck metal4 -1.5 -1.0
+port_label ck metal5 -1.5 -0.3
 for {set index 0} {$index < 4} {incr index} {
     set axis [expr {$half_width + $index * $pitch_x}]
-    port_label thp$index metal3 [expr {$axis + 3.6}] -3.5
-    port_label thn$index metal3 [expr {$axis - 3.6}] -3.5
+    port_label thp$index metal3 [expr {$axis + 3.6}] -7.5
+    port_label thn$index metal3 [expr {$axis - 3.6}] -7.5
     dict for {bit xs} $code_ends {
         port_label trim${index}_$bit metal2 [expr {$axis + [lindex $xs 0]}] [dict get $exits $bit]
     }
