@@ -218,9 +218,10 @@ proc trim_tier {side y0 slices exits edge nwell_u} {
 }
 
 # SLICER COLUMN
-# Heights in the column: 1.0 vss rail, 3.5 tail, 4.8 to 6.45 input gate tracks, 8.3 input quad,
-# 10.6 cross-coupled NMOS, 12.9 PMOS, 14.45 precharge clock, 15.3 vdd rail, 16.6 to 20.4 latch,
-# 22.0 vss rail. The trim tiers sit beside the core, the lower one level with the quad's drains.
+# Heights in the column: -9.6 to -0.3 codes, input trunks and clock, 1.0 vss rail, 3.5 tail,
+# 4.8 to 6.45 input gate tracks, 8.3 input quad, 10.6 cross-coupled NMOS, 12.9 PMOS, 14.45
+# precharge clock, 15.3 vdd rail, 16.6 to 20.4 latch, 22.0 vss rail, 23.0 to 24.2 codes. The trim
+# tiers sit beside the core, the lower one level with the quad's drains.
 set half_width 38.6
 set tier_low 9.27
 set tier_high 16.17
@@ -257,7 +258,8 @@ proc column {} {
     }
 
     # SUPPLY STRAPS
-    # Wide metal5 across the bank, fed from the tier supply straps of every column
+    # Wide metal5 across the bank, fed from the tier supply straps of every column. The vss straps
+    # also reach down to the shields of the input trunks.
     hwire metal5 3.0 [expr {-$edge}] $edge 2.0
     hwire metal5 17.0 [expr {-$edge}] $edge 2.0
     foreach side {-1 1} {
