@@ -110,7 +110,7 @@ proc ptap_column {x y1 y2} {
 # parallel fingers and matches it. On the drain_n side a one-finger
 # inverter ahead of each bit restores the polarity; the drain_p side leaves the same gap, so the
 # capacitors of the two sides stay mirror images. Rows from y0, the middle of the capacitors:
-#   -1.2 ptap, -0.42 drain bus, 0 capacitors, 0.45 capacitor plates, 1.3 NMOS,
+#   -1.2 ptap, -0.37 drain line, 0 capacitors, 0.45 capacitor plates, 1.3 NMOS,
 #   1.85 drive, 2.4 vss, 2.95 vdd, 3.5 PMOS, 4.45 ntap.
 set trim_step 0.57
 
@@ -145,9 +145,7 @@ proc trim_tier {side y0 slices exits edge nwell_u} {
                 svwire $side metal1 $u $y0 [expr {$y0 + 0.45}] 0.16
             }
             shwire $side metal1 [expr {$y0 + 0.45}] [expr {$first - 0.08}] [expr {$last + 0.08}] 0.2
-            srect $side metal1 [expr {$middle - 0.15}] [expr {$y0 - 0.55}] [expr {$middle + 0.15}] [expr {$y0 - 0.29}]
-            svia $side 1 $middle [expr {$y0 - 0.42}]
-            set last_cap [expr {$last + 0.15}]
+            set last_cap $last
         }
 
         if {$kind eq "dummy"} {
@@ -201,7 +199,12 @@ proc trim_tier {side y0 slices exits edge nwell_u} {
     }
 
     # BUSES AND TAPS
-    shwire $side metal2 [expr {$y0 - 0.42}] 7.75 $last_cap
+    # The capacitor gates are joined in metal1 along their own gate contacts, which adds less to
+    # the regenerative node than a metal2 bus over them
+    shwire $side metal1 [expr {$y0 - 0.37}] 7.9 $last_cap 0.16
+    srect $side metal1 7.75 [expr {$y0 - 0.57}] 8.05 [expr {$y0 - 0.29}]
+    svia $side 1 7.9 [expr {$y0 - 0.42}]
+    srect $side metal2 7.7 [expr {$y0 - 0.62}] 8.1 [expr {$y0 - 0.22}]
     shwire $side metal2 [expr {$y0 + 2.4}] 6.55 $edge
     shwire $side metal2 [expr {$y0 + 2.95}] 7.15 $edge
     ptap [expr {$side * 6.4}] [expr {$side * $edge}] [expr {$y0 - 1.2}]
