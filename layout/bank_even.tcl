@@ -221,7 +221,7 @@ proc trim_tier {side y0 slices exits edge nwell_u} {
 }
 
 # SLICER COLUMN
-# Heights in the column: -9.6 to -0.3 codes, input trunks and clock, 1.0 vss rail, 3.5 tail,
+# Heights in the column: -10.6 to -0.3 codes, input trunks and clock, 1.0 vss rail, 3.5 tail,
 # 4.8 to 6.45 input gate tracks, 8.3 input quad, 10.6 cross-coupled NMOS, 12.9 PMOS, 14.45
 # precharge clock, 15.3 vdd rail, 16.6 to 20.4 latch, 22.0 vss rail, 23.0 to 24.2 codes. The trim
 # tiers sit beside the core, the lower one level with the quad's drains.
@@ -268,9 +268,9 @@ proc column {} {
     foreach side {-1 1} {
         sstack $side 6.7 3.0 3 5
         sstack $side 7.3 17.0 3 5
-        svwire $side metal3 6.7 -6.6 1.0
+        svwire $side metal3 6.7 -7.6 1.0
         svia $side 3 6.7 -1.2
-        svia $side 3 6.7 -6.6
+        svia $side 3 6.7 -7.6
     }
 
     # TAIL
@@ -320,15 +320,15 @@ proc column {} {
     hwire metal2 5.9 -4.2 4.2
     hwire metal2 6.45 -3.6 3.6
     via 2 -2.4 5.35
-    vwire metal3 -2.4 -4.8 5.35
-    via 3 -2.4 -4.8
+    vwire metal3 -2.4 -5.8 5.35
+    via 3 -2.4 -5.8
     via 2 2.4 5.9
     vwire metal3 2.4 -3.0 5.9
     via 3 2.4 -3.0
     via 2 -3.6 4.8
-    vwire metal3 -3.6 -7.6 4.8
+    vwire metal3 -3.6 -8.6 4.8
     via 2 3.6 6.45
-    vwire metal3 3.6 -7.6 6.45
+    vwire metal3 3.6 -8.6 6.45
 
     # CROSS-COUPLED PAIRS
     # M5 and M7 on the drain_p side (outn), M6 and M8 mirrored; each NMOS gate is joined in metal1
@@ -459,7 +459,7 @@ proc latch {} {
 # about 30 um each halve the drain bus that one row of 64 capacitors would need, because the bus
 # loads the regenerative node. Lower-tier codes leave at the bottom and upper-tier codes at the
 # top, where each is joined across the column in metal2.
-set exits [dict create 5 -8.4 1 -9.0 0 -9.6 4 23.0 3 23.6 2 24.2]
+set exits [dict create 5 -9.4 1 -10.0 0 -10.6 4 23.0 3 23.6 2 24.2]
 
 proc trim_arrays {} {
     global tier_low tier_high half_width exits
@@ -501,11 +501,11 @@ proc trim_arrays {} {
 
 # BANK
 # The four columns abut, sharing rails, supply tracks and tier taps. The CTLE outputs come in on
-# metal4 trunks under the row, 1.4 um apart between vss shields, and the clock on metal5 over the
+# metal4 trunks under the row, 2.4 um apart between vss shields, and the clock on metal5 over the
 # upper shield, so that the clock does not couple into the inputs. Each column takes equal stubs
-# from the trunks at the same place on its axis, and the trunks run past both end columns by the
-# same length, so every slicer sees the same wire and the same neighbours. Within a column the
-# inp stub is 1.25 um longer than the inn stub.
+# from the trunks at the same place on its axis, and the trunks end 3 um past the end columns'
+# stubs, so every slicer sees the same wire and the same neighbours. Within a column the inp stub
+# is 2.25 um longer than the inn stub.
 set column_cell bank_even_slicer
 set current_cell $column_cell
 load $column_cell
@@ -519,8 +519,13 @@ set bank_width [expr {4 * $pitch_x}]
 for {set index 0} {$index < 4} {incr index} {
     getcell $column_cell child 0 0 parent [expr {$half_width + $index * $pitch_x}] 0
 }
-foreach {layer y} {metal5 -0.3 metal4 -1.2 metal4 -3.0 metal4 -4.8 metal4 -6.6} {
-    hwire $layer $y -2.0 [expr {$bank_width + 2.0}] 0.4
+set first_axis $half_width
+set last_axis [expr {$bank_width - $half_width}]
+foreach {layer y} {metal5 -0.3 metal4 -3.0 metal4 -5.8} {
+    hwire $layer $y [expr {$first_axis - 3.0}] [expr {$last_axis + 3.0}] 0.4
+}
+foreach y {-1.2 -7.6} {
+    hwire metal4 $y [expr {$first_axis - 7.0}] [expr {$last_axis + 7.0}] 0.4
 }
 
 # The tier wells and ntap strips run to the column edges; close the wells past the end columns
@@ -537,13 +542,13 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
-port_label inp metal4 -1.5 -4.8
-port_label inn metal4 -1.5 -3.0
-port_label ck metal5 -1.5 -0.3
+port_label inp metal4 [expr {$first_axis - 2.0}] -5.8
+port_label inn metal4 [expr {$first_axis - 2.0}] -3.0
+port_label ck metal5 [expr {$first_axis - 2.0}] -0.3
 for {set index 0} {$index < 4} {incr index} {
     set axis [expr {$half_width + $index * $pitch_x}]
-    port_label thp$index metal3 [expr {$axis + 3.6}] -7.5
-    port_label thn$index metal3 [expr {$axis - 3.6}] -7.5
+    port_label thp$index metal3 [expr {$axis + 3.6}] -8.5
+    port_label thn$index metal3 [expr {$axis - 3.6}] -8.5
     dict for {bit xs} $code_ends {
         port_label trim${index}_$bit metal2 [expr {$axis + [lindex $xs 0]}] [dict get $exits $bit]
     }

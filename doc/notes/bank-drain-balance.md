@@ -5,4 +5,4 @@ The first capacitance extraction (`signoff extract signoff/bank_even.toml`, capa
 - Cause: over the input quad the drain_n bar lay between the tail bar and the drain_p bar and spanned only its own devices, and it reached the drain_n trim tier through a longer jog. On the drain_n side the first code line ran 0.55 um from the drain bus join, with nothing in that place on the drain_p side.
 - Fix: the tail bar runs between the two drain bars, both drain bars span the whole row, the drain_p side carries the same stubs as the drain_n jog, the tail joins the quad on the axis, and on the drain_p side each code line takes the place of the missing inverter.
 
-The extraction after the fix gave 24.9 fF on drain_p and 25.2 fF on drain_n in every slicer, and 5.40 fF on outp against 5.43 fF on outn.
+The extraction after the fix gave 24.9 fF on drain_p and 25.2 fF on drain_n in every slicer, and 5.40 fF on outp against 5.43 fF on outn. With the capacitor gates later joined in metal1 along their contacts instead of by a metal2 bus, drain_p and drain_n have 22.2 fF and 22.5 fF.
