@@ -43,9 +43,9 @@ proc stack {x y from to {pad 0.4}} {
 }
 
 # DEVICES
-# Each size is generated once and placed by its origin. The origin sits above the middle of the
-# diffusion by 0.095 um (0.135 um where a 0.15 um finger needs a dogbone) on the side away from
-# the gate contacts, so a device is placed by the centre of its diffusion.
+# Each size is generated once and placed by its origin, which the generator puts 0.095 um from
+# the middle of the diffusion towards the gate contacts (0.135 um where a 0.15 um finger needs a
+# dogbone). The offset is taken off here, so a device is placed by the middle of its diffusion.
 set masters [dict create]
 
 proc device {kind w l nf gate x y {flip 0}} {
@@ -105,11 +105,11 @@ proc ptap_column {x y1 y2} {
 
 # TRIM TIER
 # One row of the switched MOS-capacitor trim on one side: a capacitor with its gate on the drain
-# bus, under an inverter that drives its plates, one slice per bit. A device of m = N in the
+# line, under an inverter that drives its plates, one slice per bit. A device of m = N in the
 # schematic is drawn as one device of N fingers of 0.15/0.13 um; netgen adds the widths of the
-# parallel fingers and matches it. On the drain_n side a one-finger
-# inverter ahead of each bit restores the polarity; the drain_p side leaves the same gap, so the
-# capacitors of the two sides stay mirror images. Rows from y0, the middle of the capacitors:
+# parallel fingers and matches it. On the drain_n side a one-finger inverter ahead of each bit
+# restores the polarity; the drain_p side leaves the same gap, so the capacitors of the two sides
+# stay mirror images. Rows from y0, the middle of the capacitors:
 #   -1.2 ptap, -0.37 drain line, 0 capacitors, 0.45 capacitor plates, 1.3 NMOS,
 #   1.85 drive, 2.4 vss, 2.95 vdd, 3.5 PMOS, 4.45 ntap.
 set trim_step 0.57
@@ -339,7 +339,6 @@ proc column {} {
         svia $side 2 1.5 $drain_bar
         svwire $side metal3 1.5 7.75 10.3
         sstack $side 1.5 10.3 1 3
-        srect $side metal2 1.35 9.95 1.65 10.45
         shwire $side metal2 10.9 0.84 2.5
         foreach u {0.99 2.01} {svia $side 1 $u 10.9; svia $side 1 $u 12.64}
         svwire $side metal2 2.35 10.9 12.64
@@ -372,7 +371,6 @@ proc column {} {
     stack 1.5 11.45 1 3 0
     via 2 2.35 12.05
     hwire metal3 12.05 -1.5 2.35
-    rect metal2 -1.75 11.9 -1.25 12.2
     stack -1.5 12.05 1 3
 }
 
