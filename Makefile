@@ -145,7 +145,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/gds/bank_even.gds build/lvs/bank_even.spice
 	$(PYTHON_EXE) layout/plot.py build/gds/bank_even.gds doc/plots/bank_even_layout.png
 
-# Magic goes on after a Tcl error, so the rule checks that the GDS was written
+# Magic stops the script at a Tcl error but exits 0, so the rule checks that the GDS was written
 build/gds/bank_even.gds: layout/bank_even.tcl
 	@mkdir -p build/gds
 	rm -f $@
