@@ -132,6 +132,8 @@ option noinit
 
 * One transient decides all four slicers. Each decision is read at 1.37 ns, from the second
 * evaluation, as in the slicer bench. The 10 ps print step also caps the time step.
+* The decisions are read on the bank's inner nets outp0 to outn3, which the extracted netlist
+* names after the schematic. A layout fault keeps only the nets labelled in the top cell.
 
 * OPEN-CIRCUIT PAD VOLTAGES
 alter rline_p = 1e9
