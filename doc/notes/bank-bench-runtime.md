@@ -19,8 +19,8 @@ Nominal tt, `signoff sim` on a scratch configuration that lists the bank's LVS n
 
 Both runs found the same thresholds at the trip. Only the gain moved, by the coarser final step of the gain pass, which moves a 12 mV offset by less than 0.1 mV.
 
-The mismatch runs (10 samples a corner, two at a time) took 104 CPU s a sample at tt and 119 s at slow, and no search needed its second try. This is about twice what a sample of the slicer bench costs, and we did not reach the minute. A shorter time step cap was not tried, because the slicer bench found that a 20 ps cap moves its trip points.
+The mismatch runs on the same schematic (`signoff sim ... --schematic -j 2`, 10 samples a corner) took 104 CPU s a sample at tt, 119 s at slow and 120 s at fast, and no search needed its second try. This is about twice what a sample of the slicer bench costs, and we did not reach the minute. A shorter time step cap was not tried, because the slicer bench found that a 20 ps cap moves its trip points.
 
 ## On the extracted netlist
 
-One nominal run at tt on a copy of an early extraction of the drawn bank took 346 CPU s, 3.5 times the schematic's 98 s. The extraction is flat and carries every unit of the trim arrays and every finger as its own device, 1,736 MOS instances against 524 in the schematic, plus 1,048 wiring capacitors. No search needed its second try. The sign-off row runs 10 samples at each of three corners, which at this rate is about 3 CPU hours, and one run stays well inside the bench's 30 minutes.
+One nominal run at tt on a copy of the extraction of the drawn bank at its commit 9150d91 took 346 CPU s, 3.5 times the schematic's 98 s. The extraction is flat and carries every unit of the trim arrays and every finger as its own device, 1,736 MOS instances against 524 in the schematic, plus 1,048 wiring capacitors. No search needed its second try. The sign-off row runs 10 samples at each of three corners, which at this rate is about 3 CPU hours, and one run stays well inside the bench's 30 minutes.
