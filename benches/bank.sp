@@ -401,6 +401,36 @@ foreach slicer 0 1 2 3
     quit 1
   end
 end
+* DECISION TIME
+* Cal on and every slicer at its code found, with the input 5 mV above its trip point, so each
+* decides high. The time runs from the clock pin's second rising edge at half supply to the slicer's
+* outputs standing half a supply apart.
+alter vcal dc = $&supply
+alter vline_p dc = $&open_p
+alter vline_n dc = $&open_n
+foreach slicer 0 1 2 3
+  let middle = trip_trimmed[$slicer] - 0.005/threshold_gain[$slicer]
+  let level = common + middle/2
+  alter vthp{$slicer} dc = $&level
+  let level = common - middle/2
+  alter vthn{$slicer} dc = $&level
+end
+let half_supply = supply/2
+tran 5p 1.5n
+set result = $curplot
+meas tran clock_edge when v(ck)=$&half_supply rise=2
+foreach slicer 0 1 2 3
+  let split{$slicer} = v(xbank.outp{$slicer}) - v(xbank.outn{$slicer})
+  meas tran decided{$slicer} when split{$slicer}=$&half_supply rise=1 td=1n
+end
+setplot const
+let decision_time_each = vector(4)*0
+foreach slicer 0 1 2 3
+  let decision_time_each[$slicer] = 1e12*({$result}.decided{$slicer} - {$result}.clock_edge)
+end
+destroy $result
+let decision_time = maximum(decision_time_each)
+
 let offset_untrimmed_each = abs(1000*threshold_gain*trip_untrimmed)
 let offset_trimmed_each = abs(1000*threshold_gain*trip_trimmed)
 let offset_untrimmed = maximum(offset_untrimmed_each)
@@ -422,6 +452,11 @@ foreach slicer 0 1 2 3
   echo slicer{$slicer}_trim_code = $&value
   let value = threshold_gain[$slicer]
   echo slicer{$slicer}_threshold_gain = $&value
+end
+echo decision_time_ps = $&decision_time
+foreach slicer 0 1 2 3
+  let value = decision_time_each[$slicer]
+  echo slicer{$slicer}_decision_time_ps = $&value
 end
 echo threshold_gain_min = $&gain_min
 echo threshold_gain_max = $&gain_max
