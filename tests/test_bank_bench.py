@@ -104,11 +104,13 @@ def test_every_figure_named():
 
 def test_each_decision_read_from_its_own_slicer():
     _, lines = deck_lines()
-    reads = [line.strip() for line in lines if "v(xbank.outp" in line]
+    reads = [line.strip() for line in lines if "v(xbank.outp" in line and "decisions[" in line]
     for slicer in SLICERS:
         line = f"let decisions[{slicer}] = {{$result}}.v(xbank.outp{slicer})[last] - {{$result}}.v(xbank.outn{slicer})[last]"
         assert reads.count(line) == 2
     assert len(reads) == 8
+    split = "let split{$slicer} = v(xbank.outp{$slicer}) - v(xbank.outn{$slicer})"
+    assert [line.strip() for line in lines].count(split) == 1
 
 
 def test_failures_exit_non_zero():
