@@ -103,120 +103,147 @@ proc ptap_column {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-# TRIM TIER
-# One row of the switched MOS-capacitor trim on one side: a capacitor with its gate on the drain
-# line, under an inverter that drives its plates, one slice per bit. A device of m = N in the
-# schematic is drawn as one device of N fingers of 0.15/0.13 um; netgen adds the widths of the
-# parallel fingers and matches it. On the drain_n side a one-finger inverter ahead of each bit
-# restores the polarity; the drain_p side leaves the same gap, so the capacitors of the two sides
-# stay mirror images. Rows from y0, the middle of the capacitors:
-#   -1.2 ptap, -0.37 drain line, 0 capacitors, 0.45 capacitor plates, 1.3 NMOS,
-#   1.85 drive, 2.4 vss, 2.95 vdd, 3.5 PMOS, 4.45 ntap.
-set trim_step 0.57
+# TRIM ARRAY
+# Each group of the switched MOS-capacitor trim (one bit's capacitors, one bit's inverter pair, a
+# polarity inverter, the end capacitor) is one device of the group's total width, folded into
+# fingers of at most 1.2 um. Netgen merges the schematic's parallel units into it. The capacitors
+# sit in one row on a short drain line beside the drain bar, each under the inverter that drives
+# its plates. The n side's polarity inverters sit past the array and reach the bit inverters on
+# metal4 tracks, and the p side brings its codes in on the same tracks from the same places, so
+# the two drain lines see the same neighbours. Rows above the drain line:
+#   -0.83 ptap, 0 capacitor gates, 1.6 plates, 2.15 NMOS gates, 3.95 drive, 4.5 vss, 5.05 vdd,
+#   6.87 PMOS gates, 7.45 ntap, and the code tracks from 2.6 to 5.6.
+set drain_line 8.9
+set groups {dummy 1 0.15 0 1 0.15 1 1 0.3 2 1 0.6 3 1 1.2 4 2 1.2 5 4 1.2}
+set tracks [dict create 0 2.6 1 3.2 2 3.8 3 4.4 4 5.0 5 5.6]
 
-proc trim_tier {side y0 slices exits edge nwell_u} {
-    global trim_step
-    set ports {}
-    set left 8.2
-    set last_cap 0
-    set gate_slot ""
-    foreach slice $slices {
-        lassign $slice kind fingers bit
-        if {$kind eq "gap"} {
-            # The code line takes the place of the missing inverter's, as on the other side
-            set gate_slot [expr {$left + 0.25}]
-            set left [expr {$left + 1.0 + $trim_step + 0.4}]
-            continue
-        }
-        set gate_u [expr {$left + 0.25}]
-        if {$gate_slot ne ""} {
-            set gate_u $gate_slot
-            set gate_slot ""
-        }
-        set first [expr {$left + 1.0}]
-        set last [expr {$first + $fingers * $trim_step}]
-        set middle [expr {($first + $last) / 2.0}]
+proc finger_pitch {w} {expr {$w < 0.3 ? 0.57 : 0.51}}
 
-        # CAPACITOR
-        if {$kind ne "pre"} {
-            sdevice $side nmos 0.15 0.13 $fingers bot $middle $y0
-            for {set index 0} {$index <= $fingers} {incr index} {
-                set u [expr {$first + $index * $trim_step}]
-                svwire $side metal1 $u $y0 [expr {$y0 + 0.45}] 0.16
-            }
-            shwire $side metal1 [expr {$y0 + 0.45}] [expr {$first - 0.08}] [expr {$last + 0.08}] 0.2
-            set last_cap $last
-        }
+# A 0.15 um finger is drawn as a 0.3 um dogbone
+proc diffusion_height {w} {expr {max($w, 0.3)}}
 
-        if {$kind eq "dummy"} {
-            # The end capacitor's plates go to its supply track in metal1, crossing nothing
-            if {$side < 0} {set track 2.95} else {set track 2.4}
-            svwire $side metal1 $last [expr {$y0 + 0.45}] [expr {$y0 + $track}] 0.3
-            svia $side 1 $last [expr {$y0 + $track}]
-            set left [expr {$last + 0.4}]
-            continue
-        }
+proc capacitor {side w nf first y0} {
+    set pitch [finger_pitch $w]
+    set last [expr {$first + $nf * $pitch}]
+    set y [expr {$y0 + 0.22 + [diffusion_height $w] / 2.0}]
+    sdevice $side nmos $w 0.13 $nf bot [expr {($first + $last) / 2.0}] $y
+    for {set index 0} {$index <= $nf} {incr index} {
+        svwire $side metal1 [expr {$first + $index * $pitch}] $y [expr {$y0 + 1.6}] 0.26
+    }
+    return $last
+}
 
-        # INVERTER
-        sdevice $side nmos 0.15 0.13 $fingers bot $middle [expr {$y0 + 1.3}]
-        sdevice $side pmos 0.15 0.13 $fingers top $middle [expr {$y0 + 3.5}]
-        for {set index 0} {$index <= $fingers} {incr index} {
-            set u [expr {$first + $index * $trim_step}]
-            if {$index % 2 == 0} {
-                svwire $side metal1 $u [expr {$y0 + 1.3}] [expr {$y0 + 3.5}] 0.16
-                svia $side 1 $u [expr {$y0 + 1.85}]
-            } else {
-                svwire $side metal1 $u [expr {$y0 + 1.3}] [expr {$y0 + 2.4}] 0.16
-                svia $side 1 $u [expr {$y0 + 2.4}]
-                svwire $side metal1 $u [expr {$y0 + 2.95}] [expr {$y0 + 3.5}] 0.16
-                svia $side 1 $u [expr {$y0 + 2.95}]
-            }
-        }
-        set drive_end [expr {$last + 0.15}]
-        if {$kind eq "pre"} {set drive_end [expr {$last + 0.4 + 0.25 + 0.15}]}
-        shwire $side metal2 [expr {$y0 + 1.85}] [expr {$first - 0.15}] $drive_end
-        if {$kind eq "bit"} {
-            svia $side 1 $last [expr {$y0 + 0.45}]
-            svwire $side metal2 $last [expr {$y0 + 0.45}] [expr {$y0 + 1.85}]
-        }
-
-        # GATES
-        set gate_centre [expr {$first + $trim_step / 2.0}]
-        shwire $side metal1 [expr {$y0 + 0.93}] $gate_u $gate_centre 0.16
-        shwire $side metal1 [expr {$y0 + 3.87}] $gate_u $gate_centre 0.16
-        sstack $side $gate_u [expr {$y0 + 0.93}] 1 3
-        sstack $side $gate_u [expr {$y0 + 3.87}] 1 3
-        svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [expr {$y0 + 3.87}]
-        if {$kind eq "pre" || $side < 0} {
-            svwire $side metal3 $gate_u [expr {$y0 + 0.93}] [dict get $exits $bit]
-            svia $side 2 $gate_u [dict get $exits $bit]
-            lappend ports $bit [expr {$side * $gate_u}]
+# NMOS gates at the bottom and PMOS gates at the top, joined by a metal3 column over the first
+# finger. Even contacts are the output, on the drive line.
+proc inverter {side w nf first y0} {
+    set pitch [finger_pitch $w]
+    set height [diffusion_height $w]
+    set last [expr {$first + $nf * $pitch}]
+    set middle [expr {($first + $last) / 2.0}]
+    set nmos_y [expr {$y0 + 2.37 + $height / 2.0}]
+    set pmos_y [expr {$y0 + 6.65 - $height / 2.0}]
+    sdevice $side nmos $w 0.13 $nf bot $middle $nmos_y
+    sdevice $side pmos $w 0.13 $nf top $middle $pmos_y
+    for {set index 0} {$index <= $nf} {incr index} {
+        set u [expr {$first + $index * $pitch}]
+        if {$index % 2 == 0} {
+            svwire $side metal1 $u $nmos_y $pmos_y 0.16
+            svia $side 1 $u [expr {$y0 + 3.95}]
         } else {
-            # The bit's gate takes the inverted code from the inverter ahead of it
-            svia $side 2 $gate_u [expr {$y0 + 1.85}]
+            svwire $side metal1 $u $nmos_y [expr {$y0 + 4.5}] 0.16
+            svia $side 1 $u [expr {$y0 + 4.5}]
+            svwire $side metal1 $u [expr {$y0 + 5.05}] $pmos_y 0.16
+            svia $side 1 $u [expr {$y0 + 5.05}]
         }
-        set left [expr {$last + 0.4}]
+    }
+    set output [expr {$last + 0.32}]
+    shwire $side metal2 [expr {$y0 + 3.95}] [expr {$first - 0.15}] [expr {$output + 0.15}]
+
+    # The stacks sit just off the gate contacts, clear of the first source contact
+    set gate [expr {$first + $pitch / 2.0}]
+    sstack $side $gate [expr {$y0 + 2.1}] 1 3
+    sstack $side $gate [expr {$y0 + 6.92}] 1 3
+    svwire $side metal3 $gate [expr {$y0 + 2.1}] [expr {$y0 + 6.92}]
+    return [list $gate $output $last]
+}
+
+proc trim_side {side} {
+    global drain_line groups tracks exits half_width
+    set y0 $drain_line
+    set plate [expr {$y0 + 1.6}]
+
+    # CAPACITORS AND BIT INVERTERS
+    set first 8.6
+    foreach {bit nf w} $groups {
+        set last [capacitor $side $w $nf $first $y0]
+        if {$bit eq "dummy"} {
+            # The end capacitor's plates run inwards in metal1: to the vdd strap on the drain_p
+            # side, to the guard tap column on the drain_n side
+            if {$side < 0} {
+                shwire $side metal1 $plate 7.3 [expr {$last + 0.08}] 0.3
+                sstack $side 7.3 $plate 1 3
+            } else {
+                shwire $side metal1 $plate 6.3 [expr {$last + 0.08}] 0.3
+            }
+        } else {
+            lassign [inverter $side $w $nf $first $y0] gate output
+            shwire $side metal1 $plate [expr {$first - 0.08}] [expr {$output + 0.15}] 0.3
+            svia $side 1 $output $plate
+            svwire $side metal2 $output $plate [expr {$y0 + 3.95}]
+            svia $side 3 $gate [expr {$y0 + [dict get $tracks $bit]}]
+            dict set gates $bit $gate
+        }
+        set last_cap $last
+        set first [expr {$last + 0.85}]
     }
 
-    # BUSES AND TAPS
-    # The capacitor gates are joined in metal1 along their own gate contacts, which adds less to
-    # the regenerative node than a metal2 bus over them
-    shwire $side metal1 [expr {$y0 - 0.37}] 7.9 $last_cap 0.16
-    srect $side metal1 7.75 [expr {$y0 - 0.57}] 8.05 [expr {$y0 - 0.29}]
-    svia $side 1 7.9 [expr {$y0 - 0.42}]
-    srect $side metal2 7.7 [expr {$y0 - 0.62}] 8.1 [expr {$y0 - 0.22}]
-    shwire $side metal2 [expr {$y0 + 2.4}] 6.55 $edge
-    shwire $side metal2 [expr {$y0 + 2.95}] 7.15 $edge
-    ptap [expr {$side * 6.4}] [expr {$side * $edge}] [expr {$y0 - 1.2}]
-    ntap [expr {$side * 6.8}] [expr {$side * $edge}] [expr {$y0 + 4.45}]
-    srect $side nwell $nwell_u [expr {$y0 + 2.2}] $edge [expr {$y0 + 5.0}]
-    sstack $side 6.7 [expr {$y0 - 1.2}] 1 3
-    svia $side 2 6.7 [expr {$y0 + 2.4}]
-    svwire $side metal3 6.7 [expr {$y0 - 1.2}] [expr {$y0 + 2.4}]
-    sstack $side 7.3 [expr {$y0 + 4.45}] 1 3
-    svia $side 2 7.3 [expr {$y0 + 2.95}]
-    svwire $side metal3 7.3 [expr {$y0 + 2.95}] [expr {$y0 + 4.45}]
-    svia $side 2 7.9 [expr {$y0 - 0.42}]
+    # DRAIN LINE
+    # The capacitor gates are joined in metal1 along their own gate contacts
+    shwire $side metal1 $y0 7.9 $last_cap 0.16
+    srect $side metal1 7.75 [expr {$y0 - 0.2}] 8.05 [expr {$y0 + 0.08}]
+    svia $side 1 7.9 [expr {$y0 - 0.05}]
+    srect $side metal2 7.7 [expr {$y0 - 0.25}] 8.1 [expr {$y0 + 0.15}]
+
+    # POLARITY INVERTERS AND CODES
+    set ports {}
+    set first [expr {$last_cap + 0.9}]
+    foreach bit {0 1 2 3 4 5} {
+        set track [expr {$y0 + [dict get $tracks $bit]}]
+        set exit [dict get $exits $bit]
+        if {$side > 0} {
+            lassign [inverter $side 0.15 1 $first $y0] gate output last
+            svia $side 2 $output [expr {$y0 + 3.95}]
+            svwire $side metal3 $output [expr {min($track, $y0 + 3.95) - 0.2}] \
+                [expr {max($track, $y0 + 3.95) + 0.2}]
+            svia $side 3 $output $track
+            shwire $side metal4 $track [dict get $gates $bit] $output
+            svwire $side metal3 $gate $exit [expr {$y0 + 4.5}]
+        } else {
+            # No polarity inverter here: the code takes its place and the same track
+            set gate [expr {$first + 0.285}]
+            set last [expr {$first + 0.57}]
+            svia $side 3 $gate $track
+            shwire $side metal4 $track [dict get $gates $bit] $gate
+            svwire $side metal3 $gate $exit $track
+        }
+        svia $side 2 $gate $exit
+        lappend ports $bit [expr {$side * $gate}]
+        set first [expr {$last + 0.9}]
+    }
+
+    # SUPPLIES AND TAPS
+    shwire $side metal2 [expr {$y0 + 4.5}] 6.55 $half_width
+    shwire $side metal2 [expr {$y0 + 5.05}] 7.15 $half_width
+    # The tap's contacts start clear of the guard column's, which it joins
+    ptap [expr {$side * 6.7}] [expr {$side * $half_width}] [expr {$y0 - 0.83}]
+    srect $side psd 6.4 [expr {$y0 - 1.01}] 6.7 [expr {$y0 - 0.65}]
+    srect $side metal1 6.4 [expr {$y0 - 0.98}] 6.7 [expr {$y0 - 0.68}]
+    ntap [expr {$side * 6.8}] [expr {$side * $half_width}] [expr {$y0 + 7.45}]
+    srect $side nwell 5.85 [expr {$y0 + 4.3}] $half_width [expr {$y0 + 8.0}]
+    sstack $side 6.7 [expr {$y0 - 0.83}] 1 3
+    svia $side 2 6.7 [expr {$y0 + 4.5}]
+    sstack $side 7.3 [expr {$y0 + 7.45}] 1 3
+    svia $side 2 7.3 [expr {$y0 + 5.05}]
     return $ports
 }
 
@@ -224,13 +251,11 @@ proc trim_tier {side y0 slices exits edge nwell_u} {
 # Heights in the column: -10.6 to -0.3 codes, input trunks and clock, 1.0 vss rail, 3.5 tail,
 # 4.8 to 6.45 input gate tracks, 8.3 input quad, 10.6 cross-coupled NMOS, 12.9 PMOS, 14.45
 # precharge clock, 15.3 vdd rail, 16.6 to 20.4 latch, 22.0 vss rail, 23.0 to 24.2 codes. The trim
-# tiers sit beside the core, the lower one level with the quad's drains.
-set half_width 38.6
-set tier_low 9.27
-set tier_high 16.17
+# arrays sit beside the core, their drain lines level with the quad's drain bars.
+set half_width 29.2
 
 proc column {} {
-    global half_width tier_low tier_high
+    global half_width
     set edge $half_width
 
     # RAILS
@@ -261,7 +286,7 @@ proc column {} {
     }
 
     # SUPPLY STRAPS
-    # Wide metal5 across the bank, fed from the tier supply straps of every column. The vss straps
+    # Wide metal5 across the bank, fed from the array supply straps of every column. The vss straps
     # also reach down to the shields of the input trunks.
     hwire metal5 3.0 [expr {-$edge}] $edge 2.0
     hwire metal5 17.0 [expr {-$edge}] $edge 2.0
@@ -453,39 +478,23 @@ proc latch {} {
 }
 
 # TRIM ARRAYS
-# Bits 5, 1 and 0 in the lower tier, 4, 3, 2 and the end capacitor in the upper one. Two tiers of
-# about 30 um each halve the drain bus that one row of 64 capacitors would need, because the bus
-# loads the regenerative node. Lower-tier codes leave at the bottom and upper-tier codes at the
-# top, where each is joined across the column in metal2.
+# Codes 5, 1 and 0 leave at the bottom and 4, 3 and 2 at the top, where each is joined across the
+# column in metal2.
 set exits [dict create 5 -9.4 1 -10.0 0 -10.6 4 23.0 3 23.6 2 24.2]
 
 proc trim_arrays {} {
-    global tier_low tier_high half_width exits
+    global exits drain_line
     set ports {}
     foreach side {-1 1} {
-        set low {}
-        set high {}
-        foreach {bit fingers} {5 32 1 2 0 1} {
-            if {$side < 0} {lappend low {gap 0 0}} else {lappend low [list pre 1 $bit]}
-            lappend low [list bit $fingers $bit]
-        }
-        foreach {bit fingers} {4 16 3 8 2 4} {
-            if {$side < 0} {lappend high {gap 0 0}} else {lappend high [list pre 1 $bit]}
-            lappend high [list bit $fingers $bit]
-        }
-        lappend high {dummy 1 0}
-        lappend ports {*}[trim_tier $side $tier_low $low $exits $half_width 5.85]
-        lappend ports {*}[trim_tier $side $tier_high $high $exits $half_width 6.5]
+        lappend ports {*}[trim_side $side]
 
-        # Tier supplies and the second drain bus. One vss strap from the lower rail to the upper one, so that no part of vss reaches the
-        # rest only through the substrate
+        # Array supplies. One vss strap from the lower rail to the upper one, so that no part of
+        # vss reaches the rest only through the substrate
         svwire $side metal3 6.7 1.0 22.0
         svia $side 2 6.7 1.0
         svia $side 2 6.7 22.0
-        svwire $side metal3 7.3 [expr {$tier_low + 2.95}] [expr {$tier_high + 4.45}]
+        svwire $side metal3 7.3 [expr {$drain_line + 1.6}] 17.0
         svia $side 2 7.3 15.55
-        svwire $side metal3 7.9 [expr {$tier_low - 0.42}] [expr {$tier_high - 0.42}]
-        svia $side 2 7.9 [expr {$tier_high - 0.42}]
     }
 
     # Each code joined across the column
@@ -498,7 +507,7 @@ proc trim_arrays {} {
 }
 
 # BANK
-# The four columns abut, sharing rails, supply tracks and tier taps. The CTLE outputs come in on
+# The four columns abut, sharing rails, supply tracks and array taps. The CTLE outputs come in on
 # metal4 trunks under the row, 2.4 um apart between vss shields, and the clock on metal5 over the
 # upper shield, so that the clock does not couple into the inputs. Each column takes equal stubs
 # from the trunks at the same place on its axis, and the trunks end 3 um past the end columns'
@@ -526,11 +535,9 @@ foreach y {-1.2 -7.6} {
     hwire metal4 $y [expr {$first_axis - 7.0}] [expr {$last_axis + 7.0}] 0.4
 }
 
-# The tier wells and ntap strips run to the column edges; close the wells past the end columns
-foreach y [list $tier_low $tier_high] {
-    rect nwell -0.6 [expr {$y + 2.2}] 0 [expr {$y + 5.0}]
-    rect nwell $bank_width [expr {$y + 2.2}] [expr {$bank_width + 0.6}] [expr {$y + 5.0}]
-}
+# The array wells and ntap strips run to the column edges; close the wells past the end columns
+rect nwell -0.6 [expr {$drain_line + 4.3}] 0 [expr {$drain_line + 8.0}]
+rect nwell $bank_width [expr {$drain_line + 4.3}] [expr {$bank_width + 0.6}] [expr {$drain_line + 8.0}]
 
 # PORTS
 # A label sits on a patch of metal in this cell over the column's own wire.
@@ -551,6 +558,11 @@ for {set index 0} {$index < 4} {incr index} {
         port_label trim${index}_$bit metal2 [expr {$axis + [lindex $xs 0]}] [dict get $exits $bit]
     }
     port_label q$index metal2 [expr {$axis - 1.4}] 19.0
+
+    # The decision nets are labelled too, on their metal3 runs to the latch, so that a testbench
+    # can probe them by name
+    port_label outn$index metal3 [expr {$axis - 2.35}] 14.0
+    port_label outp$index metal3 [expr {$axis + 2.35}] 14.0
 }
 port_label vdd metal5 0.5 17.0
 port_label vss metal5 0.5 3.0
