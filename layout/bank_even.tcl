@@ -105,32 +105,42 @@ proc ptap_column {x y1 y2} {
 
 # TRIM ARRAY
 # Each group of the switched MOS-capacitor trim (one bit's capacitors, one bit's inverter pair, a
-# polarity inverter, the end capacitor) is one device of the group's total width, folded into
-# fingers of at most 1.2 um. Netgen merges the schematic's parallel units into it. The capacitors
-# sit in one row on a short drain line beside the drain bar, each under the inverter that drives
-# its plates. The n side's polarity inverters sit past the array and reach the bit inverters on
-# metal4 tracks, and the p side brings its codes in on the same tracks from the same places, so
-# the two drain lines see the same neighbours. Rows above the drain line:
-#   -0.83 ptap, 0 capacitor gates, 1.6 plates, 2.15 NMOS gates, 3.95 drive, 4.5 vss, 5.05 vdd,
-#   6.87 PMOS gates, 7.45 ntap, and the code tracks from 2.6 to 5.6.
+# polarity inverter, the end capacitor) is one device of the group's total width, and netgen
+# merges the schematic's parallel units into it. The capacitors are single fingers up to 4.8 um
+# tall, in two rows facing each other across a 4.6 um drain line beside the drain bar, so that
+# the drain line stays short. Their plates rise in metal2 to metal4 tracks above the array and
+# run out to the bit inverters, which sit past the capacitors with the n side's polarity
+# inverters. The p side draws the same tracks, and brings its codes in where the n side has its
+# polarity inverters, so the two drain lines see the same neighbours.
+#
+# Heights from the drain line: -3.6 ptap, 0 capacitor gates, 2.15 NMOS gates, 3.95 drive,
+# 4.5 vss, 5.05 vdd, 6.87 PMOS gates, 6.0 to 9.0 plate tracks, 7.45 ntap.
 set drain_line 8.9
-set groups {dummy 1 0.15 0 1 0.15 1 1 0.3 2 1 0.6 3 1 1.2 4 2 1.2 5 4 1.2}
-set tracks [dict create 0 2.6 1 3.2 2 3.8 3 4.4 4 5.0 5 5.6]
+
+# Capacitor slots from the axis: upper row, lower row
+set slots {{dummy 0.15 0 0.15} {1 0.3 2 0.6} {3 1.2 4 2.4} {5 4.8}}
+set plate_tracks [dict create 0 6.0 1 6.6 2 7.2 3 7.8 4 8.4 5 9.0]
+set under_tracks [dict create 0 -1.55 2 -2.15 4 -3.2]
+set rise_columns [dict create 0 0.0 2 0.55 4 1.1]
+set inverters {0 0.15 1 1 0.3 1 2 0.6 1 3 1.2 1 4 1.2 2 5 1.2 4}
 
 proc finger_pitch {w} {expr {$w < 0.3 ? 0.57 : 0.51}}
 
 # A 0.15 um finger is drawn as a 0.3 um dogbone
 proc diffusion_height {w} {expr {max($w, 0.3)}}
 
-proc capacitor {side w nf first y0} {
+# One finger on the drain line, above it (direction 1) or below it (-1). Returns the plate's
+# height.
+proc capacitor {side w first direction y0} {
     set pitch [finger_pitch $w]
-    set last [expr {$first + $nf * $pitch}]
-    set y [expr {$y0 + 0.22 + [diffusion_height $w] / 2.0}]
-    sdevice $side nmos $w 0.13 $nf bot [expr {($first + $last) / 2.0}] $y
-    for {set index 0} {$index <= $nf} {incr index} {
-        svwire $side metal1 [expr {$first + $index * $pitch}] $y [expr {$y0 + 1.6}] 0.26
-    }
-    return $last
+    set last [expr {$first + $pitch}]
+    set height [diffusion_height $w]
+    set y [expr {$y0 + $direction * (0.22 + $height / 2.0)}]
+    set gate [expr {$direction > 0 ? "bot" : "top"}]
+    sdevice $side nmos $w 0.13 1 $gate [expr {($first + $last) / 2.0}] $y
+    set plate [expr {$y0 + $direction * (0.22 + $height + 0.28)}]
+    foreach u [list $first $last] {svwire $side metal1 $u $y $plate 0.26}
+    return $plate
 }
 
 # NMOS gates at the bottom and PMOS gates at the top, joined by a metal3 column over the first
@@ -168,33 +178,61 @@ proc inverter {side w nf first y0} {
 }
 
 proc trim_side {side} {
-    global drain_line groups tracks exits half_width
+    global drain_line slots plate_tracks under_tracks rise_columns inverters exits half_width
     set y0 $drain_line
-    set plate [expr {$y0 + 1.6}]
 
-    # CAPACITORS AND BIT INVERTERS
+    # CAPACITORS
+    # Upper plates rise from the slot's outer contact and lower ones from its inner contact
     set first 8.6
-    foreach {bit nf w} $groups {
-        set last [capacitor $side $w $nf $first $y0]
-        if {$bit eq "dummy"} {
+    set risers [dict create]
+    set lowers {}
+    foreach slot $slots {
+        lassign $slot upper upper_w lower lower_w
+        set pitch [finger_pitch $upper_w]
+        set last [expr {$first + $pitch}]
+        set plate [capacitor $side $upper_w $first 1 $y0]
+        if {$upper eq "dummy"} {
             # The end capacitor's plates run inwards in metal1: to the vdd strap on the drain_p
             # side, to the guard tap column on the drain_n side
             if {$side < 0} {
-                shwire $side metal1 $plate 7.3 [expr {$last + 0.08}] 0.3
+                shwire $side metal1 $plate 7.3 [expr {$last + 0.13}] 0.3
                 sstack $side 7.3 $plate 1 3
             } else {
-                shwire $side metal1 $plate 6.3 [expr {$last + 0.08}] 0.3
+                shwire $side metal1 $plate 6.3 [expr {$last + 0.13}] 0.3
             }
         } else {
-            lassign [inverter $side $w $nf $first $y0] gate output
-            shwire $side metal1 $plate [expr {$first - 0.08}] [expr {$output + 0.15}] 0.3
-            svia $side 1 $output $plate
-            svwire $side metal2 $output $plate [expr {$y0 + 3.95}]
-            svia $side 3 $gate [expr {$y0 + [dict get $tracks $bit]}]
-            dict set gates $bit $gate
+            shwire $side metal1 $plate [expr {$first - 0.13}] [expr {$last + 0.15}] 0.3
+            svia $side 1 $last $plate
+            dict set risers $upper [list $last $plate]
+        }
+        if {$lower ne ""} {
+            set plate [capacitor $side $lower_w $first -1 $y0]
+            shwire $side metal1 $plate [expr {$first - 0.15}] [expr {$last + 0.13}] 0.3
+            svia $side 1 $first $plate
+            lappend lowers $lower $first $plate
         }
         set last_cap $last
-        set first [expr {$last + 0.85}]
+        set first [expr {$last + 0.6}]
+    }
+    dict for {bit riser} $risers {
+        lassign $riser u plate
+        set track [expr {$y0 + [dict get $plate_tracks $bit]}]
+        svwire $side metal2 $u $plate $track 0.24
+        sstack $side $u $track 2 4
+    }
+
+    # The lower plates leave under the array in metal3 and rise past its end, so that no plate
+    # crosses the drain line
+    foreach {bit u plate} $lowers {
+        set under [dict get $under_tracks $bit]
+        set track [expr {$y0 + [dict get $plate_tracks $bit]}]
+        set rise [expr {$last + 0.5 + [dict get $rise_columns $bit]}]
+        svwire $side metal2 $u $plate [expr {$y0 + $under}] 0.24
+        sstack $side $u [expr {$y0 + $under}] 2 3
+        shwire $side metal3 [expr {$y0 + $under}] $u $rise
+        svwire $side metal3 $rise [expr {$y0 + $under}] $track
+        svia $side 3 $rise $track
+        dict set risers $bit [list $rise $track]
     }
 
     # DRAIN LINE
@@ -204,46 +242,64 @@ proc trim_side {side} {
     svia $side 1 7.9 [expr {$y0 - 0.05}]
     srect $side metal2 7.7 [expr {$y0 - 0.25}] 8.1 [expr {$y0 + 0.15}]
 
-    # POLARITY INVERTERS AND CODES
+    # BALANCE
+    # drain_n has about 0.3 fF more wiring than drain_p in the core (the tail and threshold pair
+    # beside its bar), so drain_p carries a metal1 stub under the last slot to match
+    if {$side < 0} {
+        srect $side metal1 [expr {$last_cap - 0.3}] [expr {$y0 - 2.2}] $last_cap $y0
+    }
+
+    # INVERTERS
+    # Each bit's inverter follows its polarity inverter, or on the p side the place of one, whose
+    # output reaches the bit's gate stack in metal2 at the NMOS gate row
+    set start [expr {$last_cap + 3.05}]
+    set first $start
     set ports {}
-    set first [expr {$last_cap + 0.9}]
-    foreach bit {0 1 2 3 4 5} {
-        set track [expr {$y0 + [dict get $tracks $bit]}]
+    foreach {bit w nf} $inverters {
         set exit [dict get $exits $bit]
+        set join [expr {$first + 0.89}]
         if {$side > 0} {
-            lassign [inverter $side 0.15 1 $first $y0] gate output last
-            svia $side 2 $output [expr {$y0 + 3.95}]
-            svwire $side metal3 $output [expr {min($track, $y0 + 3.95) - 0.2}] \
-                [expr {max($track, $y0 + 3.95) + 0.2}]
-            svia $side 3 $output $track
-            shwire $side metal4 $track [dict get $gates $bit] $output
+            lassign [inverter $side 0.15 1 $first $y0] gate
             svwire $side metal3 $gate $exit [expr {$y0 + 4.5}]
+            svwire $side metal2 $join [expr {$y0 + 2.1}] [expr {$y0 + 3.95}]
         } else {
-            # No polarity inverter here: the code takes its place and the same track
-            set gate [expr {$first + 0.285}]
-            set last [expr {$first + 0.57}]
-            svia $side 3 $gate $track
-            shwire $side metal4 $track [dict get $gates $bit] $gate
-            svwire $side metal3 $gate $exit $track
+            set gate $join
+            svwire $side metal3 $gate $exit [expr {$y0 + 2.1}]
+            svia $side 2 $gate [expr {$y0 + 2.1}]
         }
         svia $side 2 $gate $exit
         lappend ports $bit [expr {$side * $gate}]
+
+        set first [expr {$join + 0.55}]
+        lassign [inverter $side $w $nf $first $y0] bit_gate output last
+        shwire $side metal2 [expr {$y0 + 2.1}] $join $bit_gate
+        set track [expr {$y0 + [dict get $plate_tracks $bit]}]
+        svia $side 2 $output [expr {$y0 + 3.95}]
+        svwire $side metal3 $output [expr {$y0 + 3.95}] $track
+        svia $side 3 $output $track
+        shwire $side metal4 $track [lindex [dict get $risers $bit] 0] $output
         set first [expr {$last + 0.9}]
     }
 
     # SUPPLIES AND TAPS
-    shwire $side metal2 [expr {$y0 + 4.5}] 6.55 $half_width
-    shwire $side metal2 [expr {$y0 + 5.05}] 7.15 $half_width
+    # The inverters' supply lines drop to the ptap and rise to the ntap just ahead of them
+    set feed [expr {$start - 0.6}]
+    shwire $side metal2 [expr {$y0 + 4.5}] $feed $half_width
+    shwire $side metal2 [expr {$y0 + 5.05}] $feed $half_width
+    svwire $side metal2 $feed [expr {$y0 - 3.6}] [expr {$y0 + 4.5}]
+    svia $side 1 $feed [expr {$y0 - 3.6}]
+    svwire $side metal2 $feed [expr {$y0 + 5.05}] [expr {$y0 + 7.45}]
+    svia $side 1 $feed [expr {$y0 + 7.45}]
+
     # The tap's contacts start clear of the guard column's, which it joins
-    ptap [expr {$side * 6.7}] [expr {$side * $half_width}] [expr {$y0 - 0.83}]
-    srect $side psd 6.4 [expr {$y0 - 1.01}] 6.7 [expr {$y0 - 0.65}]
-    srect $side metal1 6.4 [expr {$y0 - 0.98}] 6.7 [expr {$y0 - 0.68}]
+    ptap [expr {$side * 6.7}] [expr {$side * $half_width}] [expr {$y0 - 3.6}]
+    srect $side psd 6.4 [expr {$y0 - 3.78}] 6.7 [expr {$y0 - 3.42}]
+    srect $side metal1 6.4 [expr {$y0 - 3.75}] 6.7 [expr {$y0 - 3.45}]
     ntap [expr {$side * 6.8}] [expr {$side * $half_width}] [expr {$y0 + 7.45}]
-    srect $side nwell 5.85 [expr {$y0 + 4.3}] $half_width [expr {$y0 + 8.0}]
-    sstack $side 6.7 [expr {$y0 - 0.83}] 1 3
-    svia $side 2 6.7 [expr {$y0 + 4.5}]
+    srect $side nwell 5.85 [expr {$y0 + 6.8}] $half_width [expr {$y0 + 8.0}]
+    srect $side nwell [expr {$start - 0.5}] [expr {$y0 + 4.3}] $half_width [expr {$y0 + 8.0}]
+    sstack $side 6.7 [expr {$y0 - 3.6}] 1 3
     sstack $side 7.3 [expr {$y0 + 7.45}] 1 3
-    svia $side 2 7.3 [expr {$y0 + 5.05}]
     return $ports
 }
 
@@ -252,7 +308,7 @@ proc trim_side {side} {
 # 4.8 to 6.45 input gate tracks, 8.3 input quad, 10.6 cross-coupled NMOS, 12.9 PMOS, 14.45
 # precharge clock, 15.3 vdd rail, 16.6 to 20.4 latch, 22.0 vss rail, 23.0 to 24.2 codes. The trim
 # arrays sit beside the core, their drain lines level with the quad's drain bars.
-set half_width 29.2
+set half_width 35.3
 
 proc column {} {
     global half_width
@@ -493,7 +549,7 @@ proc trim_arrays {} {
         svwire $side metal3 6.7 1.0 22.0
         svia $side 2 6.7 1.0
         svia $side 2 6.7 22.0
-        svwire $side metal3 7.3 [expr {$drain_line + 1.6}] 17.0
+        svwire $side metal3 7.3 [expr {$drain_line + 0.8}] 17.0
         svia $side 2 7.3 15.55
     }
 
@@ -536,7 +592,7 @@ foreach y {-1.2 -7.6} {
 }
 
 # The array wells and ntap strips run to the column edges; close the wells past the end columns
-rect nwell -0.6 [expr {$drain_line + 4.3}] 0 [expr {$drain_line + 8.0}]
+rect nwell -0.6 [expr {$drain_line + 6.8}] 0 [expr {$drain_line + 8.0}]
 rect nwell $bank_width [expr {$drain_line + 4.3}] [expr {$bank_width + 0.6}] [expr {$drain_line + 8.0}]
 
 # PORTS
