@@ -108,7 +108,7 @@ proc ptap_column {x y1 y2} {
 # polarity inverter, the end capacitor) is one device of the group's total width, and netgen
 # merges the schematic's parallel units into it. The capacitors are single fingers up to 4.8 um
 # tall, in two rows facing each other across a 4.6 um drain line beside the drain bar, so that
-# the drain line stays short. Their plates rise in metal2 to metal4 tracks above the array and
+# the drain line stays short. Their plates rise to metal4 tracks above the array and
 # run out to the bit inverters, which sit past the capacitors with the n side's polarity
 # inverters. The p side draws the same tracks, and brings its codes in where the n side has its
 # polarity inverters, so the two drain lines see the same neighbours.
@@ -117,11 +117,12 @@ proc ptap_column {x y1 y2} {
 # 4.5 vss, 5.05 vdd, 6.87 PMOS gates, 6.0 to 9.0 plate tracks, 7.45 ntap.
 set drain_line 8.9
 
-# Capacitor slots from the axis: upper row, lower row
+# Capacitor slots from the axis, upper then lower: each group's total width in one finger
 set slots {{dummy 0.15 0 0.15} {1 0.3 2 0.6} {3 1.2 4 2.4} {5 4.8}}
 set plate_tracks [dict create 0 6.0 1 6.6 2 7.2 3 7.8 4 8.4 5 9.0]
 set under_tracks [dict create 0 -1.55 2 -2.15 4 -3.2]
 set rise_columns [dict create 0 0.0 2 0.55 4 1.1]
+# Bit, finger width, fingers: each inverter's total width folded to the 1.2 um row height
 set inverters {0 0.15 1 1 0.3 1 2 0.6 1 3 1.2 1 4 1.2 2 5 1.2 4}
 
 proc finger_pitch {w} {expr {$w < 0.3 ? 0.57 : 0.51}}
@@ -243,8 +244,8 @@ proc trim_side {side} {
     srect $side metal2 7.7 [expr {$y0 - 0.25}] 8.1 [expr {$y0 + 0.15}]
 
     # BALANCE
-    # drain_n has about 0.3 fF more wiring than drain_p in the core (the tail and threshold pair
-    # beside its bar), so drain_p carries a metal1 stub under the last slot to match
+    # In the core drain_n has about 0.27 fF more wiring than drain_p, to tail and thp, so drain_p
+    # carries a 2.2 um metal1 stub under the last slot to match
     if {$side < 0} {
         srect $side metal1 [expr {$last_cap - 0.3}] [expr {$y0 - 2.2}] $last_cap $y0
     }
