@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {MOS junction areas are left at 0, so the kit model computes as/ad/ps/pd from w and ng} 80 -120 0 0 0.3 0.3 {}
-T {Wire loads: 20 um on outp/outn (to the latch), 10 um on every other port, at 0.15 fF/um} 80 1260 0 0 0.3 0.3 {}
+T {Wire loads: outp/outn and drain_p/drain_n as the drawn even bank extracts them, 10 um on every other port at 0.15 fF/um} 80 1260 0 0 0.3 0.3 {}
 
 T {PORTS} -300 -60 0 0 0.4 0.4 {}
 C {ipin.sym} -260 0 0 0 {name=p1 lab=inp}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1020 330 0 1 {name=l405 lab=drive_p0}
 C {lab_pin.sym} 1020 390 0 1 {name=l406 lab=vss}
 C {lab_pin.sym} 980 360 0 0 {name=l407 lab=trim[0]}
 C {lab_pin.sym} 1020 360 0 1 {name=l408 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M80 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M80 l=0.20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l409 lab=drive_p0}
 C {lab_pin.sym} 1220 330 0 1 {name=l410 lab=drive_p0}
 C {lab_pin.sym} 1180 300 0 0 {name=l411 lab=drain_p}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1460 330 0 1 {name=l417 lab=drive_p1}
 C {lab_pin.sym} 1460 390 0 1 {name=l418 lab=vss}
 C {lab_pin.sym} 1420 360 0 0 {name=l419 lab=trim[1]}
 C {lab_pin.sym} 1460 360 0 1 {name=l420 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=M81 l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 270 0 1 {name=l421 lab=drive_p1}
 C {lab_pin.sym} 1660 330 0 1 {name=l422 lab=drive_p1}
 C {lab_pin.sym} 1620 300 0 0 {name=l423 lab=drain_p}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1900 330 0 1 {name=l429 lab=drive_p2}
 C {lab_pin.sym} 1900 390 0 1 {name=l430 lab=vss}
 C {lab_pin.sym} 1860 360 0 0 {name=l431 lab=trim[2]}
 C {lab_pin.sym} 1900 360 0 1 {name=l432 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 300 0 0 {name=M82[1:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 300 0 0 {name=M82[1:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 1 {name=l433 lab=drive_p2}
 C {lab_pin.sym} 2100 330 0 1 {name=l434 lab=drive_p2}
 C {lab_pin.sym} 2060 300 0 0 {name=l435 lab=drain_p}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 2340 330 0 1 {name=l441 lab=drive_p3}
 C {lab_pin.sym} 2340 390 0 1 {name=l442 lab=vss}
 C {lab_pin.sym} 2300 360 0 0 {name=l443 lab=trim[3]}
 C {lab_pin.sym} 2340 360 0 1 {name=l444 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 300 0 0 {name=M83[3:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 300 0 0 {name=M83[3:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 270 0 1 {name=l445 lab=drive_p3}
 C {lab_pin.sym} 2540 330 0 1 {name=l446 lab=drive_p3}
 C {lab_pin.sym} 2500 300 0 0 {name=l447 lab=drain_p}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 2780 330 0 1 {name=l453 lab=drive_p4}
 C {lab_pin.sym} 2780 390 0 1 {name=l454 lab=vss}
 C {lab_pin.sym} 2740 360 0 0 {name=l455 lab=trim[4]}
 C {lab_pin.sym} 2780 360 0 1 {name=l456 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 300 0 0 {name=M84[7:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 300 0 0 {name=M84[7:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2980 270 0 1 {name=l457 lab=drive_p4}
 C {lab_pin.sym} 2980 330 0 1 {name=l458 lab=drive_p4}
 C {lab_pin.sym} 2940 300 0 0 {name=l459 lab=drain_p}
@@ -193,21 +193,23 @@ C {lab_pin.sym} 3220 330 0 1 {name=l465 lab=drive_p5}
 C {lab_pin.sym} 3220 390 0 1 {name=l466 lab=vss}
 C {lab_pin.sym} 3180 360 0 0 {name=l467 lab=trim[5]}
 C {lab_pin.sym} 3220 360 0 1 {name=l468 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=M85[15:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=M85[15:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 270 0 1 {name=l469 lab=drive_p5}
 C {lab_pin.sym} 3420 330 0 1 {name=l470 lab=drive_p5}
 C {lab_pin.sym} 3380 300 0 0 {name=l471 lab=drain_p}
 C {lab_pin.sym} 3420 300 0 1 {name=l472 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 300 0 0 {name=M86 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 300 0 0 {name=M86 l=0.20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 270 0 1 {name=l473 lab=vdd}
 C {lab_pin.sym} 3660 330 0 1 {name=l474 lab=vdd}
 C {lab_pin.sym} 3620 300 0 0 {name=l475 lab=drain_p}
 C {lab_pin.sym} 3660 300 0 1 {name=l476 lab=vss}
 
-T {Each unit is a minimum NMOS with its gate on the drain node and its source and drain on its own
+T {Each unit is a 0.15/0.20 um NMOS with its gate on the drain node and its source and drain on its own
 bit's driver. With the driver low the channel forms and the unit adds its gate capacitance, with it
-high only the overlap is left. A minimum unit moves the trip point 2.6 mV a code at tt and 2.2 mV at
-slow, which puts the ends of the range at least 67 mV from mid trim at slow.
+high only the overlap is left. At 0.13 um the overlap and fringe are most of a unit, and the drawn
+bank's drain wiring cut the range to about 44 mV a side at slow. The 0.20 um channel switches more
+charge: with 17 fF on each drain node the nominal trim sweep at slow ends 74 mV of threshold either
+side of mid trim, against 37 mV with 0.13 um units.
 Bit i is 2^i units, drawn from bit 1 up as 2^(i-1) instances of m=2. The kit draws one width and length
 error for a whole instance, so a bit drawn as one m=32 instance moved by more than an LSB from the bits
 below it.
@@ -234,7 +236,7 @@ C {lab_pin.sym} 1160 770 0 1 {name=l489 lab=drive_n0}
 C {lab_pin.sym} 1160 830 0 1 {name=l490 lab=vss}
 C {lab_pin.sym} 1120 800 0 0 {name=l491 lab=trim_inverted0}
 C {lab_pin.sym} 1160 800 0 1 {name=l492 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=M90 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=M90 l=0.20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 710 0 1 {name=l493 lab=drive_n0}
 C {lab_pin.sym} 1320 770 0 1 {name=l494 lab=drive_n0}
 C {lab_pin.sym} 1280 740 0 0 {name=l495 lab=drain_n}
@@ -259,7 +261,7 @@ C {lab_pin.sym} 1600 770 0 1 {name=l509 lab=drive_n1}
 C {lab_pin.sym} 1600 830 0 1 {name=l510 lab=vss}
 C {lab_pin.sym} 1560 800 0 0 {name=l511 lab=trim_inverted1}
 C {lab_pin.sym} 1600 800 0 1 {name=l512 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 740 0 0 {name=M91 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 740 0 0 {name=M91 l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 710 0 1 {name=l513 lab=drive_n1}
 C {lab_pin.sym} 1760 770 0 1 {name=l514 lab=drive_n1}
 C {lab_pin.sym} 1720 740 0 0 {name=l515 lab=drain_n}
@@ -284,7 +286,7 @@ C {lab_pin.sym} 2040 770 0 1 {name=l529 lab=drive_n2}
 C {lab_pin.sym} 2040 830 0 1 {name=l530 lab=vss}
 C {lab_pin.sym} 2000 800 0 0 {name=l531 lab=trim_inverted2}
 C {lab_pin.sym} 2040 800 0 1 {name=l532 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 740 0 0 {name=M92[1:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 740 0 0 {name=M92[1:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 710 0 1 {name=l533 lab=drive_n2}
 C {lab_pin.sym} 2200 770 0 1 {name=l534 lab=drive_n2}
 C {lab_pin.sym} 2160 740 0 0 {name=l535 lab=drain_n}
@@ -309,7 +311,7 @@ C {lab_pin.sym} 2480 770 0 1 {name=l549 lab=drive_n3}
 C {lab_pin.sym} 2480 830 0 1 {name=l550 lab=vss}
 C {lab_pin.sym} 2440 800 0 0 {name=l551 lab=trim_inverted3}
 C {lab_pin.sym} 2480 800 0 1 {name=l552 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2620 740 0 0 {name=M93[3:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 740 0 0 {name=M93[3:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2640 710 0 1 {name=l553 lab=drive_n3}
 C {lab_pin.sym} 2640 770 0 1 {name=l554 lab=drive_n3}
 C {lab_pin.sym} 2600 740 0 0 {name=l555 lab=drain_n}
@@ -334,7 +336,7 @@ C {lab_pin.sym} 2920 770 0 1 {name=l569 lab=drive_n4}
 C {lab_pin.sym} 2920 830 0 1 {name=l570 lab=vss}
 C {lab_pin.sym} 2880 800 0 0 {name=l571 lab=trim_inverted4}
 C {lab_pin.sym} 2920 800 0 1 {name=l572 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 740 0 0 {name=M94[7:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 740 0 0 {name=M94[7:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 710 0 1 {name=l573 lab=drive_n4}
 C {lab_pin.sym} 3080 770 0 1 {name=l574 lab=drive_n4}
 C {lab_pin.sym} 3040 740 0 0 {name=l575 lab=drain_n}
@@ -359,12 +361,12 @@ C {lab_pin.sym} 3360 770 0 1 {name=l589 lab=drive_n5}
 C {lab_pin.sym} 3360 830 0 1 {name=l590 lab=vss}
 C {lab_pin.sym} 3320 800 0 0 {name=l591 lab=trim_inverted5}
 C {lab_pin.sym} 3360 800 0 1 {name=l592 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 740 0 0 {name=M95[15:0] l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 740 0 0 {name=M95[15:0] l=0.20u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 710 0 1 {name=l593 lab=drive_n5}
 C {lab_pin.sym} 3520 770 0 1 {name=l594 lab=drive_n5}
 C {lab_pin.sym} 3480 740 0 0 {name=l595 lab=drain_n}
 C {lab_pin.sym} 3520 740 0 1 {name=l596 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 740 0 0 {name=M96 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 740 0 0 {name=M96 l=0.20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 710 0 1 {name=l597 lab=vss}
 C {lab_pin.sym} 3660 770 0 1 {name=l598 lab=vss}
 C {lab_pin.sym} 3620 740 0 0 {name=l599 lab=drain_n}
@@ -380,12 +382,18 @@ decides. Units that shared a driver behind the trim pin's 4 kohm would move the 
 integrates, and the larger bits would count for less than their weight.} 960 960 0 0 0.25 0.25 {}
 
 T {WIRE LOADS} 80 1300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1400 0 0 {name=C40 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 1400 0 0 {name=C40 model=cparasitic C=5.5f spiceprefix=X}
 C {lab_pin.sym} 100 1370 0 0 {name=l125 lab=outp}
 C {lab_pin.sym} 100 1430 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 1400 0 0 {name=C41 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 180 1400 0 0 {name=C41 model=cparasitic C=5.5f spiceprefix=X}
 C {lab_pin.sym} 180 1370 0 0 {name=l127 lab=outn}
 C {lab_pin.sym} 180 1430 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 1560 0 0 {name=C53 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 100 1530 0 0 {name=l153 lab=drain_p}
+C {lab_pin.sym} 100 1590 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 180 1560 0 0 {name=C54 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 180 1530 0 0 {name=l155 lab=drain_n}
+C {lab_pin.sym} 180 1590 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 1400 0 0 {name=C42 model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 260 1370 0 0 {name=l129 lab=inp}
 C {lab_pin.sym} 260 1430 0 0 {name=l130 lab=vss}
