@@ -106,16 +106,17 @@ proc ptap_column {x y1 y2} {
 # TRIM ARRAY
 # Each group of the switched MOS-capacitor trim (one bit's capacitors, one bit's inverter pair, a
 # polarity inverter, the end capacitor) is one device of the group's total width, and netgen
-# merges the schematic's parallel units into it. The capacitors are single fingers up to 4.8 um
-# tall, in two rows facing each other across a 4.6 um drain line beside the drain bar, so that
-# the drain line stays short. Their plates rise to metal4 tracks above the array and
-# run out to the bit inverters, which sit past the capacitors with the n side's polarity
+# merges the schematic's parallel units into it. The capacitors are single 0.20 um fingers up to
+# 4.8 um tall, in two rows facing each other across a 4.6 um drain line beside the drain bar, so
+# that the drain line stays short. Their plates rise to metal4 tracks above the array and run out
+# to the bit inverters, which sit past the capacitors with the n side's polarity
 # inverters. The p side draws the same tracks, and brings its codes in where the n side has its
 # polarity inverters, so the two drain lines see the same neighbours.
 #
 # Heights from the drain line: -3.6 ptap, 0 capacitor gates, 2.15 NMOS gates, 3.95 drive,
 # 4.5 vss, 5.05 vdd, 6.87 PMOS gates, 6.0 to 9.0 plate tracks, 7.45 ntap.
 set drain_line 8.9
+set capacitor_length 0.2 ;# as drawn in the schematic, so the switched channel outweighs the overlap
 
 # Capacitor slots from the axis, upper then lower: each group's total width in one finger
 set slots {{dummy 0.15 0 0.15} {1 0.3 2 0.6} {3 1.2 4 2.4} {5 4.8}}
@@ -125,7 +126,8 @@ set rise_columns [dict create 0 0.0 2 0.55 4 1.1]
 # Bit, finger width, fingers: each inverter's total width folded to the 1.2 um row height
 set inverters {0 0.15 1 1 0.3 1 2 0.6 1 3 1.2 1 4 1.2 2 5 1.2 4}
 
-proc finger_pitch {w} {expr {$w < 0.3 ? 0.57 : 0.51}}
+# Contact to contact across one finger
+proc finger_pitch {w {l 0.13}} {expr {($w < 0.3 ? 0.57 : 0.51) + $l - 0.13}}
 
 # A 0.15 um finger is drawn as a 0.3 um dogbone
 proc diffusion_height {w} {expr {max($w, 0.3)}}
@@ -133,12 +135,13 @@ proc diffusion_height {w} {expr {max($w, 0.3)}}
 # One finger on the drain line, above it (direction 1) or below it (-1). Returns the plate's
 # height.
 proc capacitor {side w first direction y0} {
-    set pitch [finger_pitch $w]
+    global capacitor_length
+    set pitch [finger_pitch $w $capacitor_length]
     set last [expr {$first + $pitch}]
     set height [diffusion_height $w]
     set y [expr {$y0 + $direction * (0.22 + $height / 2.0)}]
     set gate [expr {$direction > 0 ? "bot" : "top"}]
-    sdevice $side nmos $w 0.13 1 $gate [expr {($first + $last) / 2.0}] $y
+    sdevice $side nmos $w $capacitor_length 1 $gate [expr {($first + $last) / 2.0}] $y
     set plate [expr {$y0 + $direction * (0.22 + $height + 0.28)}]
     foreach u [list $first $last] {svwire $side metal1 $u $y $plate 0.26}
     return $plate
@@ -180,6 +183,7 @@ proc inverter {side w nf first y0} {
 
 proc trim_side {side} {
     global drain_line slots plate_tracks under_tracks rise_columns inverters exits half_width
+    global capacitor_length
     set y0 $drain_line
 
     # CAPACITORS
@@ -189,7 +193,7 @@ proc trim_side {side} {
     set lowers {}
     foreach slot $slots {
         lassign $slot upper upper_w lower lower_w
-        set pitch [finger_pitch $upper_w]
+        set pitch [finger_pitch $upper_w $capacitor_length]
         set last [expr {$first + $pitch}]
         set plate [capacitor $side $upper_w $first 1 $y0]
         if {$upper eq "dummy"} {
@@ -213,7 +217,10 @@ proc trim_side {side} {
             lappend lowers $lower $first $plate
         }
         set last_cap $last
-        set first [expr {$last + 0.6}]
+
+        # Slots at the closest diffusion spacing, which keeps the drain line at 4.6 um with the
+        # longer fingers
+        set first [expr {$last + 0.51}]
     }
     dict for {bit riser} $risers {
         lassign $riser u plate
