@@ -10,7 +10,7 @@ The first drawn bank was DRC clean and matched LVS, but it kept too little of th
 1. One device a group, folded into fingers of at most 1.2 um, in one row under the inverters, with the polarity inverters past the array: drain_p 9.26 fF and drain_n 9.54 fF of wiring, because the separate devices and their gate stacks still spread the drain line over about 11.5 um.
 2. Single-finger capacitors in two rows across a 4.6 um drain line, the ptap strip moved from 0.83 um to 3.6 um under the drain line: 7.96 fF and 8.23 fF. The lower plates crossed the drain line in metal2.
 3. As 2, with the lower plates leaving under the array, and a 2.2 um metal1 stub on drain_p to match the core's extra load on drain_n (see the note on drain balance): 8.13 fF and 8.15 fF. The trim step at slow was 58 % of the schematic's.
-4. As 3, with every capacitor and balancing unit 0.20 um long instead of 0.13 um. The slots are 0.51 um apart instead of 0.6 um (the closest diffusion spacing), so the drain line stays 4.6 um long and the column keeps its width: 8.30 fF and 8.32 fF. The longer gates add about 0.1 fF to vss and 0.1 fF to the plates on each drain node. This is the drawn bank.
+4. As 3, with every capacitor and balancing unit 0.20 um long instead of 0.13 um. The slots are 0.51 um apart instead of 0.6 um (the closest diffusion spacing), so the drain line stays 4.6 um long and the column keeps its width: 8.30 fF and 8.32 fF. The longer gates add about 0.1 fF to the plates and 0.06 fF to vss on each drain node. This is the drawn bank.
 
 ## Results
 
@@ -48,4 +48,6 @@ The trip points at codes 0 and 63 come from the same hand deck at slow, with two
 | schematic, 0.20 um units, with wire loads | -106.25 mV | +106.25 mV | 3.37 mV |
 | extracted, now | -106.25 mV | +103.75 mV | 3.33 mV |
 
-With 0.20 um units the drawn bank keeps 99 % of the schematic's trim step now that the schematic carries the drawn wiring, and 140 % of the step that the bare schematic had with 0.13 um units. The range from code 32 is about ±105 mV at slow, against the mismatch offsets of up to 36 mV that the bank bench met with the old units. The step is coarser, 3.3 mV a code at slow instead of 2.4 mV, so the offset left after trim can be up to about 1.7 mV, well inside the 12 mV limit on the trimmed offset. The lane's trim decks and the bank bench were not rerun on the new extraction for this note.
+With 0.20 um units the drawn bank keeps 99 % of the schematic's trim step now that the schematic carries the drawn wiring, and 140 % of the step that the bare schematic had with 0.13 um units. The range from code 32 is about ±105 mV at slow, against the mismatch offsets of up to 36 mV that the bank bench met with the old units. The step is coarser, 3.3 mV a code at slow instead of 2.4 mV. The bank bench's trim search keeps only codes that decide high at zero threshold, so it leaves up to one step of offset.
+
+The bank bench on this extraction at slow (`signoff sim signoff/bank_even.toml bank --corner slow -j 2`, the row's 10 fixed-seed mismatch samples) met the trimmed offset row with 3.13 mV at worst against 12 mV. The offsets before trim reached 37.4 mV, and the codes found ran from 20 to 41. The bench was not run at tt or fast for this note, and neither were the lane's trim decks.
