@@ -168,10 +168,18 @@ proc finish_deck {name} {
     return [slurp $::dir/$name.log]
 }
 
+# A level that is drawn comes from the sign-off netlist as its extraction, so the fixture's include of
+# its schematic is dropped.
 proc deck_body {file} {
-    global root
-    set lines [split [slurp $root/$file] \n]
-    return [join [lrange $lines 1 end] \n]
+    global root drawn_levels
+    set kept {}
+    foreach line [lrange [split [slurp $root/$file] \n] 1 end] {
+        if {[regexp {^\.include \$ROOT/spice/(\w+)\.spice\s*$} $line -> level] && $level in $drawn_levels} {
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
 }
 
 proc run_python {args} {
@@ -181,6 +189,32 @@ proc run_python {args} {
         fail "python [lindex $args 0] failed: $output"
     }
     return $output
+}
+
+# DRAWN LEVELS
+# Every subcircuit of the sign-off netlist that is also a level in spice/ is an extracted layout.
+set drawn_levels {}
+set netlist [slurp $::env(SIGNOFF_NETLIST)]
+foreach {match level} [regexp -all -inline -nocase -line {^\.subckt\s+(\w+)} $netlist] {
+    if {[file exists $root/spice/$level.spice]} {
+        lappend drawn_levels $level
+    }
+}
+
+# Wiring capacitance of each drawn level: every capacitor of its extraction, coupling included
+foreach level $drawn_levels {
+    if {![regexp -nocase "\n\\.subckt\\s+$level\\s(.*?)\n\\.ends" "\n$netlist" -> body]} {
+        fail "the sign-off netlist's $level has no end"
+    }
+    set farads 0.0
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^c\S*\s+\S+\s+\S+\s+([-+0-9.eE]+)\s*$} $line -> value]} {
+            set farads [expr {$farads + $value}]
+        } elseif {[regexp -nocase {^c} $line]} {
+            fail "unread capacitor in the extraction of $level: $line"
+        }
+    }
+    puts [format "%s_wiring_ff = %.1f" $level [expr {$farads*1e15}]]
 }
 
 cd $dir

@@ -113,8 +113,8 @@ if {$mode eq "lane"} {
 
 # Slicer trip points
 # Four decks: every slicer of each bank at trim 32, for the offsets, and e0 and e1 at trims 0 and 63, for
-# the step over the whole range. Each clock edge of a deck's bank tests one of its slicers, so a bisection
-# step takes as many clock periods as the deck tests slicers. Both banks are clocked, so the CTLE sees the
+# the step over the whole range. Every other clock edge of a deck's bank tests one of its slicers, so a
+# bisection step takes twice as many clock periods as the deck tests slicers. Both banks are clocked, so the CTLE sees the
 # lane's kickback. Windows are in the pad source's differential volts, about 2.7 times the slicer input.
 # A higher trim code raises the trip point, so the windows at trims 0 and 63 lie on either side of zero
 # and reach past the whole trim range at every corner. Slicers tested in one deck share their code, so
@@ -128,11 +128,15 @@ set trim_decks {
 }
 
 # The CTLE's step response overshoots by more than half the step and settles over several hundred ps, so
-# each level is set 700 ps before the clock edge at the pin, 300 ps after the bank's edge before, and the
-# slicer input is read over the 100 ps before the edge, which the bank's own kickback has not reached.
-# Levels set 250 ps before the edge left decisions that overlapped by up to 1.9 mV at tt.
+# a test takes every other clock edge. Each level is set 1.7 ns before its edge, 300 ps after the bank's
+# edge two before, and the slicer input is read over the 100 ps before the edge, which the bank's own
+# kickback has not reached. Levels set 250 ps before the edge left decisions that overlapped by up to
+# 1.9 mV at tt, and levels set 700 ps before it by up to 10 mV at slow, where a test near the trip
+# followed a step of 70 mV.
+set trim_spacing_ps 2000.0
+
 proc trim_deck {bank steps slicers} {
-    global trim_first_ps vdd
+    global trim_first_ps trim_spacing_ps vdd
     set count [expr {[llength $slicers]/5}]
     set tests [expr {$count*$steps}]
     set offset [expr {$bank eq "even" ? 0.0 : 500.0}]
@@ -142,8 +146,9 @@ proc trim_deck {bank steps slicers} {
     # window, written in here, and later levels are set with alter.
     set node level0
     for {set test 0} {$test < $tests} {incr test} {
-        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
-        set points [format "0 0 %.1fe-12 0 %.1fe-12 LEVEL" [expr {$edge - 740}] [expr {$edge - 660}]]
+        set edge [expr {$trim_first_ps + $offset + $trim_spacing_ps*$test}]
+        set points [format "0 0 %.1fe-12 0 %.1fe-12 LEVEL" [expr {$edge - $trim_spacing_ps + 260}] \
+            [expr {$edge - $trim_spacing_ps + 340}]]
         if {$test + 1 < $tests} {
             append points [format " %.1fe-12 LEVEL %.1fe-12 0" [expr {$edge + 260}] [expr {$edge + 340}]]
         }
@@ -164,11 +169,11 @@ proc trim_deck {bank steps slicers} {
         lappend lines "let low_$slicer = $low" "let high_$slicer = $high"
     }
     for {set test 0} {$test < $tests} {incr test} {
-        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        set edge [expr {$trim_first_ps + $offset + $trim_spacing_ps*$test}]
         lassign [lrange $slicers [expr {5*($test % $count)}] end] slicer output
         lappend lines "stop when time > [format %.1fp [expr {$edge + 650}]]"
         if {$test == 0} {
-            lappend lines "tran 5p [format %.0fp [expr {$trim_first_ps + $offset + 1000.0*$tests}]] 0 20p"
+            lappend lines "tran 5p [format %.0fp [expr {$trim_first_ps + $offset + $trim_spacing_ps*$tests}]] 0 20p"
         } else {
             lappend lines resume
         }
@@ -188,7 +193,7 @@ proc trim_deck {bank steps slicers} {
     # Slicer input before each edge
     lappend lines "let slicer_input = v(xlane.slp) - v(xlane.sln)"
     for {set test 0} {$test < $tests} {incr test} {
-        set edge [expr {$trim_first_ps + $offset + 1000.0*$test}]
+        set edge [expr {$trim_first_ps + $offset + $trim_spacing_ps*$test}]
         lappend lines "meas tran level_$test avg slicer_input from=[format %.1fp [expr {$edge - 100}]] to=[format %.1fp $edge]" \
             "let level_mv_$test = level_$test*1000" "print level_mv_$test high_$test"
     }

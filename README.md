@@ -7,7 +7,7 @@ its two neighbouring levels, so the three eyes stay open when the front end comp
 
 ```
  bench driver     channel (own model)      fuspam lane (transistors, ngspice)                          logic (SystemVerilog)
- PAM4 PRBS7   -> package + board trace -> termination -> CTLE --+--> even bank: 3 data + 1 error StrongARM --+
+ PAM4 PRBS7   -> package + board trace -> termination -> CTLE --+--> even bank, drawn: 3 data + 1 error SA --+
  800 mVppd       coupled RLGC, -7 dB      2 x 50 ohm     2 mA    |    threshold pair, SC trim, SR latch        |
  80 ps edges     at 1 GHz                 rppd, 200 fF   cal     +--> odd bank: 3 data StrongARM + dummy ------+
                                                                         ^   ^                                 |
@@ -19,7 +19,9 @@ its two neighbouring levels, so the three eyes stay open when the front end comp
 ```
 
 The leaf cells are xschem schematics in cells/. The levels above them (frontend, banks, deserializer, lane) are
-hand-written SPICE in spice/. The logic is fuspam_ctrl in rtl/: the training sequencer (CAL, INIT, TRACK, RUN,
+hand-written SPICE in spice/. The even bank is also drawn, by a Magic Tcl script (layout/bank_even.tcl,
+doc/bank_even.md), and every bench simulates its capacitance extraction in place of its schematic. The odd bank
+stays a schematic with estimated wire loads. The logic is fuspam_ctrl in rtl/: the training sequencer (CAL, INIT, TRACK, RUN,
 FAIL), the slicers' offset calibration, the tracking core (rtl/fuspam_track.sv), the PRBS7 checker, the register
 block and the 2:1 gearbox. Its ports and registers are in doc/registers.md. The top holds the only registered copy
 of each lane code, which calibration and the tracking core write through narrow ports, and the tracking core
@@ -159,6 +161,7 @@ Other targets:
 | `make crossed` | each block's shortest bench at six crossed corners, recorded in doc/crossed_corners.md |
 | `make dac100` | 100 DAC mismatch samples at the fast corner, recorded in doc/dac_fast_100.md |
 | `make bathtub` | the slow-corner lane with its clock phase swept in 25 ps steps |
+| `make layout` | draws the even bank (build/gds/bank_even.gds) and its picture, doc/plots/bank_even_layout.png |
 
 doc/dac_fast_100.md was recorded on the first lane's DAC bench and has not been re-run on the present one. The
 bathtub has not been run on this lane, so no result of it is recorded.
