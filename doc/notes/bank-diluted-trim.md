@@ -24,7 +24,7 @@ Wiring from `signoff extract signoff/bank_even.toml` on the drawn bank, for each
 | Column width | 77.2 um | 70.6 um | 70.6 um |
 | Bank area | 10,881 um² | 9,954 um² | 9,954 um² |
 
-A hand deck run through `signoff sim` drives the four slicers of the bank from ideal sources (inputs and thresholds at 0.85 V common mode, clock at 1 GHz through 50 Ω with 40 ps edges, codes through 4 kΩ). It is not part of the sign-off. In the rows marked "bare" the schematic was simulated as its LVS netlist, without any wire loads, which is what the schematic runs for attempts 1 to 3 used. The rows marked "with wire loads" use the schematic as it now stands, with 8 fF on each drain node and 5.5 fF on each output. Clock to q is read from the second and third clock edges, with the input stepping from +5 mV to -5 mV and back, at code 32:
+A hand deck run through `signoff sim` drives the four slicers of the bank from ideal sources (inputs and thresholds at 0.85 V common mode, clock at 1 GHz through 50 Ω with 40 ps edges, codes through 4 kΩ). It is not part of the sign-off. In the rows marked "bare" the schematic was simulated as its LVS netlist, without any wire loads, as in the earlier schematic rows. The rows marked "with wire loads" use the schematic as it now stands, with 8 fF on each drain node and 5.5 fF on each output. Clock to q is read from the second and third clock edges, with the input stepping from +5 mV to -5 mV and back, at code 32:
 
 | Corner | Netlist | q falling | q rising |
 |---|---|---|---|
@@ -48,6 +48,6 @@ The trip points at codes 0 and 63 come from the same hand deck at slow, with two
 | schematic, 0.20 um units, with wire loads | -106.25 mV | +106.25 mV | 3.37 mV |
 | extracted, now | -106.25 mV | +103.75 mV | 3.33 mV |
 
-With 0.20 um units the drawn bank keeps 99 % of the schematic's trim step now that the schematic carries the drawn wiring, and 140 % of the step that the bare schematic had with 0.13 um units. The range from code 32 is about ±105 mV at slow, against the mismatch offsets of up to 36 mV that the bank bench met with the old units. The step is coarser, 3.3 mV a code at slow instead of 2.4 mV. The bank bench's trim search keeps only codes that decide high at zero threshold, so it leaves up to one step of offset.
+With 0.20 um units the drawn bank keeps 99 % of the schematic's trim step now that the schematic carries the drawn wiring, and 140 % of the step that the bare schematic had with 0.13 um units. The range from code 32 is about ±105 mV at slow, against the mismatch offsets of up to 36 mV that the bank bench met with the old units. The step is coarser, 3.3 mV a code at slow against 2.4 mV on the bare schematic with 0.13 um units. The bank bench's trim search keeps only codes that decide high at zero threshold, so it leaves up to one step of offset.
 
-The bank bench on this extraction at slow (`signoff sim signoff/bank_even.toml bank --corner slow -j 2`, the row's 10 fixed-seed mismatch samples) met the trimmed offset row with 3.13 mV at worst against 12 mV. The offsets before trim reached 37.4 mV, and the codes found ran from 20 to 41. The bench was not run at tt or fast for this note, and neither were the lane's trim decks.
+The bank bench on this extraction at slow (`signoff sim signoff/bank_even.toml bank --corner slow -j 2`, the row's 10 fixed-seed mismatch samples) met the trimmed offset row with 3.13 mV at worst against 12 mV. The offsets before trim reached 37.4 mV, and the codes found ran from 20 to 41. The same run at tt (`--corner tt`) met it with 3.33 mV at worst. The bench was not run at fast for this note, and neither were the lane's trim decks.
