@@ -128,8 +128,8 @@ if sweep_run gt 0
         let steps = 5
       else
         let centre = 0
-        let half = 0.16
-        let steps = 12
+        let half = 0.3
+        let steps = 13
       end
       let low = centre - half
       let high = centre + half
@@ -246,15 +246,15 @@ foreach pass 1 2 3 4 5 6
   end
   if $pass eq 4
     let trim_value = 0
-    let centre = trip[0] + 0.065
-    let half = 0.03
-    let steps = 7
+    let centre = trip[0] + 0.12
+    let half = 0.09
+    let steps = 9
   end
   if $pass eq 5
     let trim_value = 63
     let centre = trip[0] - (trip[2] - trip[0])*62/65
-    let half = 0.008
-    let steps = 5
+    let half = 0.015
+    let steps = 6
   end
 
   if $pass eq 2
