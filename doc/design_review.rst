@@ -28,6 +28,8 @@ with nominal runs of a MOS-capacitor trim and the eye against phase (P1 to P3). 
        model's eye centre less its own delay. The odd bank carries a dummy slicer.
      - Lane bench: sample_delay_even_ps and sample_delay_odd_ps beside the delays the model used, and the
        symbol compare at every corner. ``make bathtub`` sweeps the slow-corner clock phase in 25 ps steps.
+       With the drawn even bank extracted, the clean-clone run of 3bfc842 measured 111.1, 154.3 and 80.5 ps
+       on the even bank against 111.1, 154.6 and 83.9 ps on the schematic odd bank (doc/bank_even.md).
    * - R2
      - Offset calibration reads a phase's three data slicers only as a Gray pair. Offsets of +20, -5 and
        +20 mV read as level 0, so both outer trims run to the rail and a healthy lane fails.
@@ -418,3 +420,10 @@ operation. The deserializer bench still moves its latch outputs a fixed 275 ps a
 corner. Its word launch rows are therefore taken at one data delay, and the deserializer's timing with the real
 slicers and latches at each corner is held by the lane's symbol compare, which takes what the capture flops
 hold. pyibis-ami goes into requirements.txt with the IBIS-AMI model that imports it.
+
+The drawn even bank showed a gap in the schematic's wire loads: the StrongARM's drain nodes had none, and
+the drawn drain lines carry about 8 fF each. With minimum 0.15/0.13 um units that wiring diluted the trim to
+58 % of its step at slow. The trim units are now 0.15/0.20 um, which switch more channel than overlap, and the
+schematic carries the drawn drain and output wiring, so the odd bank and the slicer bench see the same loads
+as the drawn bank (doc/notes/bank-diluted-trim.md). The first drawing also ran the clock trunk beside inp,
+with 31 fF between them and 0.5 fF to inn; the trunks are now shielded (doc/notes/bank-clock-coupling.md).

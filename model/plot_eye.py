@@ -46,7 +46,7 @@ def main(argv=None):
     axes.set_xlim(0, 2 * UI_PS)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("slicer input (mV, differential)")
-    axes.set_title(f"Transistor lane eye, {folder.name} corner, schematic", fontsize=10)
+    axes.set_title(f"Transistor lane eye, {folder.name} corner, even bank extracted", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.png)

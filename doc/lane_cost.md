@@ -85,6 +85,7 @@ includes a first run whose operating-point search failed.
 | before: clean-clone CI run of commit 609662f, from its deck_times.txt and window decks | 17.81 | 15.57 | 19.29 |
 | lane bench at tt on commit f1a691f, load 3 to 11 (`signoff sim signoff/fuspam.toml lane --corner tt -j 1`) | 20.08 | not run | not run |
 | after: clean-clone CI run of commit 1b4a4df, switched MOS-capacitor trim and 4 um DAC ladder | 20.24 | 17.14 | 19.47 |
+| clean-clone CI run of commit 3bfc842, drawn even bank extracted, 0.15/0.20 um trim units | 14.70 | 16.23 | 18.05 |
 
 In that run both windows searched their operating point twice, as at tt before, and took 1,714 and
 1,751 CPU s against 1,542 and 1,554 in the CI run. The windows' decks did not change, so we read the
@@ -92,9 +93,15 @@ difference as the machine's load. The CI run of 1b4a4df, with the redrawn trim a
 than before at every corner, so the trim's fewer nodes bought no CPU in the windows. Their first search still fails at tt and fast, and
 passes at slow, as before.
 
+In the run of 3bfc842 the windows at tt found their operating points at the first search (1,262 and 1,276 CPU s),
+which accounts for most of the drop there. The extraction of the even bank holds 432 MOS devices, because each
+trim group is drawn as one device, against 524 instances in the bank's schematic.
+
 The block decks changed at the same time. The pulse and background decks now hold the clocks, which
 took them from 115 and 113 CPU s to 50 and 48 at tt, and four short decks measure the slicers' trip
-points for the trim step and offsets, 95 to 137 CPU s each (437 in all) in the same run.
+points for the trim step and offsets, 95 to 137 CPU s each (437 in all) in the same run. Since commit a3c3b16
+each test takes every other clock edge, so that the level settles for 1.7 ns, and the four decks took 179 to
+266 CPU s each (830 in all) at tt in the run of 3bfc842.
 
 ## CI time
 
