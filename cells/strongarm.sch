@@ -71,8 +71,8 @@ C {lab_pin.sym} 620 310 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 580 340 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 620 370 0 1 {name=l31 lab=drain_n}
 C {lab_pin.sym} 620 340 0 1 {name=l32 lab=vss}
-T {Sized for decision time: at slow a 3 mV input splits outp and outn by half the supply
-320 ps after the clock's 50 % point, inside the 500 ps half period.} 300 460 0 0 0.25 0.25 {}
+T {Sized for decision time: at slow, with 5 mV at the input, the drawn bank's slicers split outp and
+outn by half the supply 345 ps after the clock's 50 % point, inside the 500 ps half period.} 300 460 0 0 0.25 0.25 {}
 
 T {INPUT AND THRESHOLD PAIRS} 180 430 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M1 l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
