@@ -119,27 +119,27 @@ Each deck sweeps the 128 codes at DC, then bisects the slicer's trip point at co
 
 ## Results
 
-All figures below are from the model, on block results from the schematic, printed by the model bench of the clean-clone run of commit 609662f that the README names (`signoff run signoff/fuspam.toml` inside `bash .ci/run`, model bench at each corner).
+All figures below are from the model, on block results from the schematic with the even bank's layout extracted, printed by the model bench of the clean-clone run of commit 3bfc842 that the README names (`signoff run signoff/fuspam.toml` inside `bash .ci/run`, model bench at each corner).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| settle_words (THD -20 dB), threshold_settle_words, cal_words | 12883, 6211, 1612 | 12883, 6211, 1612 | 12883, 6211, 1612 |
-| settle_words_intrinsic, settle_words_thd15, settle_words_mismatch | 12883, 11849, 11848 | 12883, 11849, 12884 | 12883, 10815, 11849 |
-| ser_log10 (THD -20 dB), over PRBS7 and over every pattern | -25.3, -29.7 and -25.3 | -40.8, -50.3 and -40.8 | -18.0, -32.2 and -18.0 |
-| ser_thd15_log10 | -13.6 | -18.7 | -4.9 |
-| ser_offset6_log10 | -19.7 | -30.8 | -12.1 |
-| ser_mismatch_log10 | -25.6 | -37.9 | -18.1 |
-| jitter_sigmas, isi_cursors, isi_residual_mv | 13, 6, 8.8 mV | 17, 6, 8.4 mV | 13, 6, 11.5 mV |
-| model_eye_height_mv, model_eye_width_ui, pd_eye_height_mv | 164.4, 0.76, 145.4 | 174.9, 0.736, 158.4 | 148.6, 0.762, 121.6 |
-| outer_level_mv, residual_isi_pct, thd_intrinsic_db | 274.5, 6.4 %, -50.8 dB | 283.5, 5.0 %, -52.5 dB | 250.3, 8.7 %, -51.6 dB |
-| voltage left at THD -20 dB, worst side | 16.6 mV | 20.9 mV | 7.0 mV |
-| timing left at THD -20 dB | 210.9 ps | 213.9 ps | 207.9 ps |
+| settle_words (THD -20 dB), threshold_settle_words, cal_words | 12882, 6211, 1491 | 12884, 6213, 1531 | 11848, 5177, 1491 |
+| settle_words_intrinsic, settle_words_thd15, settle_words_mismatch | 12882, 11848, 11848 | 12884, 11850, 12884 | 12882, 11848, 9780 |
+| ser_log10 (THD -20 dB), over PRBS7 and over every pattern | -21.3, -34.9 and -21.3 | -28.7, -41.5 and -28.7 | -14.7, -28.3 and -14.7 |
+| ser_thd15_log10 | -6.6 | -6.7 | -3.1 |
+| ser_offset6_log10 | -14.7 | -20.4 | -9.5 |
+| ser_mismatch_log10 | -23.3 | -26.7 | -13.7 |
+| jitter_sigmas, isi_cursors, isi_residual_mv | 14, 6, 9.7 mV | 15, 6, 8.9 mV | 13, 6, 11.0 mV |
+| model_eye_height_mv, model_eye_width_ui, pd_eye_height_mv | 168.1, 0.678, 150.1 | 179.1, 0.668, 161.3 | 154.9, 0.69, 131.7 |
+| outer_level_mv, residual_isi_pct, thd_intrinsic_db | 262.0, 6.2 %, -51.7 dB | 285.0, 6.6 %, -52.3 dB | 240.8, 9.7 %, -52.3 dB |
+| voltage left at THD -20 dB, worst side | 13.7 mV | 16.2 mV | 3.5 mV |
+| timing left at THD -20 dB | 180.9 ps | 176.9 ps | 185.9 ps |
 
-threshold_settle_words reads 6,211 at all three corners. The quantile parks move the data codes by more than one code, so the last word outside the parks at which a code was that far from its RUN value is the end of the level phase, and the level phase took the same number of 2,048-cycle blocks at every corner. On synthetic streams the figure moves with the outer level (tests/test_settle_figures.py).
+threshold_settle_words reads 6,211, 6,213 and 5,177 words at tt, slow and fast. The quantile parks move the data codes by more than one code, so the last word outside the parks at which a code was that far from its RUN value is the end of the level phase. On synthetic streams the figure moves with the outer level (tests/test_settle_figures.py).
 
-At the slow corner the seven mismatch samples had offsets at mid trim of -0.5, -8.3, 1.9, -16.1, 2.7, -23.1 and 9.7 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 19.4 mV.
+At the slow corner the seven mismatch samples had offsets at mid trim of 15.1, -7.6, -16.1, -7.6, 1.7, 13.6 and 6.5 mV (e0 to err), and their DAC curves differed from the error slicer's by up to 11.4 mV (mismatch_curve_spread_mv).
 
-The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the slow corner of the clean-clone run of commit 1b4a4df (model on schematic block runs), whose figures the results table above does not yet hold, with `model/plot_training.py build/signoff/fuspam/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png --title TEXT`. Calibration runs for the first 1,600 words, with the data thresholds parked at the DAC ends while their neighbours are trimmed. The levels start low and step out to the received levels by about 4,600 words, each data slicer is then parked in turn on its two neighbouring levels, and RUN follows the confirm window (SETTLE_WORDS 11,850 in that run).
+The training trace at THD -20 dB is plotted in doc/plots/training_slow.png, drawn from the slow corner of the clean-clone run of commit 1b4a4df (model on schematic block runs, before the even bank was drawn), with `model/plot_training.py build/signoff/fuspam/spec/model/slow/thd20/trace.txt doc/plots/training_slow.png --title TEXT`. Calibration runs for the first 1,600 words, with the data thresholds parked at the DAC ends while their neighbours are trimmed. The levels start low and step out to the received levels by about 4,600 words, each data slicer is then parked in turn on its two neighbouring levels, and RUN follows the confirm window (SETTLE_WORDS 11,850 in that run).
 
 ## Command line
 
