@@ -52,8 +52,9 @@ loads, and the model's figures are from the model on those block runs. Block fig
 mismatch samples that the row asks for. Rates from the model are estimates with 3 mV rms noise and 10 ps rms
 jitter. A short transistor run proves no low error rate: it counts symbols. In that run every slicer-bench run at
 the fast corner stopped, because the trip at trim code 0 lay outside the search window once the trim units became
-0.15/0.20 um. The window is wider from commit 43faf34, and the fast slicer figures below come from
-`signoff sim signoff/fuspam.toml slicer --corner fast --samples 2` on that deck, two samples and the sweep.
+0.15/0.20 um. The window is wider from commit 43faf34, and the fast slicer figures below come from the 20 fast
+samples of the clean-clone run of 43faf34, and its wrong-way sweep from `signoff sim signoff/fuspam.toml slicer
+--corner fast --samples 2` on the same deck.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -79,10 +80,10 @@ the fast corner stopped, because the trip at trim code 0 lay outside the search 
 | | estimated SER at THD -20 dB, seven mismatch samples' offsets and DAC curves, log10 | | -23.3 | -26.7 | -13.7 | lane bench, model |
 | model_residual_isi, model_outer_level (own) | residual peak distortion (% of the main cursor) and outer level (mV) at slow | at most 10, at least 220 | | 6.6, 285.0 | | lane bench, model |
 | bank_offset | offset after trim, worst of the even bank's four slicers over 10 samples (mV) | at most 12 | 3.33 | | | bank bench, extracted even bank (signoff/bank_even.toml) |
-| slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 3.59 | 2.88 | 3.59 (two samples) | slicer bench, front end in cal |
-| slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 32.7 | 33.6 | | slicer bench, front end in cal |
-| slicer_trim_low, slicer_trim_high (own) | trim range from code 32, worst of 20 samples (mV) | -55 and +55 | -118.3 / 115.6 | -101.6 / 99.0 | -141.6 / 137.0 (two samples) | slicer bench |
-| slicer_trim_wrong_way (own) | largest wrong-way step over all 64 trim codes, pins through 4 kohm (LSB) | at most 0.5 | 0 | 0 | 0 (deck of 43faf34) | slicer bench, nominal sweep |
+| slicer_offset | offset after trim, worst of 20 samples (mV) | at most 12 | 3.59 | 2.88 | 4.19 | slicer bench, front end in cal |
+| slicer_offset_untrimmed | offset before trim, worst of 20 samples (mV) | printed | 32.7 | 33.6 | 33.5 | slicer bench, front end in cal |
+| slicer_trim_low, slicer_trim_high (own) | trim range from code 32, worst of 20 samples (mV) | -55 and +55 | -118.3 / 115.6 | -101.6 / 99.0 | -140.2 / 135.4 | slicer bench |
+| slicer_trim_wrong_way (own) | largest wrong-way step over all 64 trim codes, pins through 4 kohm (LSB) | at most 0.5 | 0 | 0 | 0 (`signoff sim`, deck of 43faf34) | slicer bench, nominal sweep |
 | dac_monotonic | smallest step over +-300 mV, worst of 10 samples (mV) | at least 0 | 4.80 | 4.92 | 4.78 | dac bench, at the CTLE's common mode |
 | dac_step | largest step over +-300 mV, worst of 10 samples (mV) | at most 8 | 6.12 | 6.41 | 6.03 | dac bench |
 | dac_step_excursion (own) | largest excursion past the final threshold, one-LSB steps 31/32, 63/64, 95/96 from 4 kohm pins (LSB) | at most 1 | 0.47 | 0.40 | 0.71 | dac_step bench, nominal |
