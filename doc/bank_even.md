@@ -32,7 +32,7 @@ The failures met while drawing it are in doc/notes/bank-*.md, with cause and fix
 ## Sign-off and wiring
 
 The clean-clone CI run of commit 3bfc842 signed the bank off (`signoff run signoff/bank_even.toml`, SIGNOFF
-PASS): zero DRC errors, an LVS match of 524 schematic devices and 41 ports, the planted missing via
+PASS): zero DRC errors, an LVS match (netgen: circuits match uniquely, 357 devices and 161 nets on both sides after parallel devices are merged, in the run of 43faf34), the planted missing via
 (tests/faults/bank_via.patch) failing LVS, and the bank bench's row. The bank is 9,954 um² and its extraction
 holds 432 MOS devices and 950 fF of wiring, 173 fF of it between vdd and vss.
 
