@@ -8,7 +8,7 @@ and outp stays high. The cell evaluates while clk is high and precharges both
 outputs and both drain nodes while clk is low.
 
 The offset trim hangs a binary bank of switched MOS capacitors on each drain
-node. A unit is a minimum NMOS whose gate is the drain node and whose source
+node. A unit is a 0.15/0.20 um NMOS whose gate is the drain node and whose source
 and drain sit on a driver of its own bit, one minimum inverter a unit. With
 the driver low the unit adds its gate capacitance to the node, with it high
 only its overlap. drain_p takes the inverted bit from the trim pin, drain_n the
@@ -33,7 +33,7 @@ units on at code 32. The trip point rises with the code. sr_latch holds the deci
 | latch NMOS and PMOS | 2/0.13, 2 fingers | decision time at slow |
 | precharge, drain nodes | 2/0.13 | the drain nodes carry the trim banks |
 | precharge, outputs | 1/0.13 | |
-| trim unit | 0.15/0.13 NMOS, 2^i units for bit i, in instances of m = 2 from bit 1 | step of 2.6 mV at tt and 2.2 mV at slow |
+| trim unit | 0.15/0.20 NMOS, 2^i units for bit i, in instances of m = 2 from bit 1 | step of 3.65 mV at tt and 3.23 mV at slow (lane bench, extracted even bank, clean-clone run of commit 3bfc842) |
 | trim drivers | 0.15/0.13 NMOS and PMOS, m = 2^i for bit i | the same RC for every unit |
 | drain_n bit inverters | 0.15/0.13 NMOS and PMOS | static |
 | sr_latch input inverters | 0.6/0.3, then 1.2/0.6 | equal load on outp and outn |
@@ -107,7 +107,9 @@ a trip point out of range and a missing slicer.
 Schematic with estimated wire loads, 20 fixed-seed mismatch samples a corner
 and one plain sweep, run with `signoff sim signoff/fuspam.toml slicer --corner
 CORNER -j 1` on the MOS-capacitor trim with its bits in instances of m = 2.
-Each entry is the range or the worst over the samples.
+Each entry is the range or the worst over the samples. These figures were
+measured with 0.15/0.13 um trim units, before the change to 0.15/0.20 um; the
+README gives the present slicer figures.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
