@@ -33,7 +33,7 @@ units on at code 32. The trip point rises with the code. sr_latch holds the deci
 | latch NMOS and PMOS | 2/0.13, 2 fingers | decision time at slow |
 | precharge, drain nodes | 2/0.13 | the drain nodes carry the trim banks |
 | precharge, outputs | 1/0.13 | |
-| trim unit | 0.15/0.20 NMOS, 2^i units for bit i, in instances of m = 2 from bit 1 | step of 3.65 mV at tt and 3.23 mV at slow (lane bench, extracted even bank, clean-clone run of commit 3bfc842) |
+| trim unit | 0.15/0.20 NMOS, 2^i units for bit i, in instances of m = 2 from bit 1 | step of 3.65 mV at tt and 3.23 mV at slow (lane bench, extracted even bank, clean-clone run of commit 3bfc842); 0.20 um so that the switched channel, not overlap and fringe, is most of a unit beside the drawn drain wiring (bank-diluted-trim.md) |
 | trim drivers | 0.15/0.13 NMOS and PMOS, m = 2^i for bit i | the same RC for every unit |
 | drain_n bit inverters | 0.15/0.13 NMOS and PMOS | static |
 | sr_latch input inverters | 0.6/0.3, then 1.2/0.6 | equal load on outp and outn |
